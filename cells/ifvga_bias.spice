@@ -1,0 +1,48 @@
+* ==============================================================================
+* ifvga_bias.spice : reference mirrors for core, loop and DAC
+* ==============================================================================
+
+.subckt ifvga_bias VDD VSS IREF NB PB IBD
+
+* ------------------------------------------------------------------------------
+* Reference diode and PMOS diode
+* ------------------------------------------------------------------------------
+xref    IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5     l=1   ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpbsink PB   IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5     l=1   ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 10 uA, so IB2 (40/0.5) runs 15.8 times and IB3 (19/0.5) 7.5 times this unit
+xpb     PB   PB   VDD VDD sky130_fd_pr__pfet_01v8 w=2.532 l=0.5 ad=0.73 as=0.73 pd=6.12  ps=6.12
+
+* ------------------------------------------------------------------------------
+* NB diode
+* ------------------------------------------------------------------------------
+* NB gets its own diode fed from PB, so the load on the IREF pin never reaches
+* the IB4 and OTA tail gates. W/L of 10 keeps the overdrive low, so IB4
+* stays saturated under the low M9 source at ss_cold.
+xnbsrc  NB   PB   VDD VDD sky130_fd_pr__pfet_01v8 w=2.532 l=0.5 ad=0.73 as=0.73 pd=6.12  ps=6.12
+xnb     NB   NB   VSS VSS sky130_fd_pr__nfet_01v8 w=10    l=1   ad=2.9  as=2.9  pd=20.58 ps=20.58
+
+* ------------------------------------------------------------------------------
+* DAC bias current
+* ------------------------------------------------------------------------------
+* 10 uA into the DAC's own diode
+xibd    IBD  PB   VDD VDD sky130_fd_pr__pfet_01v8 w=2.532 l=0.5 ad=0.73 as=0.73 pd=6.12  ps=6.12
+
+* ------------------------------------------------------------------------------
+* Bias line decoupling
+* ------------------------------------------------------------------------------
+* PB carries the reference and mirror noise into IB3, and the follower passes
+* it to the outputs as a differential signal. 5 pF to VDD puts the PB pole near
+* 3 MHz, well below the band.
+xcpb    PB   VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 10 x 10 um for about 0.2 pF
+xcnb    NB   VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* ------------------------------------------------------------------------------
+* Wire loads (estimate)
+* ------------------------------------------------------------------------------
+cw_iref IREF VSS 10f
+cw_nb   NB   VSS 10f
+cw_pb   PB   VSS 20f
+cw_ibd  IBD  VSS 10f
+
+.ends ifvga_bias

@@ -1,0 +1,92 @@
+* ==============================================================================
+* ifvga_dac.spice : 3-bit binary-weighted tail current DAC
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Bit switch
+* ------------------------------------------------------------------------------
+* Connects GATE to the bias line when CODE is high and to VSS when it is low,
+* break-before-make. A floating CODE pin is pulled low.
+
+.subckt ifvga_dac_switch VDD VSS CODE BIAS GATE
+
+* weak pull-down, 15 um long so a driven pin loses about 1 uA. At 20 um the
+* device sits on the model bin edge and the operating point fails with the pin low.
+xpulldown  CODE    VDD     VSS     VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* input buffer, minimum size
+xbuf1n     coden   CODE    VSS     VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xbuf1p     coden   CODE    VDD     VDD     sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xbuf2n     codep   coden   VSS     VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xbuf2p     codep   coden   VDD     VDD     sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+
+* delayed copy
+* 0.5 um long for about 100 ps a stage
+xdel1n     delayn  codep   VSS     VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xdel1p     delayn  codep   VDD     VDD     sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xdel2n     delayp  delayn  VSS     VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xdel2p     delayp  delayn  VDD     VDD     sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+
+* break-before-make enables
+* connect is CODE and its delayed copy, ground is neither, so each enable
+* turns on only after the other has been off for the delay. Plain gates with
+* no feedback leave a single operating point.
+* series PMOS at 4x the NMOS width to balance the NOR edges
+xnorcn1    connect coden   VSS     VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xnorcn2    connect delayn  VSS     VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xnorcp1    norc    coden   VDD     VDD     sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xnorcp2    connect delayn  norc    VDD     sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xnorgn1    ground  codep   VSS     VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xnorgn2    ground  delayp  VSS     VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xnorgp1    norg    codep   VDD     VDD     sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xnorgp2    ground  delayp  norg    VDD     sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+
+* gate switches
+* 1 um wide settles the largest gate line in a few ns, 0.3 um long keeps the
+* off leakage from the bias line low at the hot corner
+xconnect   BIAS    connect GATE    VSS     sky130_fd_pr__nfet_01v8 w=1    l=0.3  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xground    GATE    ground  VSS     VSS     sky130_fd_pr__nfet_01v8 w=1    l=0.3  ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+.ends ifvga_dac_switch
+
+* ------------------------------------------------------------------------------
+* DAC
+* ------------------------------------------------------------------------------
+
+.subckt ifvga_dac VDD VSS CODE2 CODE1 CODE0 TAIL IBD
+
+* bias diode
+* W/L of 20 at 10 uA puts it near weak inversion, about 0.1 V of saturation
+* voltage, 1 um long for output resistance and matching
+xdiode     IBD     IBD     VSS     VSS     sky130_fd_pr__nfet_01v8 w=20   l=1    ad=5.8    as=5.8    pd=40.58 ps=40.58
+
+* bias line decoupling, 40 um square for about 3.2 pF
+xdecouple  IBD     VSS     sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* always-on unit
+* width sets 14.0 uA at the 10 uA reference
+xunit0     TAIL    IBD     VSS     VSS     sky130_fd_pr__nfet_01v8 w=29   l=1    ad=8.41   as=8.41   pd=58.58 ps=58.58
+
+* bit units
+* width sets 23.1 uA per unit at the 10 uA reference
+xunit1a    TAIL    gate1   VSS     VSS     sky130_fd_pr__nfet_01v8 w=47.8 l=1    ad=13.86  as=13.86  pd=96.18 ps=96.18
+xunit2a    TAIL    gate2   VSS     VSS     sky130_fd_pr__nfet_01v8 w=47.8 l=1    ad=13.86  as=13.86  pd=96.18 ps=96.18
+xunit2b    TAIL    gate2   VSS     VSS     sky130_fd_pr__nfet_01v8 w=47.8 l=1    ad=13.86  as=13.86  pd=96.18 ps=96.18
+xunit4a    TAIL    gate4   VSS     VSS     sky130_fd_pr__nfet_01v8 w=47.8 l=1    ad=13.86  as=13.86  pd=96.18 ps=96.18
+xunit4b    TAIL    gate4   VSS     VSS     sky130_fd_pr__nfet_01v8 w=47.8 l=1    ad=13.86  as=13.86  pd=96.18 ps=96.18
+xunit4c    TAIL    gate4   VSS     VSS     sky130_fd_pr__nfet_01v8 w=47.8 l=1    ad=13.86  as=13.86  pd=96.18 ps=96.18
+xunit4d    TAIL    gate4   VSS     VSS     sky130_fd_pr__nfet_01v8 w=47.8 l=1    ad=13.86  as=13.86  pd=96.18 ps=96.18
+
+* bit switches
+xswitch1   VDD     VSS     CODE0   IBD     gate1   ifvga_dac_switch
+xswitch2   VDD     VSS     CODE1   IBD     gate2   ifvga_dac_switch
+xswitch4   VDD     VSS     CODE2   IBD     gate4   ifvga_dac_switch
+
+* wire loads (estimate)
+cwirebias  IBD     VSS     5f
+cwire1     gate1   VSS     5f
+cwire2     gate2   VSS     5f
+cwire4     gate4   VSS     5f
+cwiretail  TAIL    VSS     10f
+
+.ends ifvga_dac

@@ -1,0 +1,301 @@
+# ==============================================================================
+# headroom.py : operating-point headroom at every corner and VCM end
+# ==============================================================================
+
+import math
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT      = Path(__file__).resolve().parent.parent
+LIMITS    = ROOT / "signoff" / "ifvga.limits.toml"
+BENCH     = ROOT / "benches" / "headroom.sp"
+CELL      = ROOT / "cells" / "ifvga.spice"
+BUILD     = ROOT / "build" / "headroom"
+RECORD    = ROOT / "runs" / "headroom.txt"
+MODELS    = Path("/opt/pdk/sky130A/libs.tech/combined")
+
+VCM_ENDS  = (0.8, 1.0)
+WORKERS   = 4
+SPARE_MV  = 50.0
+INCLUDE   = ".include ../cells/ifvga.spice"
+
+SPICEINIT = """\
+set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+DAC_UNITS = ("unit0", "unit1a", "unit2a", "unit2b",
+             "unit4a", "unit4b", "unit4c", "unit4d")
+
+REQUIRED = (
+    ["c7_vdd", "c7_in", "c7_code2", "c7_code1", "c7_code0",
+     "c7_tail", "c7_src9", "c7_follow", "c7_outp", "c7_outn", "c7_otatail"]
+    + [f"c7_vdsat_{unit}" for unit in DAC_UNITS]
+    + ["c7_vdsat_ib4", "c7_vdsat_m1", "c7_vdsat_m2", "c7_vdsat_m9",
+       "c7_vdsat_xtail",
+       "c7_gm_m1", "c7_gm_m3", "c7_gm_m4",
+       "c7_gds_m1", "c7_gds_m2", "c7_gds_ib2n", "c7_gds_ib2p",
+       "c7_id_m1", "c7_id_m2", "c7_id_ib2n", "c7_id_ib2p", "c7_isupply",
+       "c0_vdd", "c0_code2", "c0_code1", "c0_code0", "c0_outp", "c0_outn",
+       "c0_vdsat_ib2n", "c0_vdsat_ib2p",
+       "c0_id_m1", "c0_id_m2", "c0_isupply"]
+)
+
+VALUE_LINE = re.compile(r"^(c[07]_\w+)\s*=\s*(\S+)\s*$")
+TEMP_LINE  = re.compile(r"Doing analysis at TEMP = (\S+)")
+
+MARGINS = ("tail", "s9", "m1", "m9", "ib2", "otatail")
+
+
+class RunError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Corner decks
+# ------------------------------------------------------------------------------
+
+def rescap_name(corner):
+    res = corner.get("res", "typical")
+    cap = corner.get("cap", "typical")
+    return f"res_{res}__cap_{cap}"
+
+
+def header(corner, vcm):
+    process = corner["process"]
+    rescap  = rescap_name(corner)
+    includes = [
+        MODELS / "continuous" / f"parameters_fet_{process}.spice",
+        MODELS / "continuous" / "parameters_res_nom.spice",
+        MODELS / "continuous" / "parameters_cap_nom.spice",
+        MODELS / "continuous" / "models_global.spice",
+        MODELS / "continuous" / "models_fet.spice",
+        MODELS / "continuous" / "models_bjt.spice",
+        MODELS / "continuous" / "models_diodes.spice",
+        MODELS / "continuous" / "models_resistors.spice",
+        MODELS / "continuous" / "models_capacitors.spice",
+        MODELS / "corners" / f"{process}.spice",
+        MODELS / "corners" / process / "specialized_cells.spice",
+        MODELS / "rescap" / f"{rescap}.spice",
+        MODELS / "rescap" / f"{rescap}__lin.spice",
+    ]
+    missing = [str(path) for path in includes if not path.is_file()]
+    if missing:
+        raise RunError("model files not found: " + ", ".join(missing))
+
+    lines = [
+        f"* run at {corner['name']}",
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+    ]
+    lines += [f".include {path}" for path in includes]
+    lines += [
+        f".temp {corner['temp']:g}",
+        f".param vdd={corner['vdd']:g}",
+        f".param vcm={vcm:g}",
+    ]
+    return lines
+
+
+def deck(bench_text, corner, vcm):
+    title, _, body = bench_text.partition("\n")
+    if body.count(INCLUDE + "\n") != 1:
+        raise RunError(f"{BENCH}: expected one line '{INCLUDE}'")
+    body = body.replace(INCLUDE + "\n", f".include {CELL}\n")
+    return "\n".join([title] + header(corner, vcm)) + "\n" + body
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def run(job):
+    corner, vcm, folder = job
+    log = folder / "run.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"],
+                                cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise RunError(f"{log}: ngspice exited with {result.returncode}")
+
+    values = {}
+    temps  = set()
+    for line in log.read_text(errors="replace").splitlines():
+        if line.startswith("Error"):
+            raise RunError(f"{log}: {line.strip()}")
+        match = VALUE_LINE.match(line.strip())
+        if match:
+            name, text = match.groups()
+            try:
+                values[name] = float(text)
+            except ValueError:
+                raise RunError(f"{log}: unparsed value in '{line.strip()}'")
+            if not math.isfinite(values[name]):
+                raise RunError(f"{log}: {name} is {text}")
+        match = TEMP_LINE.search(line)
+        if match:
+            temps.add(float(match.group(1)))
+
+    missing = [name for name in REQUIRED if name not in values]
+    if missing:
+        raise RunError(f"{log}: no value for " + ", ".join(missing))
+    check(values, temps, corner, vcm, log)
+    return values
+
+
+def check(values, temps, corner, vcm, log):
+    vdd = corner["vdd"]
+    if temps != {float(corner["temp"])}:
+        raise RunError(f"{log}: analysis temperatures {sorted(temps)}, "
+                       f"expected {corner['temp']}")
+    for prefix in ("c7", "c0"):
+        if abs(values[f"{prefix}_vdd"] - vdd) > 1e-6:
+            raise RunError(f"{log}: {prefix}_vdd is not {vdd} V")
+    if abs(values["c7_in"] - vcm) > 1e-3:
+        raise RunError(f"{log}: input sits at {values['c7_in']} V, not {vcm} V")
+
+    # every pin high at code 7, low at code 0
+    for bit in ("code2", "code1", "code0"):
+        if values[f"c7_{bit}"] < 0.9 * vdd or values[f"c0_{bit}"] > 0.1 * vdd:
+            raise RunError(f"{log}: pin {bit} does not follow the code")
+
+
+# ------------------------------------------------------------------------------
+# Margins
+# ------------------------------------------------------------------------------
+
+def margins(v):
+    tail_vdsat = max(v[f"c7_vdsat_{unit}"] for unit in DAC_UNITS)
+    m1_side = v["c7_outn"] - v["c7_tail"] - v["c7_vdsat_m1"]
+    m2_side = v["c7_outp"] - v["c7_tail"] - v["c7_vdsat_m2"]
+    ib2n    = v["c0_vdd"] - v["c0_outn"] - abs(v["c0_vdsat_ib2n"])
+    ib2p    = v["c0_vdd"] - v["c0_outp"] - abs(v["c0_vdsat_ib2p"])
+    gds_m   = (v["c7_gds_m1"] + v["c7_gds_ib2n"]) / v["c7_gm_m3"]
+    gds_p   = (v["c7_gds_m2"] + v["c7_gds_ib2p"]) / v["c7_gm_m4"]
+    return {
+        "tail":    1e3 * (v["c7_tail"] - tail_vdsat),
+        "s9":      1e3 * (v["c7_src9"] - v["c7_vdsat_ib4"]),
+        "m1":      1e3 * min(m1_side, m2_side),
+        "m9":      1e3 * (v["c7_follow"] - v["c7_src9"] - v["c7_vdsat_m9"]),
+        "ib2":     1e3 * min(ib2n, ib2p),
+        "otatail": 1e3 * (v["c7_otatail"] - v["c7_vdsat_xtail"]),
+        "gm1/gm3": v["c7_gm_m1"] / v["c7_gm_m3"],
+        "gds/gm":  max(gds_m, gds_p),
+        "itail7":  1e6 * (abs(v["c7_id_m1"]) + abs(v["c7_id_m2"])),
+        "itail0":  1e6 * (abs(v["c0_id_m1"]) + abs(v["c0_id_m2"])),
+        "i(ib2)":  1e6 * abs(v["c7_id_ib2n"]),
+        "idd":     1e6 * v["c7_isupply"],
+    }
+
+
+# ------------------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------------------
+
+COLUMNS = (
+    ("corner",  "",   None),
+    ("vcm",     "V",  "{:.1f}"),
+    ("tail",    "mV", "{:.0f}"),
+    ("s9",      "mV", "{:.0f}"),
+    ("m1",      "mV", "{:.0f}"),
+    ("m9",      "mV", "{:.0f}"),
+    ("ib2",     "mV", "{:.0f}"),
+    ("otatail", "mV", "{:.0f}"),
+    ("gm1/gm3", "",   "{:.2f}"),
+    ("gds/gm",  "",   "{:.3f}"),
+    ("itail7",  "uA", "{:.1f}"),
+    ("itail0",  "uA", "{:.1f}"),
+    ("i(ib2)",  "uA", "{:.1f}"),
+    ("idd",     "uA", "{:.1f}"),
+    ("under",   "",   None),
+)
+
+
+def record(rows):
+    table = [[name for name, _, _ in COLUMNS],
+             [unit for _, unit, _ in COLUMNS]]
+    table[1][-1] = "50 mV"
+    for corner, vcm, figures in rows:
+        low = [name for name in MARGINS if figures[name] < SPARE_MV]
+        cells = [corner, COLUMNS[1][2].format(vcm)]
+        cells += [form.format(figures[name]) for name, _, form in COLUMNS[2:-1]]
+        cells.append(",".join(low) if low else "none")
+        table.append(cells)
+
+    widths = [max(len(row[i]) for row in table) for i in range(len(COLUMNS))]
+    lines = [
+        "# generated by scripts/headroom.py (make headroom); do not edit",
+        "# Margins are the available voltage less the vdsat of the named "
+        "device, in mV, from the schematic with estimated wire loads; each "
+        "needs 50 mV of spare. All at code 7 except ib2 and itail0 at code 0; "
+        "gds/gm is gds of M1 or M2 plus gds of IB2 over gm of the M3 or M4 "
+        "diode on the same output, the larger side.",
+        "",
+    ]
+    for row in table:
+        text = "  ".join(cell.ljust(width) if i == 0 else cell.rjust(width)
+                         for i, (cell, width) in enumerate(zip(row, widths)))
+        lines.append(text.rstrip())
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    start = time.monotonic()
+    if RECORD.exists():
+        RECORD.unlink()
+
+    with open(LIMITS, "rb") as handle:
+        corners = tomllib.load(handle)["corner"]
+    bench_text = BENCH.read_text()
+
+    jobs = []
+    try:
+        for corner in corners:
+            for vcm in VCM_ENDS:
+                folder = BUILD / f"{corner['name']}_vcm{vcm:.1f}"
+                folder.mkdir(parents=True, exist_ok=True)
+                (folder / ".spiceinit").write_text(SPICEINIT)
+                (folder / "run.sp").write_text(deck(bench_text, corner, vcm))
+                jobs.append((corner, vcm, folder))
+    except RunError as error:
+        print(f"headroom: {error}", file=sys.stderr)
+        return 1
+
+    failures = []
+    rows = []
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(run, job) for job in jobs]
+        for (corner, vcm, _), future in zip(jobs, futures):
+            try:
+                rows.append((corner["name"], vcm, margins(future.result())))
+            except (RunError, ZeroDivisionError) as error:
+                failures.append(f"{corner['name']} vcm {vcm:.1f}: {error}")
+
+    if failures:
+        for failure in failures:
+            print("headroom: " + failure, file=sys.stderr)
+        return 1
+
+    RECORD.parent.mkdir(parents=True, exist_ok=True)
+    RECORD.write_text(record(rows))
+    print(RECORD.read_text(), end="")
+    print(f"headroom: {len(jobs)} runs in {time.monotonic() - start:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
