@@ -17,9 +17,10 @@ iref    vdd    iref  pwl(0 0 2u 0 2.01u 10u)
 * ------------------------------------------------------------------------------
 * Code pins
 * ------------------------------------------------------------------------------
-vcode2  drive2 0     pwl(0 0 1u {vdd})
-vcode1  drive1 0     pwl(0 0 1u {vdd})
-vcode0  drive0 0     pwl(0 0 1u {vdd})
+* top code, set with 1 ns edges once the supply is up
+vcode2  drive2 0     pwl(0 0 1u 0 1.001u {vdd})
+vcode1  drive1 0     pwl(0 0 1u 0 1.001u {vdd})
+vcode0  drive0 0     pwl(0 0 1u 0 1.001u {vdd})
 rcode2  drive2 code2 1k
 rcode1  drive1 code1 1k
 rcode0  drive0 code0 1k

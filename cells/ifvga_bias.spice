@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------------------
 xref    IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5     l=1   ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpbsink PB   IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5     l=1   ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 10 uA, so IB2 (40/0.5) runs 15.8 times and IB3 (19/0.5) 7.5 times this unit
+* 10 uA unit of IB2, IB3 and IBD, 2.5 um wide to keep the bias branches small
 xpb     PB   PB   VDD VDD sky130_fd_pr__pfet_01v8 w=2.532 l=0.5 ad=0.73 as=0.73 pd=6.12  ps=6.12
 
 * ------------------------------------------------------------------------------

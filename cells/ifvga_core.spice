@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------------------
-* 88 uA a side at code 7 in weak to moderate inversion (gm about 1.7 mS). L of
+* 87 uA a side at code 7 in weak to moderate inversion (gm about 1.7 mS). L of
 * 0.25 um rather than minimum keeps gds near 2% of gm, W of 40 um keeps Cin low.
 xm1 OUTN IN   TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xm2 OUTP IDLE TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -15,31 +15,32 @@ xm2 OUTP IDLE TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 ad=11.6 as=11.6 p
 * ------------------------------------------------------------------------------
 * Folded diode loads
 * ------------------------------------------------------------------------------
-* 133 uA at code 7 and 214 uA at code 0. W L of 4 um2 holds the gm3/gm4
-* mismatch that the loop does not null.
+* IB2 less the pair current, 86 uA at code 7 for a gm3 of 0.38 mS at tt. W L
+* of 4 um2 holds the gm3/gm4 mismatch that the loop does not null.
 xm3 OUTN OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm4 OUTP OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------
 * Load current sources IB2
 * ------------------------------------------------------------------------------
-* 221 uA each, 22.1 times the PB diode. The load current sets gm3 and with it
-* the output pole, which needs 56 um at the slow hot corner with the estimated
-* wiring. L of 0.5 um holds IB2/ITAIL over supply.
+* 173 uA each at tt. The 2.5 um PB diode sits in a narrower model bin, so the
+* width ratio of 22 gives about 17 times its current. The load current sets
+* gm3 and with it the output pole, which needs 56 um at ss_hot with the
+* estimated wiring. L of 0.5 um holds IB2/ITAIL over supply.
 xib2n OUTN PB VDD VDD sky130_fd_pr__pfet_01v8 w=56 l=0.5 ad=16.24 as=16.24 pd=112.58 ps=112.58
 xib2p OUTP PB VDD VDD sky130_fd_pr__pfet_01v8 w=56 l=0.5 ad=16.24 as=16.24 pd=112.58 ps=112.58
 
 * ------------------------------------------------------------------------------
 * Inverting follower
 * ------------------------------------------------------------------------------
-* 17 uA at a little under the pair's current density, so its source sits just
-* above VTAIL and gm9 matches gm10 at ss_cold.
+* 16 uA at a little under the pair's current density, so its source sits just
+* above VTAIL, and gm9 (0.34 mS at tt) stays at or above gm10.
 xm9  FOLLOW IN     SRC9 VSS sky130_fd_pr__nfet_01v8_lvt w=10.5 l=0.25 ad=3.04 as=3.04 pd=21.58 ps=21.58
-* 58 uA, gm10 about 0.33 mS to match gm9
+* IB3 less I9, 44 uA for a gm10 of 0.30 mS at tt
 xm10 FOLLOW FOLLOW VSS  VSS sky130_fd_pr__nfet_01v8 w=4.5 l=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
-* IB3, 75 uA from PB
+* IB3, 60 uA from PB
 xib3 FOLLOW PB     VDD  VDD sky130_fd_pr__pfet_01v8 w=19 l=0.5 ad=5.51 as=5.51 pd=38.58 ps=38.58
-* IB4, 17 uA from the 10/1 NB diode, under 0.1 V of saturation voltage for the
+* IB4, 16 uA from the 10/1 NB diode, under 0.1 V of saturation voltage for the
 * low S9 at ss_cold
 xib4 SRC9   NB     VSS  VSS sky130_fd_pr__nfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58
 

@@ -10,7 +10,7 @@
 
 .subckt ifvga_dac_switch VDD VSS CODE BIAS GATE
 
-* weak pull-down, 15 um long so a driven pin loses about 1 uA. At 20 um the
+* weak pull-down, 15 um long so a driven pin loses about 4 uA. At 20 um the
 * device sits on the model bin edge and the operating point fails with the pin low.
 xpulldown  CODE    VDD     VSS     VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 

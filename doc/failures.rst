@@ -12,7 +12,7 @@ The first noise run at tt gave 22.3 nV/rtHz at 50 MHz against the stretch limit 
 2. Operating point lost at the slow corners
 ===========================================
 
-At ss_cold and ss_hot the ``codes`` bench lost every code below 7 and the ``tran`` bench could not start, with gmin and source stepping both failing. The DAC alone reproduced it, and removing devices one at a time pointed to the weak pull-down on each code pin (nfet_01v8, W 0.42 um, L 20 um). With the pin driven low the device has no voltage across it, and at L near 20 um the model returns NaN there. The pull-down is now 15 um long. The non-overlap latch of each bit switch was replaced at the same time by plain gates on the code and a delayed copy of it, which keeps break-before-make switching and leaves a single operating point.
+At ss_cold and ss_hot the ``codes`` bench lost every code below 7 and the ``tran`` bench could not start, with gmin and source stepping both failing. The DAC alone reproduced it, and removing devices one at a time pointed to the weak pull-down on each code pin (nfet_01v8, W 0.42 um, L 20 um). With the pin driven low the device has no voltage across it, and at L near 20 um the model returns NaN there. The pull-down is now 15 um long. The non-overlap latch of each bit switch was replaced at the same time by plain gates on the code and a delayed copy of it, which keeps break-before-make switching and leaves a single operating point. A transient of one bit switch with 1 ns code edges through 1 kohm, run at tt, ff_cold and ss_hot, showed the two enables crossing half-supply 60 ps to 600 ps apart on both edges, with the enable that turns off always first.
 
 3. False phase imbalance near 180 degrees
 =========================================
@@ -32,9 +32,9 @@ The mismatch rows gave up to 0.81 dB of amplitude imbalance at ss_cold, with ten
 6. Follower sink short of its 50 mV spare
 =========================================
 
-The first ``make headroom`` record gave 30 mV between M9's source and IB4's saturation voltage at ss_cold with VCM 0.8 V, and 43 mV at ss_hot. The NB diode was doubled to W/L of 10, so IB4 (now 17/1) runs at a lower overdrive for the same 17 uA, and M9 was widened from 7.73 um to 10.5 um, so its source sits a little above the tail. The margin is now 57 mV.
+The first ``make headroom`` record gave 30 mV between M9's source and IB4's saturation voltage at ss_cold with VCM 0.8 V, and 43 mV at ss_hot. The NB diode was doubled to W/L of 10, so IB4 (now 17/1) runs at a lower overdrive for the same 17 uA, and M9 was widened from 7.73 um to 10.5 um, so its source sits a little above the tail. The margin is now 69 mV.
 
 7. Output conductance budget not met
 ====================================
 
-The architecture budgets gds of M2 plus IB2 under 5% of gm3. The headroom record gives 11% to 18%, and gm1/gm3 falls to 4.10 at ss_cold with VCM 0.8 V against a target of 4.2. The gain rows hold at every corner (16.7 dB worst against 15 dB), so the budget miss is left open. Longer IB2 devices would reduce it at the cost of output capacitance, which the upper edge cannot spare.
+The architecture budgets gds of M2 plus IB2 under 5% of gm3. The headroom record gives 11% to 18%, and gm1/gm3 falls to 4.08 at ss_cold with VCM 0.8 V against a target of 4.2. The gain rows hold at every corner (16.7 dB worst against 15 dB), so the budget miss is left open. Longer IB2 devices would reduce it at the cost of output capacitance, which the upper edge cannot spare.

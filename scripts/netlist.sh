@@ -27,7 +27,7 @@ mkdir -p "$dir"
 # name stops the build.
 cat > "$dir/parse.sp" <<DECK
 IF VGA netlist parse check
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib ${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $(basename "$out").tmp
 vsupply vdd 0 1.8
 iref vdd iref 10u
