@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from measure.compression import main
+from tables import write_table
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -46,16 +47,6 @@ def transient(sign=1.0, cubic=CUBIC, glitch=0.0):
         "voutp": 0.9 + y / 2,
         "voutn": 0.9 - y / 2,
     }
-
-
-def write_table(path, columns):
-    """Table in the wrdata layout with a header line."""
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" " + " ".join(f"{name:<15s}" for name in names)]
-    lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def arguments(table, steps=len(AMPLITUDES), settle=SETTLE):

@@ -11,6 +11,7 @@ import pytest
 
 from measure import BrokenInput
 from measure.loopgain import NoFigure, main, phase_margin
+from tables import write_table
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -44,16 +45,6 @@ def exact_crossover(t0, poles, zeros=()):
     fu = 10 ** low
     phase = sum(np.arctan(fu / zero) for zero in zeros) - sum(np.arctan(fu / pole) for pole in poles)
     return fu, 180 + np.degrees(phase)
-
-
-def write_table(path, columns):
-    """Table in the wrdata layout with a header line."""
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" " + " ".join(f"{name:<15s}" for name in names)]
-    lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def figures_of(output):

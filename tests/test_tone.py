@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from measure.tone import idle_drift_mv, main, tone_gain
+from tables import write_table
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -44,16 +45,6 @@ def transient(gain=2.0, delay=0.0, jitter=0.0, idle=None):
 
 def measured(columns, start=START):
     return tone_gain(columns["time"], columns["vin"], columns["voutp"] - columns["voutn"], FREQUENCY, start)
-
-
-def write_table(path, columns):
-    """Table in the wrdata layout with a header line."""
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" " + " ".join(f"{name:<15s}" for name in names)]
-    lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def arguments(table, start=START, window=WINDOW):
