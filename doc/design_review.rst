@@ -2,7 +2,7 @@
 IF VGA design review table
 ==========================
 
-The plan of the amplifier was read against the specification by readers who had no part in it, before design work started, and a second reading raised one more case. Each finding is kept below with the failing case, its severity, the fix taken, and the run or test that covers it. The figures quoted come from the schematic with estimated wire loads.
+The plan of the amplifier was read against the specification by readers who had no part in it, before design work started, and a second reading raised one more case. Each finding is kept below with the failing case, its severity, the fix taken, and the run or test that covers it. The figures quoted come from the schematic with estimated wire loads, made by the runs ``make signoff`` and ``make headroom`` that each row names.
 
 1. Findings
 ===========
