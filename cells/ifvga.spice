@@ -12,4 +12,15 @@ xcore VDD VSS IN IDLE TAIL OUTP OUTN FOLLOW PB NB        ifvga_core
 xloop VDD VSS OUTP OUTN IDLE FOLLOW NB                   ifvga_loop
 xdac  VDD VSS CODE2 CODE1 CODE0 TAIL IBD                 ifvga_dac
 xbias VDD VSS IREF NB PB IBD                             ifvga_bias
+
+* ------------------------------------------------------------------------------
+* Wire loads (estimate)
+* ------------------------------------------------------------------------------
+* Routing that the core is expected to add, until its extraction stands in
+cw_outp   OUTP   VSS 60f
+cw_outn   OUTN   VSS 60f
+cw_follow FOLLOW VSS 40f
+cw_in     IN     VSS 15f
+cw_idle   IDLE   VSS 10f
+cw_tail   TAIL   VSS 15f
 .ends ifvga

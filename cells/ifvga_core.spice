@@ -58,18 +58,4 @@ xc2j  SRC9 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2k  SRC9 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2l  SRC9 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* ------------------------------------------------------------------------------
-* Wire loads (estimate)
-* ------------------------------------------------------------------------------
-* Dropped once the core is drawn and extracted. The output and FOLLOW figures
-* are the routing that the drawn core is expected to add, so the schematic is
-* judged with it.
-cw_outp   OUTP   VSS 60f
-cw_outn   OUTN   VSS 60f
-cw_follow FOLLOW VSS 40f
-cw_in     IN     VSS 15f
-cw_idle   IDLE   VSS 10f
-cw_tail   TAIL   VSS 15f
-cw_src9   SRC9   VSS 40f
-
 .ends ifvga_core
