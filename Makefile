@@ -3,6 +3,7 @@
 # ==============================================================================
 
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/ifvga.toml
 BENCH   ?= tran
@@ -10,7 +11,7 @@ CORNER  ?= tt
 
 CELLS   := cells/ifvga_core.spice cells/ifvga_loop.spice cells/ifvga_dac.spice cells/ifvga_bias.spice
 
-.PHONY: all netlists bench function headroom blocks test signoff check clean
+.PHONY: all netlists layout bench function headroom crossings mismatch blocks test signoff check clean
 
 all: netlists
 
@@ -26,6 +27,16 @@ build/netlist/ifvga.spice: cells/ifvga.spice $(CELLS) scripts/netlist.sh
 	sh scripts/netlist.sh $@
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# The drawn core, written by its klayout.db script into build/gds
+
+layout: build/gds/ifvga_core.gds
+
+build/gds/ifvga_core.gds: layout/ifvga_core.py
+	$(PYTHON_EXE) layout/ifvga_core.py $@
+
+# ------------------------------------------------------------------------------
 # Design runs
 # ------------------------------------------------------------------------------
 
@@ -37,6 +48,12 @@ function:
 
 headroom:
 	$(PYTHON) scripts/headroom.py
+
+crossings:
+	$(PYTHON) scripts/crossings.py
+
+mismatch:
+	$(PYTHON) scripts/mismatch.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -53,7 +70,7 @@ signoff:
 	  tail -n 1 build/signoff.$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; exit $$status
 
-check: test signoff
+check: test layout signoff
 
 clean:
 	rm -rf build

@@ -3,14 +3,14 @@ IF VGA small-signal response, top code
 * ac.sp : gain, upper edge, imbalance and input impedance
 * ==============================================================================
 
-.param vdd=1.8 vcm=0.9
+.param vdd=1.8 vcm=0.9 iref=10u
 .include ../cells/ifvga.spice
 
 * ------------------------------------------------------------------------------
 * Supply, reference and code pins
 * ------------------------------------------------------------------------------
 vsupply vdd   0     {vdd}
-iref    vdd   iref  10u
+iref    vdd   iref  {iref}
 vcode2  drive2 0    {vdd}
 vcode1  drive1 0    {vdd}
 vcode0  drive0 0    {vdd}
@@ -32,6 +32,12 @@ xdut vdd 0 in outp outn code2 code1 code0 iref ifvga
 .control
 set noaskquit
 save v(outp) v(outn) v(in) i(vzin)
+
+* output offset, untrimmed
+op
+let offset_mv = 1e3 * (v(outp) - v(outn))
+echo "offset_mv = $&offset_mv"
+
 ac dec 50 100k 2G
 
 * gain and upper edge

@@ -3,14 +3,14 @@ IF VGA gain law over the eight codes
 * codes.sp : gain at 50 MHz for codes 0 to 7
 * ==============================================================================
 
-.param vdd=1.8 vcm=0.9 code=7
+.param vdd=1.8 vcm=0.9 iref=10u code=7
 .include ../cells/ifvga.spice
 
 * ------------------------------------------------------------------------------
 * Supply, reference and code pins
 * ------------------------------------------------------------------------------
 vsupply vdd    0     {vdd}
-iref    vdd    iref  10u
+iref    vdd    iref  {iref}
 vcode2  drive2 0     {vdd * floor(code / 4)}
 vcode1  drive1 0     {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 vcode0  drive0 0     {vdd * (code - 2 * floor(code / 2))}

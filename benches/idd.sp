@@ -3,14 +3,14 @@ IF VGA supply current over the eight codes
 * idd.sp : supply current at each code from a transient
 * ==============================================================================
 
-.param vdd=1.8 vcm=0.9
+.param vdd=1.8 vcm=0.9 iref=10u
 .include ../cells/ifvga.spice
 
 * ------------------------------------------------------------------------------
 * Supply ramp and reference
 * ------------------------------------------------------------------------------
 vsupply vdd    0     pwl(0 0 1u {vdd})
-iref    vdd    iref  pwl(0 0 1u 10u)
+iref    vdd    iref  pwl(0 0 1u {iref})
 
 * ------------------------------------------------------------------------------
 * Code pins

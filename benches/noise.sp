@@ -3,14 +3,14 @@ IF VGA input-referred noise, top code
 * noise.sp : input-referred noise density at 50 MHz
 * ==============================================================================
 
-.param vdd=1.8 vcm=0.9
+.param vdd=1.8 vcm=0.9 iref=10u
 .include ../cells/ifvga.spice
 
 * ------------------------------------------------------------------------------
 * Supply, reference and code pins
 * ------------------------------------------------------------------------------
 vsupply vdd    0     {vdd}
-iref    vdd    iref  10u
+iref    vdd    iref  {iref}
 vcode2  drive2 0     {vdd}
 vcode1  drive1 0     {vdd}
 vcode0  drive0 0     {vdd}

@@ -3,7 +3,7 @@ IF VGA power-up and 50 MHz tone, top code
 * tran.sp : start-up from a supply ramp, then tone gain
 * ==============================================================================
 
-.param vdd=1.8 vcm=0.9
+.param vdd=1.8 vcm=0.9 iref=10u
 .include ../cells/ifvga.spice
 
 * ------------------------------------------------------------------------------
@@ -12,7 +12,7 @@ IF VGA power-up and 50 MHz tone, top code
 * The reference comes on 1 us after the supply is up, so the loop starts from
 * an unbiased circuit.
 vsupply vdd    0     pwl(0 0 1u {vdd})
-iref    vdd    iref  pwl(0 0 2u 0 2.01u 10u)
+iref    vdd    iref  pwl(0 0 2u 0 2.01u {iref})
 
 * ------------------------------------------------------------------------------
 * Code pins
