@@ -7,42 +7,44 @@
 * ------------------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------------------
-* 87 uA a side at code 7 in weak to moderate inversion (gm about 1.7 mS). L of
-* 0.25 um rather than minimum keeps gds near 2% of gm, W of 40 um keeps Cin low.
-xm1 OUTN IN   TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm2 OUTP IDLE TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 94 uA a side at code 7 in weak to moderate inversion. L of 0.25 um rather
+* than minimum keeps gds near 2% of gm, W of 40 um keeps Cin low. Eight 5 um
+* fingers each, interdigitated with shared drains.
+xm1 OUTN IN   TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 ad=5.8 as=7.25 pd=42.3 ps=52.9
+xm2 OUTP IDLE TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 ad=5.8 as=7.25 pd=42.3 ps=52.9
 
 * ------------------------------------------------------------------------------
 * Folded diode loads
 * ------------------------------------------------------------------------------
-* IB2 less the pair current, 86 uA at code 7 for a gm3 of 0.38 mS at tt. W L
-* of 4 um2 holds the gm3/gm4 mismatch that the loop does not null.
-xm3 OUTN OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4 OUTP OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* IB2 less the pair current, 109 uA at code 7 at tt. W L of 4 um2 holds the
+* gm3/gm4 mismatch that the loop does not null.
+xm3 OUTN OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xm4 OUTP OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * ------------------------------------------------------------------------------
 * Load current sources IB2
 * ------------------------------------------------------------------------------
-* 173 uA each at tt. The 2.5 um PB diode sits in a narrower model bin, so the
-* width ratio of 22 gives about 17 times its current. The load current sets
-* gm3 and with it the output pole, which needs 56 um at ss_hot with the
-* estimated wiring. L of 0.5 um holds IB2/ITAIL over supply.
-xib2n OUTN PB VDD VDD sky130_fd_pr__pfet_01v8 w=56 l=0.5 ad=16.24 as=16.24 pd=112.58 ps=112.58
-xib2p OUTP PB VDD VDD sky130_fd_pr__pfet_01v8 w=56 l=0.5 ad=16.24 as=16.24 pd=112.58 ps=112.58
+* 203 uA each at tt. The 2.5 um PB diode sits in a narrower model bin, so the
+* width ratio of 26 gives about 20 times its current. The load current sets
+* gm3 and with it the output pole, which needs 66 um for 170 MHz at ss_hot
+* with the estimated wiring. L of 0.5 um holds IB2/ITAIL over supply.
+xib2n OUTN PB VDD VDD sky130_fd_pr__pfet_01v8 w=66 l=0.5 ad=9.57 as=12 pd=68.3 ps=85.3
+xib2p OUTP PB VDD VDD sky130_fd_pr__pfet_01v8 w=66 l=0.5 ad=9.57 as=12 pd=68.3 ps=85.3
 
 * ------------------------------------------------------------------------------
 * Inverting follower
 * ------------------------------------------------------------------------------
 * 16 uA at a little under the pair's current density, so its source sits just
 * above VTAIL, and gm9 (0.34 mS at tt) stays at or above gm10.
-xm9  FOLLOW IN     SRC9 VSS sky130_fd_pr__nfet_01v8_lvt w=10.5 l=0.25 ad=3.04 as=3.04 pd=21.58 ps=21.58
-* IB3 less I9, 44 uA for a gm10 of 0.30 mS at tt
-xm10 FOLLOW FOLLOW VSS  VSS sky130_fd_pr__nfet_01v8 w=4.5 l=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xm9  FOLLOW IN     SRC9 VSS sky130_fd_pr__nfet_01v8_lvt w=10.5 l=0.25 ad=1.52 as=3.04 pd=11.1 ps=22.2
+* IB3 less I9, 44 uA. L of 0.5 um halves the gate load on FOLLOW against
+* 1 um at the same gm10, which moves the follower pole up.
+xm10 FOLLOW FOLLOW VSS  VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.5 ad=0.326 as=0.65 pd=2.83 ps=5.66
 * IB3, 60 uA from PB
-xib3 FOLLOW PB     VDD  VDD sky130_fd_pr__pfet_01v8 w=19 l=0.5 ad=5.51 as=5.51 pd=38.58 ps=38.58
+xib3 FOLLOW PB     VDD  VDD sky130_fd_pr__pfet_01v8 w=19 l=0.5 ad=2.75 as=4.13 pd=20.2 ps=30.2
 * IB4, 16 uA from the 10/1 NB diode, under 0.1 V of saturation voltage for the
 * low S9 at ss_cold
-xib4 SRC9   NB     VSS  VSS sky130_fd_pr__nfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xib4 SRC9   NB     VSS  VSS sky130_fd_pr__nfet_01v8 w=17 l=1 ad=2.46 as=4.93 pd=17.6 ps=35.2
 
 * C2, 21.6 pF in twelve 30 x 30 um MIM units, grounds M9's source above fc
 xc2a  SRC9 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

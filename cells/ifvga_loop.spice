@@ -7,35 +7,42 @@
 * ------------------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------------------
-* About 0.2 uA a side in moderate inversion for a Gm near 3 uS. W/L of 1/8
-* raises VGS, so the tail node sits low enough to keep the diode-side device
-* saturated at ss_cold. OUTP drives the mirror-diode side, so IDLE rises when
-* OUTP is above OUTN.
-xinp  diode OUTP otatail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinn  IDLE  OUTN otatail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* About 0.28 uA a side in moderate inversion for a Gm near 3 uS. The
+* standard-VT device at W/L of 1/8 takes the largest VGS of the kit's 1.8 V
+* NMOS, so the tail node stays low when the output common mode rises to 1.3 V
+* at code 0, and the IDLE-side device keeps 100 mV beyond saturation at
+* ss_hot. OUTP drives the mirror-diode side, so IDLE rises when OUTP is
+* above OUTN.
+xinp  diode OUTP otatail VSS sky130_fd_pr__nfet_01v8     w=1   l=8   ad=0.29  as=0.29  pd=2.58 ps=2.58
+xinn  IDLE  OUTN otatail VSS sky130_fd_pr__nfet_01v8     w=1   l=8   ad=0.29  as=0.29  pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * PMOS mirror
 * ------------------------------------------------------------------------------
-* W/L of 2 keeps the diode near weak inversion. At ss_cold a 1/4 diode took
-* 1.2 V of VSG and pushed the input device on its side out of saturation.
-* 18 um2 each holds the mirror's share of the OTA offset, which the loop
-* leaves on the outputs.
-xmirp diode diode VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmirn IDLE  diode VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Low-VT and in strong inversion, so the diode sits 0.6 to 0.9 V below VDD at
+* every corner. A standard-VT diode took 1.15 V of VSG at ss_cold and left the
+* diode-side input device 43 mV at code 0, and a wide low-VT diode sat only
+* 0.3 V down at ff_hot, where the unequal drain voltages of the two sides
+* left 10 mV of systematic offset. With the diode near IDLE's level the
+* offset stays under 4 mV.
+xmirp diode diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1   l=8   ad=0.29  as=0.29  pd=2.58 ps=2.58
+xmirn IDLE  diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1   l=8   ad=0.29  as=0.29  pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Tail
 * ------------------------------------------------------------------------------
-* W/L of 0.4 copies 0.4 uA from the 10/1 NB diode. The long channel keeps the
-* tail current steady while the tail node sits near 0.3 V.
-xtail otatail NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W/L of 0.6 copies about 0.55 uA from the 10/1 NB diode. The long channel
+* keeps the tail current steady while the tail node sits near 0.25 V.
+xtail otatail NB    VSS     VSS sky130_fd_pr__nfet_01v8     w=1.5 l=2.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * ------------------------------------------------------------------------------
 * C1
 * ------------------------------------------------------------------------------
-* 3 pF, bottom plate on FOLLOW so its substrate load falls on the low-impedance side
-xc1   IDLE FOLLOW sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+* 1.5 pF, so the loop's unity-gain frequency stays above 100 kHz at code 0,
+* where A1 is lowest, and IDLE settles within a few microseconds of a code
+* step. Bottom plate on FOLLOW, so its substrate load falls on the
+* low-impedance side.
+xc1   IDLE FOLLOW sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
 * ------------------------------------------------------------------------------
 * Wire loads (estimate)

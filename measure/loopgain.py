@@ -5,6 +5,7 @@
 import argparse
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -76,24 +77,45 @@ def phase_margin(frequency, real, imag):
 # Command line
 # ------------------------------------------------------------------------------
 
+def label_of(table):
+    """Name of a table's case, from its file name after 'loop_gain_'."""
+    stem = Path(table).stem
+    return stem[len("loop_gain_"):] if stem.startswith("loop_gain_") else stem
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.loopgain",
-                                     description="Phase margin of the bias loop.")
-    parser.add_argument("table", help="wrdata table with columns frequency, tre, tim")
+                                     description="Phase margin of the bias loop, the worst of its cases.")
+    parser.add_argument("tables", nargs="+", help="wrdata tables with columns frequency, tre, tim")
     args = parser.parse_args(argv)
 
-    try:
-        figures = phase_margin(*read_table(args.table, ["frequency", "tre", "tim"]))
-    except BrokenInput as error:
-        print(f"loopgain: {error}", file=sys.stderr)
+    labels = [label_of(table) for table in args.tables]
+    if len(set(labels)) != len(labels):
+        print(f"loopgain: two tables share a case name in {', '.join(labels)}", file=sys.stderr)
         return 1
-    except NoFigure as reason:
-        print(f"no phase margin: {reason}")
-        return 0
 
-    print(f"pm_deg = {figures.pm_deg:.6g}")
-    print(f"fu_hz = {figures.fu_hz:.6g}")
-    print(f"t0 = {figures.t0:.6g}")
+    # Every case must give a margin
+    # One reversed or unsettled case voids the figure, so no margin is printed at all.
+    cases = []
+    for label, table in zip(labels, args.tables):
+        try:
+            cases.append((label, phase_margin(*read_table(table, ["frequency", "tre", "tim"]))))
+        except BrokenInput as error:
+            print(f"loopgain: {error}", file=sys.stderr)
+            return 1
+        except NoFigure as reason:
+            prefix = f"{label}: " if len(args.tables) > 1 else ""
+            print(f"no phase margin: {prefix}{reason}")
+            return 0
+
+    if len(cases) > 1:
+        for label, figures in cases:
+            print(f"pm_deg_{label} = {figures.pm_deg:.6g}")
+            print(f"fu_hz_{label} = {figures.fu_hz:.6g}")
+    worst = min((figures for _, figures in cases), key=lambda figures: figures.pm_deg)
+    print(f"pm_deg = {worst.pm_deg:.6g}")
+    print(f"fu_hz = {worst.fu_hz:.6g}")
+    print(f"t0 = {worst.t0:.6g}")
     return 0
 
 

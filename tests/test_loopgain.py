@@ -183,3 +183,52 @@ def test_broken_arrays():
         phase_margin([1.0, 10.0, 10.0], [100.0, 10.0, 0.1], [0.0, 0.0, 0.0])
     with pytest.raises(BrokenInput):
         phase_margin([0.0, 10.0, 100.0], [100.0, 10.0, 0.1], [0.0, 0.0, 0.0])
+
+
+# ------------------------------------------------------------------------------
+# Worst of several cases
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [("code0", "code7"), ("code7", "code0")])
+def test_worst_case_in_either_order(tmp_path, order):
+    loops = {"code0": LOOPS["two_pole_wide"], "code7": LOOPS["two_pole"]}
+    tables = []
+    for label in order:
+        loop = loop_gain(SWEEP, *loops[label])
+        tables.append(str(write_table(tmp_path / f"loop_gain_{label}.txt",
+                                      {"frequency": SWEEP, "tre": loop.real, "tim": loop.imag})))
+
+    result = subprocess.run([sys.executable, "-m", "measure.loopgain", *tables],
+                            cwd=ROOT, capture_output=True, text=True)
+
+    assert result.returncode == 0
+    figures = figures_of(result.stdout)
+    narrow = exact_crossover(*LOOPS["two_pole"])
+    wide = exact_crossover(*LOOPS["two_pole_wide"])
+    assert narrow[1] < wide[1] - 10
+    assert figures["pm_deg"] == pytest.approx(narrow[1], abs=0.5)
+    assert figures["fu_hz"] == pytest.approx(narrow[0], rel=0.01)
+    assert figures["pm_deg_code0"] == pytest.approx(wide[1], abs=0.5)
+    assert figures["pm_deg_code7"] == pytest.approx(narrow[1], abs=0.5)
+
+
+@pytest.mark.parametrize("reversed_label", ["code0", "code7"])
+def test_one_reversed_case_voids_the_margin(tmp_path, capsys, reversed_label):
+    tables = []
+    for label in ("code0", "code7"):
+        loop = loop_gain(SWEEP, *LOOPS["two_pole"])
+        if label == reversed_label:
+            loop = -loop
+        tables.append(str(write_table(tmp_path / f"loop_gain_{label}.txt",
+                                      {"frequency": SWEEP, "tre": loop.real, "tim": loop.imag})))
+
+    assert main(tables) == 0
+    output = capsys.readouterr().out
+    assert "pm_deg" not in output
+    assert f"no phase margin: {reversed_label}: " in output
+
+
+def test_missing_second_table_fails(tmp_path):
+    loop = loop_gain(SWEEP, *LOOPS["two_pole"])
+    first = write_table(tmp_path / "loop_gain_code0.txt", {"frequency": SWEEP, "tre": loop.real, "tim": loop.imag})
+    assert main([str(first), str(tmp_path / "loop_gain_code7.txt")]) == 1

@@ -1,0 +1,94 @@
+ifvga_core testbench
+* ==============================================================================
+* core.sp : pair gain, upper edge and saturation margins
+* ==============================================================================
+
+.param vdd=1.8 vcm=0.9 iref=10u
+.param itail0=14u itail7=175.7u
+.csparam itail0={itail0}
+.csparam itail7={itail7}
+.include ../../cells/ifvga_core.spice
+.include ../../cells/ifvga_bias.spice
+.include ../../cells/ifvga_loop.spice
+
+* ------------------------------------------------------------------------------
+* Supply, reference and tail
+* ------------------------------------------------------------------------------
+* The tail pin takes the DAC's nominal code 7 current, and code 0 for the
+* second operating point.
+vsupply vdd    0      {vdd}
+iref    vdd    iref   {iref}
+itail   tail   0      {itail7}
+
+* ------------------------------------------------------------------------------
+* Input from 50 ohm, idle gate
+* ------------------------------------------------------------------------------
+* IDLE is held at VCM through 10 Mohm and returned to VSS by a 3 pF MIM like
+* C1, which grounds it above 6 kHz.
+vin     source 0      dc {vcm} ac 1
+rsource source in     50
+vidle   hold   0      {vcm}
+ridle   hold   idle   10meg
+xc1     idle   0      sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+
+* ------------------------------------------------------------------------------
+* Loads
+* ------------------------------------------------------------------------------
+* The outputs see the bench load, the top cell's wiring estimate and the OTA
+* of a second loop block, whose own output and C1 sit on a held node.
+cloadp  outp   0      150f
+cloadn  outn   0      150f
+cwoutp  outp   0      60f
+cwoutn  outn   0      60f
+cwfol   follow 0      40f
+cwin    in     0      15f
+cwidle  idle   0      10f
+cwtail  tail   0      15f
+vota    otaout 0      {vcm}
+xota    vdd 0 outp outn otaout otaout nb                ifvga_loop
+xdiode  ibd    ibd    0     0     sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+xbias   vdd 0 iref nb pb ibd                            ifvga_bias
+xcore   vdd 0 in idle tail outp outn follow pb nb       ifvga_core
+
+.control
+set noaskquit
+set width=2000
+
+* ------------------------------------------------------------------------------
+* Operating points, codes 0 and 7
+* ------------------------------------------------------------------------------
+foreach code 0 7
+  let current = itail7
+  if $code = 0
+    let current = itail0
+  end
+  alter itail dc = $&current
+  op
+  let c{$code}_outp     = v(outp)
+  let c{$code}_outn     = v(outn)
+  let c{$code}_tail     = v(tail)
+  let c{$code}_follow   = v(follow)
+  print c{$code}_outp c{$code}_outn c{$code}_tail c{$code}_follow
+  echo "devices code$code"
+  show m : vds vdsat id gm gds
+  destroy all
+end
+
+* ------------------------------------------------------------------------------
+* Gain and upper edge, code 7
+* ------------------------------------------------------------------------------
+save v(outp) v(outn) v(follow) v(in)
+ac dec 50 100k 2G
+let vdiff = v(outp) - v(outn)
+meas ac gain_db find vdb(vdiff) at=50e6
+meas ac peak_db max vdb(vdiff) from=1e6 to=1e9
+let edge_db = peak_db - 3
+meas ac fh_hz when vdb(vdiff)=edge_db fall=last
+let fh_mhz = fh_hz / 1e6
+let follower = mag(v(follow) / v(in))
+meas ac follower_gain find follower at=50e6
+echo "fh_mhz = $&fh_mhz"
+.endc
+
+.end
