@@ -11,7 +11,7 @@ CORNER  ?= tt
 
 CELLS   := cells/ifvga_core.spice cells/ifvga_loop.spice cells/ifvga_dac.spice cells/ifvga_bias.spice
 
-.PHONY: all netlists layout bench function headroom crossings mismatch blocks test signoff check clean
+.PHONY: all netlists layout layout-png bench function headroom crossings mismatch blocks test signoff check clean
 
 all: netlists
 
@@ -35,6 +35,10 @@ layout: build/gds/ifvga_core.gds
 
 build/gds/ifvga_core.gds: layout/ifvga_core.py
 	$(PYTHON_EXE) layout/ifvga_core.py $@
+
+# Picture for the documents, made by hand and committed
+layout-png: build/gds/ifvga_core.gds
+	klayout -zz -rd gds=$< -rd png=doc/ifvga_core_layout.png -r layout/plot.py
 
 # ------------------------------------------------------------------------------
 # Design runs

@@ -10,16 +10,22 @@
 * ------------------------------------------------------------------------------
 * Wire loads between the blocks (estimate)
 * ------------------------------------------------------------------------------
-* Routing that the core is expected to add, until its extraction stands in.
+* Routing between the blocks, which is not drawn: about 150 um of metal 2 from
+* each output to the OTA and the pins, and short runs from FOLLOW to C1, from
+* TAIL to the DAC and from the loop to the M2 gate. The drawn core's own
+* wiring comes from its extraction. core_wiring = 1 adds the estimate that
+* stood for that wiring before the core was drawn, for runs of the schematic.
 * The loop bench wires the leaves itself and places this cell too.
 
+.param core_wiring = 0
+
 .subckt ifvga_wiring VSS IN IDLE TAIL OUTP OUTN FOLLOW
-cw_outp   OUTP   VSS 60f
-cw_outn   OUTN   VSS 60f
-cw_follow FOLLOW VSS 40f
-cw_in     IN     VSS 15f
+cw_outp   OUTP   VSS {20f + core_wiring * 40f}
+cw_outn   OUTN   VSS {20f + core_wiring * 40f}
+cw_follow FOLLOW VSS {10f + core_wiring * 30f}
+cw_in     IN     VSS {10f + core_wiring * 5f}
 cw_idle   IDLE   VSS 10f
-cw_tail   TAIL   VSS 15f
+cw_tail   TAIL   VSS {10f + core_wiring * 5f}
 .ends ifvga_wiring
 
 * ------------------------------------------------------------------------------

@@ -17,9 +17,9 @@ SIZES = {
     # row       width  fingers  length  drains
     "pair":   (  5.00,  8,       0.25,  "ABBABAAB"),
     "diodes": (  1.00,  4,       1.00,  "ABBA"),
-    "loads":  (  7.00,  8,       0.50,  "ABBABAAB"),
+    "loads":  (  8.25,  8,       0.50,  "ABBABAAB"),
     "m9":     (  5.25,  2,       0.25,  ""),
-    "m10":    (  2.25,  2,       1.00,  ""),
+    "m10":    (  1.125, 2,       0.50,  ""),
     "ib3":    (  4.75,  4,       0.50,  ""),
     "ib4":    (  4.25,  4,       1.00,  ""),
 }
@@ -94,8 +94,8 @@ def cuts(name, x1, y1, x2, y2):
     pitch = size + space
     columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
     rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
-    left = (x1 + x2 - (columns - 1) * pitch - size) / 2
-    bottom = (y1 + y2 - (rows - 1) * pitch - size) / 2
+    left = snap((x1 + x2 - (columns - 1) * pitch - size) / 2)
+    bottom = snap((y1 + y2 - (rows - 1) * pitch - size) / 2)
     for column in range(columns):
         for row in range(rows):
             x, y = left + column * pitch, bottom + row * pitch
@@ -150,7 +150,7 @@ def ring(x1, y1, x2, y2, well, columns=()):
 
 def strips_of(size, source, drain_a, drain_b=None):
     """Net of each source and drain strip, in order."""
-    width, fingers, length, order = size
+    fingers, order = size[1], size[3]
     if order:
         assert order.count("A") == order.count("B") == fingers // 2
         drains = [drain_a if device == "A" else drain_b for device in order]
@@ -162,6 +162,15 @@ def strips_of(size, source, drain_a, drain_b=None):
     return nets[:fingers + 1] if not order else nets
 
 
+def dummy_tie(diff_edge, sign, tap_edge):
+    """Dummy poly to the tap beside it; its contact keeps 0.235 um from pdiff too."""
+    near, far = diff_edge + sign * 0.24, diff_edge + sign * 0.41
+    rect("poly", diff_edge + sign * DUMMY_GAP, -0.135, far + sign * 0.08, 0.135)
+    rect("licon", near, -0.085, far, 0.085)
+    rect("npc", near - sign * 0.1, -0.185, far + sign * 0.1, 0.185)
+    rect("li", near - sign * 0.08, -0.085, tap_edge, 0.085)
+
+
 def mos_row(x0, size, nets, gates, buses, well, lvt=False):
     """One row of fingers centred on y = 0, from x0 rightwards.
 
@@ -169,57 +178,60 @@ def mos_row(x0, size, nets, gates, buses, well, lvt=False):
     or None, top conductor of the pad). Returns the strips' centres, the pads
     and the row's right end.
     """
-    width, fingers, length, order = size
+    width, length = size[0], size[2]
     count = len(gates)
     pitch = length + STRIP
-    half = width / 2
+    low = -math.floor(width / 2 / GRID + 1e-6) * GRID
+    high = low + width
     diff_left = x0 + PAD_ZONE + length + DUMMY_GAP
     diff_right = diff_left + (count + 1) * STRIP + count * length
     right = diff_right + DUMMY_GAP + length + PAD_ZONE
 
     # diffusion and implants
-    rect("diff", diff_left, -half, diff_right, half)
-    rect("psdm" if well else "nsdm", diff_left - IMPLANT, -half - IMPLANT, diff_right + IMPLANT, half + IMPLANT)
+    rect("diff", diff_left, low, diff_right, high)
+    rect("psdm" if well else "nsdm", diff_left - IMPLANT, low - IMPLANT, diff_right + IMPLANT, high + IMPLANT)
     if lvt:
-        rect("lvtn", diff_left - LVT_GROW, -half - LVT_GROW, diff_right + LVT_GROW, half + LVT_GROW)
+        rect("lvtn", diff_left - LVT_GROW, low - LVT_GROW, diff_right + LVT_GROW, high + LVT_GROW)
 
     # gates and dummies
-    bus_inner, bus_outer = half + BUS_GAP, half + BUS_GAP + BUS_POLY
+    edge = {"top": high, "bottom": -low}
     gate_left = [diff_left + STRIP + index * pitch for index in range(count)]
     for left, net in zip(gate_left, gates):
-        upper = bus_outer if buses.get("top", (None,))[0] == net else half + ENDCAP
-        lower = -bus_outer if buses.get("bottom", (None,))[0] == net else -half - ENDCAP
+        upper = high + (BUS_GAP + BUS_POLY if buses.get("top", (None,))[0] == net else ENDCAP)
+        lower = low - (BUS_GAP + BUS_POLY if buses.get("bottom", (None,))[0] == net else ENDCAP)
         rect("poly", left, lower, left + length, upper)
     for left in (diff_left - DUMMY_GAP - length, diff_right + DUMMY_GAP):
-        rect("poly", left, -half - ENDCAP, left + length, half + ENDCAP)
+        rect("poly", left, low - ENDCAP, left + length, high + ENDCAP)
+    dummy_tie(diff_left, -1, x0 - ROW_GAP - 0.1)
+    dummy_tie(diff_right, 1, right + ROW_GAP + 0.1)
 
     # gate buses
     pads = {}
     for side, (net, end, upper) in buses.items():
         sign = 1 if side == "top" else -1
-        used = [left for left, gate in zip(gate_left, gates) if gate == net]
-        start, stop = used[0], used[-1] + length
+        bus_inner, bus_outer = edge[side] + BUS_GAP, edge[side] + BUS_GAP + BUS_POLY
+        start, stop = gate_left[0], gate_left[-1] + length
         rect("poly", start, sign * bus_inner, stop, sign * bus_outer)
         centre = sign * (bus_inner + BUS_POLY / 2)
-        low, high = centre - 0.085, centre + 0.085
-        cuts("licon", start + 0.08, low, stop - 0.08, high)
-        rect("npc", start - 0.05, low - 0.1, stop + 0.05, high + 0.1)
+        under, over = centre - 0.085, centre + 0.085
+        cuts("licon", start + 0.08, under, stop - 0.08, over)
+        rect("npc", start - 0.05, under - 0.1, stop + 0.05, over + 0.1)
         reach = {"left": x0 + PAD_ZONE / 2, "right": right - PAD_ZONE / 2, None: None}[end]
         li_left = min(start, reach if reach is not None else start)
         li_right = max(stop, reach if reach is not None else stop)
-        rect("li", li_left, low, li_right, high)
+        rect("li", li_left, under, li_right, over)
         if reach is not None:
             stack(reach, centre, "li", upper)
             pads[side] = (reach, centre)
 
     # sources and drains
     centres = [diff_left + STRIP / 2 + index * pitch for index in range(count + 1)]
-    licon_low, licon_high = -half + 0.06, half - 0.06
+    licon_low, licon_high = low + 0.06, high - 0.06
     for x, net in zip(centres, nets):
         cuts("licon", x - 0.085, licon_low, x + 0.085, licon_high)
-        rect("li", x - 0.085, -half - 0.02, x + 0.085, half + 0.02)
-        cuts("mcon", x - 0.085, -half + 0.01, x + 0.085, half - 0.01)
-        bottom, top_end = -half - 0.05, half + 0.05
+        rect("li", x - 0.085, low - 0.02, x + 0.085, high + 0.02)
+        cuts("mcon", x - 0.085, low + 0.01, x + 0.085, high - 0.01)
+        bottom, top_end = low - 0.05, high + 0.05
         where = WHERE.get(net, "axis")
         if where == "up":
             top_end = TRUNK_Y + 0.16
@@ -268,8 +280,10 @@ def mim_unit(x, y):
 # One band of rows on a common axis: the loads in their own nwell, the NMOS
 # rows in one tap ring with tap columns between them, IB3 in a second nwell.
 # Drains of OUTN and FOLLOW rise to met2 trunks above the rows, those of OUTP
-# and SRC9 fall to trunks below, so OUTP is the mirror image of OUTN about the
-# axis. Sources meet on met2 along the axis. C2 sits above the band.
+# and SRC9 fall to trunks below. The OUTP trunk, its gate stub and its pads
+# mirror those of OUTN about the axis, and only the drain columns of the
+# interleaved rows differ. Sources meet on met2 along the axis. C2 sits above
+# the band.
 
 WHERE = {"OUTN": "up", "FOLLOW": "up", "OUTP": "down", "SRC9": "down"}
 
@@ -300,7 +314,7 @@ loads_ring = cursor
 cursor += TAP_WIDTH + ROW_GAP
 nets = strips_of(SIZES["loads"], "VDD", "OUTN", "OUTP")
 rows["loads"] = mos_row(cursor, SIZES["loads"], nets, ["PB"] * (len(nets) - 1),
-                        {"top": ("PB", "left", "met3"), "bottom": ("PB", None, None)}, well=True)
+                        {"top": ("PB", "left", "met3"), "bottom": ("PB", "left", "met3")}, well=True)
 cursor = rows["loads"]["right"] + ROW_GAP
 ring(loads_ring, -RING_OUT, cursor + TAP_WIDTH, RING_OUT, well=True)
 rect("met2", rows["loads"]["axis"][0], -0.2, loads_ring + TAP_WIDTH / 2 - 0.2, 0.2)
@@ -349,13 +363,13 @@ nmos_right = cursor + TAP_WIDTH
 cursor = nmos_right + 0.8 + WELL_GROW
 
 # IB3 in the second nwell
-follower_ring = cursor
+ib3_ring = cursor
 cursor += TAP_WIDTH + ROW_GAP
 nets = strips_of(SIZES["ib3"], "VDD", "FOLLOW")
 rows["ib3"] = mos_row(cursor, SIZES["ib3"], nets, ["PB"] * (len(nets) - 1),
                       {"top": ("PB", "right", "met3")}, well=True)
 cursor = rows["ib3"]["right"] + ROW_GAP
-ring(follower_ring, -RING_OUT, cursor + TAP_WIDTH, RING_OUT, well=True)
+ring(ib3_ring, -RING_OUT, cursor + TAP_WIDTH, RING_OUT, well=True)
 band_right = cursor + TAP_WIDTH
 rect("met2", rows["ib3"]["axis"][-1], -0.2, cursor + TAP_WIDTH / 2 + 0.2, 0.2)
 via1_column(cursor + TAP_WIDTH / 2, -0.075, 0.075)
@@ -379,10 +393,10 @@ def drains(name, net):
     return [x for x, strip in zip(rows[name]["centres"], rows[name]["nets"]) if strip == net]
 
 
-outn_left = drains("loads", "OUTN")[0] - 0.2
-diode_pad = rows["diodes"]["pads"]["top"][0]
-trunk("OUTN", 1, outn_left, diode_pad + 0.2)
-trunk("OUTP", -1, outn_left, diode_pad + 0.2)
+output_left = min(drains("loads", "OUTN")[0], drains("loads", "OUTP")[0]) - 0.2
+output_right = rows["diodes"]["pads"]["top"][0] + 0.2
+trunk("OUTN", 1, output_left, output_right)
+trunk("OUTP", -1, output_left, output_right)
 stub(rows["diodes"]["pads"]["top"], 1)
 stub(rows["diodes"]["pads"]["bottom"], -1)
 
@@ -394,13 +408,15 @@ trunk(None, -1, src9_left, src9_right)
 # ------------------------------------------------------------------------------
 # Supplies
 # ------------------------------------------------------------------------------
-# VDD runs on met2 over the bottom edges of all three rings and drops to the
-# two nwell rings only.
+# VDD joins the two nwell rings on met2 below the band, clear of the substrate
+# ring, so that OUTP sees the same ring edge as OUTN does.
 
-rect("met2", loads_ring, -RING_OUT, band_right, -RING_IN)
-for left, right in ((loads_ring, nmos_ring - 0.8 - WELL_GROW), (follower_ring, band_right)):
-    cuts("via1", left + 0.3, -RING_OUT + 0.1, right - 0.3, -RING_IN - 0.1)
-label("met2", "VDD", (loads_ring + band_right) / 2, -(RING_IN + RING_OUT) / 2)
+rail_y = -RING_OUT - 2.0
+rect("met2", loads_ring, rail_y - 0.25, band_right, rail_y + 0.25)
+for x in (loads_ring, band_right - TAP_WIDTH):
+    rect("met1", x, rail_y - 0.25, x + TAP_WIDTH, -RING_IN)
+    cuts("via1", x + 0.05, rail_y - 0.2, x + TAP_WIDTH - 0.05, rail_y + 0.2)
+label("met2", "VDD", (loads_ring + band_right) / 2, rail_y)
 label("met1", "VSS", (nmos_ring + nmos_right) / 2, (RING_IN + RING_OUT) / 2)
 
 # ------------------------------------------------------------------------------
@@ -430,6 +446,10 @@ pair_idle = rows["pair"]["pads"]["bottom"]
 met3_path([pair_idle, (pair_idle[0], port_y)])
 label("met3", "IDLE", pair_idle[0], port_y)
 
+# mirror of the PB route where it leaves the loads
+loads_pb_low = rows["loads"]["pads"]["bottom"]
+met3_path([loads_pb_low, (loads_pb_low[0], port_y)])
+
 ib4_nb = rows["ib4"]["pads"]["bottom"]
 met3_path([ib4_nb, (ib4_nb[0], port_y)])
 label("met3", "NB", ib4_nb[0], port_y)
@@ -438,8 +458,8 @@ label("met3", "NB", ib4_nb[0], port_y)
 # C2
 # ------------------------------------------------------------------------------
 # Twelve units over one met3 bottom plate and under one met4 sheet. Routing
-# met3 keeps 1.5 um from the plate, beyond the 1.34 um that Magic asks of
-# unrelated met3 near capm.
+# met3 stays 2.5 um from capm, clear of the 1.34 um that Magic asks of
+# unrelated met3.
 
 gap = 2.0
 margin = 1.0
