@@ -3,8 +3,9 @@ IF VGA floating code pins through a supply ramp
 * floating.sp : open code pins while the supply comes up
 * ==============================================================================
 
-.param vdd=1.8 vcm=0.9 iref=10u ramp=1u tstop=5u
+.param vdd=1.8 vcm=0.9 iref=10u ramp=1u tstop=5u tmax={max(ramp / 100, 0.1n)}
 .csparam tstop={tstop}
+.csparam tmax={tmax}
 .include ../cells/ifvga.spice
 
 * ------------------------------------------------------------------------------
@@ -29,7 +30,7 @@ set noaskquit
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(code2) v(code1) v(code0) v(xdut.tail)
-tran 0.1n $&tstop 0 1n
+tran 0.1n $&tstop 0 $&tmax
 let vdd = v(vdd)
 let code2 = v(code2)
 let code1 = v(code1)

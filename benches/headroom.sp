@@ -3,8 +3,8 @@ IF VGA operating point, saturation headroom at codes 7 and 0
 * headroom.sp : node voltages, vdsat, gm and gds at two codes
 * ==============================================================================
 
-* vdd and vcm are left to the corner header written in front of this deck: a
-* .param set here would override it, as the last definition wins.
+* vdd and vcm are left to the corner settings that scripts/headroom.py adds
+* after this deck, as the last definition wins.
 .param code=7
 .include ../cells/ifvga.spice
 

@@ -74,12 +74,14 @@ def final_level(time, signal, window=WINDOW):
     return float(mean(time, signal, end - window, end))
 
 
-def settling(time, signal, step, tolerance, width=PERIOD, window=WINDOW):
-    """Time after the step at which the moving mean last left the band about its final level.
+def settling(time, signal, step, tolerance, width=PERIOD, window=WINDOW, final=None):
+    """Time after the step at which the moving mean last left the band about the final level.
 
-    The final level is the mean over the last window. The moving mean must have
-    stayed inside the band for the last two windows, otherwise the run was too
-    short to tell, and NotSettled is raised.
+    Without a given final level, the mean over the last window stands in for
+    it, and the two last windows must agree within a tenth of the tolerance.
+    Either way the moving mean must have stayed inside the band for the last
+    two windows. Otherwise the run was too short to tell, and NotSettled is
+    raised.
     """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
@@ -89,7 +91,11 @@ def settling(time, signal, step, tolerance, width=PERIOD, window=WINDOW):
     if step < time[0] or step >= time[-1] - 2 * window:
         raise BrokenInput(f"step at {step:g} s leaves no two {window:g} s windows "
                           f"in a run from {time[0]:g} s to {time[-1]:g} s")
-    final = final_level(time, signal, window)
+    if final is None:
+        final = final_level(time, signal, window)
+        drift = final - mean(time, signal, time[-1] - 2 * window, time[-1] - window)
+        if abs(drift) > tolerance / 10:
+            raise NotSettled(f"the last two {window:g} s windows differ by {1e3 * drift:+.3g} mV")
 
     after = ends >= step
     ends, deviation = ends[after], means[after] - final
@@ -105,7 +111,7 @@ def settling(time, signal, step, tolerance, width=PERIOD, window=WINDOW):
                              f"{2 * window:g} s")
 
     worst = int(np.argmax(np.abs(deviation)))
-    return StepFigures(settle_s=float(settle), final=final,
+    return StepFigures(settle_s=float(settle), final=float(final),
                        excursion=float(deviation[worst]), excursion_at=float(ends[worst] - step))
 
 
@@ -143,13 +149,15 @@ def main(argv=None):
     parser.add_argument("--tolerance", type=float, default=TOLERANCE_MV, help="settling band in mV")
     parser.add_argument("--width", type=float, default=PERIOD, help="moving-mean width in s")
     parser.add_argument("--window", type=float, default=WINDOW, help="final window in s")
+    parser.add_argument("--final", type=float, help="final idle level in V, if known")
     args = parser.parse_args(argv)
 
     try:
         time, voutp, voutn, idle = read_table(args.table, ["time", "voutp", "voutn", "idle"])
         output = excursion(time, voutp - voutn, args.step, args.width, args.window)
         offset = final_level(time, voutp - voutn, args.window)
-        idle_figures = settling(time, idle, args.step, 1e-3 * args.tolerance, args.width, args.window)
+        idle_figures = settling(time, idle, args.step, 1e-3 * args.tolerance,
+                                args.width, args.window, args.final)
     except BrokenInput as error:
         print(f"settling: {error}", file=sys.stderr)
         return 1

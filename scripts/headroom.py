@@ -2,33 +2,22 @@
 # headroom.py : operating-point headroom at every corner and VCM end
 # ==============================================================================
 
-import math
-import re
-import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from spicerun import RunError, check_temperature, deck, limits_corners, run
 
 ROOT      = Path(__file__).resolve().parent.parent
 LIMITS    = ROOT / "signoff" / "ifvga.limits.toml"
 BENCH     = ROOT / "benches" / "headroom.sp"
-CELL      = ROOT / "cells" / "ifvga.spice"
 BUILD     = ROOT / "build" / "headroom"
 RECORD    = ROOT / "runs" / "headroom.txt"
-MODELS    = Path("/opt/pdk/sky130A/libs.tech/combined")
 
 VCM_ENDS  = (0.8, 1.0)
 WORKERS   = 4
 SPARE_MV  = 50.0
-INCLUDE   = ".include ../cells/ifvga.spice"
-
-SPICEINIT = """\
-set ngbehavior=hsa
-set ng_nomodcheck
-set num_threads=1
-"""
 
 DAC_UNITS = ("unit0", "unit1a", "unit2a", "unit2b",
              "unit4a", "unit4b", "unit4c", "unit4d")
@@ -47,117 +36,23 @@ REQUIRED = (
        "c0_id_m1", "c0_id_m2", "c0_isupply"]
 )
 
-VALUE_LINE = re.compile(r"^(c[07]_\w+)\s*=\s*(\S+)\s*$")
-TEMP_LINE  = re.compile(r"Doing analysis at TEMP = (\S+)")
-
 MARGINS = ("tail", "s9", "m1", "m9", "ib2", "otatail")
-
-
-class RunError(Exception):
-    pass
-
-
-# ------------------------------------------------------------------------------
-# Corner decks
-# ------------------------------------------------------------------------------
-
-def rescap_name(corner):
-    res = corner.get("res", "typical")
-    cap = corner.get("cap", "typical")
-    return f"res_{res}__cap_{cap}"
-
-
-def header(corner, vcm):
-    process = corner["process"]
-    rescap  = rescap_name(corner)
-    includes = [
-        MODELS / "continuous" / f"parameters_fet_{process}.spice",
-        MODELS / "continuous" / "parameters_res_nom.spice",
-        MODELS / "continuous" / "parameters_cap_nom.spice",
-        MODELS / "continuous" / "models_global.spice",
-        MODELS / "continuous" / "models_fet.spice",
-        MODELS / "continuous" / "models_bjt.spice",
-        MODELS / "continuous" / "models_diodes.spice",
-        MODELS / "continuous" / "models_resistors.spice",
-        MODELS / "continuous" / "models_capacitors.spice",
-        MODELS / "corners" / f"{process}.spice",
-        MODELS / "corners" / process / "specialized_cells.spice",
-        MODELS / "rescap" / f"{rescap}.spice",
-        MODELS / "rescap" / f"{rescap}__lin.spice",
-    ]
-    missing = [str(path) for path in includes if not path.is_file()]
-    if missing:
-        raise RunError("model files not found: " + ", ".join(missing))
-
-    lines = [
-        f"* run at {corner['name']}",
-        ".param MC_MM_SWITCH=0",
-        ".param MC_PR_SWITCH=0",
-        ".param corner_factor=1",
-        ".param process_mc_factor=1",
-        ".param mismatch_factor=1",
-    ]
-    lines += [f".include {path}" for path in includes]
-    lines += [
-        f".temp {corner['temp']:g}",
-        f".param vdd={corner['vdd']:g}",
-        f".param vcm={vcm:g}",
-    ]
-    return lines
-
-
-def deck(bench_text, corner, vcm):
-    title, _, body = bench_text.partition("\n")
-    if body.count(INCLUDE + "\n") != 1:
-        raise RunError(f"{BENCH}: expected one line '{INCLUDE}'")
-    body = body.replace(INCLUDE + "\n", f".include {CELL}\n")
-    return "\n".join([title] + header(corner, vcm)) + "\n" + body
 
 
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
-def run(job):
+def measure(job):
     corner, vcm, folder = job
-    log = folder / "run.log"
-    with open(log, "w") as output:
-        result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"],
-                                cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise RunError(f"{log}: ngspice exited with {result.returncode}")
-
-    values = {}
-    temps  = set()
-    for line in log.read_text(errors="replace").splitlines():
-        if line.startswith("Error"):
-            raise RunError(f"{log}: {line.strip()}")
-        match = VALUE_LINE.match(line.strip())
-        if match:
-            name, text = match.groups()
-            try:
-                values[name] = float(text)
-            except ValueError:
-                raise RunError(f"{log}: unparsed value in '{line.strip()}'")
-            if not math.isfinite(values[name]):
-                raise RunError(f"{log}: {name} is {text}")
-        match = TEMP_LINE.search(line)
-        if match:
-            temps.add(float(match.group(1)))
-
-    missing = [name for name in REQUIRED if name not in values]
-    if missing:
-        raise RunError(f"{log}: no value for " + ", ".join(missing))
-    check(values, temps, corner, vcm, log)
-    return values
+    result = run(folder, deck(BENCH, corner, {"vcm": vcm}), REQUIRED)
+    check_temperature(result, corner)
+    check(result.values, corner, vcm, result.log)
+    return result.values
 
 
-def check(values, temps, corner, vcm, log):
-    vdd = corner["vdd"]
-    if temps != {float(corner["temp"])}:
-        raise RunError(f"{log}: analysis temperatures {sorted(temps)}, "
-                       f"expected {corner['temp']}")
+def check(values, corner, vcm, log):
+    vdd = corner.vdd
     for prefix in ("c7", "c0"):
         if abs(values[f"{prefix}_vdd"] - vdd) > 1e-6:
             raise RunError(f"{log}: {prefix}_vdd is not {vdd} V")
@@ -258,32 +153,23 @@ def main():
     if RECORD.exists():
         RECORD.unlink()
 
-    with open(LIMITS, "rb") as handle:
-        corners = tomllib.load(handle)["corner"]
-    bench_text = BENCH.read_text()
-
-    jobs = []
     try:
-        for corner in corners:
-            for vcm in VCM_ENDS:
-                folder = BUILD / f"{corner['name']}_vcm{vcm:.1f}"
-                folder.mkdir(parents=True, exist_ok=True)
-                (folder / ".spiceinit").write_text(SPICEINIT)
-                (folder / "run.sp").write_text(deck(bench_text, corner, vcm))
-                jobs.append((corner, vcm, folder))
+        corners = limits_corners(LIMITS)
     except RunError as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1
+    jobs = [(corner, vcm, BUILD / f"{corner.name}_vcm{vcm:.1f}")
+            for corner in corners for vcm in VCM_ENDS]
 
     failures = []
     rows = []
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(run, job) for job in jobs]
+        futures = [pool.submit(measure, job) for job in jobs]
         for (corner, vcm, _), future in zip(jobs, futures):
             try:
-                rows.append((corner["name"], vcm, margins(future.result())))
+                rows.append((corner.name, vcm, margins(future.result())))
             except (RunError, ZeroDivisionError) as error:
-                failures.append(f"{corner['name']} vcm {vcm:.1f}: {error}")
+                failures.append(f"{corner.name} vcm {vcm:.1f}: {error}")
 
     if failures:
         for failure in failures:

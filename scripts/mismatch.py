@@ -14,6 +14,7 @@ from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parent.parent
 CONFIG  = "signoff/ifvga.toml"
+SETUP   = ROOT / CONFIG
 LIMITS  = ROOT / "signoff" / "ifvga.limits.toml"
 BUILD   = ROOT / "build" / "signoff"
 RECORD  = ROOT / "runs" / "mismatch.txt"
@@ -45,12 +46,13 @@ VCM_LINE    = re.compile(r"^\.param\s+vcm\s*=\s*(\S+)", re.MULTILINE)
 TEMP_LINE   = re.compile(r"^\.temp\s+(\S+)", re.MULTILINE)
 FOLDER_NAME = re.compile(r"^(\w+)_vcm_([0-9.]+)(?:_sample_(\d+))?$")
 CASE_WHERE  = re.compile(r"^(\w+) vcm=([0-9.]+) sample (\d+)$")
-NETLISTS    = re.compile(r"^Not a sign-off\. (.+); runs in ", re.MULTILINE)
+SCHEMATICS  = re.compile(r"^Not a sign-off\. Schematic of (.+); runs in ", re.MULTILINE)
 
 # Lines that signoff sim prints when a run gave no figures. Its exit status
 # is 1 both for these and for a missed row, so the status alone cannot
 # tell a failed run from a seed that misses a limit.
-RUN_FAILED = re.compile(r"runs? failed|gave no value|not measured|see \S+run\.log")
+FIGURE_LIST = re.compile(r"^\w+=\S")
+RUN_FAILED  = re.compile(r"runs? failed|gave no value|not measured|see \S+run\.log")
 
 
 class RunError(Exception):
@@ -94,13 +96,17 @@ def simulate(bench, corner):
     if result.returncode not in (0, 1):
         raise RunError(f"{' '.join(command)} exited with {result.returncode}:\n{output}")
     failed = [line for line in output.splitlines() if RUN_FAILED.search(line)]
+    for line in result.stdout.splitlines():
+        case, _, figures = line.partition(": ")
+        if case.startswith(f"{bench} {corner}") and not FIGURE_LIST.match(figures):
+            failed.append(line)
     if failed:
+        failed = list(dict.fromkeys(failed))
         raise RunError(f"{bench} at {corner}: failed runs:\n" + "\n".join(failed))
 
-    match = NETLISTS.search(result.stdout)
-    if not match:
-        raise RunError(f"{bench} at {corner}: signoff sim named no netlists:\n{output}")
-    return match.group(1)
+    match = SCHEMATICS.search(result.stdout)
+    schematics = set(match.group(1).split(", ")) if match else set()
+    return schematics
 
 
 def read_log(log, figures):
@@ -190,11 +196,9 @@ def cross_check(bench, corner, cases):
     rows = {"imbalance_gain_mismatch": "imb_db",
             "imbalance_phase_mismatch": "imb_deg"}
     table = BUILD / f"ifvga.sim.{bench}" / "spec" / "values.csv"
-    netlists = set()
     checked = 0
     with open(table, newline="") as handle:
         for row in csv.DictReader(handle):
-            netlists.add(row["netlist"])
             if row["row"] not in rows:
                 continue
             match = CASE_WHERE.match(row["where"])
@@ -211,9 +215,54 @@ def cross_check(bench, corner, cases):
     if bench == "ac" and checked != 2 * len(VCM_ENDS) * SAMPLES[bench]:
         raise RunError(f"{table}: {checked} sampled imbalance values, expected "
                        f"{2 * len(VCM_ENDS) * SAMPLES[bench]}")
-    if not netlists:
-        raise RunError(f"{table}: no rows")
-    return netlists
+
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+def configured_netlists():
+    with open(SETUP, "rb") as handle:
+        setup = tomllib.load(handle)
+    cells = setup["library"]["cells"]
+    drawn = {cell["name"]: cell for cell in setup.get("cell", [])
+             if "layout" in cell}
+    return cells, drawn
+
+
+def check_netlists(bench, schematics, cells, drawn):
+    # signoff sim names the schematic cells it used, and keeps each netlist
+    # as CELL.schematic.spice or, when extracted, CELL.spice
+    folder = BUILD / f"ifvga.sim.{bench}" / "netlists"
+    for cell in cells:
+        extracted = cell in drawn
+        name = f"{cell}.spice" if extracted else f"{cell}.schematic.spice"
+        if not (folder / name).is_file():
+            raise RunError(f"{folder}: no {name}")
+        if extracted == (cell in schematics):
+            raise RunError(f"{bench}: signoff sim ran {cell} "
+                           f"{'from its schematic' if extracted else 'extracted'}, "
+                           f"not as {CONFIG} gives")
+
+
+def describe_netlists(cells, drawn):
+    def listing(names):
+        return names[0] if len(names) == 1 else \
+            ", ".join(names[:-1]) + " and " + names[-1]
+
+    parts = []
+    extracted = [cell for cell in cells if cell in drawn]
+    schematic = [cell for cell in cells if cell not in drawn]
+    if extracted:
+        kinds = {drawn[cell].get("parasitics", "") for cell in extracted}
+        what = "capacitance" if kinds == {"c"} else "parasitic"
+        plural = "s" if len(extracted) > 1 else ""
+        parts.append(f"{listing(extracted)} from the {what} extraction{plural} "
+                     f"of the drawn layout{plural}")
+    if schematic:
+        plural = "s" if len(schematic) > 1 else ""
+        parts.append(f"{listing(schematic)} from the schematic{plural}")
+    return " and ".join(parts)
 
 
 # ------------------------------------------------------------------------------
@@ -283,7 +332,7 @@ def record(corners, bounds, results, netlists, elapsed):
         "# generated by scripts/mismatch.py (make mismatch); do not edit",
         f"# {SAMPLES['ac']} fixed seeds of the ac bench and {SAMPLES['codes']} "
         f"of the codes bench were run by signoff sim at every corner of "
-        f"signoff/ifvga.limits.toml and both VCM ends, from the {netlists}, "
+        f"signoff/ifvga.limits.toml and both VCM ends, with {netlists}, "
         f"in {elapsed / 60:.1f} min.",
         "# Worst is the lowest value, or the largest magnitude for imbalance "
         "and offset. Sigma is the sample standard deviation over the seeds, "
@@ -324,16 +373,16 @@ def main():
         return 1
 
     results = {}
-    netlists = set()
-    columns = set()
     try:
+        cells, drawn = configured_netlists()
         for name in corners:
             corner = corner_table[name]
             results[name] = {}
             for bench in SAMPLES:
-                netlists.add(simulate(bench, name))
+                schematics = simulate(bench, name)
+                check_netlists(bench, schematics, cells, drawn)
                 cases = collect(bench, corner)
-                columns.add(frozenset(cross_check(bench, corner, cases)))
+                cross_check(bench, corner, cases)
                 results[name][bench] = cases
                 print(f"mismatch: {bench} at {name} done, "
                       f"{time.monotonic() - start:.0f} s", flush=True)
@@ -341,13 +390,7 @@ def main():
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
 
-    if len(netlists) != 1 or len(columns) != 1:
-        print("mismatch: the runs used different netlists: "
-              + "; ".join(sorted(netlists)), file=sys.stderr)
-        return 1
-    described = netlists.pop()
-    described = described[0].lower() + described[1:]
-
+    described = describe_netlists(cells, drawn)
     elapsed = time.monotonic() - start
     RECORD.parent.mkdir(parents=True, exist_ok=True)
     RECORD.write_text(record(corners, bounds, results, described, elapsed))

@@ -257,6 +257,67 @@ def run(folder, text, required=(), files=None, timeout=TIMEOUT_S):
     return Result(values=values, temps=temps, folder=folder, log=log)
 
 
+def device_tables(log, prefix, names=("vds", "vdsat", "id", "gm", "gds")):
+    """Parameters of the devices under an instance prefix, from 'show m' tables.
+
+    Each table follows a line 'devices LABEL'. Returns {label: {path below the
+    prefix: {parameter: value}}}. ngspice cuts each column to 21 characters,
+    so the instance path is read from the model row ('path:model'), and a
+    path under the prefix that was cut before its colon fails.
+    """
+    tables = {}
+    label = None
+    paths = None
+    for line in Path(log).read_text(errors="replace").splitlines():
+        tokens = line.split()
+        if len(tokens) == 2 and tokens[0] == "devices":
+            label = tokens[1]
+            tables[label] = {}
+            paths = None
+            continue
+        if label is None or not tokens:
+            continue
+        if tokens[0] == "device":
+            paths = None
+            continue
+        if tokens[0] == "model":
+            paths = []
+            for cell in tokens[1:]:
+                if not cell.startswith(prefix):
+                    paths.append(None)
+                    continue
+                if ":" not in cell:
+                    raise RunError(f"{log}: device path cut short in the show table: {cell}")
+                path = cell.split(":")[0][len(prefix):]
+                tables[label].setdefault(path, {})
+                paths.append(path)
+            continue
+        if paths is not None and tokens[0] in names:
+            if len(tokens) - 1 != len(paths):
+                raise RunError(f"{log}: {tokens[0]} row has {len(tokens) - 1} values for "
+                               f"{len(paths)} devices")
+            for path, text in zip(paths, tokens[1:]):
+                if path is None:
+                    continue
+                try:
+                    tables[label][path][tokens[0]] = float(text)
+                except ValueError:
+                    raise RunError(f"{log}: unparsed {tokens[0]} '{text}' of {path}") from None
+            continue
+        paths = None
+
+    if not tables:
+        raise RunError(f"{log}: no device tables")
+    for label, devices in tables.items():
+        if not devices:
+            raise RunError(f"{log}: no devices under {prefix} in '{label}'")
+        for path, values in devices.items():
+            missing = [name for name in names if name not in values]
+            if missing:
+                raise RunError(f"{log}: {path} in '{label}' has no {', '.join(missing)}")
+    return tables
+
+
 def check_temperature(result, corner):
     if result.temps != {float(corner.temp)}:
         raise RunError(f"{result.log}: analysis temperatures {sorted(result.temps)}, "

@@ -4,17 +4,16 @@ ifvga_core testbench
 * ==============================================================================
 
 .param vdd=1.8 vcm=0.9 iref=10u
-.param itail0=14u itail7=175.7u
+.param itail0=15.5u itail7=195u
 .csparam itail0={itail0}
 .csparam itail7={itail7}
-.include ../../cells/ifvga_core.spice
-.include ../../cells/ifvga_bias.spice
-.include ../../cells/ifvga_loop.spice
+.include ../../cells/ifvga.spice
+.param core_wiring=1
 
 * ------------------------------------------------------------------------------
 * Supply, reference and tail
 * ------------------------------------------------------------------------------
-* The tail pin takes the DAC's nominal code 7 current, and code 0 for the
+* The tail pin takes the DAC's code 7 current, and its code 0 current for the
 * second operating point.
 vsupply vdd    0      {vdd}
 iref    vdd    iref   {iref}
@@ -34,16 +33,12 @@ xc1     idle   0      sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
-* The outputs see the bench load, the top cell's wiring estimate and the OTA
-* of a second loop block, whose own output and C1 sit on a held node.
+* The outputs see the bench load, the top cell's wiring estimate with the
+* core's own wiring, and the OTA of a second loop block, whose output and C1
+* sit on a held node.
 cloadp  outp   0      150f
 cloadn  outn   0      150f
-cwoutp  outp   0      60f
-cwoutn  outn   0      60f
-cwfol   follow 0      40f
-cwin    in     0      15f
-cwidle  idle   0      10f
-cwtail  tail   0      15f
+xwiring 0 in idle tail outp outn follow                 ifvga_wiring
 vota    otaout 0      {vcm}
 xota    vdd 0 outp outn otaout otaout nb                ifvga_loop
 xdiode  ibd    ibd    0     0     sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -1,9 +1,11 @@
 ifvga_loop testbench
 * ==============================================================================
-* loop.sp : OTA margins and Gm over the output common mode
+* loop.sp : OTA margins and Gm at the code 7 and code 0 outputs
 * ==============================================================================
 
-.param vdd=1.8 vcm=0.9 iref=10u vout=0.95
+.param vdd=1.8 vcm=0.9 iref=10u vout7=1.05 vout0=1.25
+.csparam vout7={vout7}
+.csparam vout0={vout0}
 .include ../../cells/ifvga_loop.spice
 .include ../../cells/ifvga_bias.spice
 
@@ -16,20 +18,20 @@ iref    vdd    iref   {iref}
 * ------------------------------------------------------------------------------
 * Sensed outputs and idle gate
 * ------------------------------------------------------------------------------
-* OUTP and OUTN sit at the core's output common mode with a differential AC
-* drive. The closed loop holds IDLE near VCM, so a source holds it there and
-* takes the OTA's output current, which gives Gm. FOLLOW is a low-impedance
-* node and only reaches IDLE through C1.
-voutp   outp   0      dc {vout} ac 0.5
-voutn   outn   0      dc {vout} ac -0.5
+* OUTP and OUTN sit at the core's output common mode of a code, with a
+* differential AC drive. The closed loop holds IDLE near VCM, so a source holds
+* it there and takes the OTA's output current, which gives Gm. FOLLOW is a
+* low-impedance node and reaches IDLE only through C1.
+voutp   outp   0      dc {vout7} ac 0.5
+voutn   outn   0      dc {vout7} ac -0.5
 vidle   idle   0      {vcm}
-vfollow follow 0      {vout}
+vfollow follow 0      {vout7}
 
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
-* The M2 gate of the core, and the DAC diode on IBD
-xgate   0      idle   0     0     sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* The M2 gate of the core on IDLE, and the DAC diode on IBD
+xgate   0      idle   0     0     sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 ad=5.8 as=6.525 pd=42.32 ps=47.61
 xdiode  ibd    ibd    0     0     sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 xbias   vdd 0 iref nb pb ibd                            ifvga_bias
@@ -40,36 +42,28 @@ set noaskquit
 set width=2000
 
 * ------------------------------------------------------------------------------
-* Operating points over the output common mode
+* Operating points at the output common modes of codes 7 and 0
 * ------------------------------------------------------------------------------
-* 0.75 V is below the lowest code 7 common mode, 1.15 V above the highest
-* code 0 one.
-foreach level 1 2 3
-  if $level = 1
-    alter voutp dc = 0.75
-    alter voutn dc = 0.75
+foreach code 7 0
+  let level = vout7
+  if $code = 0
+    let level = vout0
   end
-  if $level = 2
-    alter voutp dc = 0.95
-    alter voutn dc = 0.95
-  end
-  if $level = 3
-    alter voutp dc = 1.15
-    alter voutn dc = 1.15
-  end
+  alter voutp dc = $&level
+  alter voutn dc = $&level
   op
-  let v{$level}_vout    = v(outp)
-  let v{$level}_otatail = v(xloop.otatail)
-  let v{$level}_diode   = v(xloop.diode)
-  let v{$level}_ioffset = i(vidle)
-  print v{$level}_vout v{$level}_otatail v{$level}_diode v{$level}_ioffset
-  echo "devices level$level"
+  let c{$code}_vout    = v(outp)
+  let c{$code}_otatail = v(xloop.otatail)
+  let c{$code}_diode   = v(xloop.diode)
+  let c{$code}_ioffset = i(vidle)
+  print c{$code}_vout c{$code}_otatail c{$code}_diode c{$code}_ioffset
+  echo "devices code$code"
   show m : vds vdsat id gm gds
 
   * Gm at 1 kHz, positive when IDLE rises with OUTP
   ac lin 1 1e3 1e3
-  let v{$level}_gm_us = real(i(vidle)) * 1e6
-  print v{$level}_gm_us
+  let c{$code}_gm_us = real(i(vidle)) * 1e6
+  print c{$code}_gm_us
   destroy all
 end
 .endc

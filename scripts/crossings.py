@@ -1,0 +1,684 @@
+# ==============================================================================
+# crossings.py : block and whole-circuit runs at the range crossings
+# ==============================================================================
+
+import argparse
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from measure import BrokenInput, read_table                      # noqa: E402
+from measure.pins import NotLow, floating_pins                   # noqa: E402
+from measure.settling import (NotSettled, excursion, far_nodes,  # noqa: E402
+                              final_level, settling)
+from measure.tone import tone_gain                               # noqa: E402
+from spicerun import (Corner, RunError, check_temperature,       # noqa: E402
+                      deck, device_tables, limits_corners, run)
+
+LIMITS  = ROOT / "signoff" / "ifvga.limits.toml"
+BENCHES = ROOT / "benches"
+BUILD   = ROOT / "build" / "crossings"
+RECORD  = ROOT / "runs" / "crossings.txt"
+
+MAX_WORKERS = 6
+VCM_ENDS    = (0.8, 1.0)
+IREF_ENDS   = ("9u", "11u")
+
+TONE_HZ       = 50e6
+PERIOD        = 1 / TONE_HZ
+TOLERANCE     = 1e-3
+FINAL_WINDOW  = 0.5e-6
+SETTLE_MAX_US = 5.0
+FAR_MV        = 5.0
+PIN_LOW_V     = 0.1
+DAC_DROP_PCT  = 10.0
+
+STEP_TIME  = 1e-6
+STEP_STOP  = 13e-6
+STEPS      = ((0, 7), (7, 0), (3, 4))
+RAMPS      = (("10n", 10e-9), ("100u", 100e-6))
+FLOATS     = (("10n", 10e-9), ("1u", 1e-6), ("100u", 100e-6))
+RAMP_SETTLE = 12e-6
+
+# Crossings of the specification's ranges. The first two move the supply to
+# the other end for a process and temperature, the others swap the passives
+# against the transistors at both temperatures.
+CROSSINGS = (
+    Corner("ss_cold_1v98",   "ss", -40, 1.98, "high", "high"),
+    Corner("ff_hot_1v62",    "ff",  85, 1.62, "low",  "low"),
+    Corner("ss_cold_rclow",  "ss", -40, 1.62, "low",  "low"),
+    Corner("ss_hot_rclow",   "ss",  85, 1.62, "low",  "low"),
+    Corner("ff_cold_rchigh", "ff", -40, 1.98, "high", "high"),
+    Corner("ff_hot_rchigh",  "ff",  85, 1.98, "high", "high"),
+)
+
+TRANSIENT_CORNERS = ("tt", "ss_cold")
+
+# The whole circuit runs on the schematic core, so it takes the top cell's
+# estimate of the core's own wiring as well.
+WHOLE = {"core_wiring": 1}
+
+AC_FIGURES = ("gain_db", "fh_mhz", "imb_db", "imb_deg", "zin_kohm")
+DAC_VALUES = tuple(f"itail_c{code}_mv{level}" for level in (200, 500) for code in range(8)) + (
+    "itail_open_mv200", "vbias_dip_mv200", "vbias_bump_mv200",
+    "settle_c3c4_mv200", "settle_c4c3_mv200")
+NODES = ("voutp", "voutn", "idle", "follow", "tail", "nb", "pb", "ibd")
+
+
+# ------------------------------------------------------------------------------
+# Specification limits
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Limit:
+    name:    str
+    low:     float = None
+    high:    float = None
+    corners: tuple = None
+
+    def missed(self, value, corner):
+        if self.corners is not None and corner not in self.corners:
+            return None
+        if self.low is not None and value < self.low:
+            return f"{self.name} {value:.4g} below {self.low:g}"
+        if self.high is not None and value > self.high:
+            return f"{self.name} {value:.4g} above {self.high:g}"
+        return None
+
+
+def spec_limits():
+    """The binding rows of the limits file by figure, without the mismatch rows."""
+    with open(LIMITS, "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    limits = {}
+    for row in rows:
+        if row.get("samples") or row.get("stretch"):
+            continue
+        figure = row["figure"]
+        if figure in limits and row.get("corners") is not None:
+            continue
+        limits[figure] = Limit(name=row["name"], low=row.get("min"), high=row.get("max"),
+                               corners=tuple(row["corners"]) if "corners" in row else None)
+    wanted = [f"ac.{name}" for name in AC_FIGURES] + ["idd.idd_max_ma", "tran.gain_db"]
+    missing = [name for name in wanted if name not in limits]
+    if missing:
+        raise RunError(f"{LIMITS}: no row for {', '.join(missing)}")
+    return limits
+
+
+# ------------------------------------------------------------------------------
+# Jobs
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Job:
+    group:    str
+    bench:    Path
+    corner:   Corner
+    params:   dict
+    labels:   dict
+    figures:  object
+    required: tuple = ()
+    cost:     float = 1.0
+    folder:   Path = None
+    depends:  object = None
+    derive:   object = None
+
+
+@dataclass
+class Outcome:
+    job:      Job
+    values:   dict = field(default_factory=dict)
+    figures:  dict = field(default_factory=dict)
+    failures: list = field(default_factory=list)
+    error:    str = None
+    seconds:  float = 0.0
+
+
+def folder_name(corner, labels):
+    parts = [corner.name] + [f"{key}{value}" for key, value in labels.items() if key != "corner"]
+    return "_".join(str(part).replace(" ", "").replace("->", "to") for part in parts)
+
+
+def block_jobs():
+    """Block runs, chained at each crossing so that every block sees its neighbours' levels.
+
+    The core takes the DAC's code 0 and code 7 currents, and the OTA takes the
+    core's output common modes at those codes.
+    """
+    jobs = []
+    for corner in CROSSINGS:
+        dac = Job("dac", BENCHES / "blocks" / "dac.sp", corner, {}, {"corner": corner.name},
+                  dac_figures, DAC_VALUES, cost=25)
+        jobs.append(dac)
+        jobs.append(Job("bias", BENCHES / "blocks" / "bias.sp", corner, {},
+                        {"corner": corner.name}, bias_figures,
+                        ("nb_v", "pb_v", "ibd_ua")))
+        for vcm in VCM_ENDS:
+            labels = {"corner": corner.name, "vcm": vcm}
+            core = Job("core", BENCHES / "blocks" / "core.sp", corner, {"vcm": vcm}, dict(labels),
+                       core_figures, ("gain_db", "fh_mhz", "follower_gain", "c7_outp", "c0_outp"),
+                       cost=1.5, depends=dac, derive=tail_currents)
+            loop = Job("loop", BENCHES / "blocks" / "loop.sp", corner, {"vcm": vcm}, dict(labels),
+                       loop_figures, ("c7_gm_us", "c0_gm_us"),
+                       depends=core, derive=output_levels)
+            jobs += [core, loop]
+    return jobs
+
+
+def tail_currents(values):
+    return {"itail7": f"{values['itail_c7_mv200']:.6g}", "itail0": f"{values['itail_c0_mv200']:.6g}"}
+
+
+def output_levels(values):
+    return {"vout7": f"{values['c7_outp']:.6g}", "vout0": f"{values['c0_outp']:.6g}"}
+
+
+def whole_jobs(corners):
+    jobs = []
+    for corner in corners:
+        for vcm in VCM_ENDS:
+            for iref in IREF_ENDS:
+                labels = {"corner": corner.name, "vcm": vcm, "iref": iref}
+                params = {**WHOLE, "vcm": vcm, "iref": iref}
+                jobs.append(Job("ac", BENCHES / "ac.sp", corner, params, labels,
+                                ac_figures, AC_FIGURES + ("offset_mv",)))
+                jobs.append(Job("idd", BENCHES / "idd.sp", corner, params, labels,
+                                idd_figures, ("idd_max_ma",), cost=3))
+    return jobs
+
+
+def transient_jobs(corners):
+    jobs = []
+    for corner in corners:
+        if corner.name not in TRANSIENT_CORNERS:
+            continue
+        for vcm in VCM_ENDS:
+            for start, end in STEPS:
+                params = {**WHOLE, "vcm": vcm, "code_from": start, "code_to": end,
+                          "tstep": STEP_TIME, "tstop": STEP_STOP}
+                jobs.append(Job("steps", BENCHES / "steps.sp", corner, params,
+                                {"corner": corner.name, "vcm": vcm, "step": f"{start}->{end}"},
+                                step_figures, tuple(f"dc_{node}" for node in NODES),
+                                cost=20))
+            for name, seconds in FLOATS:
+                params = {**WHOLE, "vcm": vcm, "ramp": name, "tstop": f"{seconds + 2e-6:g}"}
+                jobs.append(Job("floating", BENCHES / "floating.sp", corner, params,
+                                {"corner": corner.name, "vcm": vcm, "ramp": name},
+                                floating_figures, cost=3))
+            for name, seconds in RAMPS:
+                params = {**WHOLE, "vcm": vcm, "ramp": name, "settle": f"{RAMP_SETTLE:g}"}
+                jobs.append(Job("ramps", BENCHES / "ramp.sp", corner, params,
+                                {"corner": corner.name, "vcm": vcm, "ramp": name},
+                                ramp_figures, tuple(f"dc_{node}" for node in NODES),
+                                cost=20 + 1.5e6 * seconds))
+    return jobs
+
+
+# ------------------------------------------------------------------------------
+# Block figures
+# ------------------------------------------------------------------------------
+
+def margins(devices):
+    """vds less vdsat in mV for every device."""
+    return {path: 1e3 * (values["vds"] - values["vdsat"]) for path, values in devices.items()}
+
+
+def worst(found):
+    device = min(found, key=found.get)
+    return found[device], device
+
+
+def saturation(outcome, found, where):
+    for device, margin in sorted(found.items()):
+        if margin < 0:
+            outcome.failures.append(f"{device} out of saturation {where}, "
+                                    f"vds - vdsat = {margin:.0f} mV")
+
+
+def core_figures(result, job, outcome, limits):
+    values = result.values
+    tables = device_tables(result.log, "xcore.")
+    figures = {
+        "gain_db":  values["gain_db"],
+        "fh_mhz":   values["fh_mhz"],
+        "follower": values["follower_gain"],
+        "vout7":    values["c7_outp"],
+        "vout0":    values["c0_outp"],
+    }
+    for code in (7, 0):
+        found = margins(tables[f"code{code}"])
+        figures[f"margin{code}"], figures[f"device{code}"] = worst(found)
+        saturation(outcome, found, f"at code {code}")
+    return figures
+
+
+def loop_figures(result, job, outcome, limits):
+    tables = device_tables(result.log, "xloop.")
+    figures = {}
+    for code in (7, 0):
+        found = margins(tables[f"code{code}"])
+        vout = result.values[f"c{code}_vout"]
+        gm = result.values[f"c{code}_gm_us"]
+        figures[f"vout{code}"] = vout
+        figures[f"gm{code}"] = gm
+        figures[f"margin{code}"], figures[f"device{code}"] = worst(found)
+        saturation(outcome, found, f"with the outputs at {vout:.3f} V (code {code})")
+        if gm <= 0:
+            outcome.failures.append(f"OTA Gm {gm:.3g} uS with the outputs at {vout:.3f} V, "
+                                    f"so IDLE falls when OUTP rises")
+    return figures
+
+
+def bias_figures(result, job, outcome, limits):
+    devices = device_tables(result.log, "xbias.")["bias"]
+    found = margins(devices)
+    saturation(outcome, found, "")
+    figures = {name: result.values[name] for name in ("nb_v", "pb_v", "ibd_ua")}
+    figures["ipb_ua"] = 1e6 * abs(devices["xpbsink"]["id"])
+    figures["inb_ua"] = 1e6 * abs(devices["xnbsrc"]["id"])
+    figures["margin"], figures["device"] = worst(found)
+    return figures
+
+
+def dac_figures(result, job, outcome, limits):
+    values = result.values
+    figures = {}
+    for level in (200, 500):
+        currents = [1e6 * values[f"itail_c{code}_mv{level}"] for code in range(8)]
+        figures[f"c0_{level}"] = currents[0]
+        figures[f"c7_{level}"] = currents[7]
+        steps = [after - before for before, after in zip(currents, currents[1:])]
+        figures[f"step_{level}"] = min(steps)
+        if min(steps) <= 0:
+            code = steps.index(min(steps))
+            outcome.failures.append(f"tail current falls from code {code} to {code + 1} "
+                                    f"with the tail at {level} mV")
+    figures["drop_pct"] = 100 * (1 - figures["c7_200"] / figures["c7_500"])
+    if figures["drop_pct"] > DAC_DROP_PCT:
+        outcome.failures.append(f"units out of saturation with the tail at 200 mV, code 7 "
+                                f"current {figures['drop_pct']:.1f}% below that at 500 mV")
+    figures["open_pct"] = 100 * (values["itail_open_mv200"] / values["itail_c3_mv200"] - 1)
+    if abs(figures["open_pct"]) > 1:
+        outcome.failures.append(f"open CODE2 pin does not read 0, tail current "
+                                f"{figures['open_pct']:+.1f}% from code 3")
+    figures["dip_mv"] = 1e3 * values["vbias_dip_mv200"]
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Whole-circuit figures
+# ------------------------------------------------------------------------------
+
+def ac_figures(result, job, outcome, limits):
+    figures = {name: result.values[name] for name in AC_FIGURES + ("offset_mv",)}
+    for name in AC_FIGURES:
+        missed = limits[f"ac.{name}"].missed(figures[name], job.corner.name)
+        if missed:
+            outcome.failures.append(missed)
+    return figures
+
+
+def idd_figures(result, job, outcome, limits):
+    figures = {"idd_max_ma": result.values["idd_max_ma"]}
+    missed = limits["idd.idd_max_ma"].missed(figures["idd_max_ma"], job.corner.name)
+    if missed:
+        outcome.failures.append(missed)
+    return figures
+
+
+def settled_run(result, table, step, outcome, what):
+    """Figures common to the code-step and ramp transients, IDLE settling last."""
+    columns = read_table(result.folder / table, ("time", "vin") + NODES)
+    time, vin = columns[0], columns[1]
+    nodes = dict(zip(NODES, columns[2:]))
+    difference = nodes["voutp"] - nodes["voutn"]
+    targets = {node: result.values[f"dc_{node}"] for node in NODES}
+
+    figures = {}
+    worst_value, worst_at = excursion(time, difference, step, PERIOD, FINAL_WINDOW)
+    figures["excursion_mv"] = 1e3 * worst_value
+    figures["excursion_us"] = 1e6 * worst_at
+    figures["offset_mv"] = 1e3 * final_level(time, difference, FINAL_WINDOW)
+    figures["gain_db"] = tone_gain(time, vin, difference, TONE_HZ,
+                                   time[-1] - 2 * FINAL_WINDOW).gain_db
+
+    ends = {node: final_level(time, nodes[node], FINAL_WINDOW) for node in NODES}
+    far = far_nodes(ends, targets, 1e-3 * FAR_MV)
+    figures["far"] = ",".join(name for name, _ in far) or "none"
+    for name, difference_v in far:
+        outcome.failures.append(f"{name} ends {1e3 * difference_v:+.1f} mV from the "
+                                f"operating point it should reach")
+
+    try:
+        idle = settling(time, nodes["idle"], step, TOLERANCE, PERIOD, FINAL_WINDOW,
+                        final=targets["idle"])
+        figures["settle_us"] = 1e6 * idle.settle_s
+        figures["idle_v"] = idle.final
+    except NotSettled as reason:
+        outcome.failures.append(f"IDLE not settled {what} by the end: {reason}")
+    return figures
+
+
+def step_figures(result, job, outcome, limits):
+    figures = settled_run(result, "steps.txt", STEP_TIME, outcome, "after the step")
+    if figures.get("settle_us", 0) > SETTLE_MAX_US:
+        outcome.failures.append(f"IDLE settles in {figures['settle_us']:.2f} us, "
+                                f"above {SETTLE_MAX_US:g} us")
+    return figures
+
+
+def floating_figures(result, job, outcome, limits):
+    time, supply, *pins = read_table(result.folder / "floating.txt",
+                                     ("time", "vdd", "code2", "code1", "code0"))
+    try:
+        pin = floating_pins(time, supply, dict(zip(("code2", "code1", "code0"), pins)), PIN_LOW_V)
+    except NotLow as reason:
+        outcome.failures.append(f"code pins not low at the end: {reason}")
+        return {}
+    if pin.peak_v > pin.supply_v:
+        outcome.failures.append(f"floating {pin.peak_pin} reaches {pin.peak_v:.2f} V "
+                                f"while the supply is at {pin.supply_v:.2f} V")
+    return {"peak_v": pin.peak_v, "pin": pin.peak_pin, "peak_us": 1e6 * pin.peak_at,
+            "supply_v": pin.supply_v, "low_us": 1e6 * pin.low_after}
+
+
+def ramp_figures(result, job, outcome, limits):
+    ramp_end = dict(RAMPS)[job.params["ramp"]]
+    figures = settled_run(result, "ramp.txt", ramp_end, outcome, "after the ramp")
+    missed = limits["tran.gain_db"].missed(figures["gain_db"], job.corner.name)
+    if missed:
+        outcome.failures.append(f"tone gain after start-up: {missed}")
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def execute(job, limits, futures):
+    outcome = Outcome(job=job)
+    params = dict(job.params)
+    if job.depends is not None:
+        source = futures[id(job.depends)].result()
+        if source.error or not source.values:
+            outcome.error = f"not run, because its {source.job.group} run failed"
+            return outcome
+        params.update(job.derive(source.values))
+
+    start = time.monotonic()
+    try:
+        text = deck(job.bench, job.corner, params)
+        result = run(job.folder, text, job.required)
+        check_temperature(result, job.corner)
+        outcome.values = result.values
+        outcome.figures = job.figures(result, job, outcome, limits)
+    except (RunError, BrokenInput) as error:
+        outcome.error = str(error)
+    except Exception as error:
+        outcome.error = f"{type(error).__name__}: {error}"
+    outcome.seconds = time.monotonic() - start
+    return outcome
+
+
+# ------------------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------------------
+
+def text_table(header, units, rows):
+    table = [header, units] + rows
+    widths = [max(len(row[index]) for row in table) for index in range(len(header))]
+    lines = []
+    for row in table:
+        cells = [cell.ljust(width) if index == 0 else cell.rjust(width)
+                 for index, (cell, width) in enumerate(zip(row, widths))]
+        lines.append("  ".join(cells).rstrip())
+    return lines
+
+
+def cell(figures, name, form):
+    if name not in figures:
+        return "-"
+    value = figures[name]
+    return form.format(value) if form else str(value)
+
+
+def status(outcome):
+    if outcome.error:
+        return "crashed"
+    return "fail" if outcome.failures else "pass"
+
+
+SECTIONS = (
+    ("core", "Core block",
+     "The core bench feeds the tail pin with the DAC's code 7 and code 0 currents at the same crossing "
+     "(tail at 200 mV) and takes NB and PB from the bias block. The gain is "
+     "that of the pair alone, with IDLE AC-grounded through 3 pF, and the follower column is the "
+     "magnitude of FOLLOW over IN at 50 MHz. The output common mode and the margin (vds less vdsat "
+     "of the core's worst device) are given at codes 7 and 0.",
+     (("corner", "", "labels", None), ("vcm", "V", "labels", "{:.1f}"),
+      ("gain_db", "dB", "figures", "{:.2f}"), ("fh_mhz", "MHz", "figures", "{:.0f}"),
+      ("follower", "", "figures", "{:.3f}"),
+      ("vout7", "V", "figures", "{:.3f}"), ("vout0", "V", "figures", "{:.3f}"),
+      ("margin7", "mV", "figures", "{:.0f}"), ("device7", "", "figures", None),
+      ("margin0", "mV", "figures", "{:.0f}"), ("device0", "", "figures", None))),
+    ("loop", "Bias-loop OTA",
+     "The OTA runs with both inputs at the core's output common mode of codes 7 and 0 at the same "
+     "crossing and VCM, and IDLE held at VCM. Gm is positive when IDLE rises with OUTP, and each "
+     "margin is that of the OTA's worst device.",
+     (("corner", "", "labels", None), ("vcm", "V", "labels", "{:.1f}"),
+      ("vout7", "V", "figures", "{:.3f}"), ("gm7", "uS", "figures", "{:.2f}"),
+      ("margin7", "mV", "figures", "{:.0f}"), ("device7", "", "figures", None),
+      ("vout0", "V", "figures", "{:.3f}"), ("gm0", "uS", "figures", "{:.2f}"),
+      ("margin0", "mV", "figures", "{:.0f}"), ("device0", "", "figures", None))),
+    ("bias", "Bias block",
+     "The bias block runs from a 10 uA reference with IBD into the DAC at code 0. The PB and NB "
+     "columns give the currents of the branches that set those lines, and the margin is that of "
+     "the block's worst device.",
+     (("corner", "", "labels", None),
+      ("nb_v", "V", "figures", "{:.3f}"), ("pb_v", "V", "figures", "{:.3f}"),
+      ("ipb_ua", "uA", "figures", "{:.2f}"), ("inb_ua", "uA", "figures", "{:.2f}"),
+      ("ibd_ua", "uA", "figures", "{:.2f}"),
+      ("margin", "mV", "figures", "{:.0f}"), ("device", "", "figures", None))),
+    ("dac", "Tail DAC",
+     "The DAC bench holds the tail at 200 and 500 mV. Drop is the fall of the code 7 current from "
+     f"500 to 200 mV, and above {DAC_DROP_PCT:g}% counts as the units leaving saturation. Open is the "
+     "DAC with CODE2 open against code 3, and dip is the bias line's fall on the 3 to 4 step.",
+     (("corner", "", "labels", None),
+      ("c0_200", "uA", "figures", "{:.2f}"), ("c7_200", "uA", "figures", "{:.1f}"),
+      ("c7_500", "uA", "figures", "{:.1f}"), ("step_200", "uA", "figures", "{:.2f}"),
+      ("drop_pct", "%", "figures", "{:.1f}"), ("open_pct", "%", "figures", "{:+.2f}"),
+      ("dip_mv", "mV", "figures", "{:.0f}"))),
+    ("ac", "Whole circuit, small signal at the reference ends",
+     "The ac bench runs at code 7 with the reference at 9 and 11 uA.",
+     (("corner", "", "labels", None), ("vcm", "V", "labels", "{:.1f}"),
+      ("iref", "A", "labels", None),
+      ("gain_db", "dB", "figures", "{:.2f}"), ("fh_mhz", "MHz", "figures", "{:.1f}"),
+      ("imb_db", "dB", "figures", "{:.3f}"), ("imb_deg", "deg", "figures", "{:.2f}"),
+      ("zin_kohm", "kohm", "figures", "{:.2f}"), ("offset_mv", "mV", "figures", "{:+.2f}"))),
+    ("idd", "Whole circuit, supply current at the reference ends",
+     "The idd bench gives the largest supply current over the eight codes. Its limit binds at tt only.",
+     (("corner", "", "labels", None), ("vcm", "V", "labels", "{:.1f}"),
+      ("iref", "A", "labels", None), ("idd_max_ma", "mA", "figures", "{:.4f}"))),
+    ("steps", "Code steps",
+     "Each run steps the code with a 5 mV 50 MHz tone running. Settle is the time after the step at "
+     "which the 20 ns mean of IDLE last left a 1 mV band about its operating point at the final "
+     "code, and the excursion is the largest deviation of the 20 ns mean of OUTP - OUTN from its "
+     "final level, at the time given. Offset and gain are taken over the last microsecond, and far "
+     "lists nodes that end more than 5 mV from the operating point of the final code.",
+     (("corner", "", "labels", None), ("vcm", "V", "labels", "{:.1f}"),
+      ("step", "", "labels", None),
+      ("settle_us", "us", "figures", "{:.3f}"), ("excursion_mv", "mV", "figures", "{:+.2f}"),
+      ("excursion_us", "us", "figures", "{:.3f}"), ("offset_mv", "mV", "figures", "{:+.3f}"),
+      ("idle_v", "V", "figures", "{:.4f}"), ("gain_db", "dB", "figures", "{:.2f}"),
+      ("far", "", "figures", None))),
+    ("floating", "Floating code pins",
+     "The code pins are left open while the supply ramps. Peak is the highest pin voltage, with "
+     "the pin, the time and the supply at that moment, and low is when every pin has stayed below "
+     "0.1 V.",
+     (("corner", "", "labels", None), ("vcm", "V", "labels", "{:.1f}"),
+      ("ramp", "s", "labels", None),
+      ("peak_v", "V", "figures", "{:.3f}"), ("pin", "", "figures", None),
+      ("peak_us", "us", "figures", "{:.3f}"), ("supply_v", "V", "figures", "{:.3f}"),
+      ("low_us", "us", "figures", "{:.3f}"))),
+    ("ramps", "Start-up from a supply ramp",
+     "The supply, reference and code 7 pins ramp together with the tone running. Settle is the "
+     "time after the end of the ramp at which the 20 ns mean of IDLE last left a 1 mV band about "
+     "its operating point with the supply up. Offset and gain are taken over the last "
+     "microsecond, and far lists nodes that end more than 5 mV from that operating point.",
+     (("corner", "", "labels", None), ("vcm", "V", "labels", "{:.1f}"),
+      ("ramp", "s", "labels", None),
+      ("settle_us", "us", "figures", "{:.3f}"), ("idle_v", "V", "figures", "{:.4f}"),
+      ("offset_mv", "mV", "figures", "{:+.3f}"), ("gain_db", "dB", "figures", "{:.2f}"),
+      ("far", "", "figures", None))),
+)
+
+
+def crossing_rows():
+    header = ["corner", "process", "temp", "vdd", "res", "cap"]
+    units = ["", "", "C", "V", "", ""]
+    rows = [[corner.name, corner.process, f"{corner.temp:g}", f"{corner.vdd:g}", corner.res, corner.cap]
+            for corner in CROSSINGS]
+    return text_table(header, units, rows)
+
+
+def record(outcomes):
+    intro = (
+        "Every figure is from the schematic with estimated wire loads. The block benches run at the "
+        "crossings of the specification's ranges in the table below. The first two keep the passives "
+        "of their process corner and move the supply to its other end, and the other four set the "
+        "passives against the transistors. The whole-circuit benches run at the five corners of "
+        f"{LIMITS.relative_to(ROOT)}, and the code steps, floating pins and ramps at "
+        f"{' and '.join(TRANSIENT_CORNERS)}, all at both ends of VCM. The DAC and supply-current "
+        "figures are the benches' own ngspice measurements, and those of the other transients come "
+        "from measure/settling.py, measure/pins.py and measure/tone.py. Each run gives its status "
+        "(pass, fail or crashed), and every failure is listed in the last section."
+    )
+    lines = ["# generated by scripts/crossings.py (make crossings); do not edit", ""]
+    lines += wrap(intro) + [""]
+    lines += crossing_rows()
+
+    number = 0
+    for group, title, sentence, columns in SECTIONS:
+        chosen = [outcome for outcome in outcomes if outcome.job.group == group]
+        if not chosen:
+            continue
+        number += 1
+        lines += ["", f"{number}. {title}", "=" * (len(title) + len(str(number)) + 2), ""]
+        lines += wrap(sentence) + [""]
+        header = [name for name, _, _, _ in columns] + ["status"]
+        units = [unit for _, unit, _, _ in columns] + [""]
+        rows = []
+        for outcome in chosen:
+            row = []
+            for name, _, source, form in columns:
+                values = outcome.job.labels if source == "labels" else outcome.figures
+                row.append(cell(values, name, form))
+            rows.append(row + [status(outcome)])
+        lines += text_table(header, units, rows)
+
+    number += 1
+    title = "Failures"
+    lines += ["", f"{number}. {title}", "=" * (len(title) + len(str(number)) + 2), ""]
+    failures = failure_lines(outcomes)
+    lines += failures if failures else ["None."]
+    return "\n".join(lines) + "\n"
+
+
+def failure_lines(outcomes):
+    lines = []
+    for outcome in outcomes:
+        where = outcome.job.group + " " + ", ".join(
+            f"{key} {value}" if key != "corner" else str(value)
+            for key, value in outcome.job.labels.items())
+        if outcome.error:
+            lines.append(f"- {where}: run crashed: {outcome.error}")
+        for failure in outcome.failures:
+            lines.append(f"- {where}: {failure}")
+    return lines
+
+
+def wrap(text, width=100):
+    lines, line = [], ""
+    for word in text.split():
+        if line and len(line) + 1 + len(word) > width:
+            lines.append(line)
+            line = word
+        else:
+            line = f"{line} {word}" if line else word
+    return lines + ([line] if line else [])
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="crossings.py",
+                                     description="Block and whole-circuit runs at the range crossings.")
+    parser.add_argument("--workers", type=int, default=MAX_WORKERS,
+                        help=f"parallel ngspice runs, at most {MAX_WORKERS}")
+    parser.add_argument("--group", action="append",
+                        help="run only this group (core, loop, bias, dac, ac, idd, steps, floating, "
+                             "ramps); the record is then not written")
+    args = parser.parse_args(argv)
+    workers = max(1, min(args.workers, MAX_WORKERS))
+
+    start = time.monotonic()
+    try:
+        corners = limits_corners(LIMITS)
+        limits = spec_limits()
+    except RunError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+
+    jobs = block_jobs() + whole_jobs(corners) + transient_jobs(corners)
+    if args.group:
+        wanted = {id(job) for job in jobs if job.group in args.group}
+        for job in jobs:
+            source = job.depends
+            while id(job) in wanted and source is not None:
+                wanted.add(id(source))
+                source = source.depends
+        jobs = [job for job in jobs if id(job) in wanted]
+    for job in jobs:
+        job.folder = BUILD / job.group / folder_name(job.corner, job.labels)
+
+    # Longest runs first. A chained run waits in its worker for the run that it
+    # depends on, which always leaves the queue before it, so no wait can block.
+    order = sorted(range(len(jobs)), key=lambda index: -jobs[index].cost)
+    outcomes = [None] * len(jobs)
+    futures = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for index in order:
+            futures[id(jobs[index])] = pool.submit(execute, jobs[index], limits, futures)
+        for index in order:
+            outcomes[index] = futures[id(jobs[index])].result()
+            outcome = outcomes[index]
+            print(f"crossings: {outcome.job.folder.relative_to(ROOT)} {status(outcome)} "
+                  f"in {outcome.seconds:.1f} s", flush=True)
+
+    text = record(outcomes)
+    cpu = sum(outcome.seconds for outcome in outcomes)
+    if args.group:
+        print(text, end="")
+    else:
+        RECORD.parent.mkdir(parents=True, exist_ok=True)
+        RECORD.write_text(text)
+        print(f"crossings: wrote {RECORD.relative_to(ROOT)}")
+    failed = sum(1 for outcome in outcomes if status(outcome) == "fail")
+    crashed = sum(1 for outcome in outcomes if status(outcome) == "crashed")
+    print(f"crossings: {len(jobs)} runs, {failed} with failures, {crashed} crashed, "
+          f"{cpu:.0f} s of runs in {time.monotonic() - start:.0f} s on {workers} workers")
+    return 1 if crashed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
