@@ -14,6 +14,12 @@
 * device sits on the model bin edge and the operating point fails with the pin low.
 xpulldown  CODE    VDD     VSS     VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
+* pin hold-down, about 50 fF
+* As VDD ramps, the pull-down's channel forms and takes part of its charge
+* from the drain. On an open pin of 1 fF that pumped the pin to 1.7 V while
+* VDD was at 0.6 V. The cap divides that charge down to tens of mV.
+xholddown  CODE    VSS     sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
 * input buffer, minimum size
 xbuf1n     coden   CODE    VSS     VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xbuf1p     coden   CODE    VDD     VDD     sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
