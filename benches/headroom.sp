@@ -1,4 +1,4 @@
-IF VGA operating point, saturation headroom at codes 7 and 0
+IF VGA operating point, saturation headroom at codes 7 and 0, bias loop included
 * ==============================================================================
 * headroom.sp : node voltages, vdsat, gm and gds at two codes
 * ==============================================================================
@@ -90,6 +90,17 @@ print c7_vdsat_ib4 c7_vdsat_m1 c7_vdsat_m2 c7_vdsat_m9 c7_vdsat_xtail
 print c7_gm_m1 c7_gm_m3 c7_gm_m4 c7_gds_m1 c7_gds_m2 c7_gds_ib2n c7_gds_ib2p
 print c7_id_m1 c7_id_m2 c7_id_ib2n c7_id_ib2p c7_isupply
 
+* bias loop
+let c7_idle          = v(xdut.idle)
+let c7_diode         = v(xdut.xloop.diode)
+let c7_ota_tail      = v(xdut.xloop.otatail)
+let c7_vdsat_inp     = @m.xdut.xloop.xinp.msky130_fd_pr__nfet_01v8[vdsat]
+let c7_vdsat_inn     = @m.xdut.xloop.xinn.msky130_fd_pr__nfet_01v8[vdsat]
+let c7_vdsat_mirn    = @m.xdut.xloop.xmirn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let c7_vdsat_otatail = @m.xdut.xloop.xtail.msky130_fd_pr__nfet_01v8[vdsat]
+print c7_idle c7_diode c7_ota_tail
+print c7_vdsat_inp c7_vdsat_inn c7_vdsat_mirn c7_vdsat_otatail
+
 * ------------------------------------------------------------------------------
 * Code 0
 * ------------------------------------------------------------------------------
@@ -113,6 +124,17 @@ print c0_vdd c0_code2 c0_code1 c0_code0
 print c0_outp c0_outn
 print c0_vdsat_ib2n c0_vdsat_ib2p
 print c0_id_m1 c0_id_m2 c0_isupply
+
+* bias loop
+let c0_idle          = v(xdut.idle)
+let c0_diode         = v(xdut.xloop.diode)
+let c0_ota_tail      = v(xdut.xloop.otatail)
+let c0_vdsat_inp     = @m.xdut.xloop.xinp.msky130_fd_pr__nfet_01v8[vdsat]
+let c0_vdsat_inn     = @m.xdut.xloop.xinn.msky130_fd_pr__nfet_01v8[vdsat]
+let c0_vdsat_mirn    = @m.xdut.xloop.xmirn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let c0_vdsat_otatail = @m.xdut.xloop.xtail.msky130_fd_pr__nfet_01v8[vdsat]
+print c0_idle c0_diode c0_ota_tail
+print c0_vdsat_inp c0_vdsat_inn c0_vdsat_mirn c0_vdsat_otatail
 .endc
 
 .end

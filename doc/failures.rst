@@ -2,7 +2,7 @@
 IF VGA design failures and their fixes
 =====================================
 
-Each failure below was met while the first circuit was brought up on the schematic. The runs named are ``signoff sim signoff/ifvga.toml BENCH --corner CORNER`` unless stated otherwise.
+Items 1 to 7 were met while the first circuit was brought up on the schematic, and the later items while the corners were closed and the core was drawn. The runs named are ``signoff sim signoff/ifvga.toml BENCH --corner CORNER`` unless stated otherwise.
 
 1. Noise from the PMOS bias line
 ================================
@@ -27,7 +27,7 @@ With 30 fF of estimated routing on each output, the ``ac`` bench gave 145 MHz at
 5. Amplitude imbalance under mismatch at ss_cold
 ================================================
 
-The mismatch rows gave up to 0.81 dB of amplitude imbalance at ss_cold, with ten of 200 seeds over 0.5 dB. The loop nulls the OTA input, so the OTA offset appears between the outputs and splits the load currents. At ss_cold the OTA's 1/4 PMOS diode took about 1.2 V of VSG, which left the input device on its side with 60 mV across it, and the systematic offset reached 14.5 mV. The mirror is now 6/3 (W/L of 2, 18 um2) and the input pair 1/8, which lowers the diode's VSG, raises the input devices' VGS and reduces the random offset. The worst of 200 seeds is now 0.37 dB.
+The mismatch rows (20 fixed seeds at each of the five corners and both VCM ends, 200 runs in all) gave up to 0.81 dB of amplitude imbalance at ss_cold, with ten of the 200 runs over 0.5 dB. The loop nulls the OTA input, so the OTA offset appears between the outputs and splits the load currents. At ss_cold the OTA's 1/4 PMOS diode took about 1.2 V of VSG, which left the input device on its side with 60 mV across it, and the systematic offset reached 14.5 mV. The mirror is now 6/3 (W/L of 2, 18 um2) and the input pair 1/8, which lowers the diode's VSG, raises the input devices' VGS and reduces the random offset. The worst of the same 200 runs was then 0.37 dB.
 
 6. Follower sink short of its 50 mV spare
 =========================================
@@ -38,3 +38,33 @@ The first ``make headroom`` record gave 30 mV between M9's source and IB4's satu
 ====================================
 
 The architecture budgets gds of M2 plus IB2 under 5% of gm3. The headroom record gives 11% to 18%, and gm1/gm3 falls to 4.08 at ss_cold with VCM 0.8 V against a target of 4.2. The gain rows hold at every corner (16.7 dB worst against 15 dB), so the budget miss is left open. Longer IB2 devices would reduce it at the cost of output capacitance, which the upper edge cannot spare.
+
+8. Bias loop out of range at code 0
+===================================
+
+At code 0 the output common mode rises to 1.14 V at ss_cold. The OTA tail followed it to 0.43 V while the standard-VT PMOS mirror diode (6/3) took 1.15 V of VSG at 0.37 uA and held its node at 0.47 V, which left the diode-side input device 43 mV. IDLE sat 316 mV below IN and the code-0 gain fell to -15 dB. A low-VT mirror at the same 6/3 mended the range but sat only 0.31 V below VDD at ff_hot, where the unequal drain voltages of the two OTA sides left 11 mV of systematic offset and IDLE 33 mV from IN at code 0. The mirror is now low-VT at 1/8 in strong inversion, 0.6 to 0.9 V below VDD, and the input pair is standard-VT 1/8, whose larger VGS keeps the tail node lower. ``make headroom`` (runs/headroom.txt, columns ota7, ota0, idle7 and idle0, codes 7 and 0 at every corner and both VCM ends) gives IDLE within 10.2 mV of IN and at least 103 mV beyond saturation on every OTA device.
+
+9. Loop too slow at code 0
+==========================
+
+With the loop in range, its unity-gain frequency at code 0 was 45 kHz at ss_cold (``loop`` bench, code-0 case), because fu scales with A1, which is about eleven times lower at code 0 than at code 7. A code step that moves IDLE by a few millivolts would then take about 10 us to settle to 1 mV. C1 was halved to 1.5 pF and the OTA tail raised from 0.37 uA to 0.55 uA. The code-0 fu is now 102 kHz or more, the lower edge 2.98 MHz worst (ff_cold) and the phase margin 76.7 deg worst (ff_hot), and the ``steps`` runs of ``make crossings`` settle within 2.5 us.
+
+10. False second crossing of the loop gain
+==========================================
+
+The ``loop`` bench measured the loop gain by a voltage injected between the OTA output and the M2 gate. At code 0 and ss_hot it read a second 0 dB crossing at 1 GHz, so no phase margin was printed. The measured gain rose at 20 dB per decade above 10 MHz, which is the injection's own error term (the impedance of the OTA side over that of the M2 gate), not the loop. The bench now adds a current injection at the same point and combines the two by Middlebrook's method, which reads -49 dB at 1 GHz there.
+
+11. Upper edge short of its 170 MHz target
+==========================================
+
+The schematic with its wire estimates gave 155.2 MHz at ss_hot, against a target of 170 MHz before drawing. Three changes brought it to 174.4 MHz (``signoff sim signoff/ifvga.toml ac --corner ss_hot --schematic --at core_wiring=1``): the drain areas of the drawn fingers in place of single-finger ones (about 5%), M10 at 2.25/0.5 in place of 4.5/1, which halves its gate load on FOLLOW (about 2%), and IB2 widened to 66 um with the DAC units 10.7% wider (about 6%). The follower pole mattered more than estimated: removing the 40 fF FOLLOW estimate alone gave 7.5%.
+
+12. Open code pins above the supply on a ramp
+=============================================
+
+With the code pins open, the ``floating`` runs of ``make crossings`` showed a pin at 1.73 V while VDD was at 0.59 V on a 1 us ramp, and 5.5 V on a 10 ns ramp. The pull-down's gate is on VDD. As VDD passes its threshold, the channel forms and the model takes 40% of its charge from the drain, about 2.9 fC, from a pin that carries only 1.1 fF of buffer gate. A 50 fF MIM (5 x 5 um) from each pin to VSS now divides that charge down. The peak is 0.08 V or less on the 1 us ramp and 0.39 V on the 10 ns ramp, always below the supply.
+
+13. Loop bench without the wiring estimates
+===========================================
+
+When the wire estimates left the core for the top cell, the ``loop`` bench, which wires the leaves itself, lost them too. The top cell's estimates now form a cell of their own (ifvga_wiring) that the top cell and the loop bench both place.

@@ -34,9 +34,12 @@ REQUIRED = (
        "c0_vdd", "c0_code2", "c0_code1", "c0_code0", "c0_outp", "c0_outn",
        "c0_vdsat_ib2n", "c0_vdsat_ib2p",
        "c0_id_m1", "c0_id_m2", "c0_isupply"]
+    + [f"{code}_{name}" for code in ("c7", "c0")
+       for name in ("idle", "diode", "ota_tail", "vdsat_inp", "vdsat_inn",
+                    "vdsat_mirn", "vdsat_otatail")]
 )
 
-MARGINS = ("tail", "s9", "m1", "m9", "ib2", "otatail")
+MARGINS = ("tail", "s9", "m1", "m9", "ib2", "otatail", "ota7", "ota0")
 
 
 # ------------------------------------------------------------------------------
@@ -69,6 +72,15 @@ def check(values, corner, vcm, log):
 # Margins
 # ------------------------------------------------------------------------------
 
+def ota_margin(v, code):
+    """Smallest margin of the OTA's devices at one code, in volts."""
+    tail = v[f"{code}_ota_tail"]
+    return min(v[f"{code}_diode"] - tail - v[f"{code}_vdsat_inp"],
+               v[f"{code}_idle"] - tail - v[f"{code}_vdsat_inn"],
+               v[f"{code}_vdd"] - v[f"{code}_idle"] - abs(v[f"{code}_vdsat_mirn"]),
+               tail - v[f"{code}_vdsat_otatail"])
+
+
 def margins(v):
     tail_vdsat = max(v[f"c7_vdsat_{unit}"] for unit in DAC_UNITS)
     m1_side = v["c7_outn"] - v["c7_tail"] - v["c7_vdsat_m1"]
@@ -84,6 +96,10 @@ def margins(v):
         "m9":      1e3 * (v["c7_follow"] - v["c7_src9"] - v["c7_vdsat_m9"]),
         "ib2":     1e3 * min(ib2n, ib2p),
         "otatail": 1e3 * (v["c7_otatail"] - v["c7_vdsat_xtail"]),
+        "ota7":    1e3 * ota_margin(v, "c7"),
+        "ota0":    1e3 * ota_margin(v, "c0"),
+        "idle7":   1e3 * (v["c7_idle"] - v["c7_in"]),
+        "idle0":   1e3 * (v["c0_idle"] - v["c7_in"]),
         "gm1/gm3": v["c7_gm_m1"] / v["c7_gm_m3"],
         "gds/gm":  max(gds_m, gds_p),
         "itail7":  1e6 * (abs(v["c7_id_m1"]) + abs(v["c7_id_m2"])),
@@ -106,6 +122,10 @@ COLUMNS = (
     ("m9",      "mV", "{:.0f}"),
     ("ib2",     "mV", "{:.0f}"),
     ("otatail", "mV", "{:.0f}"),
+    ("ota7",    "mV", "{:.0f}"),
+    ("ota0",    "mV", "{:.0f}"),
+    ("idle7",   "mV", "{:+.1f}"),
+    ("idle0",   "mV", "{:+.1f}"),
     ("gm1/gm3", "",   "{:.2f}"),
     ("gds/gm",  "",   "{:.3f}"),
     ("itail7",  "uA", "{:.1f}"),
@@ -133,6 +153,8 @@ def record(rows):
         "# Margins are the available voltage less the vdsat of the named "
         "device, in mV, from the schematic with estimated wire loads; each "
         "needs 50 mV of spare. All at code 7 except ib2 and itail0 at code 0; "
+        "ota7 and ota0 are the smallest margin of the bias loop's OTA devices "
+        "at codes 7 and 0, and idle7 and idle0 are IDLE less IN there; "
         "gds/gm is gds of M1 or M2 plus gds of IB2 over gm of the M3 or M4 "
         "diode on the same output, the larger side.",
         "",
