@@ -10,16 +10,16 @@
 * 94 uA a side at code 7 in weak to moderate inversion. L of 0.25 um rather
 * than minimum keeps gds near 2% of gm, W of 40 um keeps Cin low. Eight 5 um
 * fingers each, interdigitated with shared drains.
-xm1 OUTN IN   TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 ad=5.8 as=6.525 pd=42.32 ps=47.61
-xm2 OUTP IDLE TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 ad=5.8 as=6.525 pd=42.32 ps=47.61
+xm1 OUTN IN   TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=8 ad=5.8 as=6.525 pd=42.32 ps=47.61
+xm2 OUTP IDLE TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=8 ad=5.8 as=6.525 pd=42.32 ps=47.61
 
 * ------------------------------------------------------------------------------
 * Folded diode loads
 * ------------------------------------------------------------------------------
 * IB2 less the pair current, 109 uA at code 7 at tt. W L of 4 um2 holds the
 * gm3/gm4 mismatch that the loop does not null.
-xm3 OUTN OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.58 as=0.87 pd=5.16 ps=7.74
-xm4 OUTP OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xm3 OUTN OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4 OUTP OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=0.58 pd=9.16 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Load current sources IB2
@@ -28,23 +28,23 @@ xm4 OUTP OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.58 as=0.58 pd=5.16 ps
 * width ratio of 26 gives about 20 times its current. The load current sets
 * gm3 and with it the output pole, which needs 66 um for 170 MHz at ss_hot
 * with the estimated wiring. L of 0.5 um holds IB2/ITAIL over supply.
-xib2n OUTN PB VDD VDD sky130_fd_pr__pfet_01v8 w=66 l=0.5 ad=9.57 as=10.77 pd=68.32 ps=76.86
-xib2p OUTP PB VDD VDD sky130_fd_pr__pfet_01v8 w=66 l=0.5 ad=9.57 as=10.77 pd=68.32 ps=76.86
+xib2n OUTN PB VDD VDD sky130_fd_pr__pfet_01v8 w=66 l=0.5 nf=8 ad=9.57 as=10.77 pd=68.32 ps=76.86
+xib2p OUTP PB VDD VDD sky130_fd_pr__pfet_01v8 w=66 l=0.5 nf=8 ad=9.57 as=10.77 pd=68.32 ps=76.86
 
 * ------------------------------------------------------------------------------
 * Inverting follower
 * ------------------------------------------------------------------------------
 * 16 uA at a little under the pair's current density, so its source sits just
 * above VTAIL, and gm9 (0.34 mS at tt) stays at or above gm10.
-xm9  FOLLOW IN     SRC9 VSS sky130_fd_pr__nfet_01v8_lvt w=10.5 l=0.25 ad=1.5225 as=3.045 pd=11.08 ps=22.16
+xm9  FOLLOW IN     SRC9 VSS sky130_fd_pr__nfet_01v8_lvt w=10.5 l=0.25 nf=2 ad=1.5225 as=3.045 pd=11.08 ps=22.16
 * IB3 less I9, 44 uA. L of 0.5 um halves the gate load on FOLLOW against
 * 1 um at the same gm10, which moves the follower pole up.
-xm10 FOLLOW FOLLOW VSS  VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.5 ad=0.32625 as=0.6525 pd=2.83 ps=5.66
+xm10 FOLLOW FOLLOW VSS  VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.5 nf=2 ad=0.32625 as=0.6525 pd=2.83 ps=5.66
 * IB3, 60 uA from PB
-xib3 FOLLOW PB     VDD  VDD sky130_fd_pr__pfet_01v8 w=19 l=0.5 ad=2.755 as=4.1325 pd=20.16 ps=30.24
+xib3 FOLLOW PB     VDD  VDD sky130_fd_pr__pfet_01v8 w=19 l=0.5 nf=4 ad=2.755 as=4.1325 pd=20.16 ps=30.24
 * IB4, 16 uA from the 10/1 NB diode, under 0.1 V of saturation voltage for the
 * low S9 at ss_cold
-xib4 SRC9   NB     VSS  VSS sky130_fd_pr__nfet_01v8 w=17 l=1 ad=2.465 as=3.6975 pd=18.16 ps=27.24
+xib4 SRC9   NB     VSS  VSS sky130_fd_pr__nfet_01v8 w=17 l=1 nf=4 ad=2.465 as=3.6975 pd=18.16 ps=27.24
 
 * C2, 21.6 pF in twelve 30 x 30 um MIM units, grounds M9's source above fc
 xc2a  SRC9 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -71,17 +71,17 @@ xdecouple  IBD     VSS     sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * always-on unit
 * width sets 14.0 uA at the 10 uA reference
-xunit0     TAIL    IBD     VSS     VSS     sky130_fd_pr__nfet_01v8 w=32.1   l=1    ad=8.41   as=8.41   pd=58.58 ps=58.58
+xunit0     TAIL    IBD     VSS     VSS     sky130_fd_pr__nfet_01v8 w=32.1  l=1    ad=9.309  as=9.309  pd=64.78  ps=64.78
 
 * bit units
 * width sets 23.1 uA per unit at the 10 uA reference
-xunit1a    TAIL    gate1   VSS     VSS     sky130_fd_pr__nfet_01v8 w=52.9 l=1    ad=13.86  as=13.86  pd=96.18 ps=96.18
-xunit2a    TAIL    gate2   VSS     VSS     sky130_fd_pr__nfet_01v8 w=52.9 l=1    ad=13.86  as=13.86  pd=96.18 ps=96.18
-xunit2b    TAIL    gate2   VSS     VSS     sky130_fd_pr__nfet_01v8 w=52.9 l=1    ad=13.86  as=13.86  pd=96.18 ps=96.18
-xunit4a    TAIL    gate4   VSS     VSS     sky130_fd_pr__nfet_01v8 w=52.9 l=1    ad=13.86  as=13.86  pd=96.18 ps=96.18
-xunit4b    TAIL    gate4   VSS     VSS     sky130_fd_pr__nfet_01v8 w=52.9 l=1    ad=13.86  as=13.86  pd=96.18 ps=96.18
-xunit4c    TAIL    gate4   VSS     VSS     sky130_fd_pr__nfet_01v8 w=52.9 l=1    ad=13.86  as=13.86  pd=96.18 ps=96.18
-xunit4d    TAIL    gate4   VSS     VSS     sky130_fd_pr__nfet_01v8 w=52.9 l=1    ad=13.86  as=13.86  pd=96.18 ps=96.18
+xunit1a    TAIL    gate1   VSS     VSS     sky130_fd_pr__nfet_01v8 w=52.9  l=1    ad=15.34  as=15.34  pd=106.38 ps=106.38
+xunit2a    TAIL    gate2   VSS     VSS     sky130_fd_pr__nfet_01v8 w=52.9  l=1    ad=15.34  as=15.34  pd=106.38 ps=106.38
+xunit2b    TAIL    gate2   VSS     VSS     sky130_fd_pr__nfet_01v8 w=52.9  l=1    ad=15.34  as=15.34  pd=106.38 ps=106.38
+xunit4a    TAIL    gate4   VSS     VSS     sky130_fd_pr__nfet_01v8 w=52.9  l=1    ad=15.34  as=15.34  pd=106.38 ps=106.38
+xunit4b    TAIL    gate4   VSS     VSS     sky130_fd_pr__nfet_01v8 w=52.9  l=1    ad=15.34  as=15.34  pd=106.38 ps=106.38
+xunit4c    TAIL    gate4   VSS     VSS     sky130_fd_pr__nfet_01v8 w=52.9  l=1    ad=15.34  as=15.34  pd=106.38 ps=106.38
+xunit4d    TAIL    gate4   VSS     VSS     sky130_fd_pr__nfet_01v8 w=52.9  l=1    ad=15.34  as=15.34  pd=106.38 ps=106.38
 
 * bit switches
 xswitch1   VDD     VSS     CODE0   IBD     gate1   ifvga_dac_switch

@@ -25,8 +25,8 @@ xinn  IDLE  OUTN otatail VSS sky130_fd_pr__nfet_01v8     w=1   l=8   ad=0.29  as
 * 0.3 V down at ff_hot, where the unequal drain voltages of the two sides
 * left 10 mV of systematic offset. With the diode near IDLE's level the
 * offset stays under 4 mV.
-xmirp diode diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1   l=8   ad=0.29  as=0.29  pd=2.58 ps=2.58
-xmirn IDLE  diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1   l=8   ad=0.29  as=0.29  pd=2.58 ps=2.58
+xmirp diode diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1   l=5       ad=0.29  as=0.29  pd=2.58 ps=2.58
+xmirn IDLE  diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1   l=5       ad=0.29  as=0.29  pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Tail

@@ -16,7 +16,7 @@ import klayout.db as db
 SIZES = {
     # row       width  fingers  length  drains
     "pair":   (  5.00,  8,       0.25,  "ABBABAAB"),
-    "diodes": (  1.00,  4,       1.00,  "ABBA"),
+    "diodes": (  2.00,  2,       1.00,  "BAB"),
     "loads":  (  8.25,  8,       0.50,  "ABBABAAB"),
     "m9":     (  5.25,  2,       0.25,  ""),
     "m10":    (  1.125, 2,       0.50,  ""),
@@ -333,8 +333,12 @@ cursor = rows["pair"]["right"] + ROW_GAP
 columns.append(cursor)
 cursor += TAP_WIDTH + ROW_GAP
 
-nets = strips_of(SIZES["diodes"], "VSS", "OUTN", "OUTP")
-rows["diodes"] = mos_row(cursor, SIZES["diodes"], nets, gate_nets(nets, "OUTN", "OUTP", ["OUTP"]),
+# Two 2 um fingers a side, since 1 um fingers raise VGS3 by 30 mV and the loop
+# needs the output common mode low at code 0. B A A B puts drains at the row
+# ends, so OUTP takes the unshared end strips, which balances the extra
+# junction that the pair's interleaved drains give OUTN.
+nets = ["OUTP", "VSS", "OUTN", "VSS", "OUTP"]
+rows["diodes"] = mos_row(cursor, SIZES["diodes"], nets, ["OUTP", "OUTN", "OUTN", "OUTP"],
                          {"top": ("OUTN", "right", "met1"), "bottom": ("OUTP", "right", "met1")}, well=False)
 cursor = rows["diodes"]["right"] + ROW_GAP
 columns.append(cursor)
@@ -480,7 +484,7 @@ stack(src9_x, -TRUNK_Y, "met2", "met4")
 rect("met4", src9_x - 0.5, -TRUNK_Y - 0.25, src9_x + 0.5, plate_bottom + margin + 0.5)
 
 # VSS reaches the bottom plate from the ring's top edge
-vss_x = snap(sum(rows["diodes"]["centres"][3:5]) / 2)
+vss_x = snap(sum(rows["diodes"]["centres"][1:3]) / 2)
 rect("met2", vss_x - 0.3, RING_IN, vss_x + 0.3, plate_bottom + 0.6)
 cuts("via1", vss_x - 0.2, RING_IN + 0.08, vss_x + 0.2, RING_OUT - 0.08)
 cuts("via2", vss_x - 0.2, plate_bottom + 0.1, vss_x + 0.2, plate_bottom + 0.5)
