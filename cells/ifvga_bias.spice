@@ -18,14 +18,14 @@ xpb     PB   PB   VDD VDD sky130_fd_pr__pfet_01v8 w=2.532 l=0.5 ad=0.73 as=0.73 
 * NB gets its own diode fed from PB, so the load on the IREF pin never reaches
 * the IB4 and OTA tail gates. W/L of 10 keeps the overdrive low, so IB4
 * stays saturated under the low M9 source at ss_cold.
-xnbsrc  NB   PB   VDD VDD sky130_fd_pr__pfet_01v8 w=2.532 l=0.5 ad=0.73 as=0.73 pd=6.12  ps=6.12
-xnb     NB   NB   VSS VSS sky130_fd_pr__nfet_01v8 w=10    l=1   ad=2.9  as=2.9  pd=20.58 ps=20.58
+xnbsrc  NB   PB   VDD VDD sky130_fd_pr__pfet_01v8 w=5.064 l=0.5 nf=2 ad=0.73 as=1.47 pd=6.12  ps=12.24
+xnb     NB   NB   VSS VSS sky130_fd_pr__nfet_01v8 w=20    l=1   nf=2 ad=2.9  as=5.8  pd=20.58 ps=41.16
 
 * ------------------------------------------------------------------------------
 * DAC bias current
 * ------------------------------------------------------------------------------
 * 10 uA into the DAC's own diode
-xibd    IBD  PB   VDD VDD sky130_fd_pr__pfet_01v8 w=2.532 l=0.5 ad=0.73 as=0.73 pd=6.12  ps=6.12
+xibd    IBD  PB   VDD VDD sky130_fd_pr__pfet_01v8 w=10.128 l=0.5 nf=4 ad=1.47 as=2.2 pd=12.24 ps=18.36
 
 * ------------------------------------------------------------------------------
 * Bias line decoupling

@@ -28,8 +28,8 @@ xm4 OUTP OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=0.58 pd=9.
 * width ratio of 26 gives about 20 times its current. The load current sets
 * gm3 and with it the output pole, which needs 66 um for 170 MHz at ss_hot
 * with the estimated wiring. L of 0.5 um holds IB2/ITAIL over supply.
-xib2n OUTN PB VDD VDD sky130_fd_pr__pfet_01v8 w=66 l=0.5 nf=8 ad=9.57 as=10.77 pd=68.32 ps=76.86
-xib2p OUTP PB VDD VDD sky130_fd_pr__pfet_01v8 w=66 l=0.5 nf=8 ad=9.57 as=10.77 pd=68.32 ps=76.86
+xib2n OUTN PB VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=9.79 pd=62.32 ps=70.11
+xib2p OUTP PB VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=9.79 pd=62.32 ps=70.11
 
 * ------------------------------------------------------------------------------
 * Inverting follower
@@ -44,7 +44,7 @@ xm10 FOLLOW FOLLOW VSS  VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.5 nf=2 ad=0.32625
 xib3 FOLLOW PB     VDD  VDD sky130_fd_pr__pfet_01v8 w=19 l=0.5 nf=4 ad=2.755 as=4.1325 pd=20.16 ps=30.24
 * IB4, 16 uA from the 10/1 NB diode, under 0.1 V of saturation voltage for the
 * low S9 at ss_cold
-xib4 SRC9   NB     VSS  VSS sky130_fd_pr__nfet_01v8 w=17 l=1 nf=4 ad=2.465 as=3.6975 pd=18.16 ps=27.24
+xib4 SRC9   NB     VSS  VSS sky130_fd_pr__nfet_01v8 w=18 l=1 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
 
 * C2, 21.6 pF in twelve 30 x 30 um MIM units, grounds M9's source above fc
 xc2a  SRC9 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -64,7 +64,7 @@ xground    GATE    ground  VSS     VSS     sky130_fd_pr__nfet_01v8 w=1    l=0.3 
 * bias diode
 * W/L of 20 at 10 uA puts it near weak inversion, about 0.1 V of saturation
 * voltage, 1 um long for output resistance and matching
-xdiode     IBD     IBD     VSS     VSS     sky130_fd_pr__nfet_01v8 w=20   l=1    ad=5.8    as=5.8    pd=40.58 ps=40.58
+xdiode     IBD     IBD     VSS     VSS     sky130_fd_pr__nfet_01v8 w=80   l=1    nf=4 ad=11.6   as=17.4   pd=81.16 ps=121.74
 
 * bias line decoupling, 40 um square for about 3.2 pF
 xdecouple  IBD     VSS     sky130_fd_pr__cap_mim_m3_1 w=40 l=40

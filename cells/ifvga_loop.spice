@@ -13,8 +13,8 @@
 * at code 0, and the IDLE-side device keeps 100 mV beyond saturation at
 * ss_hot. OUTP drives the mirror-diode side, so IDLE rises when OUTP is
 * above OUTN.
-xinp  diode OUTP otatail VSS sky130_fd_pr__nfet_01v8     w=1   l=8   ad=0.29  as=0.29  pd=2.58 ps=2.58
-xinn  IDLE  OUTN otatail VSS sky130_fd_pr__nfet_01v8     w=1   l=8   ad=0.29  as=0.29  pd=2.58 ps=2.58
+xinp  diode OUTP otatail VSS sky130_fd_pr__nfet_01v8     w=0.6 l=6   ad=0.174 as=0.174 pd=1.78 ps=1.78
+xinn  IDLE  OUTN otatail VSS sky130_fd_pr__nfet_01v8     w=0.6 l=6   ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * ------------------------------------------------------------------------------
 * PMOS mirror

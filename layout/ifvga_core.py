@@ -17,11 +17,11 @@ SIZES = {
     # row       width  fingers  length  drains
     "pair":   (  5.00,  8,       0.25,  "ABBABAAB"),
     "diodes": (  2.00,  2,       1.00,  "BAB"),
-    "loads":  (  8.25,  8,       0.50,  "ABBABAAB"),
+    "loads":  (  7.50,  8,       0.50,  "ABBABAAB"),
     "m9":     (  5.25,  2,       0.25,  ""),
     "m10":    (  1.125, 2,       0.50,  ""),
     "ib3":    (  4.75,  4,       0.50,  ""),
-    "ib4":    (  4.25,  4,       1.00,  ""),
+    "ib4":    (  4.50,  4,       1.00,  ""),
 }
 
 MIM_SIDE    = 30.0
