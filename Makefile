@@ -56,7 +56,7 @@ headroom:
 crossings:
 	$(PYTHON) scripts/crossings.py
 
-mismatch:
+mismatch: layout
 	$(PYTHON) scripts/mismatch.py
 
 # ------------------------------------------------------------------------------

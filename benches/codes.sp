@@ -1,6 +1,6 @@
 IF VGA gain law over the eight codes
 * ==============================================================================
-* codes.sp : gain at 50 MHz for codes 0 to 7
+* codes.sp : gain at 50 MHz and loop margins for codes 0 to 7
 * ==============================================================================
 
 .param vdd=1.8 vcm=0.9 iref=10u code=7
@@ -30,12 +30,41 @@ xdut vdd 0 in outp outn code2 code1 code0 iref ifvga
 
 .control
 set noaskquit
-save v(outp) v(outn)
+save v(outp) v(outn) v(in) v(vdd) v(xdut.idle) v(xdut.xloop.diode) v(xdut.xloop.otatail)
 
-* gain per code
+* gain per code, and the bias loop's operating point at each code
+set ota_min = 1e3
+set idle_max = 0
 foreach code 0 1 2 3 4 5 6 7
   alterparam code = $code
   reset
+
+  op
+  let tail = v(xdut.xloop.otatail)
+  let margin = v(xdut.xloop.diode) - tail - @m.xdut.xloop.xinp.msky130_fd_pr__nfet_01v8[vdsat]
+  let side = v(xdut.idle) - tail - @m.xdut.xloop.xinn.msky130_fd_pr__nfet_01v8[vdsat]
+  if side < margin
+    let margin = side
+  end
+  let side = v(vdd) - v(xdut.idle) - abs(@m.xdut.xloop.xmirn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  if side < margin
+    let margin = side
+  end
+  let side = tail - @m.xdut.xloop.xtail.msky130_fd_pr__nfet_01v8[vdsat]
+  if side < margin
+    let margin = side
+  end
+  let margin = 1e3 * margin
+  let idle = 1e3 * abs(v(xdut.idle) - v(in))
+  let worst = $ota_min
+  if margin < worst
+    set ota_min = "$&margin"
+  end
+  let worst = $idle_max
+  if idle > worst
+    set idle_max = "$&idle"
+  end
+
   ac lin 1 50e6 50e6
   let gain = db(v(outp) - v(outn))
   echo "gain_code$code = $&gain"
@@ -71,6 +100,8 @@ if step < step_min_db
   let step_min_db = step
 end
 echo "range_db = $&range_db"
+echo "ota_margin_mv = $ota_min"
+echo "idle_offset_mv = $idle_max"
 echo "step_min_db = $&step_min_db"
 .endc
 

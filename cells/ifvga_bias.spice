@@ -17,15 +17,27 @@ xpb     PB   PB   VDD VDD sky130_fd_pr__pfet_01v8 w=2.532 l=0.5 ad=0.73 as=0.73 
 * ------------------------------------------------------------------------------
 * NB gets its own diode fed from PB, so the load on the IREF pin never reaches
 * the IB4 and OTA tail gates. W/L of 10 keeps the overdrive low, so IB4
-* stays saturated under the low M9 source at ss_cold.
-xnbsrc  NB   PB   VDD VDD sky130_fd_pr__pfet_01v8 w=5.064 l=0.5 nf=2 ad=0.73 as=1.47 pd=6.12  ps=12.24
-xnb     NB   NB   VSS VSS sky130_fd_pr__nfet_01v8 w=20    l=1   nf=2 ad=2.9  as=5.8  pd=20.58 ps=41.16
+* stays saturated under the low M9 source at ss_cold. Two PB units (20 uA), each an exact copy of the PB diode,
+* halve the share of the source's mismatch in I9, and with it in the
+* follower gain.
+xnbsrca NB   PB   VDD VDD sky130_fd_pr__pfet_01v8 w=2.532 l=0.5 ad=0.73 as=0.73 pd=6.12  ps=6.12
+xnbsrcb NB   PB   VDD VDD sky130_fd_pr__pfet_01v8 w=2.532 l=0.5 ad=0.73 as=0.73 pd=6.12  ps=6.12
+xnba    NB   NB   VSS VSS sky130_fd_pr__nfet_01v8 w=10    l=1   ad=2.9  as=2.9  pd=20.58 ps=20.58
+xnbb    NB   NB   VSS VSS sky130_fd_pr__nfet_01v8 w=10    l=1   ad=2.9  as=2.9  pd=20.58 ps=20.58
 
 * ------------------------------------------------------------------------------
 * DAC bias current
 * ------------------------------------------------------------------------------
-* 10 uA into the DAC's own diode
-xibd    IBD  PB   VDD VDD sky130_fd_pr__pfet_01v8 w=10.128 l=0.5 nf=4 ad=1.47 as=2.2 pd=12.24 ps=18.36
+* Four PB units (40 uA) into the DAC's own diode, each an exact copy of the
+* PB diode, since one device of four times the width moves its ratio to PB by
+* 1% at the corners. IB2 and the tail both come
+* from PB, so the PB diode's own mismatch cancels in their ratio, and this
+* source was left as the largest random term in I3 = IB2 - ITAIL/2. As a
+* single unit it set 63% of the gain variance over mismatch seeds at ss_cold.
+xibda   IBD  PB   VDD VDD sky130_fd_pr__pfet_01v8 w=2.532 l=0.5 ad=0.73 as=0.73 pd=6.12  ps=6.12
+xibdb   IBD  PB   VDD VDD sky130_fd_pr__pfet_01v8 w=2.532 l=0.5 ad=0.73 as=0.73 pd=6.12  ps=6.12
+xibdc   IBD  PB   VDD VDD sky130_fd_pr__pfet_01v8 w=2.532 l=0.5 ad=0.73 as=0.73 pd=6.12  ps=6.12
+xibdd   IBD  PB   VDD VDD sky130_fd_pr__pfet_01v8 w=2.532 l=0.5 ad=0.73 as=0.73 pd=6.12  ps=6.12
 
 * ------------------------------------------------------------------------------
 * Bias line decoupling

@@ -16,7 +16,7 @@ xm2 OUTP IDLE TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=8 ad=5.8 as=6.
 * ------------------------------------------------------------------------------
 * Folded diode loads
 * ------------------------------------------------------------------------------
-* IB2 less the pair current, 109 uA at code 7 at tt. W L of 4 um2 holds the
+* IB2 less the pair current, 101 uA at code 7 at tt. W L of 4 um2 holds the
 * gm3/gm4 mismatch that the loop does not null.
 xm3 OUTN OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm4 OUTP OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=0.58 pd=9.16 ps=4.58
@@ -24,9 +24,8 @@ xm4 OUTP OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=0.58 pd=9.
 * ------------------------------------------------------------------------------
 * Load current sources IB2
 * ------------------------------------------------------------------------------
-* 203 uA each at tt. The 2.5 um PB diode sits in a narrower model bin, so the
-* width ratio of 26 gives about 20 times its current. The load current sets
-* gm3 and with it the output pole, which needs 66 um for 170 MHz at ss_hot
+* 195 uA each at tt, eight 7.5 um fingers from the 2.5 um PB diode. The load
+* current sets gm3 and with it the output pole, which holds 170 MHz at ss_hot
 * with the estimated wiring. L of 0.5 um holds IB2/ITAIL over supply.
 xib2n OUTN PB VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=9.79 pd=62.32 ps=70.11
 xib2p OUTP PB VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=9.79 pd=62.32 ps=70.11
@@ -34,7 +33,7 @@ xib2p OUTP PB VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=9.79 pd=
 * ------------------------------------------------------------------------------
 * Inverting follower
 * ------------------------------------------------------------------------------
-* 16 uA at a little under the pair's current density, so its source sits just
+* 17 uA at a little under the pair's current density, so its source sits just
 * above VTAIL, and gm9 (0.34 mS at tt) stays at or above gm10.
 xm9  FOLLOW IN     SRC9 VSS sky130_fd_pr__nfet_01v8_lvt w=10.5 l=0.25 nf=2 ad=1.5225 as=3.045 pd=11.08 ps=22.16
 * IB3 less I9, 44 uA. L of 0.5 um halves the gate load on FOLLOW against
@@ -42,8 +41,8 @@ xm9  FOLLOW IN     SRC9 VSS sky130_fd_pr__nfet_01v8_lvt w=10.5 l=0.25 nf=2 ad=1.
 xm10 FOLLOW FOLLOW VSS  VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.5 nf=2 ad=0.32625 as=0.6525 pd=2.83 ps=5.66
 * IB3, 60 uA from PB
 xib3 FOLLOW PB     VDD  VDD sky130_fd_pr__pfet_01v8 w=19 l=0.5 nf=4 ad=2.755 as=4.1325 pd=20.16 ps=30.24
-* IB4, 16 uA from the 10/1 NB diode, under 0.1 V of saturation voltage for the
-* low S9 at ss_cold
+* IB4, 17 uA from the NB diode, under 0.1 V of saturation voltage for the
+* low S9 at ss_cold. 18 um rather than 17 raises k and the gain at ss_cold.
 xib4 SRC9   NB     VSS  VSS sky130_fd_pr__nfet_01v8 w=18 l=1 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
 
 * C2, 21.6 pF in twelve 30 x 30 um MIM units, grounds M9's source above fc

@@ -62,19 +62,22 @@ xground    GATE    ground  VSS     VSS     sky130_fd_pr__nfet_01v8 w=1    l=0.3 
 .subckt ifvga_dac VDD VSS CODE2 CODE1 CODE0 TAIL IBD
 
 * bias diode
-* W/L of 20 at 10 uA puts it near weak inversion, about 0.1 V of saturation
-* voltage, 1 um long for output resistance and matching
-xdiode     IBD     IBD     VSS     VSS     sky130_fd_pr__nfet_01v8 w=80   l=1    nf=4 ad=11.6   as=17.4   pd=81.16 ps=121.74
+* Four units of W/L 20 at 10 uA each put it near weak inversion, about
+* 0.1 V of saturation voltage, 1 um long for output resistance and matching
+xdiodea    IBD     IBD     VSS     VSS     sky130_fd_pr__nfet_01v8 w=20   l=1    ad=5.8    as=5.8    pd=40.58 ps=40.58
+xdiodeb    IBD     IBD     VSS     VSS     sky130_fd_pr__nfet_01v8 w=20   l=1    ad=5.8    as=5.8    pd=40.58 ps=40.58
+xdiodec    IBD     IBD     VSS     VSS     sky130_fd_pr__nfet_01v8 w=20   l=1    ad=5.8    as=5.8    pd=40.58 ps=40.58
+xdioded    IBD     IBD     VSS     VSS     sky130_fd_pr__nfet_01v8 w=20   l=1    ad=5.8    as=5.8    pd=40.58 ps=40.58
 
 * bias line decoupling, 40 um square for about 3.2 pF
 xdecouple  IBD     VSS     sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * always-on unit
-* width sets 14.0 uA at the 10 uA reference
+* width sets 15.3 uA at the 10 uA reference (tt)
 xunit0     TAIL    IBD     VSS     VSS     sky130_fd_pr__nfet_01v8 w=32.1  l=1    ad=9.309  as=9.309  pd=64.78  ps=64.78
 
 * bit units
-* width sets 23.1 uA per unit at the 10 uA reference
+* width sets 24.6 uA per unit at the 10 uA reference (tt)
 xunit1a    TAIL    gate1   VSS     VSS     sky130_fd_pr__nfet_01v8 w=52.9  l=1    ad=15.34  as=15.34  pd=106.38 ps=106.38
 xunit2a    TAIL    gate2   VSS     VSS     sky130_fd_pr__nfet_01v8 w=52.9  l=1    ad=15.34  as=15.34  pd=106.38 ps=106.38
 xunit2b    TAIL    gate2   VSS     VSS     sky130_fd_pr__nfet_01v8 w=52.9  l=1    ad=15.34  as=15.34  pd=106.38 ps=106.38

@@ -2,7 +2,7 @@
 IF VGA design review table
 ==========================
 
-The plan of the amplifier was read against the specification by readers who had no part in it, before design work started, and a second reading raised one more case. Each finding is kept below with the failing case, its severity, the fix taken, and the run or test that covers it. The figures quoted come from the schematic with estimated wire loads, made by the runs ``make signoff`` and ``make headroom`` that each row names.
+The plan of the amplifier was read against the specification by readers who had no part in it, before design work started, and a second reading raised one more case. The first circuit was then simulated at every corner, with mismatch, at the crossings of the specification's ranges and through code steps and supply ramps, which raised the cases R11 to R16. Each finding is kept below with the failing case, its severity, the fix taken, and the run or test that covers it. The figures quoted come from the runs that each row names. Those of ``make signoff`` use the extracted core with the other blocks as schematics, and those of ``make headroom`` and ``make crossings`` the schematic.
 
 1. Findings
 ===========
@@ -37,32 +37,32 @@ The findings of both readings are listed in the following table.
      - A loop with swapped OTA inputs can settle on its balanced point and pass the AC benches.
      - Serious
      - pm_deg is printed only when the loop gain at the lowest frequency is real, positive and above 10 and crosses 0 dB once. The tone gain is printed only when IDLE moved less than 1 mV between the last two 0.5 us windows.
-     - tests/test_loopgain.py (sign-flipped loop, two crossings), tests/test_tone.py, loop and tran benches. The planted fault with swapped inputs is on signoff/pending.
+     - tests/test_loopgain.py (sign-flipped loop, two crossings, one reversed case of two), tests/test_tone.py, loop and tran benches, and the planted fault ota_swapped, caught by loop_phase_margin
    * - R5
      - The follower pole was left out of the upper-edge budget, which fell to about 120 MHz at ss_hot.
      - Serious
-     - Both poles are budgeted. IB2 was widened to raise gm3 (doc/failures.rst, item 4).
-     - bandwidth_high row, 155 MHz worst at ss_hot
+     - Both poles are budgeted. IB2 was widened to raise gm3 and M10 shortened to unload FOLLOW (doc/failures.rst, items 4 and 11).
+     - bandwidth_high row, 179.8 MHz worst at ss_hot
    * - R6
      - The loop's high-pass and the follower's corner together put the lower edge near 5.5 MHz at ff_cold with low capacitors.
      - Serious
-     - C1 = 3 pF, C2 = 21.6 pF and a Gm near 3 uS.
-     - bandwidth_low row, 2.59 MHz worst at ff_cold
+     - C1 = 1.5 pF, C2 = 21.6 pF and a Gm near 3 uS (doc/failures.rst, item 9).
+     - bandwidth_low row, 3.17 MHz worst at ff_cold
    * - R7
      - Temperature, T_IF, both upper poles and mirror tolerance took the gain at ss_hot to about 15.6 dB.
      - Serious
-     - The gain holds 16.7 dB at the worst corner. The gds budget is missed and left open (doc/failures.rst, item 7).
+     - The gain holds 16.6 dB at the worst corner. The gds budget is missed and left open (doc/failures.rst, item 7).
      - gain row, ``make headroom`` (columns gm1/gm3 and gds/gm)
    * - R8
      - The OTA offset adds to the M3/M4 mismatch in the output imbalance, and seeds were run at tt only.
      - Minor
      - M3/M4 at 4 um2, OTA pair and mirror enlarged (doc/failures.rst, item 5). The mismatch rows run 20 seeds at all five corners and both VCM ends.
-     - imbalance_gain_mismatch and imbalance_phase_mismatch rows, 0.37 dB and 1.07 deg worst
+     - imbalance_gain_mismatch and imbalance_phase_mismatch rows, 0.34 dB and 1.38 deg worst, and runs/mismatch.txt (200 seeds)
    * - R9
      - Both switches of a bit conducting at once, or an MSB step, pull a shared bias line down.
      - Minor
      - The DAC has its own diode line fed by IBD, break-before-make enables, a weak pull-down on each code pin and MIM decoupling.
-     - ``make blocks`` (DAC block bench). The code-step and floating-pin runs are on signoff/pending (crossings).
+     - ``make blocks`` (DAC block bench), and the code-step and floating-pin runs of ``make crossings`` (runs/crossings.txt)
    * - R10
      - The OTA input capacitance loads each output.
      - Minor
@@ -71,5 +71,5 @@ The findings of both readings are listed in the following table.
    * - S1
      - The rows bound on the extracted layout are judged on a schematic, and the estimated wire loads leave the schematic once the core is drawn. Wiring of 60 fF per output and 40 fF on FOLLOW took the upper edge at ss_hot from 145 MHz to 131 MHz in the ``ac`` bench.
      - Serious
-     - The schematic now carries that wiring as its estimate, and IB2 was widened (doc/failures.rst, item 4). Once drawn, the core gets its layout key, so that every binding row, mismatch included, runs with the extracted core at every corner and both VCM ends.
-     - bandwidth_high row on the schematic. The drawn core and its rule are on signoff/pending (drawn-core).
+     - The core is drawn (doc/layout.rst) and has its layout key, so every binding row, mismatch included, runs with the extracted core at every corner and both VCM ends. The wiring between the blocks stays an estimate in the top cell.
+     - every binding row of ``make signoff``, and core_bandwidth_high of signoff/ifvga_core.toml

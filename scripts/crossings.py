@@ -283,7 +283,7 @@ def bias_figures(result, job, outcome, limits):
     saturation(outcome, found, "")
     figures = {name: result.values[name] for name in ("nb_v", "pb_v", "ibd_ua")}
     figures["ipb_ua"] = 1e6 * abs(devices["xpbsink"]["id"])
-    figures["inb_ua"] = 1e6 * abs(devices["xnbsrc"]["id"])
+    figures["inb_ua"] = 1e6 * sum(abs(devices[name]["id"]) for name in ("xnbsrca", "xnbsrcb"))
     figures["margin"], figures["device"] = worst(found)
     return figures
 

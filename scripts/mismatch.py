@@ -21,7 +21,7 @@ RECORD  = ROOT / "runs" / "mismatch.txt"
 SIGNOFF = "signoff"
 
 VCM_ENDS = (0.8, 1.0)
-JOBS     = 2
+JOBS     = 6
 
 SAMPLES = {
     "ac":    200,
@@ -37,7 +37,15 @@ FIGURES = (
     ("step_min_db", "codes", "dB",  "low",  "{:.2f}"),
     ("range_db",    "codes", "dB",  "low",  "{:.2f}"),
     ("offset_mv",   "ac",    "mV",  "high", "{:.2f}"),
+    ("ota_margin_mv",  "codes", "mV", "low",  "{:.0f}"),
+    ("idle_offset_mv", "codes", "mV", "high", "{:.1f}"),
 )
+
+# The bias loop's OTA must stay in saturation at every code under mismatch,
+# which no row of the specification states, so its bound is kept here.
+DESIGN_BOUNDS = {
+    "ota_margin_mv": (0, None),
+}
 
 VALUE_LINE  = re.compile(r"^(\w+)\s*=\s*(\S*)")
 SEED_LINE   = re.compile(r"^\.option\s+seed\s*=\s*(\d+)", re.MULTILINE)
@@ -76,6 +84,7 @@ def load_limits():
         if figure not in {name for name, *_ in FIGURES}:
             continue
         bounds[figure] = (row.get("min"), row.get("max"))
+    bounds.update(DESIGN_BOUNDS)
     return corners, bounds
 
 
@@ -336,7 +345,10 @@ def record(corners, bounds, results, netlists, elapsed):
         f"in {elapsed / 60:.1f} min.",
         "# Worst is the lowest value, or the largest magnitude for imbalance "
         "and offset. Sigma is the sample standard deviation over the seeds, "
-        "and missed counts the seeds outside the binding limit.",
+        "and missed counts the seeds outside the binding limit. ota_margin_mv is "
+        "the smallest margin beyond saturation of the bias loop's OTA devices "
+        "over the eight codes, held above 0 mV, and idle_offset_mv the largest "
+        "distance of IDLE from IN over the codes.",
         "",
     ]
     for row in table:

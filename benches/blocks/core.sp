@@ -41,7 +41,7 @@ cloadn  outn   0      150f
 xwiring 0 in idle tail outp outn follow                 ifvga_wiring
 vota    otaout 0      {vcm}
 xota    vdd 0 outp outn otaout otaout nb                ifvga_loop
-xdiode  ibd    ibd    0     0     sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdiode  ibd    ibd    0     0     sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
 
 xbias   vdd 0 iref nb pb ibd                            ifvga_bias
 xcore   vdd 0 in idle tail outp outn follow pb nb       ifvga_core

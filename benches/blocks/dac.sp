@@ -16,8 +16,8 @@ ifvga_dac testbench
 
 vsupply    vdd       0        {vdd}
 vidd       vdd       vdd_dac  0
-ibias      vdd       ibd      10u
-ibiasopen  vdd       ibdopen  10u
+ibias      vdd       ibd      40u
+ibiasopen  vdd       ibdopen  40u
 
 * tail held at a fixed voltage, one ammeter per DAC
 vtail      tailbus   0        0.2

@@ -32,7 +32,7 @@ vfollow follow 0      {vout7}
 * ------------------------------------------------------------------------------
 * The M2 gate of the core on IDLE, and the DAC diode on IBD
 xgate   0      idle   0     0     sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 ad=5.8 as=6.525 pd=42.32 ps=47.61
-xdiode  ibd    ibd    0     0     sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdiode  ibd    ibd    0     0     sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
 
 xbias   vdd 0 iref nb pb ibd                            ifvga_bias
 xloop   vdd 0 outp outn idle follow nb                  ifvga_loop
