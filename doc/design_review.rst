@@ -66,10 +66,40 @@ The findings of both readings are listed in the following table.
    * - R10
      - The OTA input capacitance loads each output.
      - Minor
-     - Counted in the output load, and the OTA pair is 1/8 um.
+     - Counted in the output load, and the OTA pair is now 0.6/6 um (3.6 um2), which raised the upper edge by 2%.
      - bandwidth_high row
    * - S1
      - The rows bound on the extracted layout are judged on a schematic, and the estimated wire loads leave the schematic once the core is drawn. Wiring of 60 fF per output and 40 fF on FOLLOW took the upper edge at ss_hot from 145 MHz to 131 MHz in the ``ac`` bench.
      - Serious
      - The core is drawn (doc/layout.rst) and has its layout key, so every binding row, mismatch included, runs with the extracted core at every corner and both VCM ends. The wiring between the blocks stays an estimate in the top cell.
      - every binding row of ``make signoff``, and core_bandwidth_high of signoff/ifvga_core.toml
+   * - R11
+     - The bias loop ran out of range at code 0 at every 1.62 V corner. The OTA's standard-VT mirror diode held its node 1.15 V below VDD at ss_cold and left the diode-side input device 43 mV, so IDLE sat up to 515 mV from IN and the code-0 gain fell to -15 dB. The loop bench ran at code 7 only.
+     - Serious
+     - Low-VT mirror in strong inversion (1/5), standard-VT input pair, and the diodes M3 and M4 in 2 um fingers to keep the code-0 output common mode down (doc/failures.rst, items 8 and 15). The loop bench runs at codes 0 and 7, prints the worse phase margin and the higher lower edge, and measures the loop gain by voltage and current injection (item 10).
+     - ``make headroom`` (columns ota7, ota0, idle7, idle0: at least 113 mV beyond saturation, IDLE within 11.2 mV of IN), the loop bench (84.1 deg worst), and ota_margin_mv over 50 seeds in runs/mismatch.txt (55 mV worst)
+   * - R12
+     - The upper edge was 155.2 MHz at ss_hot, 3.5% over the limit, against a target of 170 MHz on the schematic before drawing.
+     - Serious
+     - Drawn drain areas and finger counts in the schematic, M10 at 2.25/0.5, smaller OTA inputs and IB2 retuned (doc/failures.rst, item 11).
+     - ``make schematic-margins`` (170.4 MHz at ss_hot with the estimates that stood for the core's wiring), bandwidth_high with the extracted core (180.0 MHz), core_bandwidth_high
+   * - R13
+     - Under 200 mismatch seeds the gain fell to 14.75 dB at ss_cold (sigma 0.6 dB) and the upper edge to 146 MHz at ss_hot.
+     - Serious
+     - The cause was the single PMOS copy of PB that feeds the DAC (63% of the gain variance), then the NB copy and the DAC diode. The DAC and NB are now fed by four and two exact copies of the PB diode (doc/failures.rst, item 14).
+     - ``make mismatch`` (runs/mismatch.txt): every one of 200 seeds meets the gain and upper-edge limits at every corner and both VCM ends (15.57 dB and 168.6 MHz worst). One seed of 2,000 exceeds the imbalance limit (doc/failures.rst, item 16).
+   * - R14
+     - A code step 7 to 0 at ss_cold took 22.7 us for IDLE to settle, into the saturated point of R11, and the MSB step dipped the DAC's bias line by 78 mV and the gain for up to 150 ns.
+     - Serious
+     - R11, and C1 halved to 1.5 pF with 50% more OTA current, so the loop's unity-gain frequency at code 0 is 97 kHz or more (doc/failures.rst, item 9). The DAC's bias line carries four times the current.
+     - ``make crossings`` (runs/crossings.txt, code steps 0 to 7, 7 to 0 and 3 to 4 at tt and ss_cold with the tone running: IDLE settles to 1 mV within 2.45 us, and the mean output moves 18 mV at most)
+   * - R15
+     - Open code pins rose above the supply on a supply ramp (1.73 V while VDD was at 0.6 V).
+     - Minor
+     - Traced to the charge that the pull-down's channel takes from its drain as it forms. A 50 fF MIM from each pin to VSS divides it down (doc/failures.rst, item 12).
+     - ``make crossings`` (floating pins on ramps of 10 ns, 1 us and 100 us at tt and ss_cold: 0.39 V peak, below the supply)
+   * - R16
+     - The loop nulls the OTA input, not the outputs, so the OTA's offset stays on the outputs: 4.6 to 5.9 mV systematic at ss_cold, and 18 mV worst under mismatch.
+     - Minor
+     - No row binds the output offset, and it is recorded untrimmed. The systematic part is now under 3.4 mV at code 7 (``make headroom`` and the ``ac`` bench's offset_mv), and the worst of 200 seeds is given in runs/mismatch.txt.
+     - runs/mismatch.txt (offset_mv)

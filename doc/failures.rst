@@ -68,3 +68,18 @@ With the code pins open, the ``floating`` runs of ``make crossings`` showed a pi
 ===========================================
 
 When the wire estimates left the core for the top cell, the ``loop`` bench, which wires the leaves itself, lost them too. The top cell's estimates now form a cell of their own (ifvga_wiring) that the top cell and the loop bench both place.
+
+14. Gain spread under mismatch
+==============================
+
+200 fixed seeds of the ``ac`` bench at ss_cold gave a gain sigma of 0.58 dB and a worst seed of 14.89 dB, against 16.9 dB nominal. Runs with the mismatch of one group of devices switched off at a time (100 seeds at ss_cold, VCM 0.8 V, from a copy of the tree) gave the share of the gain variance of each group: the single 2.5/0.5 um PMOS copy of PB that feeds the DAC (63%), the PMOS copy and NMOS diode of NB (23%, through IB4, M9 and the follower gain), the DAC diode (9%), the PB diode (6%) and the core devices (none measurable). The PB diode's own error scales IB2 and the tail together and cancels in their ratio, but the DAC's copy sets the tail alone, and the gain takes a tail error twice, through gm1 and through I3 = IB2 - ITAIL/2. The DAC is now fed by four exact copies of the PB diode (40 uA) into four diode units, and NB by two copies into two diodes. One device of four times the width was tried first, but the kit's corner shift of the threshold depends on the total width, and it moved the copy's ratio to PB by 1% at the corners. A copy with a longer channel moved it by 12% or more. The extra 40 uA of bias was paid for by IB2 at 60 um in place of 66 um, which also raised the nominal gain at ss_cold. ``make mismatch`` (runs/mismatch.txt) now gives a gain sigma of about 0.37 dB, and every seed meets the binding limits.
+
+15. Output common mode of the drawn core
+========================================
+
+With the core drawn, its extraction put the output common mode at code 0 55 mV higher than the schematic at ss_hot (1.375 V against 1.32 V), and the loop's DC gain at code 0 fell to 9.5, so the loop bench gave no phase margin there. Two causes were found. The diodes M3 and M4 were drawn as 1 um fingers, whose narrow-width threshold raised VGS3 by about 30 mV, and the schematic's single wide devices did not show the per-finger behaviour of the drawn ones. The diodes are now two 2 um fingers a side, the schematic gives every multi-finger device its finger count (nf), so schematic and extraction agree within 0.1 dB of gain, and the OTA mirror is 1/5 in place of 1/8, which lifts the diode node. The OTA keeps at least 110 mV beyond saturation at every code and corner (``make headroom``, columns ota7 and ota0).
+
+16. One seed over the imbalance limit
+=====================================
+
+``make mismatch`` (runs/mismatch.txt) gives 0.608 dB of amplitude imbalance for seed 114 at ss_cold with VCM 0.8 V, over the 0.5 dB limit, while the other 1,999 seeds of the record stay at 0.47 dB or less and the mismatch rows of ``make signoff`` (20 seeds at every corner and both VCM ends) give 0.40 dB worst. The seed appeared when the bias copies became separate instances, which draws new mismatch for every later device. Its cause is not traced. It is not the OTA offset, which is 5.1 mV at that seed against 14 mV at the worst seed for offset, and it is not the tail's impedance, because a copy of the tree with the DAC units and diodes 30% wider gave 0.60 dB for the same seed. The seed stays in the record as a miss. Candidates for the next attempt are larger M3 and M4 (4 um2 each now), whose gm mismatch the loop does not null, and a lower nominal imbalance at ss_cold with VCM 0.8 V (0.134 dB against 0.05 dB at 1.0 V).

@@ -378,7 +378,7 @@ def main():
         print("mismatch: a sigma needs at least two seeds", file=sys.stderr)
         return 1
     expected = {"gain_db", "fh_mhz", "imb_db", "imb_deg",
-                "range_db", "step_min_db"}
+                "range_db", "step_min_db"} | set(DESIGN_BOUNDS)
     if set(bounds) != expected:
         print(f"mismatch: {LIMITS} binds {sorted(bounds)}, "
               f"expected {sorted(expected)}", file=sys.stderr)

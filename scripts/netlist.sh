@@ -43,6 +43,9 @@ quit 0
 .endc
 .end
 DECK
+# The kit's own ngspice set-up skips the model-parameter check, whose Dsub
+# test refuses some of its nfet_01v8 bins (2 um at L = 1 um among them).
+printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$dir/.spiceinit"
 (cd "$dir" && ngspice -b parse.sp > parse.log 2>&1) || { echo "netlist: ngspice failed, see $dir/parse.log" >&2; exit 1; }
 if grep -q -i 'error' "$dir/parse.log"; then
   echo "netlist: errors in $dir/parse.log" >&2

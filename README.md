@@ -27,35 +27,51 @@ The pins of the top cell ifvga (cells/ifvga.spice) are listed in the following t
 
 ## 2. Results
 
-Every figure below is from the schematic with estimated wire loads (no layout is drawn yet), made by the run `make signoff` (`signoff run signoff/ifvga.toml`) over the five corners of the specification and both ends of the input common mode. Each row gives the worst value and where it fell. Mismatch rows take 20 fixed seeds at every corner.
+The binding rows are given below from the run `make signoff` (`signoff run signoff/ifvga.toml`), which simulates the core from the capacitance extraction of its drawn layout (doc/layout.rst) and the loop, DAC and bias block from their schematics, with the estimated wiring between the blocks in the top cell. Each row gives the worst value over the five corners of the specification and both ends of the input common mode. The mismatch rows take 20 fixed seeds at every corner and both VCM ends. signoff labels each row "met on the schematic" because three of the four blocks are schematics, and its notes name the core as extracted.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| Gain at 50 MHz, code 7 | at least 15 dB | 16.74 dB | ss_cold, VCM 0.8 V | schematic | met |
-| Upper -3 dB frequency, code 7 | at least 150 MHz | 155.2 MHz | ss_hot, VCM 1.0 V | schematic | met |
-| Lower -3 dB frequency, code 7 | at most 5 MHz | 2.59 MHz | ff_cold, VCM 1.0 V | schematic | met |
-| Bias-loop phase margin | at least 60 deg | 87.8 deg | ff_cold, VCM 1.0 V | schematic | met |
-| Gain range, code 0 to 7 | at least 18 dB | 20.95 dB | ff_cold, VCM 0.8 V | schematic | met |
-| Smallest gain step | at least 0 dB | 1.28 dB | ff_hot, VCM 1.0 V | schematic | met |
-| Amplitude imbalance | at most 0.5 dB | 0.127 dB | ss_cold, VCM 0.8 V | schematic | met |
-| Phase imbalance | at most 5 deg | 0.69 deg | ss_cold, VCM 0.8 V | schematic | met |
-| Amplitude imbalance, 20 seeds | at most 0.5 dB | 0.368 dB | ss_cold, VCM 1.0 V, seed 4 | schematic | met |
-| Phase imbalance, 20 seeds | at most 5 deg | 1.07 deg | ss_cold, VCM 0.8 V, seed 14 | schematic | met |
-| Input impedance at 100 MHz | at least 5 kohm | 11.48 kohm | ff_cold, VCM 1.0 V | schematic | met |
-| Supply current, any code | at most 0.6 mA | 0.447 mA | tt | schematic | met |
-| Tone gain after power-up, typical | at least 15 dB | 17.94 dB | tt | schematic | met |
-| Tone gain after power-up | at least 15 dB | 16.72 dB | ss_cold, VCM 0.8 V | schematic | met |
+| Gain at 50 MHz, code 7 | at least 15 dB | 16.55 dB | ss_cold, VCM 0.8 V | extracted core | met |
+| Upper -3 dB frequency, code 7 | at least 150 MHz | 180.0 MHz | ss_hot, VCM 1.0 V | extracted core | met |
+| Lower -3 dB frequency, codes 0 and 7 | at most 5 MHz | 3.18 MHz | ff_cold, VCM 1.0 V | extracted core | met |
+| Bias-loop phase margin, codes 0 and 7 | at least 60 deg | 84.1 deg | ff_hot, VCM 1.0 V | extracted core | met |
+| Gain range, code 0 to 7 | at least 18 dB | 20.50 dB | ss_cold, VCM 0.8 V | extracted core | met |
+| Smallest gain step | at least 0 dB | 1.24 dB | ff_hot, VCM 1.0 V | extracted core | met |
+| Amplitude imbalance | at most 0.5 dB | 0.134 dB | ss_cold, VCM 0.8 V | extracted core | met |
+| Phase imbalance | at most 5 deg | 0.81 deg | ss_cold, VCM 0.8 V | extracted core | met |
+| Amplitude imbalance, 20 seeds | at most 0.5 dB | 0.396 dB | ss_cold, VCM 0.8 V, seed 13 | extracted core | met |
+| Phase imbalance, 20 seeds | at most 5 deg | 1.20 deg | ss_cold, VCM 0.8 V, seed 13 | extracted core | met |
+| Input impedance at 100 MHz | at least 5 kohm | 10.73 kohm | ff_cold, VCM 1.0 V | extracted core | met |
+| Supply current, any code | at most 0.6 mA | 0.536 mA | tt | extracted core | met |
+| Tone gain after power-up, typical | at least 15 dB | 17.87 dB | tt | extracted core | met |
+| Tone gain after power-up | at least 15 dB | 16.53 dB | ss_cold, VCM 0.8 V | extracted core | met |
 | Model against transistors | at most 0.5 dB | | | model | not built |
-| Input noise at 50 MHz (stretch) | at most 12 nV/rtHz | 9.29 nV/rtHz | tt | schematic | met |
-| Output 1 dB compression (stretch) | at least 200 mV | 299 mV | tt | schematic | met |
+| Input noise at 50 MHz (stretch) | at most 12 nV/rtHz | 9.88 nV/rtHz | tt | extracted core | met |
+| Output 1 dB compression (stretch) | at least 200 mV | 308 mV | tt | extracted core | met |
 
-The specification binds gain, bandwidth, gain range, imbalance and input impedance on the extracted layout. Until the core is drawn these rows are judged on the schematic, which carries the routing capacitance that the drawn core is expected to add. What is still open is listed in signoff/pending, which CI prints.
+`make signoff` also runs signoff/ifvga_core.toml, which holds the drawn core to the kit's KLayout and Magic rules, LVS and the row core_bandwidth_high (180.0 MHz at ss_hot, VCM 1.0 V, limit 150 MHz). Its last run ended in SIGNOFF PASS.
 
-The operating-point margins of every corner and both VCM ends are kept in runs/headroom.txt (`make headroom`).
+The design margins that no row states are recorded by the runs in the following table. The targets are those of the architecture, held with the estimate that stood for the core's wiring before it was drawn, and the 200-seed aim is that every seed meets the binding limits.
+
+| Margin | Target | Worst | Where | Source, run |
+|---|---|---|---|---|
+| Upper edge, before drawing | at least 170 MHz | 170.4 MHz | ss_hot, VCM 1.0 V | schematic with the core's wiring estimate, `make schematic-margins` |
+| Gain, before drawing | at least 16.5 dB | 16.59 dB | ss_cold, VCM 0.8 V | schematic with the core's wiring estimate, `make schematic-margins` |
+| Supply current | at most 0.55 mA at tt | 0.536 mA | tt | extracted core, `make signoff` |
+| Gain, 200 seeds | at least 15 dB every seed | 15.57 dB (sigma 0.33 dB) | ss_cold, VCM 0.8 V, seed 169 | extracted core, `make mismatch` |
+| Upper edge, 200 seeds | at least 150 MHz every seed | 168.6 MHz | ss_hot, VCM 1.0 V, seed 74 | extracted core, `make mismatch` |
+| Amplitude imbalance, 200 seeds | at most 0.5 dB every seed | 0.608 dB, missed by one seed | ss_cold, VCM 0.8 V, seed 114 | extracted core, `make mismatch` (doc/failures.rst, item 16) |
+| Output DC offset, 200 seeds, untrimmed | none | 15.1 mV (sigma 5.3 mV) | ss_cold, VCM 1.0 V | extracted core, `make mismatch` |
+| OTA beyond saturation, any code, 50 seeds | above 0 mV every seed | 55 mV | ss_hot, VCM 0.8 V | extracted core, `make mismatch` |
+| OTA beyond saturation, any code | above 50 mV nominal | 113 mV | ss_hot, VCM 0.8 V, code 0 | schematic, `make headroom` |
+| IDLE from IN, any code, nominal | at most 20 mV | 11.2 mV | ff_hot, VCM 0.8 V, code 0 | schematic, `make headroom` |
+| IDLE settling after a code step | at most 5 us to 1 mV | 2.45 us | ss_cold, VCM 1.0 V, code 7 to 0 | schematic, `make crossings` |
+
+The full records are runs/mismatch.txt, runs/crossings.txt (the crossings of the specification's ranges, IREF at 9 and 11 uA, code steps, open code pins and supply ramps), runs/headroom.txt (operating-point margins) and runs/schematic_margins.md. What is still open is listed in signoff/pending, which CI prints.
 
 ## 3. Sign-off
 
-The project needs the `signoff` tool, which judges every row of the specification over its corners. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
+The project needs the `signoff` tool, which judges every row of the specification over its corners, and for the drawn core also runs DRC, LVS and extraction. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. The planted faults of signoff/ifvga.toml (the OTA inputs swapped, the DAC's MSB units halved) and of signoff/ifvga_core.toml (OUTP shorted to OUTN in the layout) are patches under tests/faults/ that signoff applies to a copy of the project.
 
 ## 4. Use
 
@@ -63,11 +79,23 @@ The main job, the power-up and 50 MHz tone bench of the whole circuit at the typ
 
     make function
 
-The tests, and then sign-off of every configuration in signoff/ (this is what CI runs):
+The tests, the drawn core, and then sign-off of every configuration in signoff/ (this is what CI runs):
 
     make check
 
-Other targets are `make bench BENCH=ac CORNER=ss_hot` for one bench at one corner, `make headroom`, `make netlists` and `make blocks`.
+Other targets are listed in the following table. The records that they write under runs/ are committed.
+
+| Target | Does |
+|---|---|
+| `make bench BENCH=ac CORNER=ss_hot` | one bench at one corner |
+| `make layout` | the drawn core, build/gds/ifvga_core.gds, from layout/ifvga_core.py |
+| `make layout-png` | the picture doc/ifvga_core_layout.png |
+| `make headroom` | operating-point margins, runs/headroom.txt |
+| `make mismatch` | 200 seeds of the ac bench and 50 of the codes bench at every corner, runs/mismatch.txt (about 7 minutes on 6 cores) |
+| `make crossings` | block benches at the crossings, IREF ends, code steps, open code pins and supply ramps, runs/crossings.txt (about 4 minutes on 6 cores) |
+| `make schematic-margins` | every bench on the schematic with the core's wiring estimate, runs/schematic_margins.md |
+| `make netlists` | one flat netlist of the IP, parse-checked |
+| `make blocks` | the DAC's block bench |
 
 ## 5. Files
 
@@ -75,11 +103,12 @@ The project is laid out as shown in the following table.
 
 | Path | Contents |
 |---|---|
-| cells/ | one hand-written SPICE file per leaf block, and the top ifvga.spice |
+| cells/ | one hand-written SPICE file per leaf block, and the top ifvga.spice with the wiring estimate between blocks |
+| layout/ | the klayout.db script of the drawn core and its picture script |
 | benches/ | ngspice decks of the whole circuit, one per figure group, and block benches |
-| measure/ | phase-margin, tone-gain and compression measurements used by the benches |
-| scripts/ | headroom record and flat-netlist scripts |
-| signoff/ | sign-off configuration, the specification's limits and the pending list |
+| measure/ | phase-margin, tone-gain, compression, settling and pin measurements used by the benches |
+| scripts/ | headroom, crossings, mismatch and flat-netlist scripts |
+| signoff/ | sign-off configurations, the specification's limits and the pending list |
 | runs/ | committed records |
-| doc/ | design review table and design failures |
-| tests/ | pytest tests of the measurements, with their inputs in tests/cases/ |
+| doc/ | design review table, design failures and the drawn core |
+| tests/ | pytest tests of the measurements and scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
