@@ -34,6 +34,7 @@ build/netlist/ifvga.spice: cells/ifvga.spice $(CELLS) scripts/netlist.sh
 layout: build/gds/ifvga_core.gds
 
 build/gds/ifvga_core.gds: layout/ifvga_core.py
+	@mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/ifvga_core.py $@
 
 # Picture for the documents, made by hand and committed

@@ -10,7 +10,7 @@ The core (ifvga_core) is drawn by the klayout.db script layout/ifvga_core.py, wh
 1. Floor plan and matching
 ==========================
 
-The devices sit in one band of rows on a common horizontal axis below the C2 array, which takes most of the 128 x 115 um cell. Each matched pair is drawn in a single row with its drain strips in a common-centroid order, shared drains and dummy poly at both row ends, as listed in the following table.
+The devices sit in one band of rows, 128 x 114 um in all, on a common horizontal axis below the C2 array, which takes most of the cell. Each matched pair is drawn in a single row with its drain strips in a common-centroid order, shared drains and dummy poly at both row ends, as listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -25,11 +25,11 @@ The devices sit in one band of rows on a common horizontal axis below the C2 arr
      - ABBA BAAB
      - low-VT, shared TAIL sources, both centroids at the row centre
    * - M3, M4
-     - 4 + 4 of 1.0 x 1.0
-     - ABBA
-     - diodes
+     - 2 + 2 of 2.0 x 1.0
+     - BAB
+     - diodes, OUTP (B) on the two unshared end strips
    * - IB2 (both)
-     - 8 + 8 of 8.25 x 0.5
+     - 8 + 8 of 7.5 x 0.5
      - ABBA BAAB
      - own nwell with a tap ring
    * - M9
@@ -45,7 +45,7 @@ The devices sit in one band of rows on a common horizontal axis below the C2 arr
      -
      - own nwell
    * - IB4
-     - 4 of 4.25 x 1.0
+     - 4 of 4.5 x 1.0
      -
      -
    * - C2
@@ -55,7 +55,7 @@ The devices sit in one band of rows on a common horizontal axis below the C2 arr
 
 OUTN and FOLLOW rise to metal 2 trunks above the rows and OUTP and SRC9 fall to trunks below. The OUTP and OUTN trunks, gate stubs and pads are mirror images about the row axis. The drain columns that feed them follow the interleaved finger order, so they are not exact mirror images, and the extraction below gives the difference that remains. Substrate taps (VSS) surround the NMOS rows and every nwell has its own VDD tap ring. The dummy poly at each row end is tied to the tap beside it, because a floating dummy leaves an isolated net in the extracted netlist.
 
-The schematic gives every device the drain and source areas and perimeters of its drawn fingers, with each shared strip counted once and perimeters including the gate edge, as the kit's models expect.
+The schematic gives every device its finger count (nf) and the drain and source areas and perimeters of its drawn fingers, with each shared strip counted once and perimeters including the gate edge, as the kit's models expect. The diodes use 2 um fingers because 1 um fingers raised VGS3 by about 30 mV through the narrow-width threshold, which the loop cannot spare at code 0.
 
 2. Checks
 =========
@@ -77,19 +77,19 @@ The capacitance that the extraction adds to each net is compared with the schema
      - Estimate between blocks, kept (fF)
    * - OUTP
      - 60
-     - 27.9
+     - 25.1
      - 20
    * - OUTN
      - 60
-     - 28.5
+     - 24.9
      - 20
    * - FOLLOW
      - 40
-     - 9.2
+     - 9.1
      - 10
    * - IN
      - 15
-     - 13.1
+     - 12.2
      - 10
    * - TAIL
      - 15
@@ -100,4 +100,4 @@ The capacitance that the extraction adds to each net is compared with the schema
      - 5.5
      - 10
 
-Both outputs see the same 6.0 fF to TAIL, and OUTN carries 0.6 fF more than OUTP in all, from the interleaved drain columns. SRC9 carries about 1.04 pF of plate and wiring capacitance on top of C2, which only lowers the follower's corner. The deck of each whole-circuit run (for example build/signoff/ifvga.sim.ac/spec/ac/ss_hot_vcm_0.8/cells.spice) holds the Magic extraction of ifvga_core and no other copy of it, so the extracted core is the one simulated. ngspice warns there that ifvga_dac_switch is defined twice, because the deck's own copy of the DAC file comes in beside signoff's, and both copies are the same file.
+The two outputs differ by 0.2 fF in all. OUTP carries the two unshared diode drain strips, whose junction sits in the device model rather than in this table, and OUTN the pair's interleaved drain columns. SRC9 carries about 1.04 pF of plate and wiring capacitance on top of C2, which only lowers the follower's corner. The deck of each whole-circuit run (for example build/signoff/ifvga.sim.ac/spec/ac/ss_hot_vcm_0.8/cells.spice) holds the Magic extraction of ifvga_core and no other copy of it, so the extracted core is the one simulated. ngspice warns there that ifvga_dac_switch is defined twice, because the deck's own copy of the DAC file comes in beside signoff's, and both copies are the same file.
