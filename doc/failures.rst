@@ -82,4 +82,4 @@ With the core drawn, its extraction put the output common mode at code 0 55 mV h
 16. One seed over the imbalance limit
 =====================================
 
-``make mismatch`` (runs/mismatch.txt) gives 0.608 dB of amplitude imbalance for seed 114 at ss_cold with VCM 0.8 V, over the 0.5 dB limit, while the other 1,999 seeds of the record stay at 0.47 dB or less and the mismatch rows of ``make signoff`` (20 seeds at every corner and both VCM ends) give 0.40 dB worst. The seed appeared when the bias copies became separate instances, which draws new mismatch for every later device. Its cause is not traced. It is not the OTA offset, which is 5.1 mV at that seed against 14 mV at the worst seed for offset, and it is not the tail's impedance, because a copy of the tree with the DAC units and diodes 30% wider gave 0.60 dB for the same seed. The seed stays in the record as a miss. Candidates for the next attempt are larger M3 and M4 (4 um2 each now), whose gm mismatch the loop does not null, and a lower nominal imbalance at ss_cold with VCM 0.8 V (0.134 dB against 0.05 dB at 1.0 V).
+``make mismatch`` (runs/mismatch.txt) gives 0.608 dB of amplitude imbalance for seed 114 at ss_cold with VCM 0.8 V, over the 0.5 dB limit, while the other 1,999 seeds of the record stay at 0.47 dB or less and the mismatch rows of ``make signoff`` (20 seeds at every corner and both VCM ends) give 0.40 dB worst. The seed appeared when the bias copies became separate instances, which draws new mismatch for every later device. Its cause is not traced to one device. It is not the OTA offset, which is 5.1 mV at that seed against 14 mV at the worst seed for offset, and it is not the tail's impedance, because a copy of the tree with the DAC units and diodes 30% wider gave 0.60 dB for the same seed. On the schematic, where the core's fingers share one draw each, the worst of the same 200 seeds is 0.48 dB, and switching off the mismatch of one group at a time (copies of the tree, 200 seeds at ss_cold with VCM 0.8 V) lowered the imbalance sigma from 0.103 dB only to 0.091 dB (OTA inputs), 0.093 dB (M3 and M4), 0.101 dB (IB2) and 0.102 dB (follower), so the spread is shared among many devices. Larger diodes (6/1.5 in place of 4/1) left the worst at 0.50 dB. The seed stays in the record as a miss. The next attempt should lower the nominal imbalance at ss_cold with VCM 0.8 V, 0.134 dB against 0.05 dB at 1.0 V, whose cause is not traced either.
