@@ -21,7 +21,7 @@ The findings of both readings are listed in the following table.
    * - R1
      - M9's source fell below IB4's saturation voltage at ss_cold and tt with VCM at 0.8 V, so the follower gain dropped to about 0.7.
      - Serious
-     - M9 runs near the pair's current density with C2 at 21.6 pF. IB4 runs from a 10/1 NB diode at under 0.1 V of saturation voltage. The s9 margin is 69 mV or more at every corner.
+     - M9 runs near the pair's current density with C2 at 21.6 pF. IB4 runs from the NB diodes at under 0.1 V of saturation voltage. The s9 margin is 75 mV or more at every corner (schematic).
      - ``make headroom`` (runs/headroom.txt, column s9), gain row at ss_cold
    * - R2
      - The OTA's current reaches FOLLOW through C1 and leaves a loop gain of about 0.1 in band, which the gain law left out.
@@ -31,7 +31,7 @@ The findings of both readings are listed in the following table.
    * - R3
      - An OTA with 5 uS from 1 uA a side left its tail node near 0.04 V.
      - Serious
-     - About 0.2 uA a side in moderate inversion from a long-L tail. The OTA tail margin is 238 mV or more at every corner.
+     - About 0.28 uA a side in moderate inversion from a long-L tail. The OTA tail margin is 123 mV or more at every corner (schematic).
      - ``make headroom`` (column otatail), bandwidth_low row at ff_cold
    * - R4
      - A loop with swapped OTA inputs can settle on its balanced point and pass the AC benches.
