@@ -32,7 +32,7 @@ The mismatch rows (20 fixed seeds at each of the five corners and both VCM ends,
 6. Follower sink short of its 50 mV spare
 =========================================
 
-The first ``make headroom`` record gave 30 mV between M9's source and IB4's saturation voltage at ss_cold with VCM 0.8 V, and 43 mV at ss_hot. The NB diode was doubled to W/L of 10, so IB4 (now 17/1) runs at a lower overdrive for the same 17 uA, and M9 was widened from 7.73 um to 10.5 um, so its source sits a little above the tail. The margin is now 69 mV.
+The first ``make headroom`` record gave 30 mV between M9's source and IB4's saturation voltage at ss_cold with VCM 0.8 V, and 43 mV at ss_hot. The NB diode was doubled to W/L of 10, so IB4 (now 17/1) runs at a lower overdrive for the same 17 uA, and M9 was widened from 7.73 um to 10.5 um, so its source sits a little above the tail. The margin was then 69 mV.
 
 7. Output conductance budget not met
 ====================================
