@@ -11,7 +11,8 @@ CORNER  ?= tt
 
 CELLS   := cells/ifvga_core.spice cells/ifvga_loop.spice cells/ifvga_dac.spice cells/ifvga_bias.spice
 
-.PHONY: all netlists layout layout-png schematic-margins bench function headroom crossings mismatch blocks test signoff check clean
+.PHONY: all netlists layout layout-png schematic-margins bench function headroom crossings mismatch \
+        model-records user-records compare plot-runs plots blocks test signoff check clean
 
 all: netlists
 
@@ -68,6 +69,28 @@ schematic-margins:
 
 mismatch: layout
 	$(PYTHON) scripts/mismatch.py
+
+# ------------------------------------------------------------------------------
+# Records of the datasheet
+# ------------------------------------------------------------------------------
+# The model fitted at every corner, what a user asks for beyond the rows, the
+# input stage that the IP replaces, and the runs behind the plots.
+
+model-records: layout
+	$(PYTHON) -m model.records
+
+user-records: layout
+	$(PYTHON) scripts/user_records.py
+
+compare: layout
+	$(PYTHON) scripts/compare_records.py
+
+plot-runs: layout
+	$(PYTHON) scripts/plot_runs.py
+
+# Pictures for the documents, made by hand from the runs and committed
+plots:
+	$(PYTHON) scripts/plots.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -26,8 +26,8 @@ The findings of both readings are listed in the following table.
    * - R2
      - The OTA's current reaches FOLLOW through C1 and leaves a loop gain of about 0.1 in band, which the gain law left out.
      - Serious
-     - Gm of about 3 uS and gm10 well above 20 A1 Gm keep T_IF small. The model must carry T_IF.
-     - model_agreement row and a model test with a known T_IF, both on signoff/pending (model not built yet)
+     - Gm of about 3 uS and gm10 well above 20 A1 Gm keep T_IF small. The model carries T_IF with the OTA's mirror pole, 0.08 to 0.12 dB at 50 MHz over the corners.
+     - model_agreement row (0.101 dB at worst), the model test with a known T_IF (tests/test_model.py), runs/model.txt
    * - R3
      - An OTA with 5 uS from 1 uA a side left its tail node near 0.04 V.
      - Serious

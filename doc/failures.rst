@@ -1,6 +1,6 @@
-=====================================
+======================================
 IF VGA design failures and their fixes
-=====================================
+======================================
 
 Items 1 to 7 were met while the first circuit was brought up on the schematic, and the later items while the corners were closed and the core was drawn. The runs named are ``signoff sim signoff/ifvga.toml BENCH --corner CORNER`` unless stated otherwise.
 
@@ -83,3 +83,18 @@ With the core drawn, its extraction put the output common mode at code 0 55 mV h
 =====================================
 
 ``make mismatch`` (runs/mismatch.txt) gives 0.608 dB of amplitude imbalance for seed 114 at ss_cold with VCM 0.8 V, over the 0.5 dB limit, while the other 1,999 seeds of the record stay at 0.47 dB or less and the mismatch rows of ``make signoff`` (20 seeds at every corner and both VCM ends) give 0.40 dB worst. The seed appeared when the bias copies became separate instances, which draws new mismatch for every later device. Its cause is not traced to one device. It is not the OTA offset, which is 5.1 mV at that seed against 14 mV at the worst seed for offset, and it is not the tail's impedance, because a copy of the tree with the DAC units and diodes 30% wider gave 0.60 dB for the same seed. On the schematic, where the core's fingers share one draw each, the worst of the same 200 seeds is 0.48 dB, and switching off the mismatch of one group at a time (copies of the tree, 200 seeds at ss_cold with VCM 0.8 V) lowered the imbalance sigma from 0.103 dB only to 0.091 dB (OTA inputs), 0.093 dB (M3 and M4), 0.101 dB (IB2) and 0.102 dB (follower), so the spread is shared among many devices. Larger diodes (6/1.5 in place of 4/1) left the worst at 0.50 dB. The seed stays in the record as a miss. The next attempt should lower the nominal imbalance at ss_cold with VCM 0.8 V, 0.134 dB against 0.05 dB at 1.0 V, whose cause is not traced either.
+
+17. Follower gain of the model fitted at 1 MHz
+==============================================
+
+The first model took gm9 and gm10 at 1 MHz, where C2 does not yet ground M9's source. The real part of the source impedance (IB4's output conductance) still degenerated M9 there, so the fit read gm9 5% low and the follower gain k 3.5% low, and the model's gain at 50 MHz was 0.25 dB under the transistors at every corner. A deck of the core with C1 on IDLE, run at tt, gave k = 1.04 at 50 MHz against the model's 1.01 and the same share d (0.917), which placed the error in k. gm9 and gm10 are now taken at 50 MHz and only the corner fc at 1 MHz, and the model's gain is within 0.10 dB of the transistors at every code and corner (``make model-records``, runs/model.txt).
+
+18. Pair mismatch in the model's imbalance
+==========================================
+
+The first model drove each output with its own device's transconductance, so 1% of mismatch between M1 and M2 moved its amplitude imbalance by 0.09 dB. With the tail fed by a current source, both drains carry the same signal current, gm1 gm2/(gm1 + gm2) per volt, so a mismatch of the pair alone makes no imbalance. The model now drives both sides with that current, and only the tail's admittance (the core's and the DAC's, from their block runs) lets the input's common mode through to one side.
+
+19. Amplitude imbalance at ss_cold that the model does not give
+================================================================
+
+At ss_cold with VCM 0.8 V the transistors give 0.134 dB of amplitude imbalance at 50 MHz and the model 0.025 dB (runs/model.txt), while the phase imbalance agrees (0.81 against 0.74 deg). The DAC's output admittance, added to the model for this, accounts for the phase but not the amplitude. The output offset there is 0.27 mV, so a DC difference of the loads is not the cause either. The cause is not traced. It is the same nominal imbalance that item 16 names as the next point to attack.

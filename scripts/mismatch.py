@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import csv
-import math
 import re
 import statistics
 import subprocess
@@ -11,6 +10,7 @@ import sys
 import time
 import tomllib
 from pathlib import Path
+from runlog import RUN_FAILED, read_values
 
 ROOT    = Path(__file__).resolve().parent.parent
 CONFIG  = "signoff/ifvga.toml"
@@ -47,7 +47,6 @@ DESIGN_BOUNDS = {
     "ota_margin_mv": (0, None),
 }
 
-VALUE_LINE  = re.compile(r"^(\w+)\s*=\s*(\S*)")
 SEED_LINE   = re.compile(r"^\.option\s+seed\s*=\s*(\d+)", re.MULTILINE)
 SWITCH_LINE = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\d+)", re.MULTILINE)
 VCM_LINE    = re.compile(r"^\.param\s+vcm\s*=\s*(\S+)", re.MULTILINE)
@@ -60,7 +59,6 @@ SCHEMATICS  = re.compile(r"^Not a sign-off\. Schematic of (.+); runs in ", re.MU
 # is 1 both for these and for a missed row, so the status alone cannot
 # tell a failed run from a seed that misses a limit.
 FIGURE_LIST = re.compile(r"^\w+=\S")
-RUN_FAILED  = re.compile(r"runs? failed|gave no value|not measured|see \S+run\.log")
 
 
 class RunError(Exception):
@@ -118,32 +116,6 @@ def simulate(bench, corner):
     return schematics
 
 
-def read_log(log, figures):
-    text = log.read_text(errors="replace")
-    for line in text.splitlines():
-        if line.startswith("Error") or "failed!" in line:
-            raise RunError(f"{log}: {line.strip()}")
-
-    values = {}
-    for line in text.splitlines():
-        match = VALUE_LINE.match(line.strip())
-        if not match or match.group(1) not in figures:
-            continue
-        name, word = match.groups()
-        try:
-            value = float(word)
-        except ValueError:
-            raise RunError(f"{log}: unparsed value in '{line.strip()}'")
-        if not math.isfinite(value):
-            raise RunError(f"{log}: {name} is {word}")
-        values[name] = value
-
-    missing = [name for name in figures if name not in values]
-    if missing:
-        raise RunError(f"{log}: no value for " + ", ".join(missing))
-    return values
-
-
 def read_run(folder, corner, figures):
     deck = (folder / "run.sp").read_text(errors="replace")
     seed   = SEED_LINE.search(deck)
@@ -155,7 +127,7 @@ def read_run(folder, corner, figures):
     if float(temp.group(1)) != float(corner["temp"]):
         raise RunError(f"{folder}/run.sp: temperature {temp.group(1)}, "
                        f"expected {corner['temp']}")
-    values = read_log(folder / "run.log", figures)
+    values = read_values(folder / "run.log", figures, error=RunError)
     seed = int(seed.group(1)) if switch[-1] == "1" else None
     return seed, float(vcm[-1]), values
 

@@ -1,0 +1,56 @@
+IF VGA frequency response at every code
+* ==============================================================================
+* response.sp : differential gain from 100 kHz to 2 GHz, codes 0 to 7
+* ==============================================================================
+
+.param vdd=1.8 vcm=0.9 iref=10u code=7
+.include ../../cells/ifvga.spice
+
+* ------------------------------------------------------------------------------
+* Supply, reference and code pins
+* ------------------------------------------------------------------------------
+vsupply vdd    0     {vdd}
+iref    vdd    iref  {iref}
+vcode2  drive2 0     {vdd * floor(code / 4)}
+vcode1  drive1 0     {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vcode0  drive0 0     {vdd * (code - 2 * floor(code / 2))}
+rcode2  drive2 code2 1k
+rcode1  drive1 code1 1k
+rcode0  drive0 code0 1k
+
+* ------------------------------------------------------------------------------
+* Input from 50 ohm, loads
+* ------------------------------------------------------------------------------
+vin     source 0     dc {vcm} ac 1
+rsource source in    50
+cloadp  outp   0     150f
+cloadn  outn   0     150f
+
+xdut vdd 0 in outp outn code2 code1 code0 iref ifvga
+
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn)
+
+* one table per code, and the gain at 50 MHz
+* The braces in the file name end the variable, because ngspice would read
+* $code.txt as a variable named code.txt.
+foreach code 0 1 2 3 4 5 6 7
+  alterparam code = $code
+  reset
+  op
+
+  ac dec 50 100k 2G
+  let gain_db = db(v(outp) - v(outn))
+  wrdata response_code{$code}.txt gain_db
+
+  ac lin 1 50e6 50e6
+  let gain = db(v(outp) - v(outn))
+  echo "gain_code$code = $&gain"
+  destroy all
+end
+.endc
+
+.end

@@ -1,0 +1,116 @@
+IF VGA model block run, tail DAC
+* ==============================================================================
+* dac.sp : tail current of every code at the pair's tail voltage
+* ==============================================================================
+
+.param vdd=1.8 vcm=0.9 iref=10u code=7
+.param vtail0=0.4 vtail1=0.4 vtail2=0.4 vtail3=0.4
+.param vtail4=0.4 vtail5=0.4 vtail6=0.4 vtail7=0.4
+.csparam vtail0={vtail0} vtail1={vtail1} vtail2={vtail2} vtail3={vtail3}
+.csparam vtail4={vtail4} vtail5={vtail5} vtail6={vtail6} vtail7={vtail7}
+.include ../../cells/ifvga_bias.spice
+.include ../../cells/ifvga_dac.spice
+
+* ------------------------------------------------------------------------------
+* Supply, reference and code pins
+* ------------------------------------------------------------------------------
+vsupply vdd    0     {vdd}
+iref    vdd    iref  {iref}
+vcode2  drive2 0     {vdd * floor(code / 4)}
+vcode1  drive1 0     {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vcode0  drive0 0     {vdd * (code - 2 * floor(code / 2))}
+rcode2  drive2 code2 1k
+rcode1  drive1 code1 1k
+rcode0  drive0 code0 1k
+
+* ------------------------------------------------------------------------------
+* Tail held at the pair's level
+* ------------------------------------------------------------------------------
+* The model bench sets vtail of each code from the core run, where the tail
+* sits at VCM less VGS of the pair at that code's current. The 1 ohm in
+* series turns the tail's noise current into a voltage.
+vtail   hold   0     dc {vtail7} ac 0
+rsense  hold   tail  1
+
+xbias vdd 0 iref nb pb ibd                              ifvga_bias
+xdac  vdd 0 code2 code1 code0 tail ibd                  ifvga_dac
+
+.control
+set noaskquit
+set wr_vecnames
+set wr_singlescale
+let vtails = vector(8)
+let vtails[0] = vtail0
+let vtails[1] = vtail1
+let vtails[2] = vtail2
+let vtails[3] = vtail3
+let vtails[4] = vtail4
+let vtails[5] = vtail5
+let vtails[6] = vtail6
+let vtails[7] = vtail7
+
+* Each unit alone at each code's tail voltage. The units share only the
+* gate line, so their sum is the tail current of any code.
+foreach code 0 1 2 3 4 5 6 7
+  let level = vtails[$code]
+
+  alterparam code = 0
+  reset
+  alter vtail dc = $&level
+  op
+  let current = -i(vtail)
+  echo "unit0_code$code = $&current"
+  set base = "$&current"
+  destroy
+
+  alterparam code = 1
+  reset
+  alter vtail dc = $&level
+  op
+  let current = -i(vtail) - $base
+  echo "unit1_code$code = $&current"
+  destroy
+
+  alterparam code = 2
+  reset
+  alter vtail dc = $&level
+  op
+  let current = -i(vtail) - $base
+  echo "unit2_code$code = $&current"
+  destroy
+
+  alterparam code = 4
+  reset
+  alter vtail dc = $&level
+  op
+  let current = -i(vtail) - $base
+  echo "unit4_code$code = $&current"
+  destroy
+
+  * output admittance of the whole code
+  alterparam code = $code
+  reset
+  alter vtail dc = $&level
+  alter vtail acmag = 1
+  ac lin 3 1e6 50e6
+  let ytail = -i(vtail) / v(tail)
+  wrdata admittance_code$code ytail
+  destroy
+end
+
+* top code, for the noise run
+alterparam code = 7
+reset
+let level = vtails[7]
+alter vtail dc = $&level
+
+* tail noise current, top code
+* Each device's contribution across the 1 ohm is its current into the tail.
+noise v(tail) vtail dec 5 1e6 1e9 1
+* The densities are the plot before the integrated noise.
+setplot previous
+set filetype=ascii
+write noise.raw
+.endc
+
+.end

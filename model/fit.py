@@ -1,0 +1,309 @@
+# ==============================================================================
+# fit.py : model parameters from the block runs
+# ==============================================================================
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from model.ifvga import CODES, Code, Follower, Model, Noise, tail_current
+
+LOW  = 1e6      # Hz, conductances and transconductances
+HIGH = 50e6     # Hz, capacitances
+
+# Sense resistors of the noise runs, 1 ohm each
+SENSE = 1.0
+
+MOS_TOTAL  = re.compile(r"^onoise\.m\.(\S+)\.(m[^.]+)$")
+MOS_PART   = re.compile(r"^onoise\.m\.\S+\.m[^.]+\.(id|1overf|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$")
+RES_TOTAL  = re.compile(r"^onoise_(r\w+?)$")
+RES_PART   = re.compile(r"^onoise_r\w+_(1overf|thermal)$")
+
+
+class FitError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Readers
+# ------------------------------------------------------------------------------
+
+def read_table(path):
+    """A wrdata table with vector names: {name: values}, complex where a name has two columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise FitError(f"{path}: no data rows")
+    names, rows = lines[0], lines[1:]
+    try:
+        data = np.array([[float(value) for value in row] for row in rows if len(row) == len(names)])
+    except ValueError:
+        raise FitError(f"{path}: a value is not a number") from None
+    if len(data) != len(rows):
+        raise FitError(f"{path}: a row does not have {len(names)} columns")
+    if not np.all(np.isfinite(data)):
+        raise FitError(f"{path}: a value is not finite")
+
+    table = {}
+    column = 0
+    while column < len(names):
+        name = names[column]
+        if column + 1 < len(names) and names[column + 1] == name:
+            table[name] = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            table[name] = data[:, column]
+            column += 1
+    if "frequency" not in table:
+        raise FitError(f"{path}: no frequency column")
+    return table
+
+
+def at(table, name, frequency, path=""):
+    if name not in table:
+        raise FitError(f"{path}: no column {name}")
+    matches = np.nonzero(np.isclose(table["frequency"], frequency, rtol=1e-6))[0]
+    if len(matches) != 1:
+        raise FitError(f"{path}: no row at {frequency:g} Hz")
+    return complex(table[name][matches[0]])
+
+
+def read_raw(path):
+    """An ASCII rawfile of one real plot: {vector: values}."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise FitError(f"{path}: not an ASCII rawfile") from None
+
+    names = []
+    for line in lines[start:start + count]:
+        fields = line.split()
+        if len(fields) < 2:
+            raise FitError(f"{path}: garbled variable line '{line}'")
+        names.append(fields[1])
+
+    numbers = []
+    for line in lines[values_at:]:
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            numbers.append(float(fields[-1]))
+        except ValueError:
+            raise FitError(f"{path}: garbled value line '{line}'") from None
+    if len(numbers) != count * points:
+        raise FitError(f"{path}: {len(numbers)} values for {count} vectors of {points} points")
+    data = np.array(numbers).reshape(points, count)
+    if not np.all(np.isfinite(data)):
+        raise FitError(f"{path}: a value is not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def device_noise(raw, path=""):
+    """Each device's output noise density from a noise plot: {instance: V/rtHz per point}.
+
+    Every onoise vector must be a device's total or one of its parts, and the
+    totals must add up to onoise_spectrum, so that none is lost or counted twice.
+    """
+    devices = {}
+    for name, values in raw.items():
+        if not name.startswith("onoise") or name == "onoise_spectrum":
+            continue
+        if MOS_PART.match(name) or RES_PART.match(name):
+            continue
+        match = MOS_TOTAL.match(name) or RES_TOTAL.match(name)
+        if not match:
+            raise FitError(f"{path}: unrecognised noise vector {name}")
+        devices[match.group(1)] = values
+    if "onoise_spectrum" not in raw or not devices:
+        raise FitError(f"{path}: no noise contributions")
+
+    total = np.sqrt(sum(values ** 2 for values in devices.values()))
+    if not np.allclose(total, raw["onoise_spectrum"], rtol=1e-3, atol=0):
+        raise FitError(f"{path}: device contributions do not add up to onoise_spectrum")
+    return devices
+
+
+def current_noise(raw, exclude, path=""):
+    """Short-circuit noise current (A^2/Hz) of every device but the sense resistors."""
+    devices = device_noise(raw, path)
+    missing = [name for name in exclude if name not in devices]
+    if missing:
+        raise FitError(f"{path}: no contribution of {', '.join(missing)}")
+    kept = [values ** 2 for name, values in devices.items() if name not in exclude]
+    return raw["frequency"], sum(kept) / SENSE ** 2
+
+
+# ------------------------------------------------------------------------------
+# Values printed by the block decks
+# ------------------------------------------------------------------------------
+
+def value(values, name, source=""):
+    if name not in values:
+        raise FitError(f"{source}: no value {name}")
+    number = values[name]
+    if not math.isfinite(number):
+        raise FitError(f"{source}: {name} is {number}")
+    return number
+
+
+def tail_law(values):
+    """Tail current of each code from the DAC's units at that code's tail voltage."""
+    currents = []
+    for code in CODES:
+        units = [value(values, f"unit{unit}_code{code}", "DAC run") for unit in (0, 1, 2, 4)]
+        currents.append(tail_current(code, *units))
+    return currents
+
+
+# ------------------------------------------------------------------------------
+# Fits
+# ------------------------------------------------------------------------------
+
+def omega(frequency):
+    return 2 * math.pi * frequency
+
+
+def output_admittance(folder, code):
+    """Y of the outputs from unit currents injected into each in turn."""
+    columns = []
+    for side in ("n", "p"):
+        path = folder / f"inject{side}_code{code}"
+        table = read_table(path)
+        columns.append([[at(table, node, frequency, path) for node in ("outn", "outp")]
+                        for frequency in (LOW, HIGH)])
+    low = np.linalg.inv(np.array([[columns[0][0][0], columns[1][0][0]],
+                                  [columns[0][0][1], columns[1][0][1]]]))
+    high = np.linalg.inv(np.array([[columns[0][1][0], columns[1][1][0]],
+                                   [columns[0][1][1], columns[1][1][1]]]))
+    return low, high
+
+
+def core_code(folder, code, itail, loop_folder, dac_folder):
+    """One code's Code from the core, loop and DAC runs."""
+    y_low, y_high = output_admittance(folder, code)
+    g_out = y_low.real
+    c_out = y_high.imag / omega(HIGH)
+
+    path = folder / f"differential_code{code}"
+    table = read_table(path)
+    differential = {frequency: np.array([at(table, "outn", frequency, path),
+                                         at(table, "outp", frequency, path)])
+                    for frequency in (LOW, HIGH)}
+    c_idle = at(table, "yidle", HIGH, path).imag / omega(HIGH)
+
+    # Drive of vd = 1 V, as currents into the outputs
+    low = y_low @ differential[LOW]
+    high = y_high @ differential[HIGH]
+    gm1, gm2 = -2 * low[0].real, 2 * low[1].real
+    cgd = (2 * high[0].imag - 2 * high[1].imag) / 2 / omega(HIGH)
+
+    # IN alone is vd = 1 V and a common mode of 0.5 V
+    path = folder / f"single_code{code}"
+    table = read_table(path)
+    leak = {}
+    for frequency, admittance in ((LOW, y_low), (HIGH, y_high)):
+        single = np.array([at(table, "outn", frequency, path), at(table, "outp", frequency, path)])
+        leak[frequency] = -(admittance @ (2 * (single - differential[frequency]))).mean()
+
+    # Tail: 1/Z = 2 gms + Y_core, and the leak is gm Y_core/(2 gms + Y_core)
+    path = folder / f"injectt_code{code}"
+    table = read_table(path)
+    gm = (gm1 + gm2) / 2
+    core_tail = {}
+    for frequency in (LOW, HIGH):
+        node = 1 / at(table, "tail", frequency, path)
+        core_tail[frequency] = (leak[frequency] * node / gm, node)
+    gms = (core_tail[LOW][1] - core_tail[LOW][0]).real / 2
+    path = dac_folder / f"admittance_code{code}"
+    table = read_table(path)
+    dac = {frequency: at(table, "ytail", frequency, path) for frequency in (LOW, HIGH)}
+
+    # Loop: Gm, its mirror pole, and the OTA's own load on IDLE
+    path = loop_folder / f"differential_code{code}"
+    table = read_table(path)
+    gm_ota = at(table, "ota", LOW, path).real
+    if gm_ota <= 0:
+        raise FitError(f"{path}: OTA transconductance {gm_ota:g} S is not positive")
+    # Gm(s) = Gm (1 + 1/(1 + s/wm)) / 2, so 2 Gm(s)/Gm - 1 = 1/(1 + s/wm)
+    ratio = 2 * at(table, "ota", HIGH, path) / gm_ota - 1
+    lag = (1 / ratio).imag
+    if lag < -1e-9:
+        raise FitError(f"{path}: the OTA's mirror pole lies in the right half-plane")
+    f_ota = HIGH / lag if lag > 1e-9 else math.inf
+
+    c1, _ = coupling(loop_folder, code)
+    path = loop_folder / f"idle_code{code}"
+    c_ota = at(read_table(path), "idle", HIGH, path).imag / omega(HIGH) - c1
+
+    return Code(itail=itail, gm1=gm1, gm2=gm2, cgd=cgd, gms=gms,
+                g_tail=core_tail[LOW][0].real, c_tail=core_tail[HIGH][0].imag / omega(HIGH),
+                g_dac=dac[LOW].real, c_dac=dac[HIGH].imag / omega(HIGH),
+                g_out=tuple(map(tuple, g_out)), c_out=tuple(map(tuple, c_out)),
+                c_idle=c_idle + c_ota, gm_ota=gm_ota, f_ota=f_ota)
+
+
+def coupling(loop_folder, code):
+    """C1 and its bottom plate, from FOLLOW driven with IDLE held."""
+    path = loop_folder / f"follow_code{code}"
+    table = read_table(path)
+    through = at(table, "through", HIGH, path).imag / omega(HIGH)
+    follow = at(table, "follow", HIGH, path).imag / omega(HIGH)
+    return through, follow - through
+
+
+def follower(folder, loop_folder):
+    """The follower at the top code.
+
+    gm9 and gm10 are taken at 50 MHz, where C2 grounds M9's source, and fc at
+    1 MHz from 1/gm9(s) = (1 + wc/s)/gm9. At 1 MHz the real part of M9's
+    source impedance (IB4's output conductance) still degenerates it by a few
+    percent, which would read as a lower gm9.
+    """
+    path = folder / "injectf_code7"
+    table = read_table(path)
+    admittance = {frequency: 1 / at(table, "follow", frequency, path) for frequency in (LOW, HIGH)}
+
+    path = folder / "single_code7"
+    table = read_table(path)
+    inverse = {frequency: 1 / (-at(table, "follow", frequency, path) * admittance[frequency])
+               for frequency in (LOW, HIGH)}
+    gm9 = 1 / inverse[HIGH].real
+    corner = -inverse[LOW].imag * omega(LOW) / inverse[LOW].real
+    c1, c_bottom = coupling(loop_folder, 7)
+    return Follower(gm9=gm9, fc=corner / (2 * math.pi), gm10=admittance[HIGH].real,
+                    cf_own=admittance[HIGH].imag / omega(HIGH), c_bottom=c_bottom, c1=c1)
+
+
+def noise(core_folder, loop_folder, dac_folder):
+    frequency, outputs = current_noise(read_raw(core_folder / "noise_outputs.raw"),
+                                       ("rsensep", "rsensen", "rsensef"), core_folder)
+    grid, follow = current_noise(read_raw(core_folder / "noise_follow.raw"),
+                                 ("rsensep", "rsensen", "rsensef"), core_folder)
+    _, ota = current_noise(read_raw(loop_folder / "noise.raw"), ("rsense",), loop_folder)
+    _, tail = current_noise(read_raw(dac_folder / "noise.raw"), ("rsense",), dac_folder)
+    if not all(len(values) == len(frequency) for values in (follow, ota, tail)) \
+            or not np.allclose(grid, frequency, rtol=1e-9, atol=0):
+        raise FitError("noise runs do not share one frequency grid")
+    return Noise(frequency=frequency, outputs=outputs, follow=follow, ota=ota, tail=tail)
+
+
+def model(folder, currents, temperature, with_noise=True):
+    """The model from the block runs in folder: core, loop, dac and core_noise."""
+    folder = Path(folder)
+    core, loop = folder / "core", folder / "loop"
+    codes = tuple(core_code(core, code, currents[code], loop, folder / "dac") for code in CODES)
+    return Model(codes=codes, follower=follower(core, loop),
+                 noise=noise(folder / "core_noise", loop, folder / "dac") if with_noise else None,
+                 temperature=temperature)

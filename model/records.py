@@ -1,0 +1,260 @@
+# ==============================================================================
+# records.py : model records over the corners, from the model bench runs
+# ==============================================================================
+
+import argparse
+import math
+import re
+import subprocess
+import sys
+import time
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from model import fit, ifvga
+from model.blocks import ROOT
+from scripts.spicerun import VALUE_LINE
+
+CONFIG  = "signoff/ifvga.toml"
+OUT     = ROOT / "build" / "model-records"
+RECORD  = ROOT / "runs" / "model.txt"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+
+FREQUENCIES = (1e6, 2e6, 5e6, 10e6, 20e6, 50e6, 100e6, 200e6, 500e6)
+NOISE_AT    = (1e6, 10e6, 50e6, 100e6, 500e6)
+TEMP_LINE   = re.compile(r"^\.temp\s+(\S+)", re.MULTILINE)
+VCM_LINE    = re.compile(r"^\.param\s+vcm\s*=\s*(\S+)", re.MULTILINE)
+
+
+class RecordError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def values(log):
+    found = {}
+    for line in Path(log).read_text(errors="replace").splitlines():
+        match = VALUE_LINE.match(line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise RecordError(f"{log}: unparsed value in '{line.strip()}'") from None
+    return found
+
+
+def corner_model(folder):
+    """The model of one corner, refitted from the block runs that the bench left."""
+    header = (folder / "header.spice").read_text()
+    temperature = TEMP_LINE.search(header)
+    vcm = VCM_LINE.search(header)
+    if not temperature or not vcm:
+        raise RecordError(f"{folder}: no .temp or vcm in the header")
+    currents = fit.tail_law(values(folder / "dac" / "run.log"))
+    model = fit.model(folder, currents, float(temperature.group(1)))
+    circuit = values(folder / "circuit" / "run.log")
+    printed = values(folder / "command.log")
+    return model, circuit, printed, float(vcm.group(1))
+
+
+def transistor_edges(folder):
+    """Lower and upper -3 dB frequencies of the whole circuit's top-code sweep."""
+    table = fit.read_table(folder / "circuit" / "sweep")
+    frequency = table["frequency"]
+    gain = 20 * np.log10(np.abs(table["outp"] - table["outn"]))
+    peak = int(np.argmax(gain))
+    edge = gain[peak] - 3
+    low = np.nonzero(gain[:peak] < edge)[0][-1]
+    high = peak + np.nonzero(gain[peak:] < edge)[0][0]
+    return (ifvga.crossing(frequency, gain, low, low + 1, edge),
+            ifvga.crossing(frequency, gain, high - 1, high, edge))
+
+
+def transistor_imbalance(folder):
+    """-OUTP/OUTN at 50 MHz of the whole circuit at the top code."""
+    table = fit.read_table(folder / "circuit" / "response_code7")
+    ratio = -fit.at(table, "outp", 50e6) / fit.at(table, "outn", 50e6)
+    return abs(20 * math.log10(abs(ratio))), abs(math.degrees(np.angle(ratio)))
+
+
+def transistor_noise(folder, frequency):
+    table = fit.read_table(folder / "circuit" / "noise")
+    return float(np.exp(np.interp(math.log(frequency), np.log(table["frequency"]),
+                                  np.log(table["density"]))))
+
+
+# ------------------------------------------------------------------------------
+# Matched pairs
+# ------------------------------------------------------------------------------
+
+def skewed(model, name):
+    """The model with the OUTP side of one matched pair 1% higher."""
+    codes = []
+    for code in model.codes:
+        if name == "pair":
+            code = replace(code, gm2=code.gm2 * 1.01)
+        elif name == "loads":
+            g = [list(row) for row in code.g_out]
+            g[1][1] += 0.01 * (g[1][1] - g[1][0])
+            code = replace(code, g_out=tuple(map(tuple, g)))
+        elif name == "capacitance":
+            c = [list(row) for row in code.c_out]
+            c[1][1] += 0.01 * (c[1][1] - c[1][0])
+            code = replace(code, c_out=tuple(map(tuple, c)))
+        codes.append(code)
+    return replace(model, codes=tuple(codes))
+
+
+PAIRS = (
+    ("pair",        "M1/M2 transconductance"),
+    ("loads",       "OUTN/OUTP load conductance (M3/M4 with IB2)"),
+    ("capacitance", "OUTN/OUTP capacitance"),
+)
+
+
+# ------------------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------------------
+
+def table(title, header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    lines = ["", title, ""]
+    for row in [header] + rows:
+        lines.append("  ".join(str(cell).ljust(width) if index == 0 else str(cell).rjust(width)
+                               for index, (cell, width) in enumerate(zip(row, widths))).rstrip())
+    return lines
+
+
+def write(corners, seconds):
+    lines = [
+        "# generated by model/records.py (make model-records); do not edit",
+        f"# The model bench (python3 -m model.bench) was run by signoff sim at every corner of "
+        f"signoff/ifvga.limits.toml at the corner's own VCM, in {seconds / 60:.1f} min. Its "
+        "block decks (benches/model) ran through the corner's header and netlist, with "
+        "ifvga_core from the capacitance extraction of the drawn layout and ifvga_loop, "
+        "ifvga_dac and ifvga_bias from their schematics. The figures marked model come from the "
+        "model fitted to those block runs; those marked transistors come from the whole circuit "
+        "(benches/model/circuit.sp) in the same run.",
+    ]
+
+    header = ["corner", "vcm"] + [f"code{code}" for code in ifvga.CODES] + ["worst"]
+    rows = []
+    for name, (model, circuit, _, vcm) in corners.items():
+        errors = [ifvga.gain_db(model, code, 50e6) - circuit[f"gain_code{code}"]
+                  for code in ifvga.CODES]
+        worst = max(errors, key=abs)
+        rows.append([name, f"{vcm:g}"] + [f"{error:+.3f}" for error in errors] + [f"{abs(worst):.3f}"])
+    lines += table("Gain error at 50 MHz, model less transistors (dB); the limit is 0.5 dB",
+                   header, rows)
+
+    rows = []
+    for name, (model, circuit, _, _) in corners.items():
+        for source in ("model", "transistors"):
+            gains = [ifvga.gain_db(model, code, 50e6) if source == "model"
+                     else circuit[f"gain_code{code}"] for code in ifvga.CODES]
+            rows.append([name, source] + [f"{gain:.2f}" for gain in gains])
+    lines += table("Gain at 50 MHz against code (dB)",
+                   ["corner", "source"] + [f"code{code}" for code in ifvga.CODES], rows)
+
+    for name, (model, _, _, _) in corners.items():
+        rows = [[f"code{code}"] + [f"{ifvga.gain_db(model, code, f):.2f}" for f in FREQUENCIES]
+                for code in ifvga.CODES]
+        lines += table(f"Model gain against code and frequency at {name} (dB)",
+                       ["code"] + [f"{f / 1e6:g}MHz" for f in FREQUENCIES], rows)
+
+    rows = []
+    for name, (model, _, _, _) in corners.items():
+        folder = OUT / "spec" / "model" / name
+        low, high = ifvga.band_edges(model, 7)
+        circuit_low, circuit_high = transistor_edges(folder)
+        rows.append([name, f"{low / 1e6:.2f}", f"{circuit_low / 1e6:.2f}",
+                     f"{high / 1e6:.1f}", f"{circuit_high / 1e6:.1f}"])
+    lines += table("Band edges at the top code (MHz)",
+                   ["corner", "fl model", "fl transistors", "fh model", "fh transistors"], rows)
+
+    rows = []
+    for name, (model, _, _, _) in corners.items():
+        amplitude, phase = ifvga.imbalance(model, 7, 50e6)
+        circuit_amplitude, circuit_phase = transistor_imbalance(OUT / "spec" / "model" / name)
+        row = [name, f"{amplitude:.3f}", f"{phase:.2f}", f"{circuit_amplitude:.3f}",
+               f"{circuit_phase:.2f}"]
+        for key, _ in PAIRS:
+            skew_amplitude, skew_phase = ifvga.imbalance(skewed(model, key), 7, 50e6)
+            row += [f"{skew_amplitude - amplitude:+.3f}", f"{skew_phase - phase:+.2f}"]
+        rows.append(row)
+    header = ["corner", "model dB", "model deg", "transistors dB", "transistors deg"]
+    for key, _ in PAIRS:
+        header += [f"{key} dB", f"{key} deg"]
+    lines += table("Imbalance at 50 MHz, top code, and the model's change for 1% more on the "
+                   "OUTP side of each matched pair (pair: " + "; ".join(
+                       f"{key} is {about}" for key, about in PAIRS) + ")", header, rows)
+
+    rows = []
+    for name, (model, _, _, _) in corners.items():
+        folder = OUT / "spec" / "model" / name
+        rows.append([name, "model"] + [f"{ifvga.input_noise(model, 7, f) * 1e9:.2f}"
+                                       for f in NOISE_AT])
+        rows.append([name, "transistors"] + [f"{transistor_noise(folder, f) * 1e9:.2f}"
+                                             for f in NOISE_AT])
+    lines += table("Input-referred noise at the top code against frequency (nV/rtHz), the 50 ohm "
+                   "source included", ["corner", "source"] + [f"{f / 1e6:g}MHz" for f in NOISE_AT],
+                   rows)
+
+    rows = []
+    for name, (model, _, _, _) in corners.items():
+        terms = ifvga.noise_terms(model, 7, 50e6)
+        total = sum(terms.values())
+        rows.append([name] + [f"{100 * value / total:.1f}" for value in terms.values()])
+    lines += table("Share of the output noise power at 50 MHz, top code, by group (%)",
+                   ["corner"] + list(ifvga.noise_terms(next(iter(corners.values()))[0], 7, 50e6)),
+                   rows)
+
+    rows = []
+    for name, (_, _, printed, _) in corners.items():
+        rows.append([name] + [f"{printed[f'term_{key}']:.4g}" for key in TERMS])
+    lines += table("Fitted terms at the top code", ["corner"] + list(TERMS), rows)
+
+    RECORD.write_text("\n".join(lines) + "\n")
+
+
+TERMS = ("itail_ua", "gm1_ms", "gm3_ms", "a1", "fo_mhz", "k", "fc_mhz", "c2_pf", "ff_mhz",
+         "share", "c1_pf", "cidle_ff", "gm_ota_us", "fu_khz", "tif_db")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="model records over the corners")
+    parser.add_argument("--jobs", type=int, default=5)
+    args = parser.parse_args()
+
+    start = time.monotonic()
+    command = ["signoff", "sim", CONFIG, "model", "--samples", "0", "-j", str(args.jobs),
+               "--out", str(OUT)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout, end="")
+    if result.returncode != 0:
+        print(result.stderr, end="", file=sys.stderr)
+        print("records: the model bench failed", file=sys.stderr)
+        return 1
+
+    try:
+        corners = {}
+        for name in CORNERS:
+            folder = OUT / "spec" / "model" / name
+            if not folder.is_dir():
+                raise RecordError(f"{folder}: no run of the model bench")
+            corners[name] = corner_model(folder)
+        write(corners, time.monotonic() - start)
+    except (RecordError, fit.FitError, ValueError, KeyError, IndexError) as error:
+        print(f"records: {error}", file=sys.stderr)
+        return 1
+    print(f"records: wrote {RECORD.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

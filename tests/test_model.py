@@ -1,0 +1,305 @@
+# ==============================================================================
+# test_model.py : tests of the small-signal model and its fit
+# ==============================================================================
+
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import fit, ifvga
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+BOLTZMANN = 1.380649e-23
+
+
+# ------------------------------------------------------------------------------
+# A model of known values
+# ------------------------------------------------------------------------------
+
+def code(gm1=2e-3, gm3=0.5e-3, gm4=None, co=0.0, g_tail=0.0, gm_ota=0.0, c_idle=0.0):
+    gm4 = gm3 if gm4 is None else gm4
+    return ifvga.Code(itail=190e-6, gm1=gm1, gm2=gm1, cgd=0.0, gms=2.4e-3, g_tail=g_tail,
+                      c_tail=0.0, g_dac=0.0, c_dac=0.0,
+                      g_out=((gm3, 0.0), (0.0, gm4)), c_out=((co, 0.0), (0.0, co)),
+                      c_idle=c_idle, gm_ota=gm_ota, f_ota=1e15)
+
+
+def follower(gm9=0.0, gm10=0.3e-3, fc=1e-3, cf=0.0, c1=1.5e-12):
+    return ifvga.Follower(gm9=gm9, fc=fc, gm10=gm10, cf_own=cf, c_bottom=0.0, c1=c1)
+
+
+def noise(outputs=0.0, follow=0.0, ota=0.0, tail=0.0):
+    grid = np.array([1e6, 1e9])
+    level = lambda value: np.full(2, value if value else 1e-60)
+    return ifvga.Noise(frequency=grid, outputs=level(outputs), follow=level(follow),
+                       ota=level(ota), tail=level(tail))
+
+
+def model(one_code, the_follower=None, the_noise=None, source=50.0):
+    return ifvga.Model(codes=tuple([one_code] * 8), follower=the_follower or follower(),
+                       noise=the_noise or noise(), temperature=27.0, source=source)
+
+
+# ------------------------------------------------------------------------------
+# Tail law
+# ------------------------------------------------------------------------------
+
+def test_tail_law_adds_each_bit_once():
+    assert ifvga.tail_current(0, 15, 25, 50, 100) == 15
+    assert ifvga.tail_current(1, 15, 25, 50, 100) == 40
+    assert ifvga.tail_current(4, 15, 25, 50, 100) == 115
+    assert ifvga.tail_current(5, 15, 25, 50, 100) == 140
+    assert ifvga.tail_current(7, 15, 25, 50, 100) == 190
+
+
+def test_tail_law_refuses_a_code_outside_three_bits():
+    with pytest.raises(ValueError):
+        ifvga.tail_current(8, 15, 25, 50, 100)
+
+
+# ------------------------------------------------------------------------------
+# Gain
+# ------------------------------------------------------------------------------
+
+def test_follower_off_gives_a1():
+    result = ifvga.response(model(code()), 7, 1e6)
+    assert abs(result.gain) == pytest.approx(4.0, rel=1e-9)
+    assert result.gain.real > 0
+
+
+def test_no_loop_gain_gives_one_plus_k_times_a1():
+    # C_IDLE = 0, so all of FOLLOW reaches the M2 gate
+    the_follower = follower(gm9=0.3e-3, gm10=0.3e-3)
+    result = ifvga.response(model(code(), the_follower), 7, 50e6)
+    assert result.share == 1.0
+    assert abs(result.gain) == pytest.approx(8.0, rel=1e-6)
+
+
+def test_follower_share_is_c1_over_c1_plus_c_idle():
+    the_follower = follower(gm9=0.3e-3, gm10=0.3e-3, c1=1.5e-12)
+    result = ifvga.response(model(code(c_idle=0.5e-12), the_follower), 7, 1e3)
+    assert result.share == pytest.approx(0.75)
+
+
+def test_residual_loop_gain_divides_the_gain():
+    the_follower = follower(gm9=0.3e-3, gm10=0.3e-3, c1=1.5e-12)
+    frequency = 50e6
+    result = ifvga.response(model(code(gm_ota=3e-6), the_follower), 7, frequency)
+    s = 2j * math.pi * frequency
+    expected_loop = 4.0 * 3e-6 * (1 / 0.3e-3 + 1 / (s * 1.5e-12))
+    assert result.loop_gain == pytest.approx(expected_loop, rel=1e-6)
+    assert result.gain == pytest.approx(8.0 / (1 + expected_loop), rel=1e-6)
+    assert abs(result.gain) < 8.0
+
+
+def test_output_pole_is_gm3_over_co():
+    co = 300e-15
+    pole = 0.5e-3 / (2 * math.pi * co)
+    result = ifvga.response(model(code(co=co)), 7, pole)
+    assert abs(result.gain) == pytest.approx(4.0 / math.sqrt(2), rel=1e-6)
+
+
+def test_follower_corner_halves_the_power_of_k():
+    the_follower = follower(gm9=0.3e-3, gm10=0.3e-3, fc=2e6)
+    k = ifvga.follower_gain(the_follower, 0.0, 2j * math.pi * 2e6)
+    assert abs(k) == pytest.approx(1 / math.sqrt(2), rel=1e-6)
+
+
+def test_band_edges_are_fu_and_fo():
+    co = 300e-15
+    gm_ota, c1 = 1e-6, 1.5e-12
+    the_follower = follower(gm10=1e3, c1=c1)
+    low, high = ifvga.band_edges(model(code(co=co, gm_ota=gm_ota), the_follower), 7)
+    assert low == pytest.approx(4.0 * gm_ota / (2 * math.pi * c1), rel=0.01)
+    assert high == pytest.approx(0.5e-3 / (2 * math.pi * co), rel=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Imbalance
+# ------------------------------------------------------------------------------
+
+def test_equal_paths_give_no_imbalance():
+    # the tail is a perfect current source here
+    amplitude, phase = ifvga.imbalance(model(code(co=200e-15)), 7, 50e6)
+    assert amplitude == pytest.approx(0.0, abs=1e-9)
+    assert phase == pytest.approx(0.0, abs=1e-7)
+
+
+def test_pair_mismatch_alone_makes_no_imbalance():
+    one = replace(code(), gm2=2.2e-3)
+    amplitude, phase = ifvga.imbalance(model(one), 7, 50e6)
+    assert amplitude == pytest.approx(0.0, abs=1e-9)
+    assert abs(ifvga.response(model(one), 7, 1e6).gain) == pytest.approx(
+        2 * 2e-3 * 2.2e-3 / 4.2e-3 / 0.5e-3, rel=1e-9)
+
+
+def test_common_mode_leak_lifts_one_side():
+    # IN alone carries 0.5 V of common mode for each volt of vd
+    # gm Y_T/(2 gms + Y_T) = 80 uS of leak against 1 mS a side of signal
+    amplitude, _ = ifvga.imbalance(model(code(g_tail=0.2e-3)), 7, 1e6)
+    assert amplitude == pytest.approx(20 * math.log10(1.04 / 0.96), rel=1e-6)
+
+
+@pytest.mark.parametrize("gm3, gm4", [(0.5e-3, 0.55e-3), (0.55e-3, 0.5e-3)])
+def test_unequal_loads_give_their_ratio_in_either_order(gm3, gm4):
+    amplitude, _ = ifvga.imbalance(model(code(gm3=gm3, gm4=gm4)), 7, 1e6)
+    assert amplitude == pytest.approx(20 * math.log10(0.55 / 0.5), rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+def test_source_alone_gives_its_thermal_noise():
+    density = ifvga.input_noise(model(code()), 7, 50e6)
+    assert density == pytest.approx(math.sqrt(4 * BOLTZMANN * 300.15 * 50), rel=1e-6)
+
+
+def test_output_current_is_referred_by_gm1():
+    current = 1e-22
+    density = ifvga.input_noise(model(code(), the_noise=noise(outputs=current), source=0.0),
+                                7, 50e6)
+    assert density == pytest.approx(math.sqrt(current) / 2e-3, rel=1e-6)
+
+
+def test_noise_needs_its_runs():
+    with pytest.raises(ValueError):
+        ifvga.input_noise(replace(model(code()), noise=None), 7, 50e6)
+
+
+# ------------------------------------------------------------------------------
+# Gain law
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("gains", [[0, 2, 1, 3], [0, 1, 3, 2]])
+def test_smallest_step_is_found_in_either_place(gains):
+    assert ifvga.monotonic_steps(gains) == -1
+
+
+# ------------------------------------------------------------------------------
+# Fit from block results
+# ------------------------------------------------------------------------------
+
+FREQUENCIES = (1e6, 25.5e6, 50e6)
+
+
+def write_table(path, columns):
+    """A wrdata table: frequency, then each vector, complex ones as two columns."""
+    names = ["frequency"]
+    for name, values in columns.items():
+        names += [name, name] if np.iscomplexobj(values) else [name]
+    rows = []
+    for index, frequency in enumerate(FREQUENCIES):
+        row = [frequency]
+        for values in columns.values():
+            value = values[index]
+            row += [value.real, value.imag] if np.iscomplexobj(values) else [value]
+        rows.append(" ".join(f"{number:.12e}" for number in row))
+    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+
+
+def block_runs(folder, gm1=1.8e-3, gm3=0.45e-3, co=260e-15, gms=2.2e-3, g_tail=1e-6,
+               c_tail=20e-15, g_dac=2e-6, c_dac=30e-15, c_idle=125e-15,
+               gm9=0.33e-3, fc=2.5e6, gm10=0.31e-3, cf=37e-15, gm_ota=3.7e-6, f_ota=30e6,
+               c1=1.5e-12):
+    """Core and loop results as the block decks write them, from known values."""
+    core, loop, dac = folder / "core", folder / "loop", folder / "dac"
+    for made in (core, loop, dac):
+        made.mkdir()
+    s = np.array([2j * math.pi * f for f in FREQUENCIES])
+    y_out = gm3 + s * co
+    y_follow = gm10 + s * cf
+    pair = np.array([-gm1 / 2 / y_out, gm1 / 2 / y_out])
+    y_tail = g_tail + s * c_tail
+    gcm = gm1 * y_tail / (2 * gms + y_tail)
+    leak = np.array([-gcm / y_out, -gcm / y_out])
+    single = pair + 0.5 * leak
+    gm9_s = gm9 * s / (s + 2 * math.pi * fc)
+    for number in ifvga.CODES:
+        write_table(core / f"injectn_code{number}", {"outn": 1 / y_out, "outp": 0 * s})
+        write_table(core / f"injectp_code{number}", {"outn": 0 * s, "outp": 1 / y_out})
+        write_table(core / f"injectf_code{number}", {"follow": 1 / y_follow})
+        write_table(core / f"injectt_code{number}", {"tail": 1 / (2 * gms + y_tail)})
+        write_table(dac / f"admittance_code{number}", {"ytail": g_dac + s * c_dac})
+        write_table(core / f"differential_code{number}",
+                    {"outn": pair[0], "outp": pair[1], "yidle": s * c_idle})
+        write_table(core / f"single_code{number}",
+                    {"outn": single[0], "outp": single[1], "follow": -gm9_s / y_follow})
+        write_table(loop / f"differential_code{number}",
+                    {"ota": gm_ota * (1 + 1 / (1 + s / (2 * math.pi * f_ota))) / 2})
+        write_table(loop / f"follow_code{number}", {"through": s * c1, "follow": s * c1})
+        write_table(loop / f"idle_code{number}", {"idle": s * (c1 + 10e-15)})
+    return core, loop, dac
+
+
+def test_fit_recovers_the_values_it_was_given(tmp_path):
+    core, loop, dac = block_runs(tmp_path)
+    fitted = fit.core_code(core, 7, 190e-6, loop, dac)
+    assert fitted.gm1 == pytest.approx(1.8e-3, rel=1e-6)
+    assert fitted.g_out[0][0] == pytest.approx(0.45e-3, rel=1e-6)
+    assert fitted.c_out[1][1] == pytest.approx(260e-15, rel=1e-6)
+    assert fitted.gms == pytest.approx(2.2e-3, rel=1e-6)
+    assert fitted.g_tail == pytest.approx(1e-6, rel=1e-6)
+    assert fitted.c_tail == pytest.approx(20e-15, rel=1e-6)
+    assert fitted.g_dac == pytest.approx(2e-6, rel=1e-6)
+    assert fitted.c_dac == pytest.approx(30e-15, rel=1e-6)
+    assert fitted.c_idle == pytest.approx(135e-15, rel=1e-6)
+    assert fitted.gm_ota == pytest.approx(3.7e-6, rel=1e-3)
+    assert fitted.f_ota == pytest.approx(30e6, rel=1e-2)
+
+    the_follower = fit.follower(core, loop)
+    assert the_follower.gm9 == pytest.approx(0.33e-3, rel=1e-6)
+    assert the_follower.fc == pytest.approx(2.5e6, rel=1e-6)
+    assert the_follower.gm10 == pytest.approx(0.31e-3, rel=1e-6)
+    assert the_follower.c1 == pytest.approx(1.5e-12, rel=1e-6)
+
+
+def test_fit_fails_on_a_missing_block_result(tmp_path):
+    core, loop, dac = block_runs(tmp_path)
+    (core / "injectp_code3").unlink()
+    with pytest.raises(fit.FitError):
+        fit.core_code(core, 3, 100e-6, loop, dac)
+
+
+@pytest.mark.parametrize("case", ["model_garbled.txt", "model_short_row.txt",
+                                  "model_no_frequency.txt", "empty.txt"])
+def test_garbled_tables_fail(case):
+    with pytest.raises(fit.FitError):
+        fit.read_table(CASES / case)
+
+
+def test_a_table_without_the_wanted_frequency_fails():
+    table = fit.read_table(CASES / "model_table.txt")
+    assert fit.at(table, "outn", 1e6) == pytest.approx(-2.0 + 0.01j)
+    with pytest.raises(fit.FitError):
+        fit.at(table, "outn", 50e6)
+    with pytest.raises(fit.FitError):
+        fit.at(table, "follow", 1e6)
+
+
+def test_tail_law_needs_every_unit():
+    values = {f"unit{unit}_code{number}": 1e-6 for number in ifvga.CODES for unit in (0, 1, 2)}
+    with pytest.raises(fit.FitError):
+        fit.tail_law(values)
+
+
+# ------------------------------------------------------------------------------
+# Noise rawfiles
+# ------------------------------------------------------------------------------
+
+def test_noise_rawfile_gives_each_device_current():
+    raw = fit.read_raw(CASES / "model_noise.raw")
+    frequency, current = fit.current_noise(raw, ("rsense",))
+    assert list(frequency) == [1e6, 1e9]
+    assert current == pytest.approx([3e-12 ** 2 + 4e-12 ** 2] * 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["model_noise_unknown.raw", "model_noise_sum.raw",
+                                  "model_noise_short.raw"])
+def test_garbled_noise_rawfiles_fail(case):
+    with pytest.raises(fit.FitError):
+        fit.current_noise(fit.read_raw(CASES / case), ("rsense",))

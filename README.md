@@ -45,7 +45,7 @@ The binding rows are given below from the run `make signoff` (`signoff run signo
 | Supply current, any code | at most 0.6 mA | 0.536 mA | tt | extracted core | met |
 | Tone gain after power-up, typical | at least 15 dB | 17.87 dB | tt | extracted core | met |
 | Tone gain after power-up | at least 15 dB | 16.53 dB | ss_cold, VCM 0.8 V | extracted core | met |
-| Model against transistors | at most 0.5 dB | | | model | not built |
+| Model against transistors, gain at 50 MHz, any code | at most 0.5 dB | 0.101 dB | ss_hot, VCM 0.8 V | model against extracted core | met |
 | Input noise at 50 MHz (stretch) | at most 12 nV/rtHz | 9.88 nV/rtHz | tt | extracted core | met |
 | Output 1 dB compression (stretch) | at least 200 mV | 308 mV | tt | extracted core | met |
 
@@ -67,13 +67,19 @@ The design margins that no row states are recorded by the runs in the following 
 | IDLE from IN, any code, nominal | at most 20 mV | 11.2 mV | ff_hot, VCM 0.8 V, code 0 | schematic, `make headroom` |
 | IDLE settling after a code step | at most 5 us to 1 mV | 2.45 us | ss_cold, VCM 1.0 V, code 7 to 0 | schematic, `make crossings` |
 
-The full records are runs/mismatch.txt, runs/crossings.txt (the crossings of the specification's ranges, IREF at 9 and 11 uA, code steps, open code pins and supply ramps), runs/headroom.txt (operating-point margins) and runs/schematic_margins.md. What is still open is listed in signoff/pending, which CI prints.
+The full records are runs/mismatch.txt, runs/crossings.txt (the crossings of the specification's ranges, IREF at 9 and 11 uA, code steps, open code pins and supply ramps), runs/headroom.txt (operating-point margins) and runs/schematic_margins.md. What is still open is listed in signoff/pending, which CI prints: the one seed of the 200-seed record above the imbalance limit.
 
-## 3. Sign-off
+The datasheet, doc/datasheet.rst, gives every row at every corner, the gain of every code, the stretch rows, supply rejection, overload recovery, the reference-current and common-mode ranges, and a comparison with the RC-biased input stage that the IP replaces. Its records are runs/model.txt (the model at every corner against the transistors), runs/user.txt and runs/compare.txt, and its plots come from `make plot-runs` and `make plots`.
 
-The project needs the `signoff` tool, which judges every row of the specification over its corners, and for the drawn core also runs DRC, LVS and extraction. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. The planted faults of signoff/ifvga.toml (the OTA inputs swapped, the DAC's MSB units halved) and of signoff/ifvga_core.toml (OUTP shorted to OUTN in the layout) are patches under tests/faults/ that signoff applies to a copy of the project.
+## 3. Model
 
-## 4. Use
+The model (model/ifvga.py) gives the gain, imbalance and noise from the design's terms, A = (1 + k d) A1 / (1 + T_IF) with A1 = gm1/gm3, the follower gain k = gm9/gm10 with its corner fc, the share d of FOLLOW that reaches the idle gate, the output and follower poles, the OTA's Gm and mirror pole, and the tail's common-mode leak. The model bench (`model` in signoff/ifvga.toml, `python3 -m model.bench`) runs the block decks of benches/model through each corner's models and netlist (the extracted core included), fits the model, runs the whole circuit by AC at 50 MHz at every code, and prints the largest gain difference as gain_error_db. It is within 0.10 dB at every code and corner. `python3 -m model.law` fits the model at tt from the schematics and fails when its gain law is not monotonic in code, which the planted MSB fault must trigger.
+
+## 4. Sign-off
+
+The project needs the `signoff` tool, which judges every row of the specification over its corners, and for the drawn core also runs DRC, LVS and extraction. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. The planted faults of signoff/ifvga.toml (the OTA inputs swapped, the DAC's MSB units halved, caught both by gain_monotonic and by the model's gain law) and of signoff/ifvga_core.toml (OUTP shorted to OUTN in the layout) are patches under tests/faults/ that signoff applies to a copy of the project. The release runs (`signoff run --release` on each configuration) are recorded with their last lines in doc/release.rst.
+
+## 5. Use
 
 The main job, the power-up and 50 MHz tone bench of the whole circuit at the typical corner:
 
@@ -94,10 +100,15 @@ Other targets are listed in the following table. The records that they write und
 | `make mismatch` | 200 seeds of the ac bench and 50 of the codes bench at every corner, runs/mismatch.txt (about 7 minutes on 6 cores) |
 | `make crossings` | block benches at the crossings, IREF ends, code steps, open code pins and supply ramps, runs/crossings.txt (about 4 minutes on 6 cores) |
 | `make schematic-margins` | every bench on the schematic with the core's wiring estimate, runs/schematic_margins.md |
+| `make model-records` | the model bench at every corner and the model's records, runs/model.txt (about 20 seconds on 5 cores) |
+| `make user-records` | supply rejection, overload recovery, IREF from 8 to 12 uA and VCM outside its range, runs/user.txt (about 2 minutes) |
+| `make compare` | the IP against the RC-biased input stage, runs/compare.txt |
+| `make plot-runs` | the runs behind the datasheet's plots, under build/plots (about 2 minutes) |
+| `make plots` | the datasheet's plots, doc/plot_*.png, from those runs (needs matplotlib, which CI does not install) |
 | `make netlists` | one flat netlist of the IP, parse-checked |
 | `make blocks` | the DAC's block bench |
 
-## 5. Files
+## 6. Files
 
 The project is laid out as shown in the following table.
 
@@ -105,10 +116,11 @@ The project is laid out as shown in the following table.
 |---|---|
 | cells/ | one hand-written SPICE file per leaf block, and the top ifvga.spice with the wiring estimate between blocks |
 | layout/ | the klayout.db script of the drawn core and its picture script |
-| benches/ | ngspice decks of the whole circuit, one per figure group, and block benches |
-| measure/ | phase-margin, tone-gain, compression, settling and pin measurements used by the benches |
-| scripts/ | headroom, crossings, mismatch and flat-netlist scripts |
+| benches/ | ngspice decks of the whole circuit, one per figure group, block benches, the model's block decks (benches/model) and the datasheet's benches (benches/datasheet) |
+| model/ | the small-signal model, its fit from the block runs, the model bench, the gain-law check and the records |
+| measure/ | phase-margin, tone-gain, compression, settling, recovery and pin measurements used by the benches |
+| scripts/ | headroom, crossings, mismatch, datasheet record, plot and flat-netlist scripts |
 | signoff/ | sign-off configurations, the specification's limits and the pending list |
 | runs/ | committed records |
-| doc/ | design review table, design failures and the drawn core |
-| tests/ | pytest tests of the measurements and scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | datasheet and its plots, design review table, design failures, the drawn core and the release record |
+| tests/ | pytest tests of the model, the measurements and scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
