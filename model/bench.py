@@ -138,14 +138,14 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    errors = [abs(gain - circuit[f"gain_code{code}"]) for code, gain in enumerate(gains)]
+    circuit_gains = [circuit[f"gain_code{code}"] for code in ifvga.CODES]
     for code in ifvga.CODES:
         print(f"circuit_gain_code{code} = {circuit[f'gain_code{code}']:.4f}")
     for name, number in terms(model).items():
         print(f"term_{name} = {number:.4g}")
     for name, number in figures.items():
         print(f"{name} = {number:.4f}")
-    print(f"gain_error_db = {max(errors):.4f}")
+    print(f"gain_error_db = {ifvga.gain_error(gains, circuit_gains):.4f}")
     return 0
 
 

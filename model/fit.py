@@ -228,7 +228,10 @@ def core_code(folder, code, itail, loop_folder, dac_folder):
     gms = (core_tail[LOW][1] - core_tail[LOW][0]).real / 2
     path = dac_folder / f"admittance_code{code}"
     table = read_table(path)
-    dac = {frequency: at(table, "ytail", frequency, path) for frequency in (LOW, HIGH)}
+    if "ytail" not in table or len(table["frequency"]) < 2 \
+            or not np.all(np.diff(table["frequency"]) > 0):
+        raise FitError(f"{path}: no rising sweep of ytail")
+    dac = tuple(zip(table["frequency"].tolist(), table["ytail"].astype(complex).tolist()))
 
     # Loop: Gm, its mirror pole, and the OTA's own load on IDLE
     path = loop_folder / f"differential_code{code}"
@@ -249,7 +252,7 @@ def core_code(folder, code, itail, loop_folder, dac_folder):
 
     return Code(itail=itail, gm1=gm1, gm2=gm2, cgd=cgd, gms=gms,
                 g_tail=core_tail[LOW][0].real, c_tail=core_tail[HIGH][0].imag / omega(HIGH),
-                g_dac=dac[LOW].real, c_dac=dac[HIGH].imag / omega(HIGH),
+                y_dac=dac,
                 g_out=tuple(map(tuple, g_out)), c_out=tuple(map(tuple, c_out)),
                 c_idle=c_idle + c_ota, gm_ota=gm_ota, f_ota=f_ota)
 

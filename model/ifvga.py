@@ -25,8 +25,7 @@ class Code:
     gms:     float      # S, gm + gmb of each pair device, seen from the tail
     g_tail:  float      # S, tail node to ground in the core
     c_tail:  float      # F
-    g_dac:   float      # S, the DAC's output at this code
-    c_dac:   float      # F
+    y_dac:   tuple      # (Hz, S) pairs, the DAC's output admittance at this code
     g_out:   tuple      # S, 2 x 2 output conductance (OUTN, OUTP)
     c_out:   tuple      # F, 2 x 2 output capacitance
     c_idle:  float      # F, IDLE to ground, M2 gate and wiring, loop side included
@@ -107,9 +106,21 @@ def common_leak(code, s):
     The tail node sees 2 gms through the pair and Y_T of the core and the DAC
     to ground, so each drain passes gm Y_T/(2 gms + Y_T) of the common mode.
     """
-    tail = code.g_tail + code.g_dac + s * (code.c_tail + code.c_dac)
+    tail = code.g_tail + s * code.c_tail + dac_admittance(code, s / (2j * math.pi))
     leak = (code.gm1 + code.gm2) / 2 * tail / (2 * code.gms + tail)
     return output_impedance(code, s) @ np.array([-leak, -leak])
+
+
+def dac_admittance(code, frequency):
+    """The DAC's output admittance, interpolated in log frequency from its run."""
+    frequency = abs(frequency)
+    grid = np.array([point[0] for point in code.y_dac])
+    if not grid[0] <= frequency <= grid[-1]:
+        raise ValueError(f"{frequency:g} Hz lies outside the DAC run's sweep")
+    values = np.array([point[1] for point in code.y_dac], dtype=complex)
+    where = math.log(frequency)
+    return complex(np.interp(where, np.log(grid), values.real),
+                   np.interp(where, np.log(grid), values.imag))
 
 
 def series(first, second):
@@ -253,6 +264,13 @@ def input_noise(model, code_number, frequency):
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
+
+def gain_error(model_gains, circuit_gains):
+    """Largest difference of the two gain laws, either sign, over the codes."""
+    if len(model_gains) != len(circuit_gains) or not model_gains:
+        raise ValueError("the gain laws do not cover the same codes")
+    return max(abs(a - b) for a, b in zip(model_gains, circuit_gains))
+
 
 def monotonic_steps(gains):
     """Smallest step of the gain law; negative where it folds."""

@@ -23,7 +23,7 @@ BOLTZMANN = 1.380649e-23
 def code(gm1=2e-3, gm3=0.5e-3, gm4=None, co=0.0, g_tail=0.0, gm_ota=0.0, c_idle=0.0):
     gm4 = gm3 if gm4 is None else gm4
     return ifvga.Code(itail=190e-6, gm1=gm1, gm2=gm1, cgd=0.0, gms=2.4e-3, g_tail=g_tail,
-                      c_tail=0.0, g_dac=0.0, c_dac=0.0,
+                      c_tail=0.0, y_dac=((1.0, 0j), (1e12, 0j)),
                       g_out=((gm3, 0.0), (0.0, gm4)), c_out=((co, 0.0), (0.0, co)),
                       c_idle=c_idle, gm_ota=gm_ota, f_ota=1e15)
 
@@ -118,6 +118,14 @@ def test_band_edges_are_fu_and_fo():
     assert high == pytest.approx(0.5e-3 / (2 * math.pi * co), rel=0.01)
 
 
+def test_dac_admittance_is_interpolated_in_log_frequency():
+    one = replace(code(), y_dac=((1e6, 1e-6 + 0j), (100e6, 3e-6 + 2e-6j)))
+    assert ifvga.dac_admittance(one, 10e6) == pytest.approx(2e-6 + 1e-6j)
+    assert ifvga.dac_admittance(one, 1e6) == pytest.approx(1e-6)
+    with pytest.raises(ValueError):
+        ifvga.dac_admittance(one, 0.5e6)
+
+
 # ------------------------------------------------------------------------------
 # Imbalance
 # ------------------------------------------------------------------------------
@@ -174,6 +182,20 @@ def test_noise_needs_its_runs():
 # ------------------------------------------------------------------------------
 # Gain law
 # ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("model_gains, circuit_gains", [
+    ([1.0, 5.0, 9.3], [1.1, 5.0, 9.0]),
+    ([1.3, 5.0, 9.1], [1.0, 5.0, 9.0]),
+    ([0.7, 5.0, 9.1], [1.0, 5.0, 9.0]),
+])
+def test_gain_error_is_the_largest_difference_of_either_sign(model_gains, circuit_gains):
+    assert ifvga.gain_error(model_gains, circuit_gains) == pytest.approx(0.3)
+
+
+def test_gain_error_needs_every_code():
+    with pytest.raises(ValueError):
+        ifvga.gain_error([1.0, 2.0], [1.0])
+
 
 @pytest.mark.parametrize("gains", [[0, 2, 1, 3], [0, 1, 3, 2]])
 def test_smallest_step_is_found_in_either_place(gains):
@@ -245,8 +267,10 @@ def test_fit_recovers_the_values_it_was_given(tmp_path):
     assert fitted.gms == pytest.approx(2.2e-3, rel=1e-6)
     assert fitted.g_tail == pytest.approx(1e-6, rel=1e-6)
     assert fitted.c_tail == pytest.approx(20e-15, rel=1e-6)
-    assert fitted.g_dac == pytest.approx(2e-6, rel=1e-6)
-    assert fitted.c_dac == pytest.approx(30e-15, rel=1e-6)
+    s = 2j * math.pi * 50e6
+    assert ifvga.dac_admittance(fitted, 50e6) == pytest.approx(2e-6 + s * 30e-15, rel=1e-6)
+    with pytest.raises(ValueError):
+        ifvga.dac_admittance(fitted, 1e9)
     assert fitted.c_idle == pytest.approx(135e-15, rel=1e-6)
     assert fitted.gm_ota == pytest.approx(3.7e-6, rel=1e-3)
     assert fitted.f_ota == pytest.approx(30e6, rel=1e-2)
@@ -279,6 +303,15 @@ def test_a_table_without_the_wanted_frequency_fails():
         fit.at(table, "outn", 50e6)
     with pytest.raises(fit.FitError):
         fit.at(table, "follow", 1e6)
+
+
+def test_a_dac_sweep_that_does_not_rise_fails(tmp_path):
+    core, loop, dac = block_runs(tmp_path)
+    table = dac / "admittance_code2"
+    lines = table.read_text().splitlines()
+    table.write_text("\n".join([lines[0], lines[2], lines[1], lines[3]]) + "\n")
+    with pytest.raises(fit.FitError):
+        fit.core_code(core, 2, 70e-6, loop, dac)
 
 
 def test_tail_law_needs_every_unit():

@@ -87,12 +87,14 @@ foreach code 0 1 2 3 4 5 6 7
   echo "unit4_code$code = $&current"
   destroy
 
-  * output admittance of the whole code
+  * output admittance of the whole code, over frequency
+  * The units' gate capacitance couples the tail into the gate lines, so the
+  * admittance is no plain conductance and capacitance.
   alterparam code = $code
   reset
   alter vtail dc = $&level
   alter vtail acmag = 1
-  ac lin 3 1e6 50e6
+  ac dec 10 10k 2G
   let ytail = -i(vtail) / v(tail)
   wrdata admittance_code$code ytail
   destroy
