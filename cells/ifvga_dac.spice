@@ -48,9 +48,13 @@ xnorgp1    norg    codep   VDD     VDD     sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 xnorgp2    ground  delayp  norg    VDD     sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 
 * gate switches
-* 1 um wide settles the largest gate line in a few ns, 0.3 um long keeps the
-* off leakage from the bias line low at the hot corner
-xconnect   BIAS    connect GATE    VSS     sky130_fd_pr__nfet_01v8 w=1    l=0.3  ad=0.29   as=0.29   pd=2.58  ps=2.58
+* The connect switch is weak on purpose. A gate line with its decoupling
+* takes its charge from the bias line, and a fast switch let the 3 to 4 step
+* dip that line by 220 mV. At 0.42/1 the line charges over about 100 ns,
+* the bias line dips about 50 mV, and the tail settles well within 1 us.
+xconnect   BIAS    connect GATE    VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* 1 um wide empties a gate line in a few ns, 0.3 um long keeps its off
+* leakage from the bias line low at the hot corner
 xground    GATE    ground  VSS     VSS     sky130_fd_pr__nfet_01v8 w=1    l=0.3  ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 .ends ifvga_dac_switch
@@ -90,6 +94,16 @@ xunit4d    TAIL    gate4   VSS     VSS     sky130_fd_pr__nfet_01v8 w=52.9  l=1  
 xswitch1   VDD     VSS     CODE0   IBD     gate1   ifvga_dac_switch
 xswitch2   VDD     VSS     CODE1   IBD     gate2   ifvga_dac_switch
 xswitch4   VDD     VSS     CODE2   IBD     gate4   ifvga_dac_switch
+
+* gate line decoupling
+* The tail's swing couples through the units' gate capacitance into their
+* gate lines, which sit behind the switches, and the units turn it into
+* current. At ss_cold with VCM at 0.8 V, where the units run near their
+* knee, that let the input's common mode through the tail and gave 0.13 dB
+* of amplitude imbalance. About 0.8 pF for each unit on the line holds it.
+xholdgate1 gate1   VSS     sky130_fd_pr__cap_mim_m3_1 w=20   l=20
+xholdgate2 gate2   VSS     sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+xholdgate4 gate4   VSS     sky130_fd_pr__cap_mim_m3_1 w=40   l=40
 
 * wire loads (estimate)
 cwirebias  IBD     VSS     5f

@@ -9,7 +9,7 @@ Every figure below names its source (the extracted core, the schematic or the mo
 1. Description
 ==============
 
-The input is an NMOS pair (M1, M2) with folded diode loads (M3, M4) fed by PMOS sources (IB2). The idle gate M2 is held by a feedback bias loop, an OTA that senses OUTP minus OUTN and integrates on C1, so the loop nulls the output difference and cancels the pair's offset at DC. C1 returns to the output of an inverting follower (M9, M10), which is DC-free through C2, so above a few MHz the idle gate is driven in antiphase with IN and the gain nearly doubles. The code steers a binary-weighted tail current between the pair and the fixed load currents, so the supply current does not move with code. The mid-band gain is
+The input is an NMOS pair (M1, M2) with folded diode loads (M3, M4) fed by PMOS sources (IB2). The idle gate M2 is held by a feedback bias loop, an OTA that senses OUTP minus OUTN and integrates on C1, so the loop nulls the output difference and cancels the pair's offset at DC. C1 returns to the output of an inverting follower (M9, M10), which is DC-free through C2, so above a few MHz the idle gate is driven in antiphase with IN and the gain nearly doubles. The code steers a binary-weighted tail current between the pair and the fixed load currents, so the supply current does not move with code. The DAC's gate lines are decoupled, so the tail passes little of the input's common mode at IF. The mid-band gain is
 
 .. code-block:: text
 
@@ -63,20 +63,20 @@ The rows of the specification are given in the following table, from ``make sign
 Parameter                             Limit           Minimum     tt             Maximum     Worst at
 ====================================  ==============  ==========  =============  ==========  ==================
 Gain at 50 MHz, code 7                at least 15 dB  16.55 dB    17.58 / 18.09  18.28 dB    ss_cold, VCM 0.8 V
-Upper -3 dB frequency, code 7         >= 150 MHz      180.0 MHz   210.6 / 210.6  258.4 MHz   ss_hot, VCM 1.0 V
+Upper -3 dB frequency, code 7         >= 150 MHz      180.0 MHz   210.7 / 210.7  258.5 MHz   ss_hot, VCM 1.0 V
 Lower -3 dB frequency, codes 0 and 7  <= 5 MHz        1.93 MHz    2.44 / 2.52    3.18 MHz    ff_cold, VCM 1.0 V
 Bias-loop phase margin                >= 60 deg       84.1 deg    85.6 / 85.5    86.9 deg    ff_hot, VCM 1.0 V
 Gain range, code 0 to 7               >= 18 dB        20.50 dB    20.85 / 20.86  21.49 dB    ss_cold, VCM 0.8 V
 Smallest gain step                    >= 0 dB         1.24 dB     1.26 / 1.27    1.29 dB     ff_hot, VCM 1.0 V
-Amplitude imbalance at 50 MHz         <= 0.5 dB       0.004 dB    0.007 / 0.013  0.134 dB    ss_cold, VCM 0.8 V
-Phase imbalance at 50 MHz             <= 5 deg        0.19 deg    0.47 / 0.22    0.81 deg    ss_cold, VCM 0.8 V
-Amplitude imbalance, 20 seeds         <= 0.5 dB       0.000 dB                   0.396 dB    ss_cold, VCM 0.8 V
-Phase imbalance, 20 seeds             <= 5 deg        0.05 deg                   1.20 deg    ss_cold, VCM 0.8 V
-Input impedance at 100 MHz            >= 5 kohm       10.73 kohm  11.21 / 10.93  11.61 kohm  ff_cold, VCM 1.0 V
+Amplitude imbalance at 50 MHz         <= 0.5 dB       0.007 dB    0.014 / 0.011  0.055 dB    ss_cold, VCM 0.8 V
+Phase imbalance at 50 MHz             <= 5 deg        0.14 deg    0.31 / 0.15    0.54 deg    ss_cold, VCM 0.8 V
+Amplitude imbalance, 20 seeds         <= 0.5 dB       0.000 dB                   0.238 dB    ss_cold, VCM 0.8 V
+Phase imbalance, 20 seeds             <= 5 deg        0.02 deg                   0.74 deg    ss_cold, VCM 0.8 V
+Input impedance at 100 MHz            >= 5 kohm       10.73 kohm  11.22 / 10.93  11.64 kohm  ff_cold, VCM 1.0 V
 Supply current, any code (tt)         <= 0.6 mA                   0.536 mA                   tt
 Tone gain after power-up (tt)         >= 15 dB                    17.87 dB                   tt
 Tone gain after power-up              >= 15 dB        16.53 dB    17.57 / 18.08  18.27 dB    ss_cold, VCM 0.8 V
-Model against transistors, any code   <= 0.5 dB       0.083 dB    0.096          0.101 dB    ss_hot
+Model against transistors, any code   <= 0.5 dB       0.083 dB    0.096          0.102 dB    ss_hot
 ====================================  ==============  ==========  =============  ==========  ==================
 
 The lower edge and phase margin rows run the loop bench, which places the leaves itself. The model row is the largest gain difference over the eight codes (Section 10). The drawn core also has a configuration of its own (signoff/ifvga_core.toml: KLayout and Magic DRC, LVS, extraction and an upper edge of 180.0 MHz at ss_hot), whose last run ended in SIGNOFF PASS.
@@ -86,9 +86,9 @@ The gain of every code at 50 MHz is given in the following table, from ``make mo
 =======  =====  ====  ====  =====  =====  =====  =====  =====
 Code     0      1     2     3      4      5      6      7
 =======  =====  ====  ====  =====  =====  =====  =====  =====
-tt       -2.99  4.92  8.85  11.50  13.53  15.19  16.61  17.88
+tt       -2.99  4.92  8.85  11.50  13.53  15.19  16.61  17.89
 ss_cold  -3.96  3.79  7.63  10.24  12.23  13.87  15.29  16.55
-ss_hot   -3.79  4.36  8.43  11.17  13.24  14.93  16.37  17.63
+ss_hot   -3.79  4.36  8.43  11.17  13.25  14.93  16.37  17.63
 ff_cold  -3.03  4.71  8.55  11.16  13.16  14.81  16.24  17.53
 ff_hot   -2.63  5.36  9.31  11.97  13.99  15.63  17.03  18.28
 =======  =====  ====  ====  =====  =====  =====  =====  =====
@@ -104,23 +104,23 @@ ff_hot   -2.63  5.36  9.31  11.97  13.99  15.63  17.03  18.28
 
 The mismatch record (``make mismatch``, runs/mismatch.txt, extracted core) runs 200 fixed seeds of the ac bench and 50 of the codes bench at every corner and both VCM ends. Its worst figures are given in the following table.
 
-===============================  ==============  =================================  ==================
-Figure                           Limit           Worst of the seeds                 Where
-===============================  ==============  =================================  ==================
-Gain at 50 MHz, code 7           at least 15 dB  15.57 dB (sigma 0.33 dB)           ss_cold, VCM 0.8 V
-Upper -3 dB frequency            >= 150 MHz      168.6 MHz                          ss_hot, VCM 1.0 V
-Amplitude imbalance              <= 0.5 dB       0.608 dB, one seed of 2,000 (114)  ss_cold, VCM 0.8 V
-Phase imbalance                  <= 5 deg        1.34 deg                           ss_cold, VCM 0.8 V
-Gain range                       >= 18 dB        20.31 dB                           ss_cold, VCM 0.8 V
-OTA beyond saturation, any code  above 0 mV      55 mV                              ss_hot, VCM 0.8 V
-===============================  ==============  =================================  ==================
+===============================  ==============  =========================  ==================
+Figure                           Limit           Worst of the seeds         Where
+===============================  ==============  =========================  ==================
+Gain at 50 MHz, code 7           at least 15 dB  15.56 dB (sigma 0.35 dB)   ss_cold, VCM 0.8 V
+Upper -3 dB frequency            >= 150 MHz      166.4 MHz                  ss_hot, VCM 1.0 V
+Amplitude imbalance              <= 0.5 dB       0.418 dB (sigma 0.075 dB)  ss_cold, VCM 0.8 V
+Phase imbalance                  <= 5 deg        0.94 deg                   ss_cold, VCM 0.8 V
+Gain range                       >= 18 dB        20.25 dB                   ss_cold, VCM 0.8 V
+OTA beyond saturation, any code  above 0 mV      49 mV                      ss_hot, VCM 0.8 V
+===============================  ==============  =========================  ==================
 
-Seed 114 is the one seed outside a binding limit, and it stays in the record as a miss (doc/failures.rst, item 16). doc/plot_imbalance_seeds.png gives the amplitude imbalance of 200 seeds at ss_cold with VCM 0.8 V (``make plot-runs``, extracted core).
+No seed of the 2,000 lies outside a binding limit. The worst amplitude imbalance is at ss_cold with VCM 0.8 V, where the tail sits near the DAC units' knee (Section 10). doc/plot_imbalance_seeds.png gives the amplitude imbalance of 200 seeds there (``make plot-runs``, extracted core).
 
 .. image:: plot_imbalance_seeds.png
    :width: 560
 
-The crossings record (``make crossings``, runs/crossings.txt, schematic) runs each block's bench at the crossings of the specification's ranges, the whole circuit with IREF at 9 and 11 uA, code steps, open code pins and supply ramps. All 108 runs pass. IDLE settles to 1 mV within 2.45 us of any code step (ss_cold, VCM 1.0 V, code 7 to 0), and an open code pin stays below the supply on a 10 ns ramp.
+The crossings record (``make crossings``, runs/crossings.txt, schematic) runs each block's bench at the crossings of the specification's ranges, the whole circuit with IREF at 9 and 11 uA, code steps, open code pins and supply ramps. Every run passes. IDLE settles to 1 mV within 2.45 us of any code step (ss_cold, VCM 1.0 V, code 7 to 0), and an open code pin stays below the supply on a 10 ns ramp.
 
 5. Output DC offset
 ===================
@@ -131,7 +131,7 @@ The output DC offset is untrimmed, because the bias loop nulls the OTA's input, 
 Condition                  Offset                       Source, run
 =========================  ===========================  =====================================
 No mismatch, every corner  -2.20 to +0.27 mV            extracted core, ``make user-records``
-200 seeds, every corner    15.1 mV worst, sigma 5.3 mV  extracted core, ``make mismatch``
+200 seeds, every corner    15.0 mV worst, sigma 5.3 mV  extracted core, ``make mismatch``
 =========================  ===========================  =====================================
 
 6. Stretch characteristics
@@ -143,7 +143,7 @@ The specification gives two stretch rows, which are printed by sign-off and bind
 Parameter                          Stretch limit         tt            ss_hot
 =================================  ====================  ============  =============
 Input noise at 50 MHz, code 7      at most 12 nV/rtHz    9.88 nV/rtHz  11.69 nV/rtHz
-Output 1 dB compression at 50 MHz  at least 200 mV peak  308 mV peak
+Output 1 dB compression at 50 MHz  at least 200 mV peak  307 mV peak
 =================================  ====================  ============  =============
 
 The noise includes the 50 ohm source (0.9 nV/rtHz). The ss_hot figure is from the noise sweep of ``make plot-runs``. The model (Section 10) puts 83% of the output noise power at 50 MHz in the follower's devices, whose current reaches the idle gate at the follower's gain, and 15% in the pair and its loads.
@@ -162,25 +162,25 @@ No row binds the figures of this section, which a user of the IP needs for the s
 7.1 Supply rejection
 --------------------
 
-A 1 V ripple on VDD with the input quiet reaches the outputs as given in the following table, over 1 to 100 MHz and every code. The differential part comes mainly through IB3 and the follower, which drive the idle gate, so it grows with the signal gain and the rejection stays near 34 dB at every code.
+A 1 V ripple on VDD with the input quiet reaches the outputs as given in the following table, over 1 to 100 MHz and every code. The differential part grows with the signal gain from code to code, so the rejection stays near 34 dB at every code. Which branch carries the ripple was not traced.
 
 ===========================================  ========  ====================
 Figure                                       tt        Worst (corner, code)
 ===========================================  ========  ====================
 PSRR of OUTP - OUTN at 50 MHz, code 7        35.0 dB   33.4 dB (ss_hot)
 PSRR of OUTP - OUTN, 1 to 100 MHz, any code  34.5 dB   32.1 dB (ss_hot, 0)
-Supply to common-mode output, 1 to 100 MHz   -22.2 dB  -16.2 dB (ss_hot, 0)
+Supply to common-mode output, 1 to 100 MHz   -21.8 dB  -16.2 dB (ss_hot, 0)
 ===========================================  ========  ====================
 
 7.2 Overload recovery
 ---------------------
 
-A 600 mV burst at IN for 1 us, on a 5 mV tone at 50 MHz and code 7, pulls IDLE down by up to 338 mV in its mean and leaves the recovery times given in the following table, counted from the end of the burst.
+A 600 mV burst at IN for 1 us, on a 5 mV tone at 50 MHz and code 7, pulls IDLE down by up to 339 mV in its mean and leaves the recovery times given in the following table, counted from the end of the burst.
 
 =================================  =======  =================
 Figure                             tt       Worst (corner)
 =================================  =======  =================
-Tone back within 1 dB              0.52 us  0.68 us (ss_cold)
+Tone back within 1 dB              0.52 us  0.69 us (ss_cold)
 IDLE back within 1 mV of its mean  0.90 us  1.14 us (ss_hot)
 =================================  =======  =================
 
@@ -193,7 +193,7 @@ The gain and upper edge follow IREF, because every bias current scales with it. 
 Figure                 tt, 8 to 12 uA      Worst corner, at 8 uA
 =====================  ==================  =====================
 Gain at 50 MHz         16.94 to 18.66 dB   15.71 dB (ss_cold)
-Upper -3 dB frequency  188.5 to 229.7 MHz  162.1 MHz (ss_hot)
+Upper -3 dB frequency  188.5 to 229.9 MHz  162.0 MHz (ss_hot)
 =====================  ==================  =====================
 
 7.4 Input common mode outside the operating range
@@ -205,8 +205,8 @@ At VCM 0.7 V the tail node nears the DAC units' saturation at the slow corner. T
 Figure               VCM 0.7 V, tt / worst       VCM 1.1 V, tt / worst
 ===================  ==========================  ==========================
 Gain at 50 MHz       16.76 / 14.26 dB (ss_cold)  18.24 / 17.45 dB (ss_cold)
-Amplitude imbalance  0.129 / 0.870 dB (ss_cold)  0.009 / 0.053 dB (ss_cold)
-Phase imbalance      1.30 / 2.14 deg (ss_cold)   0.17 / 0.28 deg (ss_hot)
+Amplitude imbalance  0.078 / 0.664 dB (ss_cold)  0.006 / 0.037 dB (ss_cold)
+Phase imbalance      0.88 / 1.87 deg (ss_cold)   0.12 / 0.18 deg (ss_cold)
 ===================  ==========================  ==========================
 
 8. Against the RC-biased input stage
@@ -217,10 +217,10 @@ The IP replaces a plain input stage, a pair with the same folded diode loads who
 ==========================  ==========  =========  ==========  ==========  ===========  ===========
 Figure                      IP, tt      RC, tt     IP, ss_hot  RC, ss_hot  IP, ss_cold  RC, ss_cold
 ==========================  ==========  =========  ==========  ==========  ===========  ===========
-Gain at 50 MHz              17.88 dB    11.88 dB   17.63 dB    11.74 dB    16.55 dB     10.96 dB
-Upper -3 dB frequency       210.5 MHz   277.4 MHz  180.2 MHz   236.1 MHz   237.9 MHz    314.6 MHz
+Gain at 50 MHz              17.89 dB    11.88 dB   17.63 dB    11.74 dB    16.55 dB     10.96 dB
+Upper -3 dB frequency       210.6 MHz   277.4 MHz  180.2 MHz   236.2 MHz   237.4 MHz    314.7 MHz
 Lower -3 dB frequency       2.49 MHz    2.50 MHz   1.93 MHz    1.92 MHz    2.17 MHz     2.04 MHz
-Input impedance at 100 MHz  11.05 kohm  2.58 kohm  11.61 kohm  2.99 kohm   11.58 kohm   2.84 kohm
+Input impedance at 100 MHz  11.05 kohm  2.58 kohm  11.64 kohm  3.00 kohm   11.63 kohm   2.84 kohm
 ==========================  ==========  =========  ==========  ==========  ===========  ===========
 
 The follower's antiphase drive gives the IP 6 dB more gain, and the RC stage's resistor loads its input to about a quarter of the IP's impedance. The RC stage's upper edge is its output pole alone, about 30% above the IP's, whose follower pole also shapes the response. Its outputs are balanced only by matching, with no loop to cancel the pair's offset, so the comparison without mismatch shows no offset for either.
@@ -253,15 +253,15 @@ The model and the transistors are compared in the following table, at code 7 unl
 ==============================  ====================  =======================
 Figure                          Model, tt / worst     Transistors, tt / worst
 ==============================  ====================  =======================
-Gain error at 50 MHz, any code  0.096 / 0.101 dB      (the limit is 0.5 dB)
-Upper -3 dB frequency           209.6 / 181.6 MHz     210.1 / 180.1 MHz
+Gain error at 50 MHz, any code  0.096 / 0.102 dB      (the limit is 0.5 dB)
+Upper -3 dB frequency           209.6 / 181.5 MHz     210.2 / 180.1 MHz
 Lower -3 dB frequency           2.61 / 3.38 MHz       2.49 / 3.18 MHz
-Phase imbalance at 50 MHz       0.25 / 0.74 deg       0.28 / 0.81 deg
-Amplitude imbalance at 50 MHz   0.007 / 0.029 dB      0.015 / 0.134 dB
-Input noise at 50 MHz           9.67 / 11.46 nV/rtHz  9.91 / 11.72 nV/rtHz
+Phase imbalance at 50 MHz       0.21 / 0.59 deg       0.19 / 0.54 deg
+Amplitude imbalance at 50 MHz   0.006 / 0.070 dB      0.015 / 0.055 dB
+Input noise at 50 MHz           9.67 / 11.46 nV/rtHz  9.91 / 11.73 nV/rtHz
 ==============================  ====================  =======================
 
-The model reads the phase imbalance from the DAC's output capacitance on the tail, which passes part of the input's common mode. It does not give the 0.134 dB of amplitude imbalance that the transistors show at ss_cold with VCM 0.8 V (doc/failures.rst, item 19). Its imbalance changes by 0.03 to 0.09 dB and 0.1 deg for 1% of mismatch between the two loads, and not at all for a mismatch of the pair alone, since the tail carries a fixed current. runs/model.txt also gives the model's gain against code and frequency at every corner and its noise against frequency.
+Both imbalances at 50 MHz come mostly through the tail. The single-ended drive leaves (1 - k d)/2 of IN as common mode at the pair, and the tail's admittance lets part of it through to one side. The model takes the DAC's output admittance over frequency from its block run, because at ss_cold with VCM 0.8 V the units sit near their knee and their gates couple the tail's swing into the gate lines, which made the admittance 0.57 + j0.28 mS at 50 MHz before the gate lines were decoupled. That path set the gate-line decoupling of the DAC (doc/failures.rst, item 19). The model's imbalance changes by about 0.09 dB and 0.1 deg for 1% of mismatch between the two loads, and not at all for a mismatch of the pair alone, since the tail carries a fixed current. runs/model.txt also gives the model's gain against code and frequency at every corner and its noise against frequency.
 
 11. Sign-off and release
 ========================

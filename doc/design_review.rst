@@ -2,7 +2,7 @@
 IF VGA design review table
 ==========================
 
-The plan of the amplifier was read against the specification by readers who had no part in it, before design work started, and a second reading raised one more case. The first circuit was then simulated at every corner, with mismatch, at the crossings of the specification's ranges and through code steps and supply ramps, which raised the cases R11 to R16. Each finding is kept below with the failing case, its severity, the fix taken, and the run or test that covers it. The figures quoted come from the runs that each row names. Those of ``make signoff`` use the extracted core with the other blocks as schematics, and those of ``make headroom`` and ``make crossings`` the schematic.
+The plan of the amplifier was read against the specification by readers who had no part in it, before design work started, and a second reading raised one more case. The first circuit was then simulated at every corner, with mismatch, at the crossings of the specification's ranges and through code steps and supply ramps, which raised the cases R11 to R16, and the model raised R17. Each finding is kept below with the failing case, its severity, the fix taken, and the run or test that covers it. The figures quoted come from the runs that each row names. Those of ``make signoff`` use the extracted core with the other blocks as schematics, and those of ``make headroom`` and ``make crossings`` the schematic.
 
 1. Findings
 ===========
@@ -77,17 +77,17 @@ The findings of both readings are listed in the following table.
      - The bias loop ran out of range at code 0 at every 1.62 V corner. The OTA's standard-VT mirror diode held its node 1.15 V below VDD at ss_cold and left the diode-side input device 43 mV, so IDLE sat up to 515 mV from IN and the code-0 gain fell to -15 dB. The loop bench ran at code 7 only.
      - Serious
      - Low-VT mirror in strong inversion (1/5), standard-VT input pair, and the diodes M3 and M4 in 2 um fingers to keep the code-0 output common mode down (doc/failures.rst, items 8 and 15). The loop bench runs at codes 0 and 7, prints the worse phase margin and the higher lower edge, and measures the loop gain by voltage and current injection (item 10).
-     - ``make headroom`` (columns ota7, ota0, idle7, idle0: at least 113 mV beyond saturation, IDLE within 11.2 mV of IN), the loop bench (84.1 deg worst), and ota_margin_mv over 50 seeds in runs/mismatch.txt (55 mV worst)
+     - ``make headroom`` (columns ota7, ota0, idle7, idle0: at least 113 mV beyond saturation, IDLE within 11.2 mV of IN), the loop bench (84.1 deg worst), and ota_margin_mv over 50 seeds in runs/mismatch.txt (49 mV worst)
    * - R12
      - The upper edge was 155.2 MHz at ss_hot, 3.5% over the limit, against a target of 170 MHz on the schematic before drawing.
      - Serious
      - Drawn drain areas and finger counts in the schematic, M10 at 2.25/0.5, smaller OTA inputs and IB2 retuned (doc/failures.rst, item 11).
-     - ``make schematic-margins`` (170.4 MHz at ss_hot with the estimates that stood for the core's wiring), bandwidth_high with the extracted core (180.0 MHz), core_bandwidth_high
+     - ``make schematic-margins`` (170.5 MHz at ss_hot with the estimates that stood for the core's wiring), bandwidth_high with the extracted core (180.0 MHz), core_bandwidth_high
    * - R13
      - Under 200 mismatch seeds the gain fell to 14.75 dB at ss_cold (sigma 0.6 dB) and the upper edge to 146 MHz at ss_hot.
      - Serious
      - The cause was the single PMOS copy of PB that feeds the DAC (63% of the gain variance), then the NB copy and the DAC diode. The DAC and NB are now fed by four and two exact copies of the PB diode (doc/failures.rst, item 14).
-     - ``make mismatch`` (runs/mismatch.txt): every one of 200 seeds meets the gain and upper-edge limits at every corner and both VCM ends (15.57 dB and 168.6 MHz worst). One seed of 2,000 exceeds the imbalance limit (doc/failures.rst, item 16).
+     - ``make mismatch`` (runs/mismatch.txt): every one of 200 seeds meets the gain, upper-edge and imbalance limits at every corner and both VCM ends (15.56 dB, 166.4 MHz and 0.418 dB worst), since the DAC's gate lines are decoupled (doc/failures.rst, items 16 and 19).
    * - R14
      - A code step 7 to 0 at ss_cold took 22.7 us for IDLE to settle, into the saturated point of R11, and the MSB step dipped the DAC's bias line by 78 mV and the gain for up to 150 ns.
      - Serious
@@ -103,3 +103,8 @@ The findings of both readings are listed in the following table.
      - Minor
      - No row binds the output offset, and it is recorded untrimmed. The systematic part is now under 3.4 mV at code 7 (``make headroom`` and the ``ac`` bench's offset_mv), and the worst of 200 seeds is given in runs/mismatch.txt.
      - runs/mismatch.txt (offset_mv)
+   * - R17
+     - The model showed that the amplitude imbalance at ss_cold with VCM 0.8 V (0.134 dB) came through the tail: the DAC units near their knee coupled the tail's swing into their undecoupled gate lines, and one seed of 2,000 gave 0.608 dB.
+     - Serious
+     - MIM decoupling of 0.8 pF for each unit on every gate line, and a weak connect switch so the bias line dips only about 50 mV on a code step (doc/failures.rst, items 19 and 20). The model takes the DAC's admittance over frequency.
+     - runs/model.txt (imbalance against the transistors), ``make mismatch`` (0.418 dB worst of 2,000 seeds), ``make crossings`` (dip_mv)

@@ -82,7 +82,7 @@ With the core drawn, its extraction put the output common mode at code 0 55 mV h
 16. One seed over the imbalance limit
 =====================================
 
-``make mismatch`` (runs/mismatch.txt) gives 0.608 dB of amplitude imbalance for seed 114 at ss_cold with VCM 0.8 V, over the 0.5 dB limit, while the other 1,999 seeds of the record stay at 0.47 dB or less and the mismatch rows of ``make signoff`` (20 seeds at every corner and both VCM ends) give 0.40 dB worst. The seed appeared when the bias copies became separate instances, which draws new mismatch for every later device. Its cause is not traced to one device. It is not the OTA offset, which is 5.1 mV at that seed against 14 mV at the worst seed for offset, and it is not the tail's impedance, because a copy of the tree with the DAC units and diodes 30% wider gave 0.60 dB for the same seed. On the schematic, where the core's fingers share one draw each, the worst of the same 200 seeds is 0.48 dB, and switching off the mismatch of one group at a time (copies of the tree, 200 seeds at ss_cold with VCM 0.8 V) lowered the imbalance sigma from 0.103 dB only to 0.091 dB (OTA inputs), 0.093 dB (M3 and M4), 0.101 dB (IB2) and 0.102 dB (follower), so the spread is shared among many devices. Larger diodes (6/1.5 in place of 4/1) left the worst at 0.50 dB. The seed stays in the record as a miss. The next attempt should lower the nominal imbalance at ss_cold with VCM 0.8 V, 0.134 dB against 0.05 dB at 1.0 V, whose cause is not traced either.
+``make mismatch`` (runs/mismatch.txt) gave 0.608 dB of amplitude imbalance for seed 114 at ss_cold with VCM 0.8 V, over the 0.5 dB limit, while the other 1,999 seeds of the record stayed at 0.47 dB or less and the mismatch rows of ``make signoff`` (20 seeds at every corner and both VCM ends) gave 0.40 dB worst. The seed appeared when the bias copies became separate instances, which draws new mismatch for every later device. Its cause is not traced to one device. It is not the OTA offset, which is 5.1 mV at that seed against 14 mV at the worst seed for offset, and it is not the tail's impedance, because a copy of the tree with the DAC units and diodes 30% wider gave 0.60 dB for the same seed. On the schematic, where the core's fingers share one draw each, the worst of the same 200 seeds is 0.48 dB, and switching off the mismatch of one group at a time (copies of the tree, 200 seeds at ss_cold with VCM 0.8 V) lowered the imbalance sigma from 0.103 dB only to 0.091 dB (OTA inputs), 0.093 dB (M3 and M4), 0.101 dB (IB2) and 0.102 dB (follower), so the spread is shared among many devices. Larger diodes (6/1.5 in place of 4/1) left the worst at 0.50 dB. The seed stayed in the record as a miss, and the next attempt was to lower the nominal imbalance at ss_cold with VCM 0.8 V, 0.134 dB against 0.05 dB at 1.0 V. The third attempt followed the model (item 19): the gate lines of the DAC now carry MIM decoupling, the nominal imbalance at ss_cold with VCM 0.8 V fell from 0.134 dB to 0.055 dB and its sigma over 200 seeds from 0.115 dB to 0.075 dB, and ``make mismatch`` gives 0.418 dB at worst (seed 156), with no seed of the 2,000 outside a limit. The new instances draw new mismatch for the devices after them, so the seeds are not the same draws as before, but the nominal and the sigma show the change.
 
 17. Follower gain of the model fitted at 1 MHz
 ==============================================
@@ -94,7 +94,13 @@ The first model took gm9 and gm10 at 1 MHz, where C2 does not yet ground M9's so
 
 The first model drove each output with its own device's transconductance, so 1% of mismatch between M1 and M2 moved its amplitude imbalance by 0.09 dB. With the tail fed by a current source, both drains carry the same signal current, gm1 gm2/(gm1 + gm2) per volt, so a mismatch of the pair alone makes no imbalance. The model now drives both sides with that current, and only the tail's admittance (the core's and the DAC's, from their block runs) lets the input's common mode through to one side.
 
-19. Amplitude imbalance at ss_cold that the model does not give
-================================================================
+19. Amplitude imbalance at ss_cold through the DAC
+==================================================
 
-At ss_cold with VCM 0.8 V the transistors give 0.134 dB of amplitude imbalance at 50 MHz and the model 0.025 dB (runs/model.txt), while the phase imbalance agrees (0.81 against 0.74 deg). The DAC's output admittance, added to the model for this, accounts for the phase but not the amplitude. The output offset there is 0.27 mV, so a DC difference of the loads is not the cause either. The cause is not traced. It is the same nominal imbalance that item 16 names as the next point to attack.
+The model first gave 0.025 dB of amplitude imbalance at ss_cold with VCM 0.8 V where the transistors gave 0.134 dB, while the phase imbalance agreed. A run of the whole circuit with an ideal current source in place of the DAC gave 0.007 dB, so the tail was the path. Its block run showed why the model missed it: the DAC's output admittance at that corner was 0.11 mS at 1 MHz but 0.57 + j0.28 mS at 50 MHz, so a conductance and capacitance fitted at two frequencies did not describe it. The tail sits at 0.128 V there, near the units' knee, and its swing couples through the units' gate capacitance into their gate lines. Those lines sit behind the switches and are not held at IF, so the units turn the coupled swing into current, and the input's common mode ((1 - k d)/2 of IN, since k d is 0.88 at ss_cold) reaches the outputs through the tail. The model now takes the DAC's admittance over frequency from its run and gives 0.17 dB and 0.83 deg against 0.134 dB and 0.81 deg. The gate lines now carry about 0.8 pF of MIM for each unit (gate1 20 x 20 um, gate2 28.3 x 28.3 um, gate4 40 x 40 um). Three sizes were run at ss_cold with VCM 0.8 V over 200 seeds, with the worst seed at 0.454 dB for 25 x 25 um on every line, 0.401 dB for 40 x 40 um on every line and 0.418 dB for the weighted set, which takes 2,800 um2 in place of 4,800 um2. The nominal imbalance there fell to 0.055 dB and 0.54 deg.
+
+20. Bias-line dip from the gate-line decoupling
+===============================================
+
+With the gate lines of the DAC decoupled (item 19), each line that a code step turns on took its charge from the bias line IBD through a 1/0.3 um switch in a few ns. The DAC's block bench gave a dip of the bias line of 220 mV on the 3 to 4 step, and ``make crossings`` gave up to 265 mV at the crossings, against about 60 mV before, which brought back the gain dip of design review R14. The connect switch is now 0.42/1 um, so a line charges over about 100 ns while IBD's own current keeps up. The dip is 53 mV on the block bench and 33 to 95 mV at the crossings (``make crossings``), the tail is within 0.1% of its final current 1 us after the step, and the largest excursion of the mean output on a code step is 10.9 mV, against 18 mV before. Switches of 0.42/4 and 0.42/8 um held the dip to 14 and 7 mV but left the tail 33% and 58% short 1 us after the step.
+

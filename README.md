@@ -37,17 +37,17 @@ The binding rows are given below from the run `make signoff` (`signoff run signo
 | Bias-loop phase margin, codes 0 and 7 | at least 60 deg | 84.1 deg | ff_hot, VCM 1.0 V | extracted core | met |
 | Gain range, code 0 to 7 | at least 18 dB | 20.50 dB | ss_cold, VCM 0.8 V | extracted core | met |
 | Smallest gain step | at least 0 dB | 1.24 dB | ff_hot, VCM 1.0 V | extracted core | met |
-| Amplitude imbalance | at most 0.5 dB | 0.134 dB | ss_cold, VCM 0.8 V | extracted core | met |
-| Phase imbalance | at most 5 deg | 0.81 deg | ss_cold, VCM 0.8 V | extracted core | met |
-| Amplitude imbalance, 20 seeds | at most 0.5 dB | 0.396 dB | ss_cold, VCM 0.8 V, seed 13 | extracted core | met |
-| Phase imbalance, 20 seeds | at most 5 deg | 1.20 deg | ss_cold, VCM 0.8 V, seed 13 | extracted core | met |
+| Amplitude imbalance | at most 0.5 dB | 0.055 dB | ss_cold, VCM 0.8 V | extracted core | met |
+| Phase imbalance | at most 5 deg | 0.54 deg | ss_cold, VCM 0.8 V | extracted core | met |
+| Amplitude imbalance, 20 seeds | at most 0.5 dB | 0.238 dB | ss_cold, VCM 0.8 V, seed 13 | extracted core | met |
+| Phase imbalance, 20 seeds | at most 5 deg | 0.74 deg | ss_cold, VCM 0.8 V, seed 13 | extracted core | met |
 | Input impedance at 100 MHz | at least 5 kohm | 10.73 kohm | ff_cold, VCM 1.0 V | extracted core | met |
 | Supply current, any code | at most 0.6 mA | 0.536 mA | tt | extracted core | met |
 | Tone gain after power-up, typical | at least 15 dB | 17.87 dB | tt | extracted core | met |
 | Tone gain after power-up | at least 15 dB | 16.53 dB | ss_cold, VCM 0.8 V | extracted core | met |
-| Model against transistors, gain at 50 MHz, any code | at most 0.5 dB | 0.101 dB | ss_hot, VCM 0.8 V | model against extracted core | met |
+| Model against transistors, gain at 50 MHz, any code | at most 0.5 dB | 0.102 dB | ss_hot, VCM 0.8 V | model against extracted core | met |
 | Input noise at 50 MHz (stretch) | at most 12 nV/rtHz | 9.88 nV/rtHz | tt | extracted core | met |
-| Output 1 dB compression (stretch) | at least 200 mV | 308 mV | tt | extracted core | met |
+| Output 1 dB compression (stretch) | at least 200 mV | 307 mV | tt | extracted core | met |
 
 `make signoff` also runs signoff/ifvga_core.toml, which holds the drawn core to the kit's KLayout and Magic rules, LVS and the row core_bandwidth_high (180.0 MHz at ss_hot, VCM 1.0 V, limit 150 MHz). Its last run ended in SIGNOFF PASS.
 
@@ -55,19 +55,19 @@ The design margins that no row states are recorded by the runs in the following 
 
 | Margin | Target | Worst | Where | Source, run |
 |---|---|---|---|---|
-| Upper edge, before drawing | at least 170 MHz | 170.4 MHz | ss_hot, VCM 1.0 V | schematic with the core's wiring estimate, `make schematic-margins` |
+| Upper edge, before drawing | at least 170 MHz | 170.5 MHz | ss_hot, VCM 1.0 V | schematic with the core's wiring estimate, `make schematic-margins` |
 | Gain, before drawing | at least 16.5 dB | 16.59 dB | ss_cold, VCM 0.8 V | schematic with the core's wiring estimate, `make schematic-margins` |
 | Supply current | at most 0.55 mA at tt | 0.536 mA | tt | extracted core, `make signoff` |
-| Gain, 200 seeds | at least 15 dB every seed | 15.57 dB (sigma 0.33 dB) | ss_cold, VCM 0.8 V, seed 169 | extracted core, `make mismatch` |
-| Upper edge, 200 seeds | at least 150 MHz every seed | 168.6 MHz | ss_hot, VCM 1.0 V, seed 74 | extracted core, `make mismatch` |
-| Amplitude imbalance, 200 seeds | at most 0.5 dB every seed | 0.608 dB, missed by one seed | ss_cold, VCM 0.8 V, seed 114 | extracted core, `make mismatch` (doc/failures.rst, item 16) |
-| Output DC offset, 200 seeds, untrimmed | none | 15.1 mV (sigma 5.3 mV) | ss_cold, VCM 1.0 V | extracted core, `make mismatch` |
-| OTA beyond saturation, any code, 50 seeds | above 0 mV every seed | 55 mV | ss_hot, VCM 0.8 V | extracted core, `make mismatch` |
+| Gain, 200 seeds | at least 15 dB every seed | 15.56 dB (sigma 0.35 dB) | ss_cold, VCM 0.8 V, seed 24 | extracted core, `make mismatch` |
+| Upper edge, 200 seeds | at least 150 MHz every seed | 166.4 MHz | ss_hot, VCM 1.0 V, seed 97 | extracted core, `make mismatch` |
+| Amplitude imbalance, 200 seeds | at most 0.5 dB every seed | 0.418 dB (sigma 0.075 dB) | ss_cold, VCM 0.8 V, seed 156 | extracted core, `make mismatch` (doc/failures.rst, items 16 and 19) |
+| Output DC offset, 200 seeds, untrimmed | none | 15.0 mV (sigma 5.3 mV) | ss_cold, VCM 1.0 V | extracted core, `make mismatch` |
+| OTA beyond saturation, any code, 50 seeds | above 0 mV every seed | 49 mV | ss_hot, VCM 0.8 V | extracted core, `make mismatch` |
 | OTA beyond saturation, any code | above 50 mV nominal | 113 mV | ss_hot, VCM 0.8 V, code 0 | schematic, `make headroom` |
 | IDLE from IN, any code, nominal | at most 20 mV | 11.2 mV | ff_hot, VCM 0.8 V, code 0 | schematic, `make headroom` |
 | IDLE settling after a code step | at most 5 us to 1 mV | 2.45 us | ss_cold, VCM 1.0 V, code 7 to 0 | schematic, `make crossings` |
 
-The full records are runs/mismatch.txt, runs/crossings.txt (the crossings of the specification's ranges, IREF at 9 and 11 uA, code steps, open code pins and supply ramps), runs/headroom.txt (operating-point margins) and runs/schematic_margins.md. What is still open is listed in signoff/pending, which CI prints: the one seed of the 200-seed record above the imbalance limit.
+The full records are runs/mismatch.txt, runs/crossings.txt (the crossings of the specification's ranges, IREF at 9 and 11 uA, code steps, open code pins and supply ramps), runs/headroom.txt (operating-point margins) and runs/schematic_margins.md. What is still open would be listed in signoff/pending, which CI prints. It is empty.
 
 The datasheet, doc/datasheet.rst, gives every row at every corner, the gain of every code, the stretch rows, supply rejection, overload recovery, the reference-current and common-mode ranges, and a comparison with the RC-biased input stage that the IP replaces. Its records are runs/model.txt (the model at every corner against the transistors), runs/user.txt and runs/compare.txt, and its plots come from `make plot-runs` and `make plots`.
 

@@ -2,15 +2,15 @@
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential gain at 50 MHz, top code | at least 15 | 16.586 | dB | ss_cold core_wiring=1.0 vcm=0.8 | 16.586 | 18.261 | met on the schematic |
-| Upper -3 dB frequency, top code | at least 150 | 170.43 | MHz | ss_hot core_wiring=1.0 vcm=1.0 | 170.43 | 243.1 | met on the schematic |
-| Lower -3 dB frequency, top code | at most 5 | 3.2377 | MHz | ff_cold core_wiring=1.0 vcm=1.0 | 1.9869 | 3.2377 | met on the schematic |
-| Phase margin of the bias loop, top code | at least 60 | 84.019 | deg | ff_hot core_wiring=1.0 vcm=1.0 | 84.019 | 86.925 | met on the schematic |
+| Differential gain at 50 MHz, top code | at least 15 | 16.585 | dB | ss_cold core_wiring=1.0 vcm=0.8 | 16.585 | 18.261 | met on the schematic |
+| Upper -3 dB frequency, top code | at least 150 | 170.5 | MHz | ss_hot core_wiring=1.0 vcm=1.0 | 170.5 | 243.2 | met on the schematic |
+| Lower -3 dB frequency, top code | at most 5 | 3.2371 | MHz | ff_cold core_wiring=1.0 vcm=1.0 | 1.9865 | 3.2371 | met on the schematic |
+| Phase margin of the bias loop, top code | at least 60 | 84.014 | deg | ff_hot core_wiring=1.0 vcm=1.0 | 84.014 | 86.927 | met on the schematic |
 | Gain at 50 MHz, highest code less lowest code | at least 18 | 20.509 | dB | ss_cold core_wiring=1.0 vcm=0.8 | 20.509 | 21.495 | met on the schematic |
-| Smallest gain step between adjacent codes at 50 MHz | at least 0 | 1.2469 | dB | ff_hot core_wiring=1.0 vcm=1.0 | 1.2469 | 1.2925 | met on the schematic |
-| Output amplitude imbalance at 50 MHz, top code, magnitude | at most 0.5 | 0.10671 | dB | ss_cold core_wiring=1.0 vcm=0.8 | 0.0018708 | 0.10671 | met on the schematic |
-| Output phase imbalance from 180 degrees at 50 MHz, top code, magnitude | at most 5 | 0.78983 | deg | ss_cold core_wiring=1.0 vcm=0.8 | 0.19697 | 0.78983 | met on the schematic |
-| Input impedance magnitude at 100 MHz, top code | at least 5 | 11.805 | kohm | ff_cold core_wiring=1.0 vcm=1.0 | 11.805 | 12.817 | met on the schematic |
+| Smallest gain step between adjacent codes at 50 MHz | at least 0 | 1.247 | dB | ff_hot core_wiring=1.0 vcm=1.0 | 1.247 | 1.2926 | met on the schematic |
+| Output amplitude imbalance at 50 MHz, top code, magnitude | at most 0.5 | 0.04197 | dB | ff_hot core_wiring=1.0 vcm=0.8 | 0.0125 | 0.04197 | met on the schematic |
+| Output phase imbalance from 180 degrees at 50 MHz, top code, magnitude | at most 5 | 0.50916 | deg | ss_cold core_wiring=1.0 vcm=0.8 | 0.13836 | 0.50916 | met on the schematic |
+| Input impedance magnitude at 100 MHz, top code | at least 5 | 11.806 | kohm | ff_cold core_wiring=1.0 vcm=1.0 | 11.806 | 12.844 | met on the schematic |
 | Supply current, worst code | at most 0.6 | 0.53643 | mA | tt core_wiring=1.0 | 0.53643 | 0.53643 | met on the schematic |
 | Gain of a 50 MHz tone after power-up, top code, typical corner | at least 15 | 17.88 | dB | tt core_wiring=1.0 | 17.88 | 17.88 | met on the schematic |
-| Gain of a 50 MHz tone after power-up, top code | at least 15 | 16.57 | dB | ss_cold core_wiring=1.0 vcm=0.8 | 16.57 | 18.252 | met on the schematic |
+| Gain of a 50 MHz tone after power-up, top code | at least 15 | 16.57 | dB | ss_cold core_wiring=1.0 vcm=0.8 | 16.57 | 18.253 | met on the schematic |
