@@ -11,6 +11,6 @@ signoff/ifvga.toml         SIGNOFF PASS ifvga: 3 passed; not applicable: logic, 
 signoff/ifvga_core.toml    SIGNOFF PASS ifvga_core: 6 passed; not applicable: lef, rebuilt, goals
 =========================  ===============================================================================================
 
-signoff/ifvga.toml judged its 15 binding rows at every corner with the extracted core (the model's agreement included, 0.101 dB at worst) and caught its three planted faults. signoff/ifvga_core.toml judged the drawn core's DRC (KLayout and Magic), LVS, extraction and its upper-edge row, and caught the layout fault.
+signoff/ifvga.toml judged its 15 binding rows at every corner with the extracted core (the model's agreement included, 0.102 dB at worst) and caught its three planted faults. signoff/ifvga_core.toml judged the drawn core's DRC (KLayout and Magic), LVS, extraction and its upper-edge row, and caught the layout fault.
 
-No row of the specification is unmet. The pending list holds one entry of the project's own, which no row binds: one seed of the 2,000 in the mismatch record (seed 114 at ss_cold with VCM 0.8 V) gives 0.608 dB of amplitude imbalance, above the 0.5 dB limit, while the 20-seed row holds at 0.396 dB (doc/failures.rst, items 16 and 19).
+No row of the specification is unmet, and the pending list is empty. The longer records behind the datasheet (runs/mismatch.txt, runs/crossings.txt, runs/headroom.txt, runs/model.txt, runs/user.txt and runs/compare.txt) were made from the same tree. runs/mismatch.txt lists no seed outside a binding limit, runs/crossings.txt no failed run, and runs/headroom.txt no margin under 50 mV.
