@@ -323,16 +323,68 @@ def test_tail_law_needs_every_unit():
 # ------------------------------------------------------------------------------
 # Noise rawfiles
 # ------------------------------------------------------------------------------
+# The rawfiles are written here from a few vectors, as ngspice writes a noise
+# plot in ASCII: two MOS totals (one with a part), the sense resistor and the
+# output spectrum that they add up to.
 
-def test_noise_rawfile_gives_each_device_current():
-    raw = fit.read_raw(CASES / "model_noise.raw")
+NOISE_VECTORS = (
+    ("frequency", "frequency grid=3", (1e6, 1e9)),
+    ("inoise_spectrum", "voltage-density", (1e-8, 1e-8)),
+    ("onoise.m.xloop.xinp.msky130_fd_pr__nfet_01v8", "voltage-density", (3e-12, 3e-12)),
+    ("onoise.m.xloop.xinp.msky130_fd_pr__nfet_01v8.id", "voltage-density", (3e-12, 3e-12)),
+    ("onoise.m.xloop.xtail.msky130_fd_pr__nfet_01v8", "voltage-density", (4e-12, 4e-12)),
+    ("onoise_rsense", "voltage-density", (1e-11, 1e-11)),
+    ("onoise_rsense_thermal", "voltage-density", (1e-11, 1e-11)),
+    ("onoise_spectrum", "voltage-density", (math.sqrt(125) * 1e-12,) * 2),
+)
+
+
+def write_raw(path, vectors=NOISE_VECTORS, drop_last=False):
+    lines = ["Title: model noise test case", "Date: none",
+             "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(vectors)}", "No. Points: 2", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind, _) in enumerate(vectors)]
+    lines.append("Values:")
+    for point in range(2):
+        for index, (_, _, values) in enumerate(vectors):
+            lines.append(f" {point}\t{values[point]:.10e}" if index == 0 else f"\t{values[point]:.10e}")
+    if drop_last:
+        lines.pop()
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_noise_rawfile_gives_each_device_current(tmp_path):
+    raw = fit.read_raw(write_raw(tmp_path / "noise.raw"))
     frequency, current = fit.current_noise(raw, ("rsense",))
     assert list(frequency) == [1e6, 1e9]
     assert current == pytest.approx([3e-12 ** 2 + 4e-12 ** 2] * 2, rel=1e-9)
 
 
-@pytest.mark.parametrize("case", ["model_noise_unknown.raw", "model_noise_sum.raw",
-                                  "model_noise_short.raw"])
-def test_garbled_noise_rawfiles_fail(case):
+def renamed(vectors, old, new):
+    return tuple((new if name == old else name, kind, values) for name, kind, values in vectors)
+
+
+def spectrum(vectors, level):
+    return tuple((name, kind, (level, level) if name == "onoise_spectrum" else values)
+                 for name, kind, values in vectors)
+
+
+@pytest.mark.parametrize("vectors", [
+    renamed(NOISE_VECTORS, "onoise.m.xloop.xtail.msky130_fd_pr__nfet_01v8", "onoise.xloop.strange"),
+    spectrum(NOISE_VECTORS, 2e-11),
+    spectrum(NOISE_VECTORS, 1e-11),
+])
+def test_garbled_noise_rawfiles_fail(tmp_path, vectors):
     with pytest.raises(fit.FitError):
-        fit.current_noise(fit.read_raw(CASES / case), ("rsense",))
+        fit.current_noise(fit.read_raw(write_raw(tmp_path / "noise.raw", vectors)), ("rsense",))
+
+
+def test_a_short_rawfile_fails(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.read_raw(write_raw(tmp_path / "noise.raw", drop_last=True))
+
+
+def test_a_missing_rawfile_fails(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.read_raw(tmp_path / "noise.raw")
