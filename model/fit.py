@@ -175,85 +175,84 @@ def omega(frequency):
     return 2 * math.pi * frequency
 
 
+def sides(table, frequency, path):
+    """(OUTN, OUTP) of one table row."""
+    return np.array([at(table, "outn", frequency, path), at(table, "outp", frequency, path)])
+
+
 def output_admittance(folder, code):
-    """Y of the outputs from unit currents injected into each in turn."""
-    columns = []
+    """Y of the outputs at LOW and HIGH, from a unit current into each in turn."""
+    columns = {LOW: [], HIGH: []}
     for side in ("n", "p"):
         path = folder / f"inject{side}_code{code}"
         table = read_table(path)
-        columns.append([[at(table, node, frequency, path) for node in ("outn", "outp")]
-                        for frequency in (LOW, HIGH)])
-    low = np.linalg.inv(np.array([[columns[0][0][0], columns[1][0][0]],
-                                  [columns[0][0][1], columns[1][0][1]]]))
-    high = np.linalg.inv(np.array([[columns[0][1][0], columns[1][1][0]],
-                                   [columns[0][1][1], columns[1][1][1]]]))
-    return low, high
+        for frequency in columns:
+            columns[frequency].append(sides(table, frequency, path))
+    return {frequency: np.linalg.inv(np.column_stack(impedance))
+            for frequency, impedance in columns.items()}
 
 
-def core_code(folder, code, itail, loop_folder, dac_folder):
-    """One code's Code from the core, loop and DAC runs."""
-    y_low, y_high = output_admittance(folder, code)
-    g_out = y_low.real
-    c_out = y_high.imag / omega(HIGH)
-
-    path = folder / f"differential_code{code}"
-    table = read_table(path)
-    differential = {frequency: np.array([at(table, "outn", frequency, path),
-                                         at(table, "outp", frequency, path)])
-                    for frequency in (LOW, HIGH)}
-    c_idle = at(table, "yidle", HIGH, path).imag / omega(HIGH)
-
-    # Drive of vd = 1 V, as currents into the outputs
-    low = y_low @ differential[LOW]
-    high = y_high @ differential[HIGH]
-    gm1, gm2 = -2 * low[0].real, 2 * low[1].real
-    cgd = (2 * high[0].imag - 2 * high[1].imag) / 2 / omega(HIGH)
-
-    # IN alone is vd = 1 V and a common mode of 0.5 V
-    path = folder / f"single_code{code}"
-    table = read_table(path)
-    leak = {}
-    for frequency, admittance in ((LOW, y_low), (HIGH, y_high)):
-        single = np.array([at(table, "outn", frequency, path), at(table, "outp", frequency, path)])
-        leak[frequency] = -(admittance @ (2 * (single - differential[frequency]))).mean()
-
-    # Tail: 1/Z = 2 gms + Y_core, and the leak is gm Y_core/(2 gms + Y_core)
-    path = folder / f"injectt_code{code}"
-    table = read_table(path)
-    gm = (gm1 + gm2) / 2
-    core_tail = {}
-    for frequency in (LOW, HIGH):
-        node = 1 / at(table, "tail", frequency, path)
-        core_tail[frequency] = (leak[frequency] * node / gm, node)
-    gms = (core_tail[LOW][1] - core_tail[LOW][0]).real / 2
+def dac_sweep(dac_folder, code):
     path = dac_folder / f"admittance_code{code}"
     table = read_table(path)
     if "ytail" not in table or len(table["frequency"]) < 2 \
             or not np.all(np.diff(table["frequency"]) > 0):
         raise FitError(f"{path}: no rising sweep of ytail")
-    dac = tuple(zip(table["frequency"].tolist(), table["ytail"].astype(complex).tolist()))
+    return tuple(zip(table["frequency"].tolist(), table["ytail"].astype(complex).tolist()))
 
-    # Loop: Gm, its mirror pole, and the OTA's own load on IDLE
+
+def ota(loop_folder, code):
+    """Gm at LOW and its mirror pole from Gm(s) = Gm (1 + 1/(1 + s/wm)) / 2."""
     path = loop_folder / f"differential_code{code}"
     table = read_table(path)
     gm_ota = at(table, "ota", LOW, path).real
     if gm_ota <= 0:
         raise FitError(f"{path}: OTA transconductance {gm_ota:g} S is not positive")
-    # Gm(s) = Gm (1 + 1/(1 + s/wm)) / 2, so 2 Gm(s)/Gm - 1 = 1/(1 + s/wm)
-    ratio = 2 * at(table, "ota", HIGH, path) / gm_ota - 1
-    lag = (1 / ratio).imag
+    lag = (1 / (2 * at(table, "ota", HIGH, path) / gm_ota - 1)).imag
     if lag < -1e-9:
         raise FitError(f"{path}: the OTA's mirror pole lies in the right half-plane")
-    f_ota = HIGH / lag if lag > 1e-9 else math.inf
+    return gm_ota, (HIGH / lag if lag > 1e-9 else math.inf)
 
+
+def core_code(folder, code, itail, loop_folder, dac_folder):
+    """One code's Code from the core, loop and DAC runs."""
+    admittance = output_admittance(folder, code)
+
+    # Drive of vd = 1 V, as currents into the outputs
+    path = folder / f"differential_code{code}"
+    table = read_table(path)
+    differential = {frequency: sides(table, frequency, path) for frequency in (LOW, HIGH)}
+    c_idle = at(table, "yidle", HIGH, path).imag / omega(HIGH)
+    low = admittance[LOW] @ differential[LOW]
+    high = admittance[HIGH] @ differential[HIGH]
+    gm1, gm2 = -2 * low[0].real, 2 * low[1].real
+    cgd = (high[0].imag - high[1].imag) / omega(HIGH)
+
+    # IN alone is vd = 1 V and a common mode of 0.5 V
+    path = folder / f"single_code{code}"
+    table = read_table(path)
+    leak = {frequency: -(admittance[frequency]
+                         @ (2 * (sides(table, frequency, path) - differential[frequency]))).mean()
+            for frequency in (LOW, HIGH)}
+
+    # Tail node: 1/Z = 2 gms + Y_core, and the leak is gm Y_core / (2 gms + Y_core)
+    path = folder / f"injectt_code{code}"
+    table = read_table(path)
+    node = {frequency: 1 / at(table, "tail", frequency, path) for frequency in (LOW, HIGH)}
+    core = {frequency: leak[frequency] * node[frequency] / ((gm1 + gm2) / 2)
+            for frequency in (LOW, HIGH)}
+
+    gm_ota, f_ota = ota(loop_folder, code)
     c1, _ = coupling(loop_folder, code)
     path = loop_folder / f"idle_code{code}"
     c_ota = at(read_table(path), "idle", HIGH, path).imag / omega(HIGH) - c1
 
-    return Code(itail=itail, gm1=gm1, gm2=gm2, cgd=cgd, gms=gms,
-                g_tail=core_tail[LOW][0].real, c_tail=core_tail[HIGH][0].imag / omega(HIGH),
-                y_dac=dac,
-                g_out=tuple(map(tuple, g_out)), c_out=tuple(map(tuple, c_out)),
+    return Code(itail=itail, gm1=gm1, gm2=gm2, cgd=cgd,
+                gms=(node[LOW] - core[LOW]).real / 2,
+                g_tail=core[LOW].real, c_tail=core[HIGH].imag / omega(HIGH),
+                y_dac=dac_sweep(dac_folder, code),
+                g_out=tuple(map(tuple, admittance[LOW].real)),
+                c_out=tuple(map(tuple, admittance[HIGH].imag / omega(HIGH))),
                 c_idle=c_idle + c_ota, gm_ota=gm_ota, f_ota=f_ota)
 
 

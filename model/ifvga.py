@@ -203,14 +203,19 @@ def imbalance(model, code_number, frequency):
 def band_edges(model, code_number, start=1e4, stop=2e9, points=2000):
     """Lower and upper -3 dB frequencies of the model's response."""
     frequencies = np.geomspace(start, stop, points)
-    gains = np.array([gain_db(model, code_number, f) for f in frequencies])
+    return edges(frequencies, [gain_db(model, code_number, f) for f in frequencies])
+
+
+def edges(frequencies, gains):
+    """Where a response falls 3 dB below its peak on either side, in log frequency."""
+    gains = np.asarray(gains, dtype=float)
     peak = int(np.argmax(gains))
     edge = gains[peak] - 3
 
     below = np.nonzero(gains[:peak] < edge)[0]
     above = np.nonzero(gains[peak:] < edge)[0]
     if len(below) == 0 or len(above) == 0:
-        raise ValueError("the model's response does not fall 3 dB on both sides")
+        raise ValueError("the response does not fall 3 dB on both sides")
     low = below[-1]
     high = peak + above[0]
     return (crossing(frequencies, gains, low, low + 1, edge),

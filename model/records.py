@@ -9,13 +9,12 @@ import subprocess
 import sys
 import time
 from dataclasses import replace
-from pathlib import Path
 
 import numpy as np
 
 from model import fit, ifvga
 from model.blocks import ROOT
-from scripts.spicerun import VALUE_LINE
+from scripts.runlog import read_values
 
 CONFIG  = "signoff/ifvga.toml"
 OUT     = ROOT / "build" / "model-records"
@@ -36,18 +35,6 @@ class RecordError(Exception):
 # Runs
 # ------------------------------------------------------------------------------
 
-def values(log):
-    found = {}
-    for line in Path(log).read_text(errors="replace").splitlines():
-        match = VALUE_LINE.match(line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise RecordError(f"{log}: unparsed value in '{line.strip()}'") from None
-    return found
-
-
 def corner_model(folder):
     """The model of one corner, refitted from the block runs that the bench left."""
     header = (folder / "header.spice").read_text()
@@ -55,24 +42,21 @@ def corner_model(folder):
     vcm = VCM_LINE.search(header)
     if not temperature or not vcm:
         raise RecordError(f"{folder}: no .temp or vcm in the header")
-    currents = fit.tail_law(values(folder / "dac" / "run.log"))
+    units = [f"unit{unit}_code{code}" for code in ifvga.CODES for unit in (0, 1, 2, 4)]
+    gains = [f"gain_code{code}" for code in ifvga.CODES]
+    currents = fit.tail_law(read_values(folder / "dac" / "run.log", units, error=RecordError))
     model = fit.model(folder, currents, float(temperature.group(1)))
-    circuit = values(folder / "circuit" / "run.log")
-    printed = values(folder / "command.log")
+    circuit = read_values(folder / "circuit" / "run.log", gains, error=RecordError)
+    printed = read_values(folder / "command.log", [f"term_{key}" for key in TERMS],
+                          error=RecordError)
     return model, circuit, printed, float(vcm.group(1))
 
 
 def transistor_edges(folder):
     """Lower and upper -3 dB frequencies of the whole circuit's top-code sweep."""
     table = fit.read_table(folder / "circuit" / "sweep")
-    frequency = table["frequency"]
     gain = 20 * np.log10(np.abs(table["outp"] - table["outn"]))
-    peak = int(np.argmax(gain))
-    edge = gain[peak] - 3
-    low = np.nonzero(gain[:peak] < edge)[0][-1]
-    high = peak + np.nonzero(gain[peak:] < edge)[0][0]
-    return (ifvga.crossing(frequency, gain, low, low + 1, edge),
-            ifvga.crossing(frequency, gain, high - 1, high, edge))
+    return ifvga.edges(table["frequency"], gain)
 
 
 def transistor_imbalance(folder):
