@@ -2,7 +2,7 @@
 IFVGA: IF variable-gain amplifier, SKY130
 =========================================
 
-The IFVGA is a single-ended-in, differential-out variable-gain amplifier for the IF strip of a receiver, built from the SKY130 1.8 V devices. It takes the mixer's output, DC-coupled at a common mode of 0.8 to 1.0 V, and gives a balanced output with at least 15 dB of gain to 150 MHz into 150 fF a side. A 3-bit code sets the gain from about -3 dB to 18 dB. It follows the amplifier of "A 2-V CMOS IF Amplifier with Improved Single-to-Differential Signal Converter" (Palmisano and Pennisi, Section 2 and Fig. 2).
+The IFVGA is a single-ended-in, differential-out variable-gain amplifier for the IF strip of a receiver, built from the SKY130 1.8 V devices. It takes the mixer's output, DC-coupled at a common mode of 0.8 to 1.0 V, and gives a balanced output with at least 15 dB of gain to 150 MHz into 150 fF a side. A 3-bit code sets the gain from about -3 dB to 18 dB (Section 3, extracted core). It follows the amplifier of "A 2-V CMOS IF Amplifier with Improved Single-to-Differential Signal Converter" (Palmisano and Pennisi, Section 2 and Fig. 2).
 
 Every figure below names its source (the extracted core, the schematic or the model) and the run that made it. "Extracted core" means that ifvga_core was simulated from the capacitance extraction of its drawn layout and ifvga_loop, ifvga_dac and ifvga_bias from their schematics, with the estimated wiring between the blocks in the top cell. The runs are make targets of the project, and their records are committed under runs/.
 
@@ -146,7 +146,7 @@ Input noise at 50 MHz, code 7      at most 12 nV/rtHz    9.88 nV/rtHz  11.69 nV/
 Output 1 dB compression at 50 MHz  at least 200 mV peak  307 mV peak
 =================================  ====================  ============  =============
 
-The noise includes the 50 ohm source (0.9 nV/rtHz). The ss_hot figure is from the noise sweep of ``make plot-runs``. The model (Section 10) puts 83% of the output noise power at 50 MHz in the follower's devices, whose current reaches the idle gate at the follower's gain, and 15% in the pair and its loads.
+The noise includes the 50 ohm source (0.9 nV/rtHz). The ss_hot figure is from the noise sweep of ``make plot-runs``. The model (Section 10, runs/model.txt from ``make model-records``) puts 83% of the output noise power at 50 MHz in the follower's devices, whose current reaches the idle gate at the follower's gain, and 15% in the pair and its loads.
 
 .. image:: plot_noise.png
    :width: 560
@@ -199,7 +199,7 @@ Upper -3 dB frequency  188.5 to 229.9 MHz  162.0 MHz (ss_hot)
 7.4 Input common mode outside the operating range
 -------------------------------------------------
 
-At VCM 0.7 V the tail node nears the DAC units' saturation at the slow corner. The figures at code 7 with VCM outside the range of 0.8 to 1.0 V are given in the following table. The specification's limits do not apply there, and at ss_cold with VCM 0.7 V the gain and the amplitude imbalance would miss them.
+The figures at code 7 with VCM outside the range of 0.8 to 1.0 V are given in the following table. The specification's limits do not apply there, and at ss_cold with VCM 0.7 V the gain and the amplitude imbalance would miss them.
 
 ===================  ==========================  ==========================
 Figure               VCM 0.7 V, tt / worst       VCM 1.1 V, tt / worst
@@ -261,7 +261,7 @@ Amplitude imbalance at 50 MHz   0.006 / 0.070 dB      0.015 / 0.055 dB
 Input noise at 50 MHz           9.67 / 11.46 nV/rtHz  9.91 / 11.73 nV/rtHz
 ==============================  ====================  =======================
 
-Both imbalances at 50 MHz come mostly through the tail. The single-ended drive leaves (1 - k d)/2 of IN as common mode at the pair, and the tail's admittance lets part of it through to one side. The model takes the DAC's output admittance over frequency from its block run, because at ss_cold with VCM 0.8 V the units sit near their knee and their gates couple the tail's swing into the gate lines, which made the admittance 0.57 + j0.28 mS at 50 MHz before the gate lines were decoupled. That path set the gate-line decoupling of the DAC (doc/failures.rst, item 19). The model's imbalance changes by about 0.09 dB and 0.1 deg for 1% of mismatch between the two loads, and not at all for a mismatch of the pair alone, since the tail carries a fixed current. runs/model.txt also gives the model's gain against code and frequency at every corner and its noise against frequency.
+Both imbalances at 50 MHz come mostly through the tail. The single-ended drive leaves (1 - k d)/2 of IN as common mode at the pair, and the tail's admittance lets part of it through to one side. The model takes the DAC's output admittance over frequency from its block run, because at ss_cold with VCM 0.8 V the units sit near their knee and their gates couple the tail's swing into the gate lines, which made the admittance 0.57 + j0.28 mS at 50 MHz (the model bench's DAC run at ss_cold, schematic) before the gate lines were decoupled. That path set the gate-line decoupling of the DAC (doc/failures.rst, item 19). The model's imbalance changes by about 0.09 dB and 0.1 deg for 1% of mismatch between the two loads, and not at all for a mismatch of the pair alone, since the tail carries a fixed current. runs/model.txt also gives the model's gain against code and frequency at every corner and its noise against frequency.
 
 11. Sign-off and release
 ========================

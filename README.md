@@ -1,6 +1,6 @@
 # sweepgain-if-balun
 
-An IF variable-gain amplifier for the IF strip of a receiver, built from SKY130 1.8 V devices. It takes a single-ended signal from the preceding mixer, DC-coupled at a common mode of 0.8 to 1.0 V, and gives a balanced differential output with 15 dB of gain to 150 MHz. A 3-bit code sets the gain over about 21 dB. The design follows the amplifier of "A 2-V CMOS IF Amplifier with Improved Single-to-Differential Signal Converter" (Palmisano and Pennisi, Section 2 and Fig. 2).
+An IF variable-gain amplifier for the IF strip of a receiver, built from SKY130 1.8 V devices. It takes a single-ended signal from the preceding mixer, DC-coupled at a common mode of 0.8 to 1.0 V, and gives a balanced differential output with 15 dB of gain to 150 MHz. A 3-bit code sets the gain over about 21 dB (20.50 dB at worst, extracted core, `make signoff`). The design follows the amplifier of "A 2-V CMOS IF Amplifier with Improved Single-to-Differential Signal Converter" (Palmisano and Pennisi, Section 2 and Fig. 2).
 
 The input is an NMOS pair with folded diode loads. Its idle gate is held by a feedback bias loop, an OTA that senses the output difference and integrates on C1, so the loop cancels the pair's offset at DC. C1 returns to the output of an inverting follower, so at IF the idle gate is driven in antiphase and the gain nearly doubles. The code steers a binary-weighted tail current between the pair and the fixed load currents, so the supply current does not move with code.
 
@@ -73,7 +73,7 @@ The datasheet, doc/datasheet.rst, gives every row at every corner, the gain of e
 
 ## 3. Model
 
-The model (model/ifvga.py) gives the gain, imbalance and noise from the design's terms, A = (1 + k d) A1 / (1 + T_IF) with A1 = gm1/gm3, the follower gain k = gm9/gm10 with its corner fc, the share d of FOLLOW that reaches the idle gate, the output and follower poles, the OTA's Gm and mirror pole, and the tail's common-mode leak. The model bench (`model` in signoff/ifvga.toml, `python3 -m model.bench`) runs the block decks of benches/model through each corner's models and netlist (the extracted core included), fits the model, runs the whole circuit by AC at 50 MHz at every code, and prints the largest gain difference as gain_error_db. It is within 0.10 dB at every code and corner. `python3 -m model.law` fits the model at tt from the schematics and fails when its gain law is not monotonic in code, which the planted MSB fault must trigger.
+The model (model/ifvga.py) gives the gain, imbalance and noise from the design's terms, A = (1 + k d) A1 / (1 + T_IF) with A1 = gm1/gm3, the follower gain k = gm9/gm10 with its corner fc, the share d of FOLLOW that reaches the idle gate, the output and follower poles, the OTA's Gm and mirror pole, and the tail's common-mode leak. The model bench (`model` in signoff/ifvga.toml, `python3 -m model.bench`) runs the block decks of benches/model through each corner's models and netlist (the extracted core included), fits the model, runs the whole circuit by AC at 50 MHz at every code, and prints the largest gain difference as gain_error_db. It is within 0.102 dB of the extracted core at every code and corner (row model_agreement of `make signoff`, and runs/model.txt from `make model-records`). `python3 -m model.law` fits the model at tt from the schematics and fails when its gain law is not monotonic in code, which the planted MSB fault must trigger.
 
 ## 4. Sign-off
 
