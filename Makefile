@@ -46,10 +46,10 @@ layout-png: build/gds/ifvga_core.gds
 # Design runs
 # ------------------------------------------------------------------------------
 
-bench:
+bench: layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-function:
+function: layout
 	$(SIGNOFF) sim $(CONFIG) tran --corner tt --samples 0
 
 headroom:
@@ -60,7 +60,7 @@ crossings:
 
 # Every bench of the binding rows on the schematic, with the estimate that
 # stood for the core's own wiring before it was drawn
-schematic-margins:
+schematic-margins: layout
 	@mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) ac codes loop idd tran --schematic --samples 0 \
 	  --at core_wiring=1 --out build/signoff/schematic > build/schematic-margins.log

@@ -13,6 +13,8 @@ IF VGA floating code pins through a supply ramp
 * ------------------------------------------------------------------------------
 vsupply vdd    0     pwl(0 0 {ramp} {vdd})
 iref    vdd    iref  pwl(0 0 {ramp} {iref})
+* EN comes up with the supply through 1 kohm.
+renable vdd    en    1k
 
 * ------------------------------------------------------------------------------
 * Input from 50 ohm, loads
@@ -23,7 +25,7 @@ rsource source in    50
 cloadp  outp   0     150f
 cloadn  outn   0     150f
 
-xdut vdd 0 in outp outn code2 code1 code0 iref ifvga
+xdut vdd 0 in outp outn code2 code1 code0 en iref ifvga
 
 .control
 set noaskquit

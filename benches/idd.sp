@@ -22,6 +22,8 @@ vcode2  drive2 0     pwl(0 0 10u 0 10.001u {vdd})
 rcode2  drive2 code2 1k
 rcode1  drive1 code1 1k
 rcode0  drive0 code0 1k
+venable drive_en 0   pwl(0 0 1u {vdd})
+renable drive_en en  1k
 
 * ------------------------------------------------------------------------------
 * Input from 50 ohm, loads
@@ -31,7 +33,7 @@ rsource source in    50
 cloadp  outp   0     150f
 cloadn  outn   0     150f
 
-xdut vdd 0 in outp outn code2 code1 code0 iref ifvga
+xdut vdd 0 in outp outn code2 code1 code0 en iref ifvga
 
 .control
 set noaskquit

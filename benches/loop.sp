@@ -17,6 +17,8 @@ vcode0  drive0 0     {vdd * (code - 2 * floor(code / 2))}
 rcode2  drive2 code2 1k
 rcode1  drive1 code1 1k
 rcode0  drive0 code0 1k
+venable drive_en 0   {vdd}
+renable drive_en en  1k
 
 * ------------------------------------------------------------------------------
 * Input from 50 ohm, loads
@@ -35,9 +37,9 @@ cloadn  outn   0     150f
 * 1 GHz. A current injection at the same point gives the second half of
 * Middlebrook's method, which is exact at every frequency.
 xcore   vdd 0 in idle_core tail outp outn follow pb nb  ifvga_core
-xloop   vdd 0 outp outn idle_loop follow nb             ifvga_loop
-xdac    vdd 0 code2 code1 code0 tail ibd                ifvga_dac
-xbias   vdd 0 iref nb pb ibd                            ifvga_bias
+xloop   vdd 0 outp outn idle_loop follow otab in preset ifvga_loop
+xdac    vdd 0 code2 code1 code0 tail ibd otab           ifvga_dac
+xbias   vdd 0 iref en nb pb ibd preset              ifvga_bias
 xwiring 0 in idle_core tail outp outn follow                   ifvga_wiring
 vprobe  idle_core idle_loop dc 0 ac 0
 iinject 0         idle_loop dc 0 ac 0

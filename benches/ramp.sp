@@ -20,6 +20,7 @@ iref    vdd    iref  pwl(0 {start * iref} {ramp} {iref})
 rcode2  vdd    code2 1k
 rcode1  vdd    code1 1k
 rcode0  vdd    code0 1k
+renable vdd    en    1k
 
 * ------------------------------------------------------------------------------
 * 5 mV tone from 50 ohm, loads
@@ -29,7 +30,7 @@ rsource source in    50
 cloadp  outp   0     150f
 cloadn  outn   0     150f
 
-xdut vdd 0 in outp outn code2 code1 code0 iref ifvga
+xdut vdd 0 in outp outn code2 code1 code0 en iref ifvga
 
 .control
 set noaskquit

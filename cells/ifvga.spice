@@ -32,10 +32,10 @@ cw_tail   TAIL   VSS {10f + core_wiring * 5f}
 * Top
 * ------------------------------------------------------------------------------
 
-.subckt ifvga VDD VSS IN OUTP OUTN CODE2 CODE1 CODE0 IREF
+.subckt ifvga VDD VSS IN OUTP OUTN CODE2 CODE1 CODE0 EN IREF
 xcore VDD VSS IN IDLE TAIL OUTP OUTN FOLLOW PB NB        ifvga_core
-xloop VDD VSS OUTP OUTN IDLE FOLLOW NB                   ifvga_loop
-xdac  VDD VSS CODE2 CODE1 CODE0 TAIL IBD                 ifvga_dac
-xbias VDD VSS IREF NB PB IBD                             ifvga_bias
+xloop VDD VSS OUTP OUTN IDLE FOLLOW OTAB IN PRESET       ifvga_loop
+xdac  VDD VSS CODE2 CODE1 CODE0 TAIL IBD OTAB            ifvga_dac
+xbias VDD VSS IREF EN NB PB IBD PRESET                   ifvga_bias
 xwiring VSS IN IDLE TAIL OUTP OUTN FOLLOW                ifvga_wiring
 .ends ifvga

@@ -2,7 +2,7 @@
 * ifvga_bias.spice : reference mirrors for core, loop and DAC
 * ==============================================================================
 
-.subckt ifvga_bias VDD VSS IREF NB PB IBD
+.subckt ifvga_bias VDD VSS IREF EN NB PB IBD PRESET
 
 * ------------------------------------------------------------------------------
 * Reference diode and PMOS diode
@@ -48,6 +48,21 @@ xibdd   IBD  PB   VDD VDD sky130_fd_pr__pfet_01v8 w=2.532 l=0.5 ad=0.73 as=0.73 
 xcpb    PB   VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * 10 x 10 um for about 0.2 pF
 xcnb    NB   VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* ------------------------------------------------------------------------------
+* Enable (interim)
+* ------------------------------------------------------------------------------
+xenpull EN   VDD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenhold EN   VSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xenbn   enb  EN   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenbp   enb  EN   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpren   PRESET EN  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xprep   PRESET EN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xprecap PRESET VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xclampi IREF enb  VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xclampp PB   EN   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclampn NB   enb  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclampd IBD  enb  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Wire loads (estimate)

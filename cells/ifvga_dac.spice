@@ -63,7 +63,7 @@ xground    GATE    ground  VSS     VSS     sky130_fd_pr__nfet_01v8 w=1    l=0.3 
 * DAC
 * ------------------------------------------------------------------------------
 
-.subckt ifvga_dac VDD VSS CODE2 CODE1 CODE0 TAIL IBD
+.subckt ifvga_dac VDD VSS CODE2 CODE1 CODE0 TAIL IBD OTAB
 
 * bias diode
 * Four units of W/L 20 at 10 uA each put it near weak inversion, about
@@ -104,6 +104,12 @@ xswitch4   VDD     VSS     CODE2   IBD     gate4   ifvga_dac_switch
 xholdgate1 gate1   VSS     sky130_fd_pr__cap_mim_m3_1 w=20   l=20
 xholdgate2 gate2   VSS     sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 xholdgate4 gate4   VSS     sky130_fd_pr__cap_mim_m3_1 w=40   l=40
+
+* OTA tail bias (interim, fixed)
+xotasink   otaref  IBD     VSS     VSS     sky130_fd_pr__nfet_01v8 w=0.6  l=1    ad=0.174  as=0.174  pd=1.78  ps=1.78
+xotaref    otaref  otaref  VDD     VDD     sky130_fd_pr__pfet_01v8 w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58
+xotacopy   OTAB    otaref  VDD     VDD     sky130_fd_pr__pfet_01v8 w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58
+xotadiode  OTAB    OTAB    VSS     VSS     sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * wire loads (estimate)
 cwirebias  IBD     VSS     5f

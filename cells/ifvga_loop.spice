@@ -2,38 +2,39 @@
 * ifvga_loop.spice : output-difference OTA and C1 of the bias loop
 * ==============================================================================
 
-.subckt ifvga_loop VDD VSS OUTP OUTN IDLE FOLLOW NB
+.subckt ifvga_loop VDD VSS OUTP OUTN IDLE FOLLOW OTAB IN PRESET
 
 * ------------------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------------------
-* About 0.28 uA a side in moderate inversion for a Gm near 3 uS. The
-* standard-VT device takes the largest VGS of the kit's 1.8 V NMOS, so the
-* tail node stays low when the output common mode rises to 1.35 V at code 0,
-* and the IDLE-side device keeps 100 mV beyond saturation at ss_hot. 3.6 um2
-* each, as small as the offset allows, because each gate loads an output.
-* OUTP drives the mirror-diode side, so IDLE rises when OUTP is above OUTN.
-xinp  diode OUTP otatail VSS sky130_fd_pr__nfet_01v8     w=0.6 l=6   ad=0.174 as=0.174 pd=1.78 ps=1.78
-xinn  IDLE  OUTN otatail VSS sky130_fd_pr__nfet_01v8     w=0.6 l=6   ad=0.174 as=0.174 pd=1.78 ps=1.78
+* Weak to moderate inversion, so Gm follows the tail current as the DAC
+* steps it: about 3.7 uS at 0.3 uA (code 7) and 27 uS at 2.7 uA (code 0) at
+* tt. The standard-VT device takes the largest VGS of the kit's 1.8 V NMOS,
+* so the tail node stays low when the output common mode rises at code 0.
+* 4 um2 each for about 3 mV of offset, and no more, because each gate loads
+* an output. OUTP drives the mirror-diode side, so IDLE rises when OUTP is
+* above OUTN.
+xinp  diode OUTP otatail VSS sky130_fd_pr__nfet_01v8     w=4   l=1   ad=1.16  as=1.16  pd=8.58 ps=8.58
+xinn  IDLE  OUTN otatail VSS sky130_fd_pr__nfet_01v8     w=4   l=1   ad=1.16  as=1.16  pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------
 * PMOS mirror
 * ------------------------------------------------------------------------------
-* Low-VT and in strong inversion at 1/5, so the diode sits 0.5 to 0.8 V below
-* VDD at every corner. A standard-VT diode took 1.15 V of VSG at ss_cold and left the
-* diode-side input device 43 mV at code 0, and a wide low-VT diode sat only
-* 0.3 V down at ff_hot, where the unequal drain voltages of the two sides
-* left 10 mV of systematic offset. With the diode near IDLE's level the
-* systematic offset stays under 3.4 mV at code 7.
-xmirp diode diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1   l=5       ad=0.29  as=0.29  pd=2.58 ps=2.58
-xmirn IDLE  diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1   l=5       ad=0.29  as=0.29  pd=2.58 ps=2.58
+* Low-VT at W/L of 2/3, so the diode still sits near IDLE's level at the
+* 2.7 uA of code 0 and leaves the diode-side input device above 100 mV of
+* margin at ss_cold. A standard-VT diode took 1.15 V of VSG at ss_cold and
+* starved that device, and a diode far above IDLE gives systematic offset
+* through the unequal drain voltages of the two sides.
+xmirp diode diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2   l=3       ad=0.58  as=0.58  pd=4.58 ps=4.58
+xmirn IDLE  diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2   l=3       ad=0.58  as=0.58  pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Tail
 * ------------------------------------------------------------------------------
-* W/L of 0.6 copies about 0.55 uA from the NB diodes (10/1 each at 10 uA). The long channel
-* keeps the tail current steady while the tail node sits near 0.25 V.
-xtail otatail NB    VSS     VSS sky130_fd_pr__nfet_01v8     w=1.5 l=2.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Exact copy of the OTAB diode in the DAC, which steps its current with the
+* code so that the loop's unity-gain frequency stays near code 7's at every
+* code. 4 um long for output resistance at a tail node near 0.4 V.
+xtail otatail OTAB  VSS     VSS sky130_fd_pr__nfet_01v8     w=1   l=4   ad=0.29  as=0.29  pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * C1
@@ -45,10 +46,26 @@ xtail otatail NB    VSS     VSS sky130_fd_pr__nfet_01v8     w=1.5 l=2.5 ad=0.435
 xc1   IDLE FOLLOW sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
 * ------------------------------------------------------------------------------
+* Preset switch
+* ------------------------------------------------------------------------------
+* Holds IDLE at IN while PRESET is high, so the pair wakes balanced and the
+* loop only has to take up its own offset. A transmission gate, because at
+* 1.62 V an NMOS alone has little drive at VCM 1.0 V. 0.5 um long to keep the
+* off leakage at 85 C far below the 0.1 mV that it may move IDLE through
+* 1/Gm, and 1 um wide for a few kohm against the OTA's current while preset.
+xpresetn IDLE PRESET  IN  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
+xpresetp IDLE presetb IN  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
+
+* inverter for the PMOS gate, minimum size
+xinvn    presetb PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvp    presetb PRESET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* ------------------------------------------------------------------------------
 * Wire loads (estimate)
 * ------------------------------------------------------------------------------
 cw_diode   diode   VSS 2f
 cw_otatail otatail VSS 2f
 cw_idle    IDLE    VSS 10f
+cw_preset  presetb VSS 1f
 
 .ends ifvga_loop

@@ -45,16 +45,21 @@ def phasor(time, signal, frequency, begin, end):
 # Figures
 # ------------------------------------------------------------------------------
 
+def whole_periods(time, frequency, start):
+    """Number of whole periods from start to the end of the run."""
+    if start < time[0]:
+        raise BrokenInput(f"start {start:g} s is before the first sample at {time[0]:g} s")
+    # The small allowance keeps a window of exactly n periods from rounding down to n - 1.
+    return int(np.floor((time[-1] - start) * frequency + 1e-9))
+
+
 def tone_gain(time, vin, vout, frequency, start):
     """Gain and phase of vout against vin over the last whole periods after start."""
     period = 1 / frequency
     end = time[-1]
-    if start < time[0]:
-        raise BrokenInput(f"start {start:g} s is before the first sample at {time[0]:g} s")
 
     # Whole periods, the last ones that fit
-    # The small allowance keeps a window of exactly n periods from rounding down to n - 1.
-    periods = np.floor((end - start) / period + 1e-9)
+    periods = whole_periods(time, frequency, start)
     if periods < 1:
         raise BrokenInput(f"run ends at {end:g} s, before start {start:g} s plus one period")
     begin = end - periods * period

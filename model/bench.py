@@ -10,9 +10,12 @@ from pathlib import Path
 
 from model import fit, ifvga
 from model.blocks import ROOT, Setup, simulate
-from scripts.spicerun import RunError
+from model.spice import RunError
 
 DECKS = ROOT / "benches" / "model"
+
+# Frequencies of the band comparison, Hz
+BAND = (2e6, 5e6, 20e6, 50e6, 100e6, 150e6, 200e6)
 
 # First guess of the tail voltage below VCM, replaced by the core run's own
 TAIL_DROP = 0.55
@@ -89,30 +92,52 @@ def terms(model):
     """The architecture's terms at the top code, for the log."""
     code = model.codes[7]
     follower = model.follower
+    high = fit.HIGH
+    w = 2 * math.pi * high
     # differential-mode load of OUTN
     gm3 = code.g_out[0][0] - code.g_out[0][1]
     co = code.c_out[0][0] - code.c_out[0][1]
-    cf = ifvga.follower_load(follower, code.c_idle)
-    s = 2j * math.pi * 50e6
-    result = ifvga.response(model, 7, 50e6)
+    gm9, fc, gm10 = fit.follower_terms(follower)
+    cf = ifvga.follower_load(follower, code, high).imag / w
+    c1 = follower.y_c1.at(high).imag / w
+    gm_ota = ifvga.ota_gain(code, fit.LOW).real
+    result = ifvga.response(model, 7, high)
     return {
         "itail_ua": code.itail * 1e6,
         "gm1_ms": code.gm1 * 1e3,
         "gm3_ms": gm3 * 1e3,
         "a1": code.gm1 / gm3,
         "fo_mhz": gm3 / (2 * math.pi * co) / 1e6,
-        "k": follower.gm9 / follower.gm10,
-        "fc_mhz": follower.fc / 1e6,
-        "c2_pf": follower.gm9 / (2 * math.pi * follower.fc) * 1e12,
-        "ff_mhz": follower.gm10 / (2 * math.pi * cf) / 1e6,
-        "share": result.share,
-        "c1_pf": follower.c1 * 1e12,
-        "cidle_ff": code.c_idle * 1e15,
-        "gm_ota_us": code.gm_ota * 1e6,
-        "fu_khz": code.gm1 / gm3 * code.gm_ota / (2 * math.pi * follower.c1) / 1e3,
+        "k": gm9 / gm10,
+        "fc_mhz": fc / 1e6,
+        "c2_pf": gm9 / (2 * math.pi * fc) * 1e12,
+        "ff_mhz": gm10 / (2 * math.pi * cf) / 1e6,
+        "share": abs(result.share),
+        "c1_pf": c1 * 1e12,
+        "cidle_ff": ifvga.idle_admittance(code, high).imag / w * 1e15,
+        "gm_ota_us": gm_ota * 1e6,
+        "fu_khz": code.gm1 / gm3 * gm_ota / (2 * math.pi * c1) / 1e3,
         "tif_db": 20 * math.log10(abs(1 + result.loop_gain)),
-        "k_at_50mhz": abs(ifvga.follower_gain(follower, code.c_idle, s)),
+        "k_at_50mhz": abs(result.k),
+        "feed": abs(result.feed),
     }
+
+
+def circuit_band(folder):
+    """The whole circuit's gain in dB at every code and band frequency."""
+    gains = {}
+    for code in ifvga.CODES:
+        path = folder / f"response_code{code}"
+        table = fit.read_table(path)
+        for frequency in BAND:
+            gain = fit.at(table, "outp", frequency, path) - fit.at(table, "outn", frequency, path)
+            gains[(code, frequency)] = 20 * math.log10(abs(gain))
+    return gains
+
+
+def model_band(model):
+    return {(code, frequency): ifvga.gain_db(model, code, frequency)
+            for code in ifvga.CODES for frequency in BAND}
 
 
 def main():
@@ -134,6 +159,8 @@ def main():
         circuit = simulate("circuit", DECKS / "circuit.sp", setup,
                            required=[f"gain_code{code}" for code in ifvga.CODES])
         figures, gains = model_figures(model)
+        band, worst_code, worst_frequency = ifvga.band_error(model_band(model),
+                                                             circuit_band(setup.folder / "circuit"))
     except (RunError, fit.FitError, ValueError, ZeroDivisionError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -146,6 +173,9 @@ def main():
     for name, number in figures.items():
         print(f"{name} = {number:.4f}")
     print(f"gain_error_db = {ifvga.gain_error(gains, circuit_gains):.4f}")
+    print(f"band_error_db = {band:.4f}")
+    print(f"band_worst_code = {worst_code}")
+    print(f"band_worst_mhz = {worst_frequency / 1e6:g}")
     return 0
 
 

@@ -6,7 +6,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from scripts.spicerun import RunError, run
+from model.spice import RunError, run
 
 ROOT  = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.ifvga import CODES, Code, Follower, Model, Noise, tail_current
+from model.ifvga import CODES, Code, Follower, Model, Noise, Sweep, tail_current
 
 LOW  = 1e6      # Hz, conductances and transconductances
 HIGH = 50e6     # Hz, capacitances
@@ -168,6 +168,41 @@ def tail_law(values):
 
 
 # ------------------------------------------------------------------------------
+# Sweeps
+# ------------------------------------------------------------------------------
+
+def sweep(table, name, path=""):
+    """One column of a block run's table over its frequencies."""
+    if name not in table:
+        raise FitError(f"{path}: no column {name}")
+    try:
+        return Sweep(table["frequency"], table[name])
+    except ValueError as error:
+        raise FitError(f"{path}: {error}") from None
+
+
+def point(table, name, frequency, path=""):
+    """One column of a swept table at one frequency, between its points if need be."""
+    try:
+        return sweep(table, name, path).at(frequency)
+    except ValueError as error:
+        raise FitError(f"{path}: {error}") from None
+
+
+def joined(how, *parts, source=""):
+    """A sweep made point by point from sweeps on one frequency grid."""
+    grid = parts[0].frequency
+    for part in parts[1:]:
+        if part.frequency.shape != grid.shape \
+                or not np.allclose(part.frequency, grid, rtol=1e-9, atol=0):
+            raise FitError(f"{source}: the block runs do not share one frequency grid")
+    try:
+        return Sweep(grid, how(*(part.values for part in parts)))
+    except (ValueError, ZeroDivisionError) as error:
+        raise FitError(f"{source}: {error}") from None
+
+
+# ------------------------------------------------------------------------------
 # Fits
 # ------------------------------------------------------------------------------
 
@@ -176,8 +211,8 @@ def omega(frequency):
 
 
 def sides(table, frequency, path):
-    """(OUTN, OUTP) of one table row."""
-    return np.array([at(table, "outn", frequency, path), at(table, "outp", frequency, path)])
+    """(OUTN, OUTP) of a swept table at one frequency."""
+    return np.array([point(table, "outn", frequency, path), point(table, "outp", frequency, path)])
 
 
 def output_admittance(folder, code):
@@ -192,26 +227,22 @@ def output_admittance(folder, code):
             for frequency, impedance in columns.items()}
 
 
-def dac_sweep(dac_folder, code):
-    path = dac_folder / f"admittance_code{code}"
-    table = read_table(path)
-    if "ytail" not in table or len(table["frequency"]) < 2 \
-            or not np.all(np.diff(table["frequency"]) > 0):
-        raise FitError(f"{path}: no rising sweep of ytail")
-    return tuple(zip(table["frequency"].tolist(), table["ytail"].astype(complex).tolist()))
-
-
 def ota(loop_folder, code):
-    """Gm at LOW and its mirror pole from Gm(s) = Gm (1 + 1/(1 + s/wm)) / 2."""
+    """The OTA's transconductance into IDLE and IDLE's admittance on the loop side.
+
+    The IDLE run holds FOLLOW, so its admittance includes C1, which the
+    follower takes from its own run. C1's current is taken out here.
+    """
     path = loop_folder / f"differential_code{code}"
-    table = read_table(path)
-    gm_ota = at(table, "ota", LOW, path).real
-    if gm_ota <= 0:
-        raise FitError(f"{path}: OTA transconductance {gm_ota:g} S is not positive")
-    lag = (1 / (2 * at(table, "ota", HIGH, path) / gm_ota - 1)).imag
-    if lag < -1e-9:
-        raise FitError(f"{path}: the OTA's mirror pole lies in the right half-plane")
-    return gm_ota, (HIGH / lag if lag > 1e-9 else math.inf)
+    gm_ota = sweep(read_table(path), "ota", path)
+    if gm_ota.at(LOW).real <= 0:
+        raise FitError(f"{path}: OTA transconductance {gm_ota.at(LOW).real:g} S is not positive")
+
+    path = loop_folder / f"idle_code{code}"
+    idle = sweep(read_table(path), "idle", path)
+    path = loop_folder / f"follow_code{code}"
+    through = sweep(read_table(path), "through", path)
+    return gm_ota, joined(lambda idle, through: idle - through, idle, through, source=path)
 
 
 def core_code(folder, code, itail, loop_folder, dac_folder):
@@ -222,7 +253,7 @@ def core_code(folder, code, itail, loop_folder, dac_folder):
     path = folder / f"differential_code{code}"
     table = read_table(path)
     differential = {frequency: sides(table, frequency, path) for frequency in (LOW, HIGH)}
-    c_idle = at(table, "yidle", HIGH, path).imag / omega(HIGH)
+    y_differential = sweep(table, "yidle", path)
     low = admittance[LOW] @ differential[LOW]
     high = admittance[HIGH] @ differential[HIGH]
     gm1, gm2 = -2 * low[0].real, 2 * low[1].real
@@ -235,57 +266,61 @@ def core_code(folder, code, itail, loop_folder, dac_folder):
                          @ (2 * (sides(table, frequency, path) - differential[frequency]))).mean()
             for frequency in (LOW, HIGH)}
 
+    # IDLE alone is IN alone less twice the differential drive, so the gate's
+    # own admittance is the differential drive's less the feed from IN.
+    y_feed = sweep(table, "feed", path)
+    y_gate = joined(lambda driven, feed: driven - feed, y_differential, y_feed, source=path)
+
     # Tail node: 1/Z = 2 gms + Y_core, and the leak is gm Y_core / (2 gms + Y_core)
     path = folder / f"injectt_code{code}"
     table = read_table(path)
-    node = {frequency: 1 / at(table, "tail", frequency, path) for frequency in (LOW, HIGH)}
+    node = {frequency: 1 / point(table, "tail", frequency, path) for frequency in (LOW, HIGH)}
     core = {frequency: leak[frequency] * node[frequency] / ((gm1 + gm2) / 2)
             for frequency in (LOW, HIGH)}
 
-    gm_ota, f_ota = ota(loop_folder, code)
-    c1, _ = coupling(loop_folder, code)
-    path = loop_folder / f"idle_code{code}"
-    c_ota = at(read_table(path), "idle", HIGH, path).imag / omega(HIGH) - c1
+    path = dac_folder / f"admittance_code{code}"
+    y_dac = sweep(read_table(path), "ytail", path)
+    gm_ota, y_ota = ota(loop_folder, code)
 
     return Code(itail=itail, gm1=gm1, gm2=gm2, cgd=cgd,
                 gms=(node[LOW] - core[LOW]).real / 2,
                 g_tail=core[LOW].real, c_tail=core[HIGH].imag / omega(HIGH),
-                y_dac=dac_sweep(dac_folder, code),
+                y_dac=y_dac,
                 g_out=tuple(map(tuple, admittance[LOW].real)),
                 c_out=tuple(map(tuple, admittance[HIGH].imag / omega(HIGH))),
-                c_idle=c_idle + c_ota, gm_ota=gm_ota, f_ota=f_ota)
-
-
-def coupling(loop_folder, code):
-    """C1 and its bottom plate, from FOLLOW driven with IDLE held."""
-    path = loop_folder / f"follow_code{code}"
-    table = read_table(path)
-    through = at(table, "through", HIGH, path).imag / omega(HIGH)
-    follow = at(table, "follow", HIGH, path).imag / omega(HIGH)
-    return through, follow - through
+                y_gate=y_gate, y_feed=y_feed, gm_ota=gm_ota, y_ota=y_ota)
 
 
 def follower(folder, loop_folder):
-    """The follower at the top code.
+    """The follower and C1 at the top code, from IN alone and FOLLOW driven."""
+    path = folder / "injectf_code7"
+    impedance = sweep(read_table(path), "follow", path)
+    y_follow = joined(lambda impedance: 1 / impedance, impedance, source=path)
+
+    path = folder / "single_code7"
+    follow = sweep(read_table(path), "follow", path)
+    g9 = joined(lambda follow, admittance: -follow * admittance, follow, y_follow, source=path)
+
+    path = loop_folder / "follow_code7"
+    table = read_table(path)
+    through = sweep(table, "through", path)
+    bottom = joined(lambda follow, through: follow - through,
+                    sweep(table, "follow", path), through, source=path)
+    return Follower(g9=g9, y_follow=y_follow, y_c1=through, y_bottom=bottom)
+
+
+def follower_terms(follower):
+    """gm9, fc and gm10 of the follower, the architecture's terms.
 
     gm9 and gm10 are taken at 50 MHz, where C2 grounds M9's source, and fc at
     1 MHz from 1/gm9(s) = (1 + wc/s)/gm9. At 1 MHz the real part of M9's
     source impedance (IB4's output conductance) still degenerates it by a few
     percent, which would read as a lower gm9.
     """
-    path = folder / "injectf_code7"
-    table = read_table(path)
-    admittance = {frequency: 1 / at(table, "follow", frequency, path) for frequency in (LOW, HIGH)}
-
-    path = folder / "single_code7"
-    table = read_table(path)
-    inverse = {frequency: 1 / (-at(table, "follow", frequency, path) * admittance[frequency])
-               for frequency in (LOW, HIGH)}
+    inverse = {frequency: 1 / follower.g9.at(frequency) for frequency in (LOW, HIGH)}
     gm9 = 1 / inverse[HIGH].real
     corner = -inverse[LOW].imag * omega(LOW) / inverse[LOW].real
-    c1, c_bottom = coupling(loop_folder, 7)
-    return Follower(gm9=gm9, fc=corner / (2 * math.pi), gm10=admittance[HIGH].real,
-                    cf_own=admittance[HIGH].imag / omega(HIGH), c_bottom=c_bottom, c1=c1)
+    return gm9, corner / (2 * math.pi), follower.y_follow.at(HIGH).real
 
 
 def noise(core_folder, loop_folder, dac_folder):

@@ -3,7 +3,7 @@
 # ==============================================================================
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -12,12 +12,49 @@ CODES     = range(8)
 
 
 # ------------------------------------------------------------------------------
+# Block runs over frequency
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Sweep:
+    """A block run's complex response, interpolated in log frequency.
+
+    The real and imaginary parts are interpolated apart, so every point of
+    the run gives back its own value.
+    """
+    frequency: np.ndarray   # Hz, rising
+    values:    np.ndarray   # complex
+    grid:      np.ndarray = field(init=False, repr=False, compare=False)
+
+    def __post_init__(self):
+        frequency = np.asarray(self.frequency, dtype=float)
+        values = np.asarray(self.values, dtype=complex)
+        if frequency.ndim != 1 or len(frequency) < 2 or values.shape != frequency.shape:
+            raise ValueError("a sweep needs two points or more, with one value at each")
+        if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(values))):
+            raise ValueError("a point of the sweep is not finite")
+        if frequency[0] <= 0 or not np.all(np.diff(frequency) > 0):
+            raise ValueError("the sweep's frequencies do not rise from above 0 Hz")
+        object.__setattr__(self, "frequency", frequency)
+        object.__setattr__(self, "values", values)
+        object.__setattr__(self, "grid", np.log(frequency))
+
+    def at(self, frequency):
+        where = math.log(frequency)
+        if not self.grid[0] - 1e-9 <= where <= self.grid[-1] + 1e-9:
+            raise ValueError(f"{frequency:g} Hz lies outside the sweep, "
+                             f"{self.frequency[0]:g} to {self.frequency[-1]:g} Hz")
+        return complex(np.interp(where, self.grid, self.values.real),
+                       np.interp(where, self.grid, self.values.imag))
+
+
+# ------------------------------------------------------------------------------
 # Parameters
 # ------------------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class Code:
-    """Values of one code: the pair, the two output loads and the loop."""
+    """Values of one code: the pair, the two output loads, the tail and the loop."""
     itail:   float      # A, tail current from the DAC's units
     gm1:     float      # S, M1 (OUTN side)
     gm2:     float      # S, M2 (OUTP side)
@@ -25,22 +62,22 @@ class Code:
     gms:     float      # S, gm + gmb of each pair device, seen from the tail
     g_tail:  float      # S, tail node to ground in the core
     c_tail:  float      # F
-    y_dac:   tuple      # (Hz, S) pairs, the DAC's output admittance at this code
+    y_dac:   Sweep      # S, the DAC's output admittance at this code
     g_out:   tuple      # S, 2 x 2 output conductance (OUTN, OUTP)
     c_out:   tuple      # F, 2 x 2 output capacitance
-    c_idle:  float      # F, IDLE to ground, M2 gate and wiring, loop side included
-    gm_ota:  float      # S, OTA transconductance into IDLE
-    f_ota:   float      # Hz, OTA mirror pole, inf for none
+    y_gate:  Sweep      # S, IDLE into the core with IN held (M2 gate, wiring)
+    y_feed:  Sweep      # S, current per volt of IN into a held IDLE through M2's gate
+    gm_ota:  Sweep      # S, OTA transconductance into a held IDLE
+    y_ota:   Sweep      # S, IDLE into the loop with FOLLOW held, C1 excluded
 
 
 @dataclass(frozen=True)
 class Follower:
-    gm9:      float     # S
-    fc:       float     # Hz, corner set by C2
-    gm10:     float     # S, FOLLOW node conductance
-    cf_own:   float     # F, FOLLOW node in the core
-    c_bottom: float     # F, C1 bottom plate
-    c1:       float     # F
+    """The follower and C1, from the top code's runs."""
+    g9:       Sweep     # S, M9's drain current per volt of IN
+    y_follow: Sweep     # S, FOLLOW into the core with IN held
+    y_c1:     Sweep     # S, through C1
+    y_bottom: Sweep     # S, C1's bottom plate
 
 
 @dataclass(frozen=True)
@@ -80,7 +117,7 @@ def tail_current(code, unit0, unit1, unit2, unit4):
 
 
 # ------------------------------------------------------------------------------
-# Blocks
+# Pair and tail
 # ------------------------------------------------------------------------------
 
 def output_impedance(code, s):
@@ -100,59 +137,67 @@ def pair_gain(code, s):
     return output_impedance(code, s) @ np.array([-current, current])
 
 
-def common_leak(code, s):
+def common_leak(code, frequency):
     """(vN, vP) per volt of input common mode.
 
     The tail node sees 2 gms through the pair and Y_T of the core and the DAC
     to ground, so each drain passes gm Y_T/(2 gms + Y_T) of the common mode.
     """
-    tail = code.g_tail + s * code.c_tail + dac_admittance(code, s / (2j * math.pi))
+    s = 2j * math.pi * frequency
+    tail = code.g_tail + s * code.c_tail + code.y_dac.at(frequency)
     leak = (code.gm1 + code.gm2) / 2 * tail / (2 * code.gms + tail)
     return output_impedance(code, s) @ np.array([-leak, -leak])
 
 
-def dac_admittance(code, frequency):
-    """The DAC's output admittance, interpolated in log frequency from its run."""
-    frequency = abs(frequency)
-    grid = np.array([point[0] for point in code.y_dac])
-    if not grid[0] <= frequency <= grid[-1]:
-        raise ValueError(f"{frequency:g} Hz lies outside the DAC run's sweep")
-    values = np.array([point[1] for point in code.y_dac], dtype=complex)
-    where = math.log(frequency)
-    return complex(np.interp(where, np.log(grid), values.real),
-                   np.interp(where, np.log(grid), values.imag))
-
+# ------------------------------------------------------------------------------
+# Follower, IDLE and the bias loop
+# ------------------------------------------------------------------------------
 
 def series(first, second):
     return first * second / (first + second)
 
 
-def follower_load(follower, c_idle):
-    """CF: the FOLLOW node's own capacitance, C1's bottom plate, and C1 in series with IDLE."""
-    return follower.cf_own + follower.c_bottom + series(follower.c1, c_idle)
+def idle_admittance(code, frequency):
+    """Y_IDLE: IDLE to ground with FOLLOW and IN held, C1 excluded."""
+    return code.y_gate.at(frequency) + code.y_ota.at(frequency)
 
 
-def follower_gain(follower, c_idle, s):
-    """k = gm9/gm10 * s/(s + wc) / (1 + s/wF), wc = 2 pi fc, wF = gm10/CF."""
-    corner = 2 * math.pi * follower.fc
-    return (follower.gm9 / follower.gm10 * s / (s + corner)
-            / (1 + s * follower_load(follower, c_idle) / follower.gm10))
+def follow_admittance(follower, frequency):
+    """FOLLOW to ground with IDLE held, C1 excluded: the core's node and C1's bottom plate."""
+    return follower.y_follow.at(frequency) + follower.y_bottom.at(frequency)
 
 
-def follower_share(follower, c_idle):
-    """d = C1/(C1 + C_IDLE), the part of FOLLOW that reaches M2's gate."""
-    return follower.c1 / (follower.c1 + c_idle)
+def follower_load(follower, code, frequency):
+    """Y_F: FOLLOW's own admittance and C1 in series with IDLE."""
+    return (follow_admittance(follower, frequency)
+            + series(follower.y_c1.at(frequency), idle_admittance(code, frequency)))
 
 
-def idle_impedance(follower, c_idle, s):
-    """IDLE to ground: C_IDLE beside C1 in series with FOLLOW (1/gm10 + 1/(s C1) when C_IDLE is small)."""
-    follow = follower.gm10 + s * (follower.cf_own + follower.c_bottom)
-    return 1 / (s * c_idle + 1 / (1 / (s * follower.c1) + 1 / follow))
+def follower_gain(follower, code, frequency):
+    """k = G9/Y_F, which rises as gm9/gm10 s/(s + wc) and falls at wF = gm10/CF."""
+    return follower.g9.at(frequency) / follower_load(follower, code, frequency)
 
 
-def ota_gain(code, s):
-    """Gm of the OTA, half of it through the mirror pole."""
-    return code.gm_ota * (1 + 1 / (1 + s / (2 * math.pi * code.f_ota))) / 2
+def follower_share(follower, code, frequency):
+    """d = Y_C1/(Y_C1 + Y_IDLE), the part of FOLLOW that reaches M2's gate."""
+    through = follower.y_c1.at(frequency)
+    return through / (through + idle_admittance(code, frequency))
+
+
+def idle_impedance(follower, code, frequency):
+    """Z_IDLE: Y_IDLE beside C1 in series with FOLLOW (1/gm10 + 1/(s C1) when Y_IDLE is small)."""
+    return 1 / (idle_admittance(code, frequency)
+                + series(follower.y_c1.at(frequency), follow_admittance(follower, frequency)))
+
+
+def gate_feed(follower, code, frequency):
+    """e = Z_IDLE Y_FEED, the part of IN that M2's own gate carries onto IDLE."""
+    return idle_impedance(follower, code, frequency) * code.y_feed.at(frequency)
+
+
+def ota_gain(code, frequency):
+    """Gm of the OTA into IDLE."""
+    return code.gm_ota.at(frequency)
 
 
 # ------------------------------------------------------------------------------
@@ -167,26 +212,28 @@ class Response:
     outp:      complex
     loop_gain: complex      # T_IF
     k:         complex
-    share:     float
+    share:     complex      # d
+    feed:      complex      # e
 
 
 def response(model, code_number, frequency):
-    """A = (1 + k d) A1 / (1 + T_IF), T_IF = A1 Gm Z_IDLE, with the common-mode leak per side."""
+    """A = (1 + k d - e) A1 / (1 + T_IF), T_IF = A1 Gm Z_IDLE, with the common-mode leak per side."""
     code = model.codes[code_number]
     follower = model.follower
     s = 2j * math.pi * frequency
 
     sides = pair_gain(code, s)
     a1 = sides[1] - sides[0]
-    k = follower_gain(follower, code.c_idle, s)
-    share = follower_share(follower, code.c_idle)
-    loop_gain = a1 * ota_gain(code, s) * idle_impedance(follower, code.c_idle, s)
+    k = follower_gain(follower, code, frequency)
+    share = follower_share(follower, code, frequency)
+    feed = gate_feed(follower, code, frequency)
+    loop_gain = a1 * ota_gain(code, frequency) * idle_impedance(follower, code, frequency)
 
-    differential = (1 + k * share) / (1 + loop_gain)
+    differential = (1 + k * share - feed) / (1 + loop_gain)
     common = (1 + 1 - differential) / 2
-    outn, outp = sides * differential + common_leak(code, s) * common
+    outn, outp = sides * differential + common_leak(code, frequency) * common
     return Response(gain=outp - outn, a1=a1, outn=outn, outp=outp, loop_gain=loop_gain,
-                    k=k, share=share)
+                    k=k, share=share, feed=feed)
 
 
 def gain_db(model, code_number, frequency):
@@ -245,7 +292,7 @@ def noise_terms(model, code_number, frequency):
     impedance = output_impedance(code, s)
     differential = (impedance[0, 0] - impedance[0, 1] + impedance[1, 1] - impedance[1, 0]) / 2
     a1 = result.a1
-    follow = (follower.gm10 + s * follower_load(follower, code.c_idle))
+    follow = follower_load(follower, code, frequency)
     common = impedance @ np.array([0.5, 0.5])
 
     thermal = 4 * BOLTZMANN * (model.temperature + 273.15) * model.source
@@ -253,7 +300,7 @@ def noise_terms(model, code_number, frequency):
         "outputs": abs(differential) ** 2 * model.noise.at("outputs", frequency) / feedback,
         "follower": abs(a1 * result.share / follow) ** 2
                     * model.noise.at("follow", frequency) / feedback,
-        "loop": abs(a1 * idle_impedance(follower, code.c_idle, s)) ** 2
+        "loop": abs(a1 * idle_impedance(follower, code, frequency)) ** 2
                 * model.noise.at("ota", frequency) / feedback,
         "tail": abs(common[1] - common[0]) ** 2 * model.noise.at("tail", frequency),
         "source": abs(result.gain) ** 2 * thermal,
@@ -275,6 +322,18 @@ def gain_error(model_gains, circuit_gains):
     if len(model_gains) != len(circuit_gains) or not model_gains:
         raise ValueError("the gain laws do not cover the same codes")
     return max(abs(a - b) for a, b in zip(model_gains, circuit_gains))
+
+
+def band_error(model_gains, circuit_gains):
+    """Largest difference of model and circuit gain, either sign, and where it lies.
+
+    Both take {(code, frequency): dB} over the same points. Returns the
+    difference in dB with its code and frequency.
+    """
+    if set(model_gains) != set(circuit_gains) or not model_gains:
+        raise ValueError("the model and the circuit do not cover the same points")
+    worst = max(model_gains, key=lambda point: abs(model_gains[point] - circuit_gains[point]))
+    return abs(model_gains[worst] - circuit_gains[worst]), *worst
 
 
 def monotonic_steps(gains):

@@ -9,7 +9,7 @@ from pathlib import Path
 from model import fit, ifvga
 from model.bench import fit_corner
 from model.blocks import ROOT, Setup
-from scripts.spicerun import RunError, header, limits_corners
+from model.spice import RunError, header, limits_corners
 
 LIMITS = ROOT / "signoff" / "ifvga.limits.toml"
 LEAVES = ("ifvga_core", "ifvga_loop", "ifvga_dac", "ifvga_bias")
@@ -21,7 +21,7 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "build" / "model-law"))
     args = parser.parse_args()
 
-    folder = Path(args.out)
+    folder = Path(args.out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
         corners = {corner.name: corner for corner in limits_corners(LIMITS)}

@@ -13,8 +13,9 @@ from dataclasses import replace
 import numpy as np
 
 from model import fit, ifvga
+from model.bench import BAND, circuit_band, model_band
 from model.blocks import ROOT
-from scripts.runlog import read_values
+from model.spice import RunError, read_values
 
 CONFIG  = "signoff/ifvga.toml"
 OUT     = ROOT / "build" / "model-records"
@@ -44,11 +45,10 @@ def corner_model(folder):
         raise RecordError(f"{folder}: no .temp or vcm in the header")
     units = [f"unit{unit}_code{code}" for code in ifvga.CODES for unit in (0, 1, 2, 4)]
     gains = [f"gain_code{code}" for code in ifvga.CODES]
-    currents = fit.tail_law(read_values(folder / "dac" / "run.log", units, error=RecordError))
+    currents = fit.tail_law(read_values(folder / "dac" / "run.log", units))
     model = fit.model(folder, currents, float(temperature.group(1)))
-    circuit = read_values(folder / "circuit" / "run.log", gains, error=RecordError)
-    printed = read_values(folder / "command.log", [f"term_{key}" for key in TERMS],
-                          error=RecordError)
+    circuit = read_values(folder / "circuit" / "run.log", gains)
+    printed = read_values(folder / "command.log", [f"term_{key}" for key in TERMS])
     return model, circuit, printed, float(vcm.group(1))
 
 
@@ -136,6 +136,20 @@ def write(corners, seconds):
     lines += table("Gain error at 50 MHz, model less transistors (dB); the limit is 0.5 dB",
                    header, rows)
 
+    header = ["corner"] + [f"{f / 1e6:g}MHz" for f in BAND] + ["worst", "code", "at MHz"]
+    rows = []
+    for name, (model, _, _, _) in corners.items():
+        modelled = model_band(model)
+        measured = circuit_band(OUT / "spec" / "model" / name / "circuit")
+        errors = {point: modelled[point] - measured[point] for point in modelled}
+        row = [name]
+        for frequency in BAND:
+            row.append(f"{max((errors[(code, frequency)] for code in ifvga.CODES), key=abs):+.3f}")
+        worst, code, frequency = ifvga.band_error(modelled, measured)
+        rows.append(row + [f"{worst:.3f}", str(code), f"{frequency / 1e6:g}"])
+    lines += table("Gain error over the band, model less transistors, the largest of the codes "
+                   "at each frequency (dB)", header, rows)
+
     rows = []
     for name, (model, circuit, _, _) in corners.items():
         for source in ("model", "transistors"):
@@ -207,7 +221,7 @@ def write(corners, seconds):
 
 
 TERMS = ("itail_ua", "gm1_ms", "gm3_ms", "a1", "fo_mhz", "k", "fc_mhz", "c2_pf", "ff_mhz",
-         "share", "c1_pf", "cidle_ff", "gm_ota_us", "fu_khz", "tif_db")
+         "share", "c1_pf", "cidle_ff", "gm_ota_us", "fu_khz", "tif_db", "feed")
 
 
 def main():
@@ -233,7 +247,7 @@ def main():
                 raise RecordError(f"{folder}: no run of the model bench")
             corners[name] = corner_model(folder)
         write(corners, time.monotonic() - start)
-    except (RecordError, fit.FitError, ValueError, KeyError, IndexError) as error:
+    except (RecordError, RunError, fit.FitError, ValueError, KeyError, IndexError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
     print(f"records: wrote {RECORD.relative_to(ROOT)}")

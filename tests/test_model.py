@@ -19,17 +19,31 @@ BOLTZMANN = 1.380649e-23
 # ------------------------------------------------------------------------------
 # A model of known values
 # ------------------------------------------------------------------------------
+# The block runs are given on a grid of 2000 points a decade, so the log
+# interpolation between points adds under 1e-6 to any value.
 
-def code(gm1=2e-3, gm3=0.5e-3, gm4=None, co=0.0, g_tail=0.0, gm_ota=0.0, c_idle=0.0):
+GRID = np.geomspace(1e3, 1e10, 14001)
+
+
+def swept(function):
+    """A Sweep of function(s) on the fine grid."""
+    s = 2j * np.pi * GRID
+    return ifvga.Sweep(GRID, np.asarray(function(s), dtype=complex) * np.ones(len(GRID)))
+
+
+def code(gm1=2e-3, gm3=0.5e-3, gm4=None, co=0.0, g_tail=0.0, gm_ota=0.0, c_idle=0.0, c_feed=0.0):
     gm4 = gm3 if gm4 is None else gm4
     return ifvga.Code(itail=190e-6, gm1=gm1, gm2=gm1, cgd=0.0, gms=2.4e-3, g_tail=g_tail,
-                      c_tail=0.0, y_dac=((1.0, 0j), (1e12, 0j)),
+                      c_tail=0.0, y_dac=swept(lambda s: 0 * s),
                       g_out=((gm3, 0.0), (0.0, gm4)), c_out=((co, 0.0), (0.0, co)),
-                      c_idle=c_idle, gm_ota=gm_ota, f_ota=1e15)
+                      y_gate=swept(lambda s: s * c_idle), y_feed=swept(lambda s: s * c_feed),
+                      gm_ota=swept(lambda s: gm_ota + 0 * s), y_ota=swept(lambda s: 0 * s))
 
 
 def follower(gm9=0.0, gm10=0.3e-3, fc=1e-3, cf=0.0, c1=1.5e-12):
-    return ifvga.Follower(gm9=gm9, fc=fc, gm10=gm10, cf_own=cf, c_bottom=0.0, c1=c1)
+    return ifvga.Follower(g9=swept(lambda s: gm9 * s / (s + 2 * np.pi * fc)),
+                          y_follow=swept(lambda s: gm10 + s * cf),
+                          y_c1=swept(lambda s: s * c1), y_bottom=swept(lambda s: 0 * s))
 
 
 def noise(outputs=0.0, follow=0.0, ota=0.0, tail=0.0):
@@ -96,6 +110,14 @@ def test_residual_loop_gain_divides_the_gain():
     assert abs(result.gain) < 8.0
 
 
+def test_feed_through_the_gate_takes_its_share_of_idle():
+    # FOLLOW is held by a large gm10, so IDLE sees C1 and C_IDLE to ground
+    the_follower = follower(gm10=1e3, c1=1.2e-12)
+    result = ifvga.response(model(code(c_idle=0.3e-12, c_feed=0.3e-12), the_follower), 7, 50e6)
+    assert result.feed == pytest.approx(0.2, rel=1e-6)
+    assert result.gain == pytest.approx(4.0 * 0.8, rel=1e-6)
+
+
 def test_output_pole_is_gm3_over_co():
     co = 300e-15
     pole = 0.5e-3 / (2 * math.pi * co)
@@ -105,7 +127,7 @@ def test_output_pole_is_gm3_over_co():
 
 def test_follower_corner_halves_the_power_of_k():
     the_follower = follower(gm9=0.3e-3, gm10=0.3e-3, fc=2e6)
-    k = ifvga.follower_gain(the_follower, 0.0, 2j * math.pi * 2e6)
+    k = ifvga.follower_gain(the_follower, code(), 2e6)
     assert abs(k) == pytest.approx(1 / math.sqrt(2), rel=1e-6)
 
 
@@ -118,12 +140,44 @@ def test_band_edges_are_fu_and_fo():
     assert high == pytest.approx(0.5e-3 / (2 * math.pi * co), rel=0.01)
 
 
-def test_dac_admittance_is_interpolated_in_log_frequency():
-    one = replace(code(), y_dac=((1e6, 1e-6 + 0j), (100e6, 3e-6 + 2e-6j)))
-    assert ifvga.dac_admittance(one, 10e6) == pytest.approx(2e-6 + 1e-6j)
-    assert ifvga.dac_admittance(one, 1e6) == pytest.approx(1e-6)
+# ------------------------------------------------------------------------------
+# Sweeps
+# ------------------------------------------------------------------------------
+
+def test_a_sweep_gives_back_its_points_and_interpolates_in_log_frequency():
+    table = fit.read_table(CASES / "model_admittance.txt")
+    admittance = fit.sweep(table, "ytail", "model_admittance.txt")
+    assert admittance.at(1e6) == pytest.approx(1e-6)
+    assert admittance.at(1e7) == pytest.approx(2e-6 + 1e-6j)
+    assert admittance.at(1e8) == pytest.approx(3e-6 + 3e-6j)
+    assert admittance.at(math.sqrt(10) * 1e6) == pytest.approx(1.5e-6 + 0.5e-6j)
+    assert admittance.at(math.sqrt(10) * 1e7) == pytest.approx(2.5e-6 + 2e-6j)
+
+
+@pytest.mark.parametrize("frequency", [0.5e6, 2e8])
+def test_a_sweep_refuses_a_frequency_outside_its_run(frequency):
+    admittance = fit.sweep(fit.read_table(CASES / "model_admittance.txt"), "ytail")
     with pytest.raises(ValueError):
-        ifvga.dac_admittance(one, 0.5e6)
+        admittance.at(frequency)
+
+
+@pytest.mark.parametrize("case", ["model_admittance_missing.txt", "model_admittance_nonnumeric.txt",
+                                  "model_admittance_not_increasing.txt",
+                                  "model_admittance_repeated.txt", "model_no_frequency.txt"])
+def test_a_table_with_a_bad_frequency_column_fails(case):
+    with pytest.raises(fit.FitError):
+        fit.sweep(fit.read_table(CASES / case), "ytail", case)
+
+
+@pytest.mark.parametrize("frequency, values", [
+    ([1e6], [1.0]),
+    ([0.0, 1e6], [1.0, 2.0]),
+    ([1e6, 1e7], [1.0, np.nan]),
+    ([1e6, 1e7], [1.0]),
+])
+def test_a_sweep_needs_rising_finite_points(frequency, values):
+    with pytest.raises(ValueError):
+        ifvga.Sweep(frequency, values)
 
 
 # ------------------------------------------------------------------------------
@@ -197,6 +251,32 @@ def test_gain_error_needs_every_code():
         ifvga.gain_error([1.0, 2.0], [1.0])
 
 
+BAND_MODEL   = {(0, 2e6): -8.0, (0, 50e6): -3.0, (7, 5e6): 17.3, (7, 200e6): 15.0}
+BAND_CIRCUIT = {(0, 2e6): -8.1, (0, 50e6): -3.0, (7, 5e6): 17.0, (7, 200e6): 15.05}
+
+
+def reversed_points(gains):
+    return dict(reversed(list(gains.items())))
+
+
+@pytest.mark.parametrize("model_gains, circuit_gains", [
+    (BAND_MODEL, BAND_CIRCUIT),
+    (BAND_CIRCUIT, BAND_MODEL),
+    (reversed_points(BAND_MODEL), reversed_points(BAND_CIRCUIT)),
+])
+def test_band_error_is_the_largest_difference_in_either_order(model_gains, circuit_gains):
+    error, worst_code, worst_frequency = ifvga.band_error(model_gains, circuit_gains)
+    assert error == pytest.approx(0.3)
+    assert (worst_code, worst_frequency) == (7, 5e6)
+
+
+def test_band_error_needs_the_same_points():
+    circuit_gains = dict(BAND_CIRCUIT)
+    del circuit_gains[(7, 200e6)]
+    with pytest.raises(ValueError):
+        ifvga.band_error(BAND_MODEL, circuit_gains)
+
+
 @pytest.mark.parametrize("gains", [[0, 2, 1, 3], [0, 1, 3, 2]])
 def test_smallest_step_is_found_in_either_place(gains):
     assert ifvga.monotonic_steps(gains) == -1
@@ -206,16 +286,17 @@ def test_smallest_step_is_found_in_either_place(gains):
 # Fit from block results
 # ------------------------------------------------------------------------------
 
-FREQUENCIES = (1e6, 25.5e6, 50e6)
+# The block runs' sweeps, with 1 and 50 MHz among their points
+FREQUENCIES = (1e4, 1e5, 1e6, 5e6, 2e7, 5e7, 2e8, 1e9, 2e9)
 
 
-def write_table(path, columns):
+def write_table(path, columns, frequencies=FREQUENCIES):
     """A wrdata table: frequency, then each vector, complex ones as two columns."""
     names = ["frequency"]
     for name, values in columns.items():
         names += [name, name] if np.iscomplexobj(values) else [name]
     rows = []
-    for index, frequency in enumerate(FREQUENCIES):
+    for index, frequency in enumerate(frequencies):
         row = [frequency]
         for values in columns.values():
             value = values[index]
@@ -224,10 +305,13 @@ def write_table(path, columns):
     path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
 
 
+def ota_form(s, gm_ota=3.7e-6, f_ota=30e6):
+    return gm_ota * (1 + 1 / (1 + s / (2 * math.pi * f_ota))) / 2
+
+
 def block_runs(folder, gm1=1.8e-3, gm3=0.45e-3, co=260e-15, gms=2.2e-3, g_tail=1e-6,
-               c_tail=20e-15, g_dac=2e-6, c_dac=30e-15, c_idle=125e-15,
-               gm9=0.33e-3, fc=2.5e6, gm10=0.31e-3, cf=37e-15, gm_ota=3.7e-6, f_ota=30e6,
-               c1=1.5e-12):
+               c_tail=20e-15, g_dac=2e-6, c_dac=30e-15, c_gate=80e-15, c_feed=45e-15,
+               gm9=0.33e-3, fc=2.5e6, gm10=0.31e-3, cf=37e-15, c1=1.5e-12, c_bottom=0.2e-12):
     """Core and loop results as the block decks write them, from known values."""
     core, loop, dac = folder / "core", folder / "loop", folder / "dac"
     for made in (core, loop, dac):
@@ -247,14 +331,15 @@ def block_runs(folder, gm1=1.8e-3, gm3=0.45e-3, co=260e-15, gms=2.2e-3, g_tail=1
         write_table(core / f"injectf_code{number}", {"follow": 1 / y_follow})
         write_table(core / f"injectt_code{number}", {"tail": 1 / (2 * gms + y_tail)})
         write_table(dac / f"admittance_code{number}", {"ytail": g_dac + s * c_dac})
+        # The differential drive moves IDLE against IN, so it reads the feed too
         write_table(core / f"differential_code{number}",
-                    {"outn": pair[0], "outp": pair[1], "yidle": s * c_idle})
+                    {"outn": pair[0], "outp": pair[1], "yidle": s * (c_gate + c_feed)})
         write_table(core / f"single_code{number}",
-                    {"outn": single[0], "outp": single[1], "follow": -gm9_s / y_follow})
-        write_table(loop / f"differential_code{number}",
-                    {"ota": gm_ota * (1 + 1 / (1 + s / (2 * math.pi * f_ota))) / 2})
-        write_table(loop / f"follow_code{number}", {"through": s * c1, "follow": s * c1})
-        write_table(loop / f"idle_code{number}", {"idle": s * (c1 + 10e-15)})
+                    {"outn": single[0], "outp": single[1], "follow": -gm9_s / y_follow,
+                     "feed": s * c_feed})
+        write_table(loop / f"differential_code{number}", {"ota": ota_form(s)})
+        write_table(loop / f"follow_code{number}", {"through": s * c1, "follow": s * (c1 + c_bottom)})
+        write_table(loop / f"idle_code{number}", {"idle": 1e-9 + s * (c1 + 10e-15)})
     return core, loop, dac
 
 
@@ -267,19 +352,51 @@ def test_fit_recovers_the_values_it_was_given(tmp_path):
     assert fitted.gms == pytest.approx(2.2e-3, rel=1e-6)
     assert fitted.g_tail == pytest.approx(1e-6, rel=1e-6)
     assert fitted.c_tail == pytest.approx(20e-15, rel=1e-6)
-    s = 2j * math.pi * 50e6
-    assert ifvga.dac_admittance(fitted, 50e6) == pytest.approx(2e-6 + s * 30e-15, rel=1e-6)
+
+    for frequency in (1e6, 50e6, 2e9):
+        s = 2j * math.pi * frequency
+        assert fitted.y_dac.at(frequency) == pytest.approx(2e-6 + s * 30e-15, rel=1e-6)
+        assert fitted.y_gate.at(frequency) == pytest.approx(s * 80e-15, rel=1e-6)
+        assert fitted.y_feed.at(frequency) == pytest.approx(s * 45e-15, rel=1e-6)
+        assert ifvga.ota_gain(fitted, frequency) == pytest.approx(ota_form(s), rel=1e-9)
+        assert fitted.y_ota.at(frequency) == pytest.approx(1e-9 + s * 10e-15, rel=1e-6)
     with pytest.raises(ValueError):
-        ifvga.dac_admittance(fitted, 1e9)
-    assert fitted.c_idle == pytest.approx(135e-15, rel=1e-6)
-    assert fitted.gm_ota == pytest.approx(3.7e-6, rel=1e-3)
-    assert fitted.f_ota == pytest.approx(30e6, rel=1e-2)
+        fitted.y_dac.at(3e9)
 
     the_follower = fit.follower(core, loop)
-    assert the_follower.gm9 == pytest.approx(0.33e-3, rel=1e-6)
-    assert the_follower.fc == pytest.approx(2.5e6, rel=1e-6)
-    assert the_follower.gm10 == pytest.approx(0.31e-3, rel=1e-6)
-    assert the_follower.c1 == pytest.approx(1.5e-12, rel=1e-6)
+    gm9, fc, gm10 = fit.follower_terms(the_follower)
+    assert gm9 == pytest.approx(0.33e-3, rel=1e-6)
+    assert fc == pytest.approx(2.5e6, rel=1e-6)
+    assert gm10 == pytest.approx(0.31e-3, rel=1e-6)
+    s = 2j * math.pi * 50e6
+    assert the_follower.y_c1.at(50e6) == pytest.approx(s * 1.5e-12, rel=1e-6)
+    assert the_follower.y_bottom.at(50e6) == pytest.approx(s * 0.2e-12, rel=1e-6)
+
+
+def test_the_decks_grid_follows_a_mirror_pole_within_a_percent():
+    # The loop deck sweeps 10 kHz to 2 GHz at 20 points a decade
+    grid = np.geomspace(1e4, 2e9, 107)
+    gm_ota = ifvga.Sweep(grid, ota_form(2j * math.pi * grid, f_ota=5e6))
+    for frequency in np.geomspace(1e6, 300e6, 400):
+        expected = ota_form(2j * math.pi * frequency, f_ota=5e6)
+        assert abs(gm_ota.at(frequency) / expected - 1) < 0.01
+
+
+def test_runs_on_different_grids_fail(tmp_path):
+    core, loop, dac = block_runs(tmp_path)
+    grid = (1e4, 1e5, 1e6, 5e6, 2e7, 5e7, 2e8, 1e9, 2.5e9)
+    s = np.array([2j * math.pi * f for f in grid])
+    write_table(core / "injectf_code7", {"follow": 1 / (0.31e-3 + s * 37e-15)}, grid)
+    with pytest.raises(fit.FitError, match="grid"):
+        fit.follower(core, loop)
+
+
+def test_a_core_run_without_the_feed_fails(tmp_path):
+    core, loop, dac = block_runs(tmp_path)
+    s = np.array([2j * math.pi * f for f in FREQUENCIES])
+    write_table(core / "single_code5", {"outn": 0 * s + 1, "outp": 0 * s - 1, "follow": 0 * s})
+    with pytest.raises(fit.FitError, match="feed"):
+        fit.core_code(core, 5, 140e-6, loop, dac)
 
 
 def test_fit_fails_on_a_missing_block_result(tmp_path):

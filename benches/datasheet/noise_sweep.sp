@@ -17,6 +17,8 @@ vcode0  drive0 0     {vdd}
 rcode2  drive2 code2 1k
 rcode1  drive1 code1 1k
 rcode0  drive0 code0 1k
+venable drive_en 0   {vdd}
+renable drive_en en  1k
 
 * ------------------------------------------------------------------------------
 * Input from 50 ohm, loads
@@ -27,7 +29,7 @@ rsource source in    50
 cloadp  outp   0     150f
 cloadn  outn   0     150f
 
-xdut vdd 0 in outp outn code2 code1 code0 iref ifvga
+xdut vdd 0 in outp outn code2 code1 code0 en iref ifvga
 
 .control
 set noaskquit

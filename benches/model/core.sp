@@ -19,8 +19,9 @@ vsupply vdd    0      {vdd}
 iref    vdd    iref   {iref}
 itail   tail   0      {itail7}
 vdactail dactail 0    0.4
-xbias   vdd 0 iref nb pb ibd                            ifvga_bias
-xdac    vdd 0 0 0 0 dactail ibd                         ifvga_dac
+venable en     0      {vdd}
+xbias   vdd 0 iref en nb pb ibd preset                ifvga_bias
+xdac    vdd 0 0 0 0 dactail ibd otab                    ifvga_dac
 
 * ------------------------------------------------------------------------------
 * Gates
@@ -39,7 +40,7 @@ cloadp  outp   0      150f
 cloadn  outn   0      150f
 xwiring 0 in idle tail outp outn follow                 ifvga_wiring
 vota    otaout 0      {vcm}
-xota    vdd 0 outp outn otaout otaout nb                ifvga_loop
+xota    vdd 0 outp outn otaout otaout otab in preset  ifvga_loop
 xcore   vdd 0 in idle tail outp outn follow pb nb       ifvga_core
 
 * ------------------------------------------------------------------------------
@@ -90,47 +91,48 @@ foreach code 0 1 2 3 4 5 6 7
   alter vin acmag = 0.5
   alter vidle acmag = 0.5
   alter vidle acphase = 180
-  ac lin 3 1e6 50e6
+  ac dec 20 10k 2G
   let outn = v(outn)
   let outp = v(outp)
   let yidle = -i(vidle) / v(idle)
   wrdata differential_code$code outn outp yidle
   destroy
 
-  * IN alone: common-mode leak and follower
+  * IN alone: common-mode leak, follower and the feed into a held IDLE
   alter vidle acmag = 0
   alter vin acmag = 1
-  ac lin 3 1e6 50e6
+  ac dec 20 10k 2G
   let outn = v(outn)
   let outp = v(outp)
   let follow = v(follow)
-  wrdata single_code$code outn outp follow
+  let feed = i(vidle)
+  wrdata single_code$code outn outp follow feed
   destroy
 
   * node admittances
   alter vin acmag = 0
   alter iinjn acmag = 1
-  ac lin 3 1e6 50e6
+  ac dec 20 10k 2G
   let outn = v(outn)
   let outp = v(outp)
   wrdata injectn_code$code outn outp
   destroy
   alter iinjn acmag = 0
   alter iinjp acmag = 1
-  ac lin 3 1e6 50e6
+  ac dec 20 10k 2G
   let outn = v(outn)
   let outp = v(outp)
   wrdata injectp_code$code outn outp
   destroy
   alter iinjp acmag = 0
   alter iinjf acmag = 1
-  ac lin 3 1e6 50e6
+  ac dec 20 10k 2G
   let follow = v(follow)
   wrdata injectf_code$code follow
   destroy
   alter iinjf acmag = 0
   alter iinjt acmag = 1
-  ac lin 3 1e6 50e6
+  ac dec 20 10k 2G
   let tail = v(tail)
   wrdata injectt_code$code tail
   destroy

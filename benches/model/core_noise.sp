@@ -15,8 +15,9 @@ vsupply vdd    0      {vdd}
 iref    vdd    iref   {iref}
 itail   tail   0      {itail7}
 vdactail dactail 0    0.4
-xbias   vdd 0 iref nb pb ibd                            ifvga_bias
-xdac    vdd 0 0 0 0 dactail ibd                         ifvga_dac
+venable en     0      {vdd}
+xbias   vdd 0 iref en nb pb ibd preset                ifvga_bias
+xdac    vdd 0 0 0 0 dactail ibd otab                    ifvga_dac
 
 * ------------------------------------------------------------------------------
 * Gates and loads, as in the core run
@@ -27,7 +28,7 @@ cloadp  outp   0      150f
 cloadn  outn   0      150f
 xwiring 0 in idle tail outp outn follow                 ifvga_wiring
 vota    otaout 0      {vcm}
-xota    vdd 0 outp outn otaout otaout nb                ifvga_loop
+xota    vdd 0 outp outn otaout otaout otab in preset  ifvga_loop
 xcore   vdd 0 in idle tail outp outn follow pb nb       ifvga_core
 
 * ------------------------------------------------------------------------------

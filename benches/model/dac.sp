@@ -8,6 +8,7 @@ IF VGA model block run, tail DAC
 .param vtail4=0.4 vtail5=0.4 vtail6=0.4 vtail7=0.4
 .csparam vtail0={vtail0} vtail1={vtail1} vtail2={vtail2} vtail3={vtail3}
 .csparam vtail4={vtail4} vtail5={vtail5} vtail6={vtail6} vtail7={vtail7}
+.csparam vdd={vdd}
 .include ../../cells/ifvga_bias.spice
 .include ../../cells/ifvga_dac.spice
 
@@ -32,8 +33,9 @@ rcode0  drive0 code0 1k
 vtail   hold   0     dc {vtail7} ac 0
 rsense  hold   tail  1
 
-xbias vdd 0 iref nb pb ibd                              ifvga_bias
-xdac  vdd 0 code2 code1 code0 tail ibd                  ifvga_dac
+venable en 0 {vdd}
+xbias vdd 0 iref en nb pb ibd preset                  ifvga_bias
+xdac  vdd 0 code2 code1 code0 tail ibd otab             ifvga_dac
 
 .control
 set noaskquit
@@ -48,63 +50,42 @@ let vtails[4] = vtail4
 let vtails[5] = vtail5
 let vtails[6] = vtail6
 let vtails[7] = vtail7
+let high = vdd
 
 * Each unit alone at each code's tail voltage. The units share only the
-* gate line, so their sum is the tail current of any code.
+* gate line, so their sum is the tail current of any code. The code is set
+* on the pin sources, which needs no reload of the circuit.
 foreach code 0 1 2 3 4 5 6 7
   let level = vtails[$code]
-
-  alterparam code = 0
-  reset
   alter vtail dc = $&level
-  op
-  let current = -i(vtail)
-  echo "unit0_code$code = $&current"
-  set base = "$&current"
-  destroy
 
-  alterparam code = 1
-  reset
-  alter vtail dc = $&level
-  op
-  let current = -i(vtail) - $base
-  echo "unit1_code$code = $&current"
-  destroy
-
-  alterparam code = 2
-  reset
-  alter vtail dc = $&level
-  op
-  let current = -i(vtail) - $base
-  echo "unit2_code$code = $&current"
-  destroy
-
-  alterparam code = 4
-  reset
-  alter vtail dc = $&level
-  op
-  let current = -i(vtail) - $base
-  echo "unit4_code$code = $&current"
-  destroy
+  set base = 0
+  foreach unit 0 1 2 4
+    alter vcode2 dc = $&high * floor($unit / 4)
+    alter vcode1 dc = $&high * (floor($unit / 2) - 2 * floor($unit / 4))
+    alter vcode0 dc = $&high * ($unit - 2 * floor($unit / 2))
+    op
+    let current = -i(vtail) - $base
+    echo "unit{$unit}_code$code = $&current"
+    if $unit = 0
+      set base = "$&current"
+    end
+    destroy
+  end
 
   * output admittance of the whole code, over frequency
   * The units' gate capacitance couples the tail into the gate lines, so the
   * admittance is no plain conductance and capacitance.
-  alterparam code = $code
-  reset
-  alter vtail dc = $&level
+  alter vcode2 dc = $&high * floor($code / 4)
+  alter vcode1 dc = $&high * (floor($code / 2) - 2 * floor($code / 4))
+  alter vcode0 dc = $&high * ($code - 2 * floor($code / 2))
   alter vtail acmag = 1
   ac dec 10 10k 2G
   let ytail = -i(vtail) / v(tail)
   wrdata admittance_code$code ytail
   destroy
+  alter vtail acmag = 0
 end
-
-* top code, for the noise run
-alterparam code = 7
-reset
-let level = vtails[7]
-alter vtail dc = $&level
 
 * tail noise current, top code
 * Each device's contribution across the 1 ohm is its current into the tail.

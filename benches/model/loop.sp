@@ -3,21 +3,37 @@ IF VGA model block run, bias loop
 * loop.sp : OTA transconductance, C1 and IDLE loading per code
 * ==============================================================================
 
-.param vdd=1.8 vcm=0.9 iref=10u
+.param vdd=1.8 vcm=0.9 iref=10u code=7
 .param vout0=1.2 vout1=1.2 vout2=1.2 vout3=1.1
 .param vout4=1.1 vout5=1.1 vout6=1.1 vout7=1.0 vfollow=0.9
 .csparam vout0={vout0} vout1={vout1} vout2={vout2} vout3={vout3}
 .csparam vout4={vout4} vout5={vout5} vout6={vout6} vout7={vout7}
+.csparam vdd={vdd}
 .include ../../cells/ifvga_bias.spice
+.include ../../cells/ifvga_dac.spice
 .include ../../cells/ifvga_loop.spice
 
 * ------------------------------------------------------------------------------
-* Supply and reference
+* Supply, reference and code pins
 * ------------------------------------------------------------------------------
 vsupply vdd    0      {vdd}
 iref    vdd    iref   {iref}
-xbias   vdd 0 iref nb pb ibd                            ifvga_bias
-vibd    ibd    0      0.4
+vcode2  drive2 0      {vdd * floor(code / 4)}
+vcode1  drive1 0      {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vcode0  drive0 0      {vdd * (code - 2 * floor(code / 2))}
+rcode2  drive2 code2  1k
+rcode1  drive1 code1  1k
+rcode0  drive0 code0  1k
+
+* ------------------------------------------------------------------------------
+* Bias and DAC
+* ------------------------------------------------------------------------------
+* The DAC loads the bias block's IBD line as in the circuit, at each code,
+* with its tail on a held node.
+vdactail dactail 0    0.4
+venable en     0      {vdd}
+xbias   vdd 0 iref en nb pb ibd preset                ifvga_bias
+xdac    vdd 0 code2 code1 code0 dactail ibd otab        ifvga_dac
 
 * ------------------------------------------------------------------------------
 * Held pins
@@ -31,7 +47,8 @@ vfollow follow 0      dc {vfollow} ac 0
 vidle   hold   0      dc {vcm} ac 0
 rsense  hold   idle   1
 
-xloop   vdd 0 outp outn idle follow nb                  ifvga_loop
+vin     in     0      {vcm}
+xloop   vdd 0 outp outn idle follow otab in preset    ifvga_loop
 
 .control
 set noaskquit
@@ -46,8 +63,14 @@ let levels[4] = vout4
 let levels[5] = vout5
 let levels[6] = vout6
 let levels[7] = vout7
+let high = vdd
 
+* The code is set on the pin sources, which needs no reload of the circuit.
+* Every sweep spans the model's band edges with room on both sides.
 foreach code 0 1 2 3 4 5 6 7
+  alter vcode2 dc = $&high * floor($code / 4)
+  alter vcode1 dc = $&high * (floor($code / 2) - 2 * floor($code / 4))
+  alter vcode0 dc = $&high * ($code - 2 * floor($code / 2))
   let level = levels[$code]
   alter voutp dc = $&level
   alter voutn dc = $&level
@@ -56,7 +79,7 @@ foreach code 0 1 2 3 4 5 6 7
   alter voutp acmag = 0.5
   alter voutn acmag = 0.5
   alter voutn acphase = 180
-  ac lin 3 1e6 50e6
+  ac dec 20 10k 2G
   let ota = i(vidle)
   wrdata differential_code$code ota
   destroy
@@ -65,7 +88,7 @@ foreach code 0 1 2 3 4 5 6 7
 
   * C1 and its bottom plate
   alter vfollow acmag = 1
-  ac lin 3 1e6 50e6
+  ac dec 20 10k 2G
   let through = i(vidle)
   let follow = -i(vfollow)
   wrdata follow_code$code through follow
@@ -74,7 +97,7 @@ foreach code 0 1 2 3 4 5 6 7
 
   * IDLE admittance
   alter vidle acmag = 1
-  ac lin 3 1e6 50e6
+  ac dec 20 10k 2G
   let idle = -i(vidle)
   wrdata idle_code$code idle
   destroy
