@@ -19,14 +19,17 @@ iref    vdd    iref  {iref}
 * Code pins
 * ------------------------------------------------------------------------------
 * The run starts from the operating point of code_from and steps to code_to at
-* tstep with 1 ns edges.
+* tstep with 1 ns edges. With skew above 0 the pins change skew apart, CODE0
+* first for order 1 and CODE2 first for order -1.
+.param skew=0 order=1
 .param from2={floor(code_from / 4)} from1={floor(code_from / 2) - 2 * floor(code_from / 4)}
 .param from0={code_from - 2 * floor(code_from / 2)}
 .param to2={floor(code_to / 4)} to1={floor(code_to / 2) - 2 * floor(code_to / 4)}
 .param to0={code_to - 2 * floor(code_to / 2)}
-vcode2  drive2 0     pwl(0 {vdd * from2} {tstep} {vdd * from2} {tstep + 1n} {vdd * to2})
-vcode1  drive1 0     pwl(0 {vdd * from1} {tstep} {vdd * from1} {tstep + 1n} {vdd * to1})
-vcode0  drive0 0     pwl(0 {vdd * from0} {tstep} {vdd * from0} {tstep + 1n} {vdd * to0})
+.param edge0={tstep + skew * (1 - order)} edge1={tstep + skew} edge2={tstep + skew * (1 + order)}
+vcode2  drive2 0     pwl(0 {vdd * from2} {edge2} {vdd * from2} {edge2 + 1n} {vdd * to2})
+vcode1  drive1 0     pwl(0 {vdd * from1} {edge1} {vdd * from1} {edge1 + 1n} {vdd * to1})
+vcode0  drive0 0     pwl(0 {vdd * from0} {edge0} {vdd * from0} {edge0 + 1n} {vdd * to0})
 rcode2  drive2 code2 1k
 rcode1  drive1 code1 1k
 rcode0  drive0 code0 1k

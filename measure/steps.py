@@ -22,6 +22,9 @@ class StepFigures:
     settle_step: int
     gains_db:    list        # settled gain of each hold
     ibd_move_v:  float       # largest move of the DAC bias line during a step
+    dips_db:     list        # each step's figures, in order
+    settles_s:   list
+    moves_v:     list
 
 
 # ------------------------------------------------------------------------------
@@ -64,7 +67,8 @@ def staircase(time, vin, vout, ibd, frequency, first_edge, hold, codes, settle_w
     worst_settle = int(np.argmax(settles))
     return StepFigures(dip_db=max(dips[worst_dip], 0.0), dip_step=worst_dip,
                        settle_s=settles[worst_settle], settle_step=worst_settle,
-                       gains_db=gains, ibd_move_v=max(moves))
+                       gains_db=gains, ibd_move_v=max(moves),
+                       dips_db=dips, settles_s=settles, moves_v=moves)
 
 
 # ------------------------------------------------------------------------------

@@ -11,6 +11,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from runlog import wrap
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
@@ -19,7 +21,11 @@ from measure import BrokenInput, read_table                      # noqa: E402
 from measure.pins import NotLow, floating_pins                   # noqa: E402
 from measure.settling import (NotSettled, excursion, far_nodes,  # noqa: E402
                               final_level, settling)
+from measure.envelope import envelope, settle_time, window      # noqa: E402
+from measure.steps import staircase                              # noqa: E402
 from measure.tone import tone_gain                               # noqa: E402
+from measure.wakeup import (GAIN_BAND_DB, IDLE_BAND_V, NoFigure, # noqa: E402
+                            wakeup)
 from spicerun import (Corner, RunError, check_temperature,       # noqa: E402
                       deck, device_tables, limits_corners, run)
 
@@ -61,6 +67,22 @@ CROSSINGS = (
 )
 
 TRANSIENT_CORNERS = ("tt", "ss_cold")
+
+SKEWED      = ((0, 7), (7, 0), (3, 4))
+SKEW        = 1e-9
+STAIR_CODES = (0, 1, 2, 3, 4, 5, 6, 7, 6, 5, 4, 3, 2, 1, 0)
+STAIR_FIRST = 1e-6
+STAIR_HOLD  = 0.8e-6
+
+WAKE_MAX_US  = 3.0
+EN_RISE      = 2e-6
+EN_EDGES     = (("1n", 1e-9), ("1u", 1e-6))
+EN_RAMPS     = (("10n", 10e-9), ("1u", 1e-6), ("100u", 100e-6))
+EN_TOGGLES   = (("100k", 10e-6, 2), ("1M", 1e-6, 5))
+EN_CHANGES   = ((7, 0), (0, 7))
+READY_V      = 1.62
+OFF_GAIN_DB  = -20.0
+OFF_UA       = 1.0
 
 # The whole circuit runs on the schematic core, so it takes the top cell's
 # estimate of the core's own wiring as well.
@@ -223,6 +245,65 @@ def transient_jobs(corners):
     return jobs
 
 
+def skewed_jobs(corners):
+    """Code steps with the three pins changing 1 ns apart, in either order."""
+    jobs = []
+    for corner in corners:
+        if corner.name not in TRANSIENT_CORNERS:
+            continue
+        for start, end in SKEWED:
+            for order in (1, -1):
+                params = {**WHOLE, "code_from": start, "code_to": end, "tstep": STEP_TIME,
+                          "tstop": STEP_STOP, "skew": SKEW, "order": order}
+                labels = {"corner": corner.name, "step": f"{start}->{end}",
+                          "first": "CODE0" if order == 1 else "CODE2"}
+                jobs.append(Job("skewed", BENCHES / "steps.sp", corner, params, labels,
+                                step_figures, tuple(f"dc_{node}" for node in NODES), cost=20))
+    return jobs
+
+
+def enable_jobs(corners):
+    """Staircase, power-down and the EN and supply sequences at every corner."""
+    jobs = []
+    for corner in corners:
+        labels = {"corner": corner.name}
+        jobs.append(Job("staircase", BENCHES / "staircase.sp", corner, dict(WHOLE), dict(labels),
+                        staircase_figures, cost=10))
+        jobs.append(Job("off", BENCHES / "powerdown.sp", corner, dict(WHOLE), dict(labels),
+                        off_figures, ("power_down_ua", "vdd_ua", "pins_ua", "iref_mv",
+                                      "outp_mv", "outn_mv", "iref_forced_ua")))
+        for code in (0, 7):
+            for name, edge in EN_EDGES:
+                params = {**WHOLE, "en_rise": EN_RISE, "en_edge": edge, "code_off": code,
+                          "code_on": code, "tstop": EN_RISE + 6e-6}
+                jobs.append(Job("wake", BENCHES / "enable.sp", corner, params,
+                                {**labels, "case": f"EN edge {name}", "code": code},
+                                wake_figures, cost=6))
+            for name, seconds in EN_RAMPS:
+                params = {**WHOLE, "ramp": name, "en_mode": 1, "code_off": code, "code_on": code,
+                          "tstop": seconds + 6e-6, "tsave": max(0.0, seconds - 1e-6)}
+                jobs.append(Job("wake", BENCHES / "enable.sp", corner, params,
+                                {**labels, "case": f"supply ramp {name}, EN tied", "code": code},
+                                wake_figures, cost=6 + 1.5e6 * seconds))
+            for name, period, count in EN_TOGGLES:
+                until = EN_RISE + count * period
+                params = {**WHOLE, "en_rise": EN_RISE, "en_period": period, "en_until": until,
+                          "code_off": code, "code_on": code, "tstop": until + 6e-6}
+                jobs.append(Job("wake", BENCHES / "enable.sp", corner, params,
+                                {**labels, "case": f"EN toggling {name}", "code": code},
+                                wake_figures, cost=6 + 0.5e6 * until))
+        for before, after in EN_CHANGES:
+            params = {**WHOLE, "en_rise": EN_RISE, "en_edge": 1e-9, "code_off": before,
+                      "code_on": after, "tstop": EN_RISE + 6e-6}
+            jobs.append(Job("wake", BENCHES / "enable.sp", corner, params,
+                            {**labels, "case": f"code {before} to {after} while off", "code": after},
+                            wake_figures, cost=6))
+        params = {**WHOLE, "ramp": "1u", "en_mode": 2, "code_off": 7, "code_on": 7, "tstop": 6e-6}
+        jobs.append(Job("float", BENCHES / "enable.sp", corner, params,
+                        {**labels, "case": "EN open, supply ramp 1u"}, float_figures, cost=4))
+    return jobs
+
+
 # ------------------------------------------------------------------------------
 # Block figures
 # ------------------------------------------------------------------------------
@@ -351,6 +432,9 @@ def settled_run(result, table, step, outcome, what):
     figures["gain_db"] = tone_gain(time, vin, difference, TONE_HZ,
                                    time[-1] - 2 * FINAL_WINDOW).gain_db
 
+    after = time >= step
+    figures["ibd_dip_mv"] = 1e3 * max(0.0, targets["ibd"] - float(np.min(nodes["ibd"][after])))
+
     ends = {node: final_level(time, nodes[node], FINAL_WINDOW) for node in NODES}
     far = far_nodes(ends, targets, 1e-3 * FAR_MV)
     figures["far"] = ",".join(name for name, _ in far) or "none"
@@ -398,6 +482,118 @@ def ramp_figures(result, job, outcome, limits):
     if missed:
         outcome.failures.append(f"tone gain after start-up: {missed}")
     return figures
+
+
+def staircase_figures(result, job, outcome, limits):
+    time, vin, voutp, voutn, ibd = read_table(result.folder / "staircase.txt",
+                                              ("time", "vin", "voutp", "voutn", "ibd"))
+    steps = staircase(time, vin, voutp - voutn, ibd, TONE_HZ, STAIR_FIRST, STAIR_HOLD,
+                      STAIR_CODES, 0.2e-6)
+    rows = []
+    for index, (dip, settle, move) in enumerate(zip(steps.dips_db, steps.settles_s, steps.moves_v)):
+        rows.append(f"{STAIR_CODES[index]}->{STAIR_CODES[index + 1]}")
+        if move > 4e-3:
+            outcome.failures.append(f"IBD moves {1e3 * move:.1f} mV on the step "
+                                    f"{STAIR_CODES[index]} to {STAIR_CODES[index + 1]}")
+    return {"dip_db": steps.dip_db, "settle_us": 1e6 * steps.settle_s,
+            "ibd_mv": 1e3 * steps.ibd_move_v,
+            "ibd_steps": " ".join(f"{1e3 * move:.1f}" for move in steps.moves_v)}
+
+
+def off_figures(result, job, outcome, limits):
+    names = ("power_down_ua", "vdd_ua", "pins_ua", "iref_mv", "outp_mv", "outn_mv", "iref_forced_ua")
+    figures = {name: result.values[name] for name in names}
+    if job.corner.name == "tt" and figures["power_down_ua"] > OFF_UA:
+        outcome.failures.append(f"{figures['power_down_ua']:.3g} uA with EN low, above {OFF_UA:g} uA")
+    return figures
+
+
+ENABLE_COLUMNS = ("time", "vin", "voutp", "voutn", "idle", "supply", "enable", "preset", "isupply")
+
+
+def enable_table(result):
+    return dict(zip(ENABLE_COLUMNS, read_table(result.folder / "enable.txt", ENABLE_COLUMNS)))
+
+
+def wake_reference(job, table):
+    """The instant a wake is timed from: EN's last rise, or the supply reaching 1.62 V."""
+    params = job.params
+    if params.get("en_mode") == 1:
+        ready = min(READY_V, job.corner.vdd) * (1 - 1e-4)
+        reached = np.flatnonzero(table["supply"] >= ready)
+        if len(reached) == 0:
+            raise BrokenInput(f"the supply never reaches {ready:.3f} V")
+        return float(table["time"][reached[0]])
+    rise = params.get("en_until") if params.get("en_period") else params["en_rise"]
+    return rise + params.get("en_edge", 1e-9) / 2
+
+
+def wake_figures(result, job, outcome, limits):
+    table = enable_table(result)
+    reference = wake_reference(job, table)
+    vout = table["voutp"] - table["voutn"]
+    try:
+        wake = wakeup(table["time"], table["vin"], vout, table["idle"], TONE_HZ, reference, 1e-6)
+    except NoFigure as reason:
+        outcome.failures.append(f"no wake-up: {reason}")
+        return {}
+    figures = {"wake_us": 1e6 * wake.wake_s, "gain_db": wake.gain_db, "idle_v": wake.idle_v}
+    if figures["wake_us"] > WAKE_MAX_US:
+        outcome.failures.append(f"wakes in {figures['wake_us']:.2f} us, above {WAKE_MAX_US:g} us")
+
+    # every earlier high phase of a toggling EN
+    period = job.params.get("en_period")
+    if period:
+        curve = envelope(table["time"], table["vin"], vout, table["idle"], TONE_HZ,
+                         job.params["en_rise"])
+        edges = job.params["en_rise"] + period * np.arange(round((job.params["en_until"] -
+                                                                   job.params["en_rise"]) / period))
+        worst = 0.0
+        for edge in edges:
+            end = edge + period / 2
+            if not len(window(curve, edge, end)):
+                continue
+            gain = settle_time(curve, curve.gain_db, wake.gain_db, GAIN_BAND_DB, edge, end)
+            idle = settle_time(curve, curve.level, wake.idle_v, IDLE_BAND_V, edge, end)
+            worst = max(worst, gain, idle)
+        figures["phase_us"] = 1e6 * worst
+        if period / 2 > WAKE_MAX_US * 1e-6 and worst > WAKE_MAX_US * 1e-6:
+            outcome.failures.append(f"a wake within the toggling takes {1e6 * worst:.2f} us")
+    return figures
+
+
+def float_figures(result, job, outcome, limits):
+    table = enable_table(result)
+    late = table["time"] >= table["time"][-1] - 1e-6
+    figures = {
+        "isupply_ua": 1e6 * float(np.mean(table["isupply"][late])),
+        "en_max_v": float(np.max(table["enable"])),
+        "preset_min_v": float(np.min(table["preset"][late])),
+        "gain_db": tone_gain(table["time"], table["vin"], table["voutp"] - table["voutn"], TONE_HZ,
+                             table["time"][-1] - 1e-6).gain_db,
+    }
+    if figures["preset_min_v"] < job.corner.vdd / 2 or figures["gain_db"] > OFF_GAIN_DB:
+        outcome.failures.append(f"the IP woke with EN open (PRESET {figures['preset_min_v']:.2f} V, "
+                                f"gain {figures['gain_db']:.1f} dB)")
+    return figures
+
+
+def compare_codes(outcomes):
+    """A code changed while off must wake into the gain of that code woken directly."""
+    direct = {(outcome.job.corner.name, outcome.job.labels["code"]): outcome.figures.get("gain_db")
+              for outcome in outcomes
+              if outcome.job.group == "wake" and outcome.job.labels["case"] == "EN edge 1n"}
+    for outcome in outcomes:
+        if outcome.job.group != "wake" or "while off" not in outcome.job.labels["case"]:
+            continue
+        gain = outcome.figures.get("gain_db")
+        reference = direct.get((outcome.job.corner.name, outcome.job.labels["code"]))
+        if gain is None or reference is None:
+            continue
+        outcome.figures["direct_db"] = reference
+        if abs(gain - reference) > 0.1:
+            outcome.failures.append(f"wakes at {gain:.2f} dB against {reference:.2f} dB "
+                                    f"for code {outcome.job.labels['code']} woken directly")
 
 
 # ------------------------------------------------------------------------------
@@ -519,7 +715,55 @@ SECTIONS = (
       ("settle_us", "us", "figures", "{:.3f}"), ("excursion_mv", "mV", "figures", "{:+.2f}"),
       ("excursion_us", "us", "figures", "{:.3f}"), ("offset_mv", "mV", "figures", "{:+.3f}"),
       ("idle_v", "V", "figures", "{:.4f}"), ("gain_db", "dB", "figures", "{:.2f}"),
+      ("ibd_dip_mv", "mV", "figures", "{:.1f}"), ("far", "", "figures", None))),
+    ("skewed", "Code steps with the pins 1 ns apart",
+     "The steps of the previous section with the three code pins changing 1 ns apart, CODE0 first "
+     "or CODE2 first, so that the DAC passes through the codes between. The columns are those of "
+     "the previous section, and the IBD dip is the largest fall of the DAC's bias line below its "
+     "operating point after the first edge.",
+     (("corner", "", "labels", None), ("step", "", "labels", None), ("first", "", "labels", None),
+      ("settle_us", "us", "figures", "{:.3f}"), ("excursion_mv", "mV", "figures", "{:+.2f}"),
+      ("gain_db", "dB", "figures", "{:.2f}"), ("ibd_dip_mv", "mV", "figures", "{:.1f}"),
       ("far", "", "figures", None))),
+    ("staircase", "One-code steps",
+     "The staircase bench steps the code one code at a time from 0 to 7 and back, each held "
+     "0.8 us with the tone running, on the schematic with the core's wiring estimate. Dip and "
+     "settle are the rows step_dip and step_settle of the whole staircase (measure/steps.py), and "
+     "the IBD column gives the largest move of the DAC's bias line on each of the 14 steps in "
+     "order, in mV. More than 4 mV on a step counts as a failure.",
+     (("corner", "", "labels", None), ("dip_db", "dB", "figures", "{:.3f}"),
+      ("settle_us", "us", "figures", "{:.3f}"), ("ibd_mv", "mV", "figures", "{:.2f}"),
+      ("ibd_steps", "mV", "figures", None))),
+    ("off", "Power-down",
+     "The powerdown bench holds code 7 on the pins through their drivers, forces 10 uA into IREF "
+     "from a supply of its own, and takes EN low. Currents are means over the last microsecond "
+     "of a 6 us run, 5 us after EN fell. The total is the current into VDD and into every pin but "
+     "IREF, whose limit of 1 uA binds at tt only, and the pin voltages are those of the IP while "
+     "it is off.",
+     (("corner", "", "labels", None), ("power_down_ua", "uA", "figures", "{:.3f}"),
+      ("vdd_ua", "uA", "figures", "{:.3f}"), ("pins_ua", "uA", "figures", "{:.3f}"),
+      ("iref_forced_ua", "uA", "figures", "{:.1f}"), ("iref_mv", "mV", "figures", "{:.1f}"),
+      ("outp_mv", "mV", "figures", "{:.1f}"), ("outn_mv", "mV", "figures", "{:.1f}"))),
+    ("wake", "Wake-up sequences",
+     "The enable bench runs each case with the tone running. Wake is the time from EN's last "
+     "rising edge (its midpoint), or from the supply reaching 1.62 V where EN is tied to VDD, to "
+     "the gain within 0.5 dB and IDLE within 1 mV of their levels over the last microsecond "
+     "(measure/wakeup.py). Phase is the longest wake within the high phases of a toggling EN, "
+     "judged only where a phase lasts longer than 3 us. A code changed while the IP is off must "
+     "give the gain of that code woken directly (direct) within 0.1 dB. A wake over 3 us counts "
+     "as a failure.",
+     (("corner", "", "labels", None), ("case", "", "labels", None), ("code", "", "labels", None),
+      ("wake_us", "us", "figures", "{:.3f}"), ("phase_us", "us", "figures", "{:.3f}"),
+      ("gain_db", "dB", "figures", "{:.2f}"), ("direct_db", "dB", "figures", "{:.2f}"),
+      ("idle_v", "V", "figures", "{:.4f}"))),
+    ("float", "Open EN",
+     "EN is left open while the supply and reference ramp in 1 us, with code 7 on the pins. The IP "
+     "must stay off: PRESET high and the tone gain below -20 dB over the last microsecond. The supply "
+     "current is a mean over that microsecond and holds the 10 uA reference, which the bench "
+     "feeds from the same supply.",
+     (("corner", "", "labels", None), ("isupply_ua", "uA", "figures", "{:.3f}"),
+      ("en_max_v", "V", "figures", "{:.3f}"), ("preset_min_v", "V", "figures", "{:.3f}"),
+      ("gain_db", "dB", "figures", "{:.1f}"))),
     ("floating", "Floating code pins",
      "The code pins are left open while the supply ramps. Peak is the highest pin voltage, with "
      "the pin, the time and the supply at that moment, and low is when every pin has stayed below "
@@ -617,7 +861,8 @@ def main(argv=None):
                         help=f"parallel ngspice runs, at most {MAX_WORKERS}")
     parser.add_argument("--group", action="append",
                         help="run only this group (core, loop, bias, dac, ac, idd, steps, floating, "
-                             "ramps); the record is then not written")
+                             "ramps, skewed, staircase, off, wake, float); the record is then "
+                             "not written")
     args = parser.parse_args(argv)
     workers = max(1, min(args.workers, MAX_WORKERS))
 
@@ -629,7 +874,8 @@ def main(argv=None):
         print(f"crossings: {error}", file=sys.stderr)
         return 1
 
-    jobs = block_jobs() + whole_jobs(corners) + transient_jobs(corners)
+    jobs = (block_jobs() + whole_jobs(corners) + transient_jobs(corners) + skewed_jobs(corners)
+            + enable_jobs(corners))
     if args.group:
         wanted = {id(job) for job in jobs if job.group in args.group}
         for job in jobs:
@@ -655,6 +901,7 @@ def main(argv=None):
             print(f"crossings: {outcome.job.folder.relative_to(ROOT)} {status(outcome)} "
                   f"in {outcome.seconds:.1f} s", flush=True)
 
+    compare_codes(outcomes)
     text = record(outcomes)
     cpu = sum(outcome.seconds for outcome in outcomes)
     if args.group:
