@@ -15,7 +15,7 @@ import numpy as np
 from model import fit, ifvga
 from model.bench import BAND, circuit_band, model_band
 from model.blocks import ROOT
-from model.spice import RunError, read_values
+from model.spice import RunError, read_values, table
 
 CONFIG  = "signoff/ifvga.toml"
 OUT     = ROOT / "build" / "model-records"
@@ -28,10 +28,6 @@ TEMP_LINE   = re.compile(r"^\.temp\s+(\S+)", re.MULTILINE)
 VCM_LINE    = re.compile(r"^\.param\s+vcm\s*=\s*(\S+)", re.MULTILINE)
 
 
-class RecordError(Exception):
-    pass
-
-
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -42,7 +38,7 @@ def corner_model(folder):
     temperature = TEMP_LINE.search(header)
     vcm = VCM_LINE.search(header)
     if not temperature or not vcm:
-        raise RecordError(f"{folder}: no .temp or vcm in the header")
+        raise RunError(f"{folder}: no .temp or vcm in the header")
     units = [f"unit{unit}_code{code}" for code in ifvga.CODES for unit in (0, 1, 2, 4)]
     gains = [f"gain_code{code}" for code in ifvga.CODES]
     currents = fit.tail_law(read_values(folder / "dac" / "run.log", units))
@@ -105,13 +101,8 @@ PAIRS = (
 # Record
 # ------------------------------------------------------------------------------
 
-def table(title, header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    lines = ["", title, ""]
-    for row in [header] + rows:
-        lines.append("  ".join(str(cell).ljust(width) if index == 0 else str(cell).rjust(width)
-                               for index, (cell, width) in enumerate(zip(row, widths))).rstrip())
-    return lines
+def titled(title, header, rows):
+    return ["", title, ""] + table([header] + rows)
 
 
 def write(corners, seconds):
@@ -133,8 +124,8 @@ def write(corners, seconds):
                   for code in ifvga.CODES]
         worst = max(errors, key=abs)
         rows.append([name, f"{vcm:g}"] + [f"{error:+.3f}" for error in errors] + [f"{abs(worst):.3f}"])
-    lines += table("Gain error at 50 MHz, model less transistors (dB); the limit is 0.5 dB",
-                   header, rows)
+    lines += titled("Gain error at 50 MHz, model less transistors (dB); the limit is 0.5 dB",
+                    header, rows)
 
     header = ["corner"] + [f"{f / 1e6:g}MHz" for f in BAND] + ["worst", "code", "at MHz"]
     rows = []
@@ -147,8 +138,8 @@ def write(corners, seconds):
             row.append(f"{max((errors[(code, frequency)] for code in ifvga.CODES), key=abs):+.3f}")
         worst, code, frequency = ifvga.band_error(modelled, measured)
         rows.append(row + [f"{worst:.3f}", str(code), f"{frequency / 1e6:g}"])
-    lines += table("Gain error over the band, model less transistors, the largest of the codes "
-                   "at each frequency (dB)", header, rows)
+    lines += titled("Gain error over the band, model less transistors, the largest of the codes "
+                    "at each frequency (dB)", header, rows)
 
     rows = []
     for name, (model, circuit, _, _) in corners.items():
@@ -156,14 +147,14 @@ def write(corners, seconds):
             gains = [ifvga.gain_db(model, code, 50e6) if source == "model"
                      else circuit[f"gain_code{code}"] for code in ifvga.CODES]
             rows.append([name, source] + [f"{gain:.2f}" for gain in gains])
-    lines += table("Gain at 50 MHz against code (dB)",
-                   ["corner", "source"] + [f"code{code}" for code in ifvga.CODES], rows)
+    lines += titled("Gain at 50 MHz against code (dB)",
+                    ["corner", "source"] + [f"code{code}" for code in ifvga.CODES], rows)
 
     for name, (model, _, _, _) in corners.items():
         rows = [[f"code{code}"] + [f"{ifvga.gain_db(model, code, f):.2f}" for f in FREQUENCIES]
                 for code in ifvga.CODES]
-        lines += table(f"Model gain against code and frequency at {name} (dB)",
-                       ["code"] + [f"{f / 1e6:g}MHz" for f in FREQUENCIES], rows)
+        lines += titled(f"Model gain against code and frequency at {name} (dB)",
+                        ["code"] + [f"{f / 1e6:g}MHz" for f in FREQUENCIES], rows)
 
     rows = []
     for name, (model, _, _, _) in corners.items():
@@ -172,8 +163,8 @@ def write(corners, seconds):
         circuit_low, circuit_high = transistor_edges(folder)
         rows.append([name, f"{low / 1e6:.2f}", f"{circuit_low / 1e6:.2f}",
                      f"{high / 1e6:.1f}", f"{circuit_high / 1e6:.1f}"])
-    lines += table("Band edges at the top code (MHz)",
-                   ["corner", "fl model", "fl transistors", "fh model", "fh transistors"], rows)
+    lines += titled("Band edges at the top code (MHz)",
+                    ["corner", "fl model", "fl transistors", "fh model", "fh transistors"], rows)
 
     rows = []
     for name, (model, _, _, _) in corners.items():
@@ -188,9 +179,9 @@ def write(corners, seconds):
     header = ["corner", "model dB", "model deg", "transistors dB", "transistors deg"]
     for key, _ in PAIRS:
         header += [f"{key} dB", f"{key} deg"]
-    lines += table("Imbalance at 50 MHz, top code, and the model's change for 1% more on the "
-                   "OUTP side of each matched pair (pair: " + "; ".join(
-                       f"{key} is {about}" for key, about in PAIRS) + ")", header, rows)
+    lines += titled("Imbalance at 50 MHz, top code, and the model's change for 1% more on the "
+                    "OUTP side of each matched pair (pair: " + "; ".join(
+                        f"{key} is {about}" for key, about in PAIRS) + ")", header, rows)
 
     rows = []
     for name, (model, _, _, _) in corners.items():
@@ -199,23 +190,23 @@ def write(corners, seconds):
                                        for f in NOISE_AT])
         rows.append([name, "transistors"] + [f"{transistor_noise(folder, f) * 1e9:.2f}"
                                              for f in NOISE_AT])
-    lines += table("Input-referred noise at the top code against frequency (nV/rtHz), the 50 ohm "
-                   "source included", ["corner", "source"] + [f"{f / 1e6:g}MHz" for f in NOISE_AT],
-                   rows)
+    lines += titled("Input-referred noise at the top code against frequency (nV/rtHz), the 50 ohm "
+                    "source included", ["corner", "source"] + [f"{f / 1e6:g}MHz" for f in NOISE_AT],
+                    rows)
 
     rows = []
     for name, (model, _, _, _) in corners.items():
         terms = ifvga.noise_terms(model, 7, 50e6)
         total = sum(terms.values())
         rows.append([name] + [f"{100 * value / total:.1f}" for value in terms.values()])
-    lines += table("Share of the output noise power at 50 MHz, top code, by group (%)",
-                   ["corner"] + list(ifvga.noise_terms(next(iter(corners.values()))[0], 7, 50e6)),
-                   rows)
+    lines += titled("Share of the output noise power at 50 MHz, top code, by group (%)",
+                    ["corner"] + list(ifvga.noise_terms(next(iter(corners.values()))[0], 7, 50e6)),
+                    rows)
 
     rows = []
     for name, (_, _, printed, _) in corners.items():
         rows.append([name] + [f"{printed[f'term_{key}']:.4g}" for key in TERMS])
-    lines += table("Fitted terms at the top code", ["corner"] + list(TERMS), rows)
+    lines += titled("Fitted terms at the top code", ["corner"] + list(TERMS), rows)
 
     RECORD.write_text("\n".join(lines) + "\n")
 
@@ -244,10 +235,10 @@ def main():
         for name in CORNERS:
             folder = OUT / "spec" / "model" / name
             if not folder.is_dir():
-                raise RecordError(f"{folder}: no run of the model bench")
+                raise RunError(f"{folder}: no run of the model bench")
             corners[name] = corner_model(folder)
         write(corners, time.monotonic() - start)
-    except (RecordError, RunError, fit.FitError, ValueError, KeyError, IndexError) as error:
+    except (RunError, fit.FitError, ValueError, KeyError, IndexError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
     print(f"records: wrote {RECORD.relative_to(ROOT)}")

@@ -1,5 +1,5 @@
 # ==============================================================================
-# spice.py : corner headers and ngspice runs, shared with the scripts
+# spice.py : corner headers, ngspice runs and record tables
 # ==============================================================================
 
 import math
@@ -143,11 +143,12 @@ class Result:
     log:    Path
 
 
-def scan_log(log, required=()):
+def scan_log(log, required=(), once=False):
     """The values and analysis temperatures that an ngspice log printed.
 
     A value is a line 'name = number'. Any fatal ngspice message, or a
-    required value that is not a finite number, fails the log.
+    required value that is not a finite number, fails the log. With once, a
+    required value printed twice fails it too.
     """
     values = {}
     temps = set()
@@ -168,6 +169,8 @@ def scan_log(log, required=()):
                 continue
             if name in required and not math.isfinite(number):
                 raise RunError(f"{log}: {name} is {text_value}")
+            if once and name in required and name in values:
+                raise RunError(f"{log}: {name} is printed twice")
             values[name] = number
     return values, temps
 
@@ -178,11 +181,11 @@ def check_required(values, required, log):
         raise RunError(f"{log}: no value for " + ", ".join(missing))
 
 
-def read_values(log, required):
+def read_values(log, required, once=False):
     """The required values of a finished run's log, each a finite number."""
     if not Path(log).is_file():
         raise RunError(f"{log}: missing")
-    values, _ = scan_log(log, required)
+    values, _ = scan_log(log, required, once)
     check_required(values, required, log)
     return {name: values[name] for name in required}
 
@@ -219,3 +222,23 @@ def run(folder, text, required=(), files=None, timeout=TIMEOUT_S):
         raise RunError(f"{log}: ngspice exited with {result.returncode}")
     check_required(values, required, log)
     return Result(values=values, temps=temps, folder=folder, log=log)
+
+
+# ------------------------------------------------------------------------------
+# Record tables
+# ------------------------------------------------------------------------------
+
+def table(rows, left=(0,), rule=None):
+    """Rows of cells as text lines, in columns two spaces apart.
+
+    The columns numbered in left are flush left and the others flush right.
+    With rule, a line of dashes follows that many leading rows.
+    """
+    rows = [[str(cell) for cell in row] for row in rows]
+    widths = [max(len(row[index]) for row in rows) for index in range(len(rows[0]))]
+    lines = ["  ".join(cell.ljust(width) if index in left else cell.rjust(width)
+                       for index, (cell, width) in enumerate(zip(row, widths))).rstrip()
+             for row in rows]
+    if rule is not None:
+        lines.insert(rule, "  ".join("-" * width for width in widths))
+    return lines

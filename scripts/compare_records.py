@@ -3,19 +3,17 @@
 # ==============================================================================
 
 import re
-import subprocess
 import sys
 import time
 import tomllib
-from pathlib import Path
-from runlog import RUN_FAILED, read_values
 
-ROOT    = Path(__file__).resolve().parent.parent
+import runlog
+from runlog import ROOT, RunError, check_deck, read_folder, table
+
 CONFIG  = "benches/datasheet/compare.toml"
 BUILD   = ROOT / "build" / "datasheet-compare"
 RECORD  = ROOT / "runs" / "compare.txt"
 GDS     = ROOT / "build" / "gds" / "ifvga_core.gds"
-SIGNOFF = "signoff"
 
 CORNERS = ("tt", "ss_hot", "ss_cold")
 JOBS    = 2
@@ -33,21 +31,9 @@ ROWS = (
     ("Output offset",              "mV",   "ac",   "offset_mv",    "offset_mv", "{:+.2f}"),
 )
 
-TEMP_LINE   = re.compile(r"^\.temp\s+(\S+)", re.MULTILINE)
-VDD_LINE    = re.compile(r"^\.param\s+vdd\s*=\s*(\S+)", re.MULTILINE)
-VCM_LINE    = re.compile(r"^\.param\s+vcm\s*=\s*(\S+)", re.MULTILINE)
 FOLDER_NAME = re.compile(r"^(\w+)_vcm_([0-9.]+)$")
-SCHEMATICS  = re.compile(r"^Not a sign-off\. Schematic of (.+); runs in ", re.MULTILINE)
 EXTRACTED   = re.compile(r"^\* ifvga_core, extracted\b", re.MULTILINE)
 FIGURE_ITEM = re.compile(r"^(\w+)=(\S+)$")
-
-# signoff sim exits 1 both for a failed run and for a missed row, so the
-# failed runs are found from its output and from every run's log.
-LOG_FAILED = re.compile(r"^\s*Error\b|failed!|simulation\(s\) aborted|Timestep too small")
-
-
-class RunError(Exception):
-    pass
 
 
 # ------------------------------------------------------------------------------
@@ -83,40 +69,18 @@ def load_setup():
 def simulate(corner):
     name = corner["name"]
     vcm = float(corner["params"]["vcm"])
-    out = BUILD / name
-    command = [SIGNOFF, "sim", CONFIG, *BENCHES,
-               "--corner", name,
-               "--at", f"vcm={vcm:.1f}",
-               "--samples", "0",
-               "-j", str(JOBS),
-               "--out", str(out)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-
-    # exit 1 may also be a missed row of the IF VGA, which is no concern here
-    if result.returncode not in (0, 1):
-        raise RunError(f"{' '.join(command)} exited with {result.returncode}:\n{output}")
-    failed = [line for line in output.splitlines() if RUN_FAILED.search(line)]
-    if failed:
-        raise RunError(f"{name}: failed runs:\n" + "\n".join(dict.fromkeys(failed)))
+    sim = runlog.simulate(CONFIG, BENCHES, BUILD / name, [name], jobs=JOBS,
+                          sweeps=[f"vcm={vcm:.1f}"])
 
     printed = {}
-    for line in result.stdout.splitlines():
-        case, _, figures = line.partition(": ")
+    for case, figures in sim.printed.items():
         words = case.split()
-        if len(words) == 3 and words[0] in BENCHES and words[1] == name:
+        if len(words) == 3 and words[1] == name:
             printed[words[0]] = figures
     silent = [bench for bench in BENCHES if bench not in printed]
     if silent:
         raise RunError(f"{name}: signoff sim printed no figures for " + ", ".join(silent))
-
-    match = SCHEMATICS.search(result.stdout)
-    schematics = set(match.group(1).split(", ")) if match else set()
-    if "ifvga_core" in schematics:
-        raise RunError(f"{name}: signoff sim ran ifvga_core from its schematic")
-    if not (out / "netlists" / "ifvga_core.spice").is_file():
-        raise RunError(f"{out}/netlists: no extracted ifvga_core.spice")
-    return out, vcm, printed
+    return sim.out, vcm, printed
 
 
 def run_folder(out, bench, corner, vcm):
@@ -127,25 +91,12 @@ def run_folder(out, bench, corner, vcm):
     match = FOLDER_NAME.match(folder.name)
     if not match or match.group(1) != corner["name"] or float(match.group(2)) != vcm:
         raise RunError(f"{folder}: not the run of {corner['name']} at VCM {vcm} V")
-
-    # the first definition stands under ngbehavior=hsa, and signoff writes
-    # the corner's before the deck's own
-    deck = (folder / "run.sp").read_text(errors="replace")
-    temp = TEMP_LINE.search(deck)
-    vdd  = VDD_LINE.search(deck)
-    vcms = VCM_LINE.search(deck)
-    if not temp or not vdd or not vcms:
-        raise RunError(f"{folder}/run.sp: no temperature, vdd or vcm")
-    for what, found, expected in (("temperature", temp, corner["temp"]),
-                                  ("vdd", vdd, corner["vdd"]),
-                                  ("vcm", vcms, vcm)):
-        if abs(float(found.group(1)) - float(expected)) > 1e-9:
-            raise RunError(f"{folder}/run.sp: {what} {found.group(1)}, expected {expected}")
+    check_deck(folder, corner["temp"], {"vdd": corner["vdd"], "vcm": vcm})
 
     cells = (folder / "cells.spice").read_text(errors="replace")
     if bench in IP_BENCHES and not EXTRACTED.search(cells):
         raise RunError(f"{folder}/cells.spice: ifvga_core is not the extracted one")
-    if bench == REFERENCE and ".subckt rc_pair" not in deck:
+    if bench == REFERENCE and ".subckt rc_pair" not in (folder / "run.sp").read_text():
         raise RunError(f"{folder}/run.sp: no rc_pair stage")
     return folder
 
@@ -174,7 +125,7 @@ def measure(corner):
         else:
             names = [ip for _, _, owner, ip, _, _ in ROWS if owner == bench]
         folder = run_folder(out, bench, corner, vcm)
-        values = read_values(folder / "run.log", names, once=True, error=RunError)
+        values = read_folder(folder, names, once=True)
         cross_check(folder / "run.log", values, printed[bench])
         figures[bench] = values
     return vcm, figures
@@ -201,16 +152,15 @@ def record(results, corners, drawn, elapsed):
         header[2] += ["IF VGA", "RC pair"]
     header[0][0], header[0][1] = "figure", "unit"
 
-    table = header[:]
+    rows = header[:]
     for label, unit, owner, ip, reference, form in ROWS:
         cells = [label, unit]
         for name in CORNERS:
             figures = results[name][1]
             cells.append(number(form, figures[owner][ip]))
             cells.append(number(form, figures[REFERENCE][reference]))
-        table.append(cells)
+        rows.append(cells)
 
-    widths = [max(len(row[i]) for row in table) for i in range(len(table[0]))]
     lines = [
         "# generated by scripts/compare_records.py (make compare); do not edit",
         f"# signoff sim of {CONFIG} was run at {where}, top code, no mismatch, "
@@ -230,10 +180,7 @@ def record(results, corners, drawn, elapsed):
         "loop's cancellation of the pair's mismatch is not shown.",
         "",
     ]
-    for row in table:
-        cells = [cell.ljust(width) if i < 2 else cell.rjust(width)
-                 for i, (cell, width) in enumerate(zip(row, widths))]
-        lines.append("  ".join(cells).rstrip())
+    lines += table(rows, left=(0, 1))
     return "\n".join(lines) + "\n"
 
 

@@ -9,7 +9,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
-from runlog import wrap
+from runlog import table, wrap
 
 import numpy as np
 
@@ -629,17 +629,6 @@ def execute(job, limits, futures):
 # Record
 # ------------------------------------------------------------------------------
 
-def text_table(header, units, rows):
-    table = [header, units] + rows
-    widths = [max(len(row[index]) for row in table) for index in range(len(header))]
-    lines = []
-    for row in table:
-        cells = [cell.ljust(width) if index == 0 else cell.rjust(width)
-                 for index, (cell, width) in enumerate(zip(row, widths))]
-        lines.append("  ".join(cells).rstrip())
-    return lines
-
-
 def cell(figures, name, form):
     if name not in figures:
         return "-"
@@ -791,7 +780,7 @@ def crossing_rows():
     units = ["", "", "C", "V", "", ""]
     rows = [[corner.name, corner.process, f"{corner.temp:g}", f"{corner.vdd:g}", corner.res, corner.cap]
             for corner in CROSSINGS]
-    return text_table(header, units, rows)
+    return table([header, units] + rows)
 
 
 def record(outcomes):
@@ -827,7 +816,7 @@ def record(outcomes):
                 values = outcome.job.labels if source == "labels" else outcome.figures
                 row.append(cell(values, name, form))
             rows.append(row + [status(outcome)])
-        lines += text_table(header, units, rows)
+        lines += table([header, units] + rows)
 
     number += 1
     title = "Failures"

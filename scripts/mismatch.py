@@ -5,20 +5,17 @@
 import csv
 import re
 import statistics
-import subprocess
 import sys
 import time
 import tomllib
-from pathlib import Path
-from runlog import RUN_FAILED, read_values
 
-ROOT    = Path(__file__).resolve().parent.parent
+import runlog
+from runlog import ROOT, RunError, check_deck, read_folder, table
+
 CONFIG  = "signoff/ifvga.toml"
-SETUP   = ROOT / CONFIG
 LIMITS  = ROOT / "signoff" / "ifvga.limits.toml"
 BUILD   = ROOT / "build" / "signoff"
 RECORD  = ROOT / "runs" / "mismatch.txt"
-SIGNOFF = "signoff"
 
 VCM_ENDS = (0.8, 1.0)
 JOBS     = 6
@@ -47,22 +44,8 @@ DESIGN_BOUNDS = {
     "ota_margin_mv": (0, None),
 }
 
-SEED_LINE   = re.compile(r"^\.option\s+seed\s*=\s*(\d+)", re.MULTILINE)
-SWITCH_LINE = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\d+)", re.MULTILINE)
-VCM_LINE    = re.compile(r"^\.param\s+vcm\s*=\s*(\S+)", re.MULTILINE)
-TEMP_LINE   = re.compile(r"^\.temp\s+(\S+)", re.MULTILINE)
 FOLDER_NAME = re.compile(r"^(\w+)_vcm_([0-9.]+)(?:_sample_(\d+))?$")
 CASE_WHERE  = re.compile(r"^(\w+) vcm=([0-9.]+) sample (\d+)$")
-SCHEMATICS  = re.compile(r"^Not a sign-off\. Schematic of (.+); runs in ", re.MULTILINE)
-
-# Lines that signoff sim prints when a run gave no figures. Its exit status
-# is 1 both for these and for a missed row, so the status alone cannot
-# tell a failed run from a seed that misses a limit.
-FIGURE_LIST = re.compile(r"^\w+=\S")
-
-
-class RunError(Exception):
-    pass
 
 
 # ------------------------------------------------------------------------------
@@ -91,45 +74,9 @@ def load_limits():
 # ------------------------------------------------------------------------------
 
 def simulate(bench, corner):
-    command = [SIGNOFF, "sim", CONFIG, bench,
-               "--corner", corner,
-               "--samples", str(SAMPLES[bench]),
-               "--at", "vcm=" + ",".join(f"{vcm:.1f}" for vcm in VCM_ENDS),
-               "-j", str(JOBS)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-
-    # exit 1 also stands for a missed row, which the record reports
-    if result.returncode not in (0, 1):
-        raise RunError(f"{' '.join(command)} exited with {result.returncode}:\n{output}")
-    failed = [line for line in output.splitlines() if RUN_FAILED.search(line)]
-    for line in result.stdout.splitlines():
-        case, _, figures = line.partition(": ")
-        if case.startswith(f"{bench} {corner}") and not FIGURE_LIST.match(figures):
-            failed.append(line)
-    if failed:
-        failed = list(dict.fromkeys(failed))
-        raise RunError(f"{bench} at {corner}: failed runs:\n" + "\n".join(failed))
-
-    match = SCHEMATICS.search(result.stdout)
-    schematics = set(match.group(1).split(", ")) if match else set()
-    return schematics
-
-
-def read_run(folder, corner, figures):
-    deck = (folder / "run.sp").read_text(errors="replace")
-    seed   = SEED_LINE.search(deck)
-    switch = SWITCH_LINE.findall(deck)
-    vcm    = VCM_LINE.findall(deck)
-    temp   = TEMP_LINE.search(deck)
-    if not seed or not switch or not vcm or not temp:
-        raise RunError(f"{folder}/run.sp: no seed, mismatch switch, vcm or temperature")
-    if float(temp.group(1)) != float(corner["temp"]):
-        raise RunError(f"{folder}/run.sp: temperature {temp.group(1)}, "
-                       f"expected {corner['temp']}")
-    values = read_values(folder / "run.log", figures, error=RunError)
-    seed = int(seed.group(1)) if switch[-1] == "1" else None
-    return seed, float(vcm[-1]), values
+    runlog.simulate(CONFIG, [bench], BUILD.relative_to(ROOT) / f"ifvga.sim.{bench}", [corner],
+                    samples=SAMPLES[bench], jobs=JOBS,
+                    sweeps=["vcm=" + ",".join(f"{vcm:.1f}" for vcm in VCM_ENDS)])
 
 
 def collect(bench, corner):
@@ -145,19 +92,12 @@ def collect(bench, corner):
         if vcm not in cases:
             raise RunError(f"{folder}: VCM {vcm} was not asked for")
 
-        seed, deck_vcm, values = read_run(folder, corner, figures)
-        if abs(deck_vcm - vcm) > 1e-9:
-            raise RunError(f"{folder}/run.sp: vcm {deck_vcm}, expected {vcm}")
-
-        sample = match.group(3)
-        if sample is None:
-            if seed is not None:
-                raise RunError(f"{folder}/run.sp: mismatch in a nominal run")
+        seed = int(match.group(3)) if match.group(3) else None
+        check_deck(folder, corner["temp"], {"vcm": vcm}, seed)
+        values = read_folder(folder, figures)
+        if seed is None:
             cases[vcm]["nominal"] = values
         else:
-            if seed != int(sample):
-                raise RunError(f"{folder}/run.sp: seed {seed} in sample {sample}, "
-                               "or mismatch off")
             cases[vcm]["seeds"][seed] = values
 
     expected = set(range(1, SAMPLES[bench] + 1))
@@ -176,55 +116,31 @@ def cross_check(bench, corner, cases):
     # logs. Each must agree with the figure read here.
     rows = {"imbalance_gain_mismatch": "imb_db",
             "imbalance_phase_mismatch": "imb_deg"}
-    table = BUILD / f"ifvga.sim.{bench}" / "spec" / "values.csv"
+    sheet = BUILD / f"ifvga.sim.{bench}" / "spec" / "values.csv"
     checked = 0
-    with open(table, newline="") as handle:
+    with open(sheet, newline="") as handle:
         for row in csv.DictReader(handle):
             if row["row"] not in rows:
                 continue
             match = CASE_WHERE.match(row["where"])
             if not match or match.group(1) != corner["name"]:
-                raise RunError(f"{table}: unexpected case '{row['where']}'")
+                raise RunError(f"{sheet}: unexpected case '{row['where']}'")
             vcm, seed = float(match.group(2)), int(match.group(3))
             ours = cases[vcm]["seeds"][seed][rows[row["row"]]]
             theirs = float(row["value"])
             if abs(ours - theirs) > 1e-5 * max(1.0, abs(theirs)):
-                raise RunError(f"{table}: {row['row']} at {row['where']} is "
+                raise RunError(f"{sheet}: {row['row']} at {row['where']} is "
                                f"{theirs}, the log gives {ours}")
             checked += 1
 
     if bench == "ac" and checked != 2 * len(VCM_ENDS) * SAMPLES[bench]:
-        raise RunError(f"{table}: {checked} sampled imbalance values, expected "
+        raise RunError(f"{sheet}: {checked} sampled imbalance values, expected "
                        f"{2 * len(VCM_ENDS) * SAMPLES[bench]}")
 
 
 # ------------------------------------------------------------------------------
 # Netlists
 # ------------------------------------------------------------------------------
-
-def configured_netlists():
-    with open(SETUP, "rb") as handle:
-        setup = tomllib.load(handle)
-    cells = setup["library"]["cells"]
-    drawn = {cell["name"]: cell for cell in setup.get("cell", [])
-             if "layout" in cell}
-    return cells, drawn
-
-
-def check_netlists(bench, schematics, cells, drawn):
-    # signoff sim names the schematic cells it used, and keeps each netlist
-    # as CELL.schematic.spice or, when extracted, CELL.spice
-    folder = BUILD / f"ifvga.sim.{bench}" / "netlists"
-    for cell in cells:
-        extracted = cell in drawn
-        name = f"{cell}.spice" if extracted else f"{cell}.schematic.spice"
-        if not (folder / name).is_file():
-            raise RunError(f"{folder}: no {name}")
-        if extracted == (cell in schematics):
-            raise RunError(f"{bench}: signoff sim ran {cell} "
-                           f"{'from its schematic' if extracted else 'extracted'}, "
-                           f"not as {CONFIG} gives")
-
 
 def describe_netlists(cells, drawn):
     def listing(names):
@@ -285,7 +201,7 @@ def limit_text(bounds, figure):
 def record(corners, bounds, results, netlists, elapsed):
     header = ["corner", "vcm", "figure", "unit", "limit", "nominal",
               "worst", "seed", "sigma", "seeds", "missed"]
-    table = [header, ["", "V"] + [""] * (len(header) - 2)]
+    rows = [header, ["", "V"] + [""] * (len(header) - 2)]
     misses = []
     for corner in corners:
         for vcm in VCM_ENDS:
@@ -293,7 +209,7 @@ def record(corners, bounds, results, netlists, elapsed):
                 case = results[corner][bench][vcm]
                 summary = summarise(case["seeds"], figure, worst_end, bounds)
                 has_limit = figure in bounds
-                table.append([
+                rows.append([
                     corner, f"{vcm:.1f}", figure, unit,
                     limit_text(bounds, figure),
                     form.format(case["nominal"][figure]),
@@ -307,8 +223,6 @@ def record(corners, bounds, results, netlists, elapsed):
                     seeds = ",".join(str(seed) for seed in summary["missed"])
                     misses.append(f"{corner:<8} {vcm:.1f}  {figure:<12} {seeds}")
 
-    widths = [max(len(row[i]) for row in table) for i in range(len(header))]
-    left = {0, 2, 3, 4}
     lines = [
         "# generated by scripts/mismatch.py (make mismatch); do not edit",
         f"# {SAMPLES['ac']} fixed seeds of the ac bench and {SAMPLES['codes']} "
@@ -323,11 +237,7 @@ def record(corners, bounds, results, netlists, elapsed):
         "distance of IDLE from IN over the codes.",
         "",
     ]
-    for row in table:
-        cells = [cell.ljust(width) if i in left else cell.rjust(width)
-                 for i, (cell, width) in enumerate(zip(row, widths))]
-        lines.append("  ".join(cells).rstrip())
-
+    lines += table(rows, left=(0, 2, 3, 4))
     lines += ["", "# Seeds outside a binding limit", ""]
     lines += misses if misses else ["none"]
     return "\n".join(lines) + "\n"
@@ -358,13 +268,12 @@ def main():
 
     results = {}
     try:
-        cells, drawn = configured_netlists()
+        cells, drawn = runlog.configured_netlists(CONFIG)
         for name in corners:
             corner = corner_table[name]
             results[name] = {}
             for bench in SAMPLES:
-                schematics = simulate(bench, name)
-                check_netlists(bench, schematics, cells, drawn)
+                simulate(bench, name)
                 cases = collect(bench, corner)
                 cross_check(bench, corner, cases)
                 results[name][bench] = cases

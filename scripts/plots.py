@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import argparse
-import re
 import shlex
 import sys
 import tomllib
@@ -23,7 +22,7 @@ import matplotlib.pyplot as plt                                     # noqa: E402
 from measure import BrokenInput, check_sweep, read_table            # noqa: E402
 from measure.compression import (COMPRESSION_DB, NoFigure,          # noqa: E402
                                  compression_point, step_tones)
-from runlog import read_values                                      # noqa: E402
+from runlog import PARAM_LINE, SEED_LINE, RunError, read_values     # noqa: E402
 
 CONFIG = ROOT / "benches" / "datasheet" / "plots.toml"
 LIMITS = ROOT / "signoff" / "ifvga.limits.toml"
@@ -38,13 +37,6 @@ SCHEMATIC = ("ifvga_loop", "ifvga_dac", "ifvga_bias")
 SIZE_IN = (6.4, 4.0)
 DPI     = 100
 LEVELS  = 16
-
-VCM_LINE   = re.compile(r"^\.param\s+vcm\s*=\s*(\S+)", re.MULTILINE)
-SEED_LINE  = re.compile(r"^\.option\s+seed\s*=\s*(\d+)", re.MULTILINE)
-
-
-class MissingRun(Exception):
-    pass
 
 
 @dataclass
@@ -80,10 +72,10 @@ def check_netlists(name):
     folder = RUNS / name / "netlists"
     for cell in DRAWN:
         if not (folder / f"{cell}.spice").is_file() or (folder / f"{cell}.schematic.spice").exists():
-            raise MissingRun(f"{folder}: {cell} was not simulated from its extraction")
+            raise RunError(f"{folder}: {cell} was not simulated from its extraction")
     for cell in SCHEMATIC:
         if not (folder / f"{cell}.schematic.spice").is_file():
-            raise MissingRun(f"{folder}: no schematic of {cell}")
+            raise RunError(f"{folder}: no schematic of {cell}")
 
 
 def run_folder(name, bench, corner, decks, vcm=None, sample=None):
@@ -94,22 +86,22 @@ def run_folder(name, bench, corner, decks, vcm=None, sample=None):
     path = RUNS / name / "spec" / bench / folder
     deck = path / "run.sp"
     if not deck.is_file():
-        raise MissingRun(f"{deck}: missing, run scripts/plot_runs.py first")
+        raise RunError(f"{deck}: missing, run scripts/plot_runs.py first")
 
     text = deck.read_text(errors="replace")
-    found = VCM_LINE.findall(text)
-    if not found:
-        raise MissingRun(f"{deck}: no vcm")
+    found = dict(PARAM_LINE.findall(text)).get("vcm")
+    if found is None:
+        raise RunError(f"{deck}: no vcm")
     try:
-        deck_vcm = float(found[-1])
+        deck_vcm = float(found)
     except ValueError:
-        raise MissingRun(f"{deck}: unparsed vcm '{found[-1]}'") from None
+        raise RunError(f"{deck}: unparsed vcm '{found}'") from None
     if vcm is not None and abs(deck_vcm - vcm) > 1e-9:
-        raise MissingRun(f"{deck}: vcm {deck_vcm:g}, expected {vcm:g}")
+        raise RunError(f"{deck}: vcm {deck_vcm:g}, expected {vcm:g}")
     if sample is not None:
         seed = SEED_LINE.search(text)
         if not seed or int(seed.group(1)) != sample:
-            raise MissingRun(f"{deck}: not seed {sample}")
+            raise RunError(f"{deck}: not seed {sample}")
     return RunFolder(name, bench, decks[bench]["deck"], corner, deck_vcm, path)
 
 
@@ -117,17 +109,17 @@ def read_curve(path, names):
     try:
         columns = read_table(path, names)
     except BrokenInput as error:
-        raise MissingRun(str(error)) from None
+        raise RunError(str(error)) from None
     try:
         check_sweep(columns[0], names[0])
     except BrokenInput as error:
-        raise MissingRun(f"{path}: {error}") from None
+        raise RunError(f"{path}: {error}") from None
     return columns
 
 
 def covers(scale, low, high, path):
     if scale[0] > low * (1 + 1e-6) or scale[-1] < high * (1 - 1e-6):
-        raise MissingRun(f"{path}: sweep from {scale[0]:g} to {scale[-1]:g}, "
+        raise RunError(f"{path}: sweep from {scale[0]:g} to {scale[-1]:g}, "
                          f"expected {low:g} to {high:g}")
 
 
@@ -141,7 +133,7 @@ def log_interp(x, xs, ys):
 
 def gain_frequency_data(decks):
     run = run_folder("response_tt", "response", "tt", decks)
-    printed = read_values(run.path / "run.log", [f"gain_code{code}" for code in CODES], error=MissingRun)
+    printed = read_values(run.path / "run.log", [f"gain_code{code}" for code in CODES])
 
     curves = {}
     for code in CODES:
@@ -150,7 +142,7 @@ def gain_frequency_data(decks):
         covers(frequency, 100e3, 2e9, path)
         at_50 = log_interp(50e6, frequency, gain)
         if abs(at_50 - printed[f"gain_code{code}"]) > 0.05:
-            raise MissingRun(f"{path}: {at_50:.3f} dB at 50 MHz, the run printed "
+            raise RunError(f"{path}: {at_50:.3f} dB at 50 MHz, the run printed "
                              f"{printed[f'gain_code{code}']:.3f} dB")
         curves[code] = (frequency, gain)
 
@@ -158,7 +150,7 @@ def gain_frequency_data(decks):
     gains = [printed[f"gain_code{code}"] for code in CODES]
     steps = np.diff(gains)
     if np.any(steps < 0.5):
-        raise MissingRun(f"{run.path}: gain at 50 MHz does not rise by code: "
+        raise RunError(f"{run.path}: gain at 50 MHz does not rise by code: "
                          + ", ".join(f"{gain:.2f}" for gain in gains) + " dB")
     return run, curves
 
@@ -167,7 +159,7 @@ def gain_code_data(decks, corners):
     runs, gains = {}, {}
     for corner, vcm in corners.items():
         run = run_folder(f"codes_{corner}", "codes", corner, decks, vcm=vcm)
-        values = read_values(run.path / "run.log", [f"gain_code{code}" for code in CODES], error=MissingRun)
+        values = read_values(run.path / "run.log", [f"gain_code{code}" for code in CODES])
         runs[corner] = run
         gains[corner] = [values[f"gain_code{code}"] for code in CODES]
     return runs, gains
@@ -181,13 +173,13 @@ def imbalance_data(decks, corners):
     expected = {nominal.path.name} | {f"{nominal.path.name}_sample_{seed}"
                                       for seed in range(1, SEEDS + 1)}
     if names != expected:
-        raise MissingRun(f"{spec}: {len(names)} run folders, expected {len(expected)}")
+        raise RunError(f"{spec}: {len(names)} run folders, expected {len(expected)}")
 
-    center = read_values(nominal.path / "run.log", ["imb_db"], error=MissingRun)["imb_db"]
+    center = read_values(nominal.path / "run.log", ["imb_db"])["imb_db"]
     seeds = {}
     for seed in range(1, SEEDS + 1):
         run = run_folder("imbalance_ss_cold", "ac", "ss_cold", decks, vcm=vcm, sample=seed)
-        seeds[seed] = read_values(run.path / "run.log", ["imb_db"], error=MissingRun)["imb_db"]
+        seeds[seed] = read_values(run.path / "run.log", ["imb_db"])["imb_db"]
     return nominal, center, seeds
 
 
@@ -199,11 +191,11 @@ def noise_data(decks):
         frequency, density = read_curve(path, ["frequency", "inoise_nv"])
         covers(frequency, 1e6, 1e9, path)
         if np.any(density <= 0):
-            raise MissingRun(f"{path}: a density at or below zero")
-        at_50 = read_values(run.path / "run.log", ["en_nv"], error=MissingRun)["en_nv"]
+            raise RunError(f"{path}: a density at or below zero")
+        at_50 = read_values(run.path / "run.log", ["en_nv"])["en_nv"]
         swept = 10 ** log_interp(50e6, frequency, np.log10(density))
         if abs(swept / at_50 - 1) > 0.01:
-            raise MissingRun(f"{path}: {swept:.3f} nV/rtHz at 50 MHz, the run printed {at_50:.3f}")
+            raise RunError(f"{path}: {swept:.3f} nV/rtHz at 50 MHz, the run printed {at_50:.3f}")
         runs[corner] = run
         curves[corner] = (frequency, density, at_50)
     return runs, curves
@@ -220,10 +212,10 @@ def step_options(post):
     parser.add_argument("--step-time", type=float, required=True)
     parser.add_argument("--settle", type=float, required=True)
     if words[:3] != ["python3", "-m", "measure.compression"]:
-        raise MissingRun(f"{CONFIG}: p1db post is not measure.compression")
+        raise RunError(f"{CONFIG}: p1db post is not measure.compression")
     options, unknown = parser.parse_known_args(words[3:])
     if unknown:
-        raise MissingRun(f"{CONFIG}: unknown p1db post options {unknown}")
+        raise RunError(f"{CONFIG}: unknown p1db post options {unknown}")
     return options
 
 
@@ -237,11 +229,11 @@ def compression_data(decks):
                            options.steps, options.step_time, options.settle)
         point = compression_point(tones)
     except (BrokenInput, NoFigure) as error:
-        raise MissingRun(f"{path}: {error}") from None
+        raise RunError(f"{path}: {error}") from None
 
-    printed = read_values(run.path / "post.log", ["op1db_mv"], error=MissingRun)["op1db_mv"]
+    printed = read_values(run.path / "post.log", ["op1db_mv"])["op1db_mv"]
     if abs(point.op1db_mv / printed - 1) > 1e-4:
-        raise MissingRun(f"{path}: {point.op1db_mv:.4g} mV here, {printed:.4g} mV in post.log")
+        raise RunError(f"{path}: {point.op1db_mv:.4g} mV here, {printed:.4g} mV in post.log")
     return run, options, tones, point
 
 
@@ -397,7 +389,7 @@ def main():
         imbalance = imbalance_data(decks, corners)
         noise = noise_data(decks)
         compression = compression_data(decks)
-    except (MissingRun, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+    except (RunError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
 

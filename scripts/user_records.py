@@ -2,28 +2,25 @@
 # user_records.py : datasheet figures that no specification row binds
 # ==============================================================================
 
-import math
-import re
-import subprocess
 import sys
 import time
 import tomllib
-from pathlib import Path
-from runlog import wrap
 
-ROOT    = Path(__file__).resolve().parent.parent
+import runlog
+from runlog import ROOT, RunError, check_deck, read_folder, table, wrap
+
 CONFIG  = "benches/datasheet/datasheet.toml"
 LIMITS  = ROOT / "signoff" / "ifvga.limits.toml"
 BUILD   = ROOT / "build" / "datasheet-user"
 RECORD  = ROOT / "runs" / "user.txt"
-SIGNOFF = "signoff"
 JOBS    = 2
 
+MAIN        = ("psrr", "overload", "common_mode", "hd2", "twotone", "noise_figure")
 CODES       = range(8)
 POINTS      = ("1mhz", "10mhz", "50mhz", "100mhz", "worst")
 IREFS       = ("8u", "9u", "10u", "11u", "12u")
 VCM_OUTSIDE = ("0.7", "1.1")
-SCHEMATICS  = {"ifvga_loop", "ifvga_dac", "ifvga_bias"}
+NOISE_CODES = (0, 7)
 
 PSRR_FIGURES = tuple(
     f"{kind}_db_code{code}_{point}" for code in CODES
@@ -32,18 +29,26 @@ PSRR_FIGURES = tuple(
 OVERLOAD_FIGURES = ("gain_before_db", "tone_recovery_us", "idle_recovery_us", "idle_before_v",
                     "idle_excursion_mv", "idle_excursion_us", "idle_peak_mv", "idle_peak_us")
 AC_FIGURES = ("offset_mv", "gain_db", "fh_mhz", "imb_db", "imb_deg")
+COMMON_FIGURES = tuple(f"vocm_code{code}" for code in CODES)
+NOISE_FIGURES = tuple(f"{name}_code{code}" for code in NOISE_CODES
+                      for name in ("nf_db", "onoise_nv", "source_nv", "source_ratio"))
 
-VALUE_LINE   = re.compile(r"^(\w+)\s*=\s*(\S+)")
-PARAM_LINE   = r"^\.param\s+{}\s*=\s*(\S+)\s*$"
-TEMP_LINE    = re.compile(r"^\.temp\s+(\S+)", re.MULTILINE)
-FIGURE_LIST  = re.compile(r"^\w+=\S")
-SCHEMATIC_OF = re.compile(r"^Not a sign-off\. Schematic of (.+); runs in ", re.MULTILINE)
-FATAL        = re.compile(r"^\s*Error\b|failed!|Timestep too small|singular matrix|aborted",
-                          re.IGNORECASE)
+# title, unit and format of the figures in the distortion tables
+DISTORTION = {
+    "in_mv":        ("input",    "mV",  "{:.2f}"),
+    "out_mv":       ("output",   "mV",  "{:.1f}"),
+    "hd2_dbc":      ("HD2",      "dBc", "{:.1f}"),
+    "hd3_dbc":      ("HD3",      "dBc", "{:.1f}"),
+    "im3_low_dbc":  ("IM3 low",  "dBc", "{:.1f}"),
+    "im3_high_dbc": ("IM3 high", "dBc", "{:.1f}"),
+    "im3_dbc":      ("IM3",      "dBc", "{:.1f}"),
+    "oip3_mv":      ("OIP3",     "mV",  "{:.0f}"),
+}
+HARMONIC_FIGURES = ("in_mv", "out_mv", "hd2_dbc", "hd3_dbc")
+TWOTONE_FIGURES  = ("in_mv", "out_mv", "im3_low_dbc", "im3_high_dbc", "im3_dbc", "oip3_mv")
 
-
-class RunError(Exception):
-    pass
+# The bench's check of the source's noise share against 4kTR and the gain
+SOURCE_RATIO_TOLERANCE = 0.01
 
 
 # ------------------------------------------------------------------------------
@@ -52,85 +57,14 @@ class RunError(Exception):
 
 def simulate(name, benches, corners, sweeps=()):
     """One signoff sim process, with the run folders under BUILD / name."""
-    out = BUILD / name
-    command = [SIGNOFF, "sim", CONFIG, *benches, "--corner", ",".join(corners),
-               "--samples", "0", "-j", str(JOBS), "--out", str(out.relative_to(ROOT))]
-    for sweep in sweeps:
-        command += ["--at", sweep]
-    print(f"user_records: {' '.join(command)}", flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-
-    # Exit 1 also stands for a specification row missed outside its range.
-    if result.returncode not in (0, 1):
-        raise RunError(f"{' '.join(command)} exited with {result.returncode}:\n{output}")
-    failed = []
-    for line in result.stdout.splitlines():
-        case, separator, figures = line.partition(": ")
-        if separator and case.split(" ")[0] in benches and not FIGURE_LIST.match(figures):
-            failed.append(line)
-    if failed:
-        raise RunError(f"{name}: failed runs:\n" + "\n".join(failed))
-
-    match = SCHEMATIC_OF.search(result.stdout)
-    if not match or set(match.group(1).split(", ")) != SCHEMATICS:
-        raise RunError(f"{name}: signoff sim did not name exactly {', '.join(sorted(SCHEMATICS))} "
-                       f"as schematics:\n{output}")
-    if not (out / "netlists" / "ifvga_core.spice").is_file():
-        raise RunError(f"{name}: no extracted netlist of ifvga_core")
-    return out
+    return runlog.simulate(CONFIG, benches, (BUILD / name).relative_to(ROOT), corners,
+                           jobs=JOBS, sweeps=sweeps, echo="user_records").out
 
 
 def read_run(folder, corner, figures, params):
     """Figures of one run folder, after checking its deck's corner and parameters."""
-    try:
-        deck = (folder / "run.sp").read_text(errors="replace")
-    except OSError as error:
-        raise RunError(f"{folder}: {error.strerror}") from None
-    temp = TEMP_LINE.search(deck)
-    if not temp or float(temp.group(1)) != float(corner["temp"]):
-        raise RunError(f"{folder}/run.sp: not at {corner['temp']:g} C")
-    for name, value in {"vdd": corner["vdd"], **params}.items():
-        found = re.findall(PARAM_LINE.format(name), deck, re.MULTILINE)
-        if not found or to_number(found[-1]) != to_number(value):
-            raise RunError(f"{folder}/run.sp: {name} is {found[-1] if found else 'unset'}, "
-                           f"expected {value}")
-
-    values, notes = {}, []
-    for log in ("run.log", "post.log"):
-        path = folder / log
-        if log == "post.log" and not path.exists():
-            continue
-        for line in path.read_text(errors="replace").splitlines():
-            if FATAL.search(line):
-                raise RunError(f"{path}: {line.strip()}")
-            match = VALUE_LINE.match(line.strip())
-            if not match:
-                if log == "post.log" and line.strip():
-                    notes.append(line.strip())
-                continue
-            if match.group(1) not in figures:
-                continue
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise RunError(f"{path}: unparsed value in '{line.strip()}'") from None
-            if not math.isfinite(value):
-                raise RunError(f"{path}: {line.strip()}")
-            values[match.group(1)] = value
-
-    missing = [name for name in figures if name not in values]
-    if missing:
-        raise RunError(f"{folder}: no value for {', '.join(missing[:6])}"
-                       f"{' and more' if len(missing) > 6 else ''}"
-                       + "".join(f"\n  {note}" for note in notes))
-    return values
-
-
-def to_number(value):
-    text = str(value).strip().lower()
-    scale = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}.get(text[-1:], 1)
-    return round(float(text[:-1] if scale != 1 else text) * scale, 15)
+    check_deck(folder, corner["temp"], {"vdd": corner["vdd"], **params})
+    return read_folder(folder, figures)
 
 
 # ------------------------------------------------------------------------------
@@ -145,20 +79,32 @@ def check_codes(corner, values):
                        f"{', '.join(map(str, falls))}, so the code did not change")
 
 
+def check_source(corner, values):
+    for code in NOISE_CODES:
+        ratio = values[f"source_ratio_code{code}"]
+        if abs(ratio - 1) > SOURCE_RATIO_TOLERANCE:
+            raise RunError(f"noise_figure at {corner}, code {code}: the source's share is "
+                           f"{ratio:.4f} times 4kTR at 290 K through the gain")
+
+
 # ------------------------------------------------------------------------------
 # Record
 # ------------------------------------------------------------------------------
 
-def table(header, units, rows):
-    cells = [header, units] + rows
-    widths = [max(len(row[index]) for row in cells) for index in range(len(header))]
-    lines = []
-    for row in cells:
-        line = [row[0].ljust(widths[0])] + [cell.rjust(width)
-                                            for cell, width in zip(row[1:], widths[1:])]
-        lines.append("  ".join(line).rstrip())
-    lines.insert(2, "  ".join("-" * width for width in widths))
-    return lines
+def ruled(header, units, rows):
+    return table([header, units] + rows, rule=2)
+
+
+def by_corner(values, names, columns):
+    """One row a corner, and a column for each figure, title, unit and format."""
+    return ruled(["corner"] + [title for _, title, _, _ in columns],
+                 [""] + [unit for _, _, unit, _ in columns],
+                 [[name] + [form.format(values[name][figure]) for figure, _, _, form in columns]
+                  for name in names])
+
+
+def distortion(figures):
+    return [(figure, *DISTORTION[figure]) for figure in figures]
 
 
 def section(number, title, text):
@@ -170,14 +116,14 @@ def record(corners, results, elapsed):
     names = [corner["name"] for corner in corners]
     lines = ["# generated by scripts/user_records.py (make user-records); do not edit", ""]
     lines += wrap(
-        f"The benches psrr, overload and ac of {CONFIG} were run by signoff sim at the five "
+        f"The benches {', '.join(MAIN)} and ac of {CONFIG} were run by signoff sim at the five "
         f"corners of the specification with --samples 0, in {elapsed / 60:.1f} min. ifvga_core is "
         "simulated from the capacitance extraction of its drawn layout (build/gds/ifvga_core.gds), "
         "and ifvga_loop, ifvga_dac and ifvga_bias from their schematics, so every figure below "
         "comes from the extracted core with schematic blocks around it. Each bench runs at the "
         "corner's own VCM unless a table says otherwise. The run folders are under "
         f"{BUILD.relative_to(ROOT)}/, one for each signoff sim command named in the sections.")
-    lines += [""] + table(
+    lines += [""] + ruled(
         ["corner", "process", "vdd", "temp", "vcm"], ["", "", "V", "C", "V"],
         [[corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
           f"{corner['params']['vcm']:.1f}"] for corner in corners])
@@ -208,7 +154,7 @@ def record(corners, results, elapsed):
                 row += [f"{psrr[name][f'{kind}_db_code{code}_{point}']:.2f}" for point in POINTS]
                 rows.append(row)
         header = ["corner", "code"] + (["gain 50 MHz"] if extra else []) + point_header
-        lines += table(header, ["", ""] + ["dB"] * (len(header) - 2), rows)
+        lines += ruled(header, ["", ""] + ["dB"] * (len(header) - 2), rows)
 
     # Overload
     overload = results["overload"]
@@ -232,10 +178,7 @@ def record(corners, results, elapsed):
                ("idle_excursion_us", "at", "us", "{:.3f}"),
                ("idle_peak_mv", "peak", "mV", "{:+.1f}"),
                ("idle_peak_us", "at", "us", "{:.4f}"))
-    lines += table(["corner"] + [title for _, title, _, _ in columns],
-                   [""] + [unit for _, _, unit, _ in columns],
-                   [[name] + [form.format(overload[name][figure]) for figure, _, _, form in columns]
-                    for name in names])
+    lines += by_corner(overload, names, columns)
 
     # Reference current
     reference = results["iref"]
@@ -248,7 +191,7 @@ def record(corners, results, elapsed):
                                       ("gain_db", "Gain at 50 MHz", "dB", "{:.2f}"),
                                       ("fh_mhz", "Upper -3 dB frequency", "MHz", "{:.1f}")):
         lines += [f"{title}, {unit}:", ""]
-        lines += table(["corner"] + [f"{iref}A" for iref in IREFS], [""] + [unit] * len(IREFS),
+        lines += ruled(["corner"] + [f"{iref}A" for iref in IREFS], [""] + [unit] * len(IREFS),
                        [[name] + [form.format(reference[name][iref][figure]) for iref in IREFS]
                         for name in names])
         lines.append("")
@@ -271,7 +214,63 @@ def record(corners, results, elapsed):
             values = outside[name][vcm]
             row += [f"{values['gain_db']:.2f}", f"{values['imb_db']:.3f}", f"{values['imb_deg']:.2f}"]
         rows.append(row)
-    lines += table(header, units, rows)
+    lines += ruled(header, units, rows)
+
+    # Output common mode
+    lines += section(5, "Output common mode", (
+        "The common_mode bench (benches/datasheet/common_mode.sp, run folder "
+        "main/spec/common_mode/CORNER) finds the operating point at each code in turn, with IN "
+        "held at the corner's own VCM through 50 ohm and 150 fF on each output. The table gives "
+        "the output common mode (OUTP + OUTN) / 2."))
+    lines += ruled(["corner", "vcm"] + [f"code {code}" for code in CODES],
+                   ["", "V"] + ["V"] * len(CODES),
+                   [[corner["name"], f"{corner['params']['vcm']:.1f}"]
+                    + [f"{results['common_mode'][corner['name']][f'vocm_code{code}']:.3f}"
+                       for code in CODES]
+                    for corner in corners])
+
+    # Harmonics
+    lines += section(6, "Harmonic distortion", (
+        "The hd2 bench of the specification (benches/hd2.sp, run folder main/spec/hd2/CORNER) "
+        "sets a 50 MHz tone at IN for 200 mV peak differential out at code 7, from the "
+        "small-signal gain, and runs a 2 us transient from the operating point. "
+        "measure/harmonics.py takes the fundamental and the second and third harmonics of "
+        "OUTP - OUTN over the whole periods after 1.5 us. The output column is the fundamental "
+        "that the run reached, slightly below 200 mV because the gain compresses."))
+    lines += by_corner(results["hd2"], names, distortion(HARMONIC_FIGURES))
+
+    # Two tones
+    lines += section(7, "Two-tone intermodulation", (
+        "The twotone bench (benches/datasheet/twotone.sp, run folder main/spec/twotone/CORNER) "
+        "drives IN with two tones at 50 and 51 MHz at code 7, each at the level that gives "
+        "100 mV peak differential out from the small-signal gain at 50 MHz, and runs a 2.5 us "
+        "transient from the operating point. measure/twotone.py reads OUTP - OUTN over the last "
+        "whole period of the 1 MHz beat after 1.5 us, so that every tone and product falls on a "
+        "bin. The input and output columns give each tone in mV peak. IM3 low is the product at "
+        "49 MHz against the 50 MHz tone, IM3 high the product at 52 MHz against the 51 MHz tone, "
+        "and IM3 the larger of the two. OIP3 is the output tone level raised by half of IM3 in "
+        "dB, in mV peak differential for each tone, which holds while the products follow the "
+        "third-order slope."))
+    lines += by_corner(results["twotone"], names, distortion(TWOTONE_FIGURES))
+
+    # Noise figure
+    noise = results["noise_figure"]
+    lines += section(8, "Noise figure", (
+        "The noise_figure bench (benches/datasheet/noise_figure.sp, run folder "
+        "main/spec/noise_figure/CORNER) runs a noise analysis of OUTP - OUTN at 50 MHz from the "
+        "50 ohm source at codes 0 and 7. The source's share is the output noise of the source "
+        "resistor alone, which ngspice gives as a contribution of its own. ngspice takes that "
+        "resistor at the corner's temperature, so its share is scaled to 290 K, and the total is "
+        "the output noise with the source at 290 K and every other device at the corner's "
+        "temperature. NF is 10 log10 of the total over the source's share. The bench also "
+        "checks the source's share against 4kTR at 290 K times the gain from the source, which "
+        f"must agree within {100 * SOURCE_RATIO_TOLERANCE:g}%."))
+    lines += ruled(["corner", "code", "output noise", "source share", "NF"],
+                   ["", "", "nV/rtHz", "nV/rtHz", "dB"],
+                   [[name, str(code), f"{noise[name][f'onoise_nv_code{code}']:.2f}",
+                     f"{noise[name][f'source_nv_code{code}']:.3f}",
+                     f"{noise[name][f'nf_db_code{code}']:.2f}"]
+                    for name in names for code in NOISE_CODES])
     return "\n".join(lines) + "\n"
 
 
@@ -284,16 +283,19 @@ def main():
     with open(LIMITS, "rb") as handle:
         corners = tomllib.load(handle)["corner"]
     names = [corner["name"] for corner in corners]
-    results = {"psrr": {}, "overload": {}, "iref": {}, "vcm": {}}
+    figures = {"psrr": PSRR_FIGURES, "overload": OVERLOAD_FIGURES, "common_mode": COMMON_FIGURES,
+               "hd2": HARMONIC_FIGURES, "twotone": TWOTONE_FIGURES, "noise_figure": NOISE_FIGURES}
+    results = {bench: {} for bench in MAIN + ("iref", "vcm")}
 
     try:
-        out = simulate("main", ["psrr", "overload"], names)
+        out = simulate("main", list(MAIN), names)
         for corner in corners:
             name, own = corner["name"], {"vcm": corner["params"]["vcm"]}
-            results["psrr"][name] = read_run(out / "spec" / "psrr" / name, corner, PSRR_FIGURES, own)
+            for bench in MAIN:
+                results[bench][name] = read_run(out / "spec" / bench / name, corner,
+                                                figures[bench], own)
             check_codes(name, results["psrr"][name])
-            results["overload"][name] = read_run(out / "spec" / "overload" / name, corner,
-                                                 OVERLOAD_FIGURES, own)
+            check_source(name, results["noise_figure"][name])
 
         for corner in corners:
             name, vcm = corner["name"], f"{corner['params']['vcm']:.1f}"

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_spicerun.py : tests of the corner headers and ngspice runs
+# test_spicerun.py : tests of run helpers, run folders and record tables
 # ==============================================================================
 
 import sys
@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 
+from runlog import check_deck, read_folder, read_values, table, to_number  # noqa: E402
 from spicerun import Corner, RunError, deck, device_tables, header, run  # noqa: E402
 
 SS_COLD = Corner("ss_cold", "ss", -40, 1.62, "high", "high", {"vcm": 0.8})
@@ -214,3 +215,125 @@ def test_run_fails_on_a_non_numeric_value(tmp_path):
     deck_text = DIVIDER.format(extra='echo "gain_db = high"')
     with pytest.raises(RunError, match="unparsed value"):
         run(tmp_path / "run", deck_text, required=("ratio", "gain_db"))
+
+
+def test_run_fails_on_a_value_printed_twice(tmp_path):
+    deck_text = DIVIDER.format(extra='echo "ratio = 0.5"')
+    assert run(tmp_path / "run", deck_text, required=("ratio",)).values["ratio"] == 0.5
+    with pytest.raises(RunError, match="printed twice"):
+        read_values(tmp_path / "run" / "run.log", ("ratio",), once=True)
+
+
+# ------------------------------------------------------------------------------
+# Run folders of signoff sim
+# ------------------------------------------------------------------------------
+
+RUN_DECK = """ac testbench
+.param MC_MM_SWITCH={switch}
+.option seed={seed}
+.temp -40
+.param vdd=1.62
+.param vcm=0.8
+.param vdd=1.8 vcm=0.9 iref=10u
+.param vdd=1.62
+.param vcm=0.8
+.param iref=9u
+.end
+"""
+
+
+def run_folder(tmp_path, run_log, post_log=None, switch=0, seed=1):
+    folder = tmp_path / "ss_cold_vcm_0.8"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(RUN_DECK.format(switch=switch, seed=seed))
+    (folder / "run.log").write_text(run_log)
+    if post_log is not None:
+        (folder / "post.log").write_text(post_log)
+    return folder
+
+
+def test_deck_of_the_corner(tmp_path):
+    folder = run_folder(tmp_path, "")
+    check_deck(folder, -40, {"vdd": 1.62, "vcm": "0.8", "iref": "9u"})
+
+
+@pytest.mark.parametrize("temp, params, message", [
+    (27, {}, "not at 27 C"),
+    (-40, {"vcm": 0.9}, "vcm is 0.8, expected 0.9"),
+    (-40, {"iref": "10u"}, "iref is 9u"),
+    (-40, {"code": 7}, "code is unset"),
+])
+def test_deck_of_another_corner(tmp_path, temp, params, message):
+    with pytest.raises(RunError, match=message):
+        check_deck(run_folder(tmp_path, ""), temp, params)
+
+
+def test_deck_seeds(tmp_path):
+    nominal = run_folder(tmp_path / "nominal", "", switch=0)
+    sampled = run_folder(tmp_path / "sampled", "", switch=1, seed=13)
+    check_deck(sampled, -40, {}, seed=13)
+    with pytest.raises(RunError, match="mismatch in a nominal run"):
+        check_deck(sampled, -40, {})
+    with pytest.raises(RunError, match="not seed 12"):
+        check_deck(sampled, -40, {}, seed=12)
+    with pytest.raises(RunError, match="not seed 13"):
+        check_deck(nominal, -40, {}, seed=13)
+
+
+def test_figures_from_both_logs(tmp_path):
+    folder = run_folder(tmp_path, "in_mv = 25.6\ngain_db             =  1.7e+01\n",
+                        "out_mv = 192.9\nhd2_dbc = -23.9\n")
+    assert read_folder(folder, ("gain_db", "in_mv", "out_mv", "hd2_dbc")) == {
+        "gain_db": 17.0, "in_mv": 25.6, "out_mv": 192.9, "hd2_dbc": -23.9}
+
+
+def test_missing_figure_quotes_the_post_step(tmp_path):
+    folder = run_folder(tmp_path, "in_mv = 25.6\n", "no gain: the loop had not settled\n")
+    with pytest.raises(RunError, match="no value for out_mv(.|\n)*loop had not settled"):
+        read_folder(folder, ("in_mv", "out_mv"))
+
+
+@pytest.mark.parametrize("run_log, post_log, message", [
+    ("gain_db = 17\nError: no such vector vdiff\n", None, "no such vector"),
+    ("gain_db = nan\n", None, "gain_db is nan"),
+    ("gain_db = high\n", None, "unparsed value"),
+    ("gain_db = 17\n", "gain_db = 17.1\n", "printed by both logs"),
+    ("gain_db = 17\ngain_db = 17.1\n", None, "printed twice"),
+])
+def test_broken_run_folder(tmp_path, run_log, post_log, message):
+    folder = run_folder(tmp_path, run_log, post_log)
+    with pytest.raises(RunError, match=message):
+        read_folder(folder, ("gain_db",), once=True)
+
+
+def test_folder_without_a_log(tmp_path):
+    folder = run_folder(tmp_path, "")
+    (folder / "run.log").unlink()
+    with pytest.raises(RunError, match="run.log: missing"):
+        read_folder(folder, ("gain_db",))
+
+
+@pytest.mark.parametrize("text, value", [("10u", 1e-5), ("0.8", 0.8), (1.62, 1.62), ("150p", 1.5e-10)])
+def test_numbers_with_a_scale(text, value):
+    assert to_number(text) == to_number(value)
+
+
+# ------------------------------------------------------------------------------
+# Record tables
+# ------------------------------------------------------------------------------
+
+def test_table_columns():
+    lines = table([["corner", "gain", "note"], ["", "dB", ""], ["tt", "17.89", "x"],
+                   ["ss_cold", 16.5, ""]], rule=2)
+    assert lines == [
+        "corner    gain  note",
+        "            dB",
+        "-------  -----  ----",
+        "tt       17.89     x",
+        "ss_cold   16.5",
+    ]
+
+
+def test_table_with_left_columns():
+    lines = table([["figure", "unit", "tt"], ["Gain", "dB", "17.86"]], left=(0, 1))
+    assert lines == ["figure  unit     tt", "Gain    dB    17.86"]

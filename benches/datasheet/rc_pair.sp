@@ -14,7 +14,7 @@ RC-biased input stage, small-signal response at the top code
 * takes the input's common mode through an RC low-pass, so the outputs are
 * balanced at DC only by matching.
 
-.subckt rc_pair VDD VSS IN OUTP OUTN CODE2 CODE1 CODE0 IREF
+.subckt rc_pair VDD VSS IN OUTP OUTN CODE2 CODE1 CODE0 EN IREF
 
 * input pair, as M1 and M2 of the core
 xm1   OUTN IN   TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=8 ad=5.8 as=6.525 pd=42.32 ps=47.61
@@ -55,8 +55,9 @@ xcbias12 IDLE VSS sky130_fd_pr__cap_mim_m3_1 w=30   l=30
 xcbias13 IDLE VSS sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
 * tail at the code's current and the bias lines, the IF VGA's own cells
-xdac  VDD VSS CODE2 CODE1 CODE0 TAIL IBD ifvga_dac
-xbias VDD VSS IREF NB PB IBD             ifvga_bias
+* OTAB and PRESET serve the bias loop, which this stage does not have.
+xdac  VDD VSS CODE2 CODE1 CODE0 TAIL IBD OTAB ifvga_dac
+xbias VDD VSS IREF EN NB PB IBD PRESET        ifvga_bias
 
 * wire loads (estimate)
 * The IF VGA top cell's estimate with the core's own wiring included
@@ -80,6 +81,8 @@ vcode0  drive0 0     {vdd}
 rcode2  drive2 code2 1k
 rcode1  drive1 code1 1k
 rcode0  drive0 code0 1k
+venable drive_en 0   {vdd}
+renable drive_en en  1k
 
 * ------------------------------------------------------------------------------
 * Input from 50 ohm, loads
@@ -90,7 +93,7 @@ vzin    sense  in    0
 cloadp  outp   0     150f
 cloadn  outn   0     150f
 
-xdut vdd 0 in outp outn code2 code1 code0 iref rc_pair
+xdut vdd 0 in outp outn code2 code1 code0 en iref rc_pair
 
 .control
 set noaskquit
