@@ -1,4 +1,4 @@
-IF VGA bias loop, closed-loop lower edge and loop gain at codes 0 and 7
+IF VGA bias loop, closed-loop lower edge and loop gain at every code
 * ==============================================================================
 * loop.sp : lower -3 dB frequency and bias-loop phase margin
 * ==============================================================================
@@ -50,10 +50,11 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(idle_core) v(idle_loop) i(vprobe)
 
-* The loop is slowest at code 0, where A1 is lowest, and widest at code 7,
-* so both ends are run. The lower edge is the higher of the two.
+* Every code is run, because the OTA's tail steps with the code to hold the
+* loop's unity-gain frequency near code 7's. The lower edge is the highest
+* of the eight.
 let fl_mhz = 0
-foreach code 0 7
+foreach code 0 1 2 3 4 5 6 7
   alterparam code = $code
   reset
 

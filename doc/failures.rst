@@ -104,3 +104,8 @@ The model first gave 0.025 dB of amplitude imbalance at ss_cold with VCM 0.8 V w
 
 With the gate lines of the DAC decoupled (item 19), each line that a code step turns on took its charge from the bias line IBD through a 1/0.3 um switch in a few ns. The DAC's block bench gave a dip of the bias line of 220 mV on the 3 to 4 step, and ``make crossings`` gave up to 265 mV at the crossings, against about 60 mV before, which brought back the gain dip of design review R14. The connect switch is now 0.42/1 um, so a line charges over about 100 ns while IBD's own current keeps up. The dip is 53 mV on the block bench and 33 to 95 mV at the crossings (``make crossings``), the tail is within 0.1% of its final current 1 us after the step, and the largest excursion of the mean output on a code step is 10.9 mV, against 18 mV before. Switches of 0.42/4 and 0.42/8 um held the dip to 14 and 7 mV but left the tail 33% and 58% short 1 us after the step.
 
+
+21. Second harmonic through the follower
+========================================
+
+With 200 mV peak differential out at code 7 the second harmonic was -24.4 dBc at tt and -22.5 dBc at ss_cold. It was traced by path with the core extracted (benches/datasheet/hd2_paths.sp). FOLLOW carries -17.5 dBc at tt, IDLE takes it unchanged through C1, and the pair driven by IN alone, with the plate of C1 held at FOLLOW's DC level, gives -41.4 dBc at tt and -33.2 dBc at ss_cold. The follower's drain current sets the figure, because M9 runs near weak inversion and its exponential law passes into the drive of M2 at half the pair's input. Three cures were run on copies of the core (runs/hd2/README.txt, with a patch for each). A PMOS diode load that carries M9's own current cancels the exponential with its logarithm and gives -33.9 dBc, but FOLLOW then follows VDD and the supply-to-differential gain at code 7 rises from -17.5 dB to +11.7 dB. More overdrive on M9 gives 1.4 to 3.5 dB at a cost of S9's margin at ss_cold (41 and 4 mV against the 50 mV rule). Source degeneration at IF with four times the follower current gives -36.7 dBc at tt but takes the supply current to 0.593 mA against the 0.55 mA budget and the gain at ss_cold to 15.6 dB. None fits, so the row hd2 stays unmet with the figure of the circuit as it is, and no headroom or current target was eased for it.

@@ -112,6 +112,12 @@ def main(argv=None):
         for label, figures in cases:
             print(f"pm_deg_{label} = {figures.pm_deg:.6g}")
             print(f"fu_hz_{label} = {figures.fu_hz:.6g}")
+    # Unity-gain frequency of every code against the top code's
+    found = dict(cases)
+    if "code7" in found and len(cases) > 1:
+        ratios = [figures.fu_hz / found["code7"].fu_hz for figures in found.values()]
+        print(f"fu_ratio_low = {min(ratios):.4g}")
+        print(f"fu_ratio_high = {max(ratios):.4g}")
     worst = min((figures for _, figures in cases), key=lambda figures: figures.pm_deg)
     print(f"pm_deg = {worst.pm_deg:.6g}")
     print(f"fu_hz = {worst.fu_hz:.6g}")

@@ -232,3 +232,18 @@ def test_missing_second_table_fails(tmp_path):
     loop = loop_gain(SWEEP, *LOOPS["two_pole"])
     first = write_table(tmp_path / "loop_gain_code0.txt", {"frequency": SWEEP, "tre": loop.real, "tim": loop.imag})
     assert main([str(first), str(tmp_path / "loop_gain_code7.txt")]) == 1
+
+
+@pytest.mark.parametrize("order", [("code0", "code3", "code7"), ("code7", "code3", "code0")])
+def test_unity_gain_ratios_against_code7(tmp_path, capsys, order):
+    # a one-pole loop crosses near t0 times its pole
+    loops = {"code0": (50.0, (1e3,), ()), "code3": (400.0, (1e3,), ()), "code7": (200.0, (1e3,), ())}
+    tables = []
+    for label in order:
+        loop = loop_gain(SWEEP, *loops[label])
+        tables.append(str(write_table(tmp_path / f"loop_gain_{label}.txt",
+                                      {"frequency": SWEEP, "tre": loop.real, "tim": loop.imag})))
+    assert main(tables) == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["fu_ratio_low"] == pytest.approx(0.25, rel=0.01)
+    assert figures["fu_ratio_high"] == pytest.approx(2.0, rel=0.01)

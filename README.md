@@ -2,20 +2,23 @@
 
 An IF variable-gain amplifier for the IF strip of a receiver, built from SKY130 1.8 V devices. It takes a single-ended signal from the preceding mixer, DC-coupled at a common mode of 0.8 to 1.0 V, and gives a balanced differential output with 15 dB of gain to 150 MHz. A 3-bit code sets the gain over about 21 dB (20.50 dB at worst, extracted core, `make signoff`). The design follows the amplifier of "A 2-V CMOS IF Amplifier with Improved Single-to-Differential Signal Converter" (Palmisano and Pennisi, Section 2 and Fig. 2).
 
-The input is an NMOS pair with folded diode loads. Its idle gate is held by a feedback bias loop, an OTA that senses the output difference and integrates on C1, so the loop cancels the pair's offset at DC. C1 returns to the output of an inverting follower, so at IF the idle gate is driven in antiphase and the gain nearly doubles. The code steers a binary-weighted tail current between the pair and the fixed load currents, so the supply current does not move with code.
+The input is an NMOS pair with folded diode loads. Its idle gate is held by a feedback bias loop, an OTA that senses the output difference and integrates on C1, so the loop cancels the pair's offset at DC. C1 returns to the output of an inverting follower, so at IF the idle gate is driven in antiphase and the gain nearly doubles. The code steers a tail current between the pair and the fixed load currents, so the supply current does not move with code. A thermometer decoder turns one unit of the tail on or off for each code step, and the OTA's tail current steps with the code, so the loop settles at every code as fast as at the top code.
+
+EN switches the IP off. With EN low every bias line is clamped, the reference current runs to VSS, and a switch in the loop holds the idle gate at IN. When EN rises, and once the supply is above about 1.5 V, a delay timed by a bias current lets the follower settle before the switch opens.
 
 ## 1. Block diagram
 
 The four leaf blocks and the nets between them are shown below.
 
 ```
-IREF ---> [ifvga_bias] --NB, PB--> core, loop        --IBD--> [ifvga_dac]
+IREF, EN -> [ifvga_bias] --NB, PB--> core            --IBD--> [ifvga_dac] --OTAB--> loop
+                  |  PRESET --------------------------------------------------> loop
 IN -----> [ifvga_core: M1 | M2 pair, M3 M4 diodes, 2x IB2 ; M9 M10 follower, IB3, IB4, C2] ---> OUTP, OUTN
                TAIL ^          IDLE ^            | FOLLOW                            |
-CODE[2:0] -> [ifvga_dac] --TAIL    [ifvga_loop: OTA, C1] <-------- senses OUTP, OUTN -+
+CODE[2:0] -> [ifvga_dac] --TAIL    [ifvga_loop: OTA, C1, preset switch] <-- OUTP, OUTN, IN
 ```
 
-The pins of the top cell ifvga (cells/ifvga.spice) are listed in the following table.
+The pins of the top cell ifvga (cells/ifvga.spice), in port order VDD VSS IN OUTP OUTN CODE2 CODE1 CODE0 EN IREF, are listed in the following table.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -23,7 +26,8 @@ The pins of the top cell ifvga (cells/ifvga.spice) are listed in the following t
 | IN | input | signal, DC-coupled at 0.8 to 1.0 V |
 | OUTP, OUTN | output | differential output, OUTP in phase with IN; each drives 150 fF |
 | CODE2, CODE1, CODE0 | input | static CMOS gain code, a floating pin reads 0 |
-| IREF | input | 10 uA reference current into the pin |
+| EN | input | static CMOS enable, high is on, a floating pin reads 0 |
+| IREF | input | 10 uA reference current into the pin, clamped near VSS while EN is low |
 
 ## 2. Results
 
