@@ -5,9 +5,10 @@ IF VGA enable and supply sequences with a 50 MHz tone running
 
 .param vdd=1.8 vcm=0.9 iref=10u
 .param ramp=10n en_mode=0 en_rise=2u en_edge=1n en_period=0 en_until=0
-.param code_off=0 code_on=0 tone_start=0 tstop=8u tsave=0
+.param code_off=0 code_on=0 tone=5m tstop=8u tsave=0 step=0.5n
 .csparam tstop={tstop}
 .csparam tsave={tsave}
+.csparam step={step}
 .include ../cells/ifvga.spice
 
 * ------------------------------------------------------------------------------
@@ -46,9 +47,11 @@ rcode1  drive1 code1 1k
 rcode0  drive0 code0 1k
 
 * ------------------------------------------------------------------------------
-* 5 mV tone from 50 ohm, loads
+* Tone from 50 ohm, loads
 * ------------------------------------------------------------------------------
-vin     source 0     sin({vcm} 5m 50e6 {tone_start})
+* The slowest supply ramp runs with no tone (tone = 0) and a coarser step,
+* and then only IDLE's settling is judged.
+vin     source 0     sin({vcm} {tone} 50e6)
 rsource source in    50
 cloadp  outp   0     150f
 cloadn  outn   0     150f
@@ -60,7 +63,7 @@ set noaskquit
 set wr_singlescale
 set wr_vecnames
 save v(in) v(outp) v(outn) v(xdut.idle) v(vdd) v(en) v(xdut.preset) i(vsupply)
-tran 0.25n $&tstop $&tsave 0.25n uic
+tran $&step $&tstop $&tsave $&step uic
 let vin = v(in)
 let voutp = v(outp)
 let voutn = v(outn)

@@ -55,13 +55,13 @@ let c7_otatail      = v(xdut.xloop.otatail)
 
 * saturation voltages
 let c7_vdsat_unit0  = @m.xdut.xdac.xunit0.msky130_fd_pr__nfet_01v8[vdsat]
-let c7_vdsat_unit1a = @m.xdut.xdac.xunit1a.msky130_fd_pr__nfet_01v8[vdsat]
-let c7_vdsat_unit2a = @m.xdut.xdac.xunit2a.msky130_fd_pr__nfet_01v8[vdsat]
-let c7_vdsat_unit2b = @m.xdut.xdac.xunit2b.msky130_fd_pr__nfet_01v8[vdsat]
-let c7_vdsat_unit4a = @m.xdut.xdac.xunit4a.msky130_fd_pr__nfet_01v8[vdsat]
-let c7_vdsat_unit4b = @m.xdut.xdac.xunit4b.msky130_fd_pr__nfet_01v8[vdsat]
-let c7_vdsat_unit4c = @m.xdut.xdac.xunit4c.msky130_fd_pr__nfet_01v8[vdsat]
-let c7_vdsat_unit4d = @m.xdut.xdac.xunit4d.msky130_fd_pr__nfet_01v8[vdsat]
+let c7_vdsat_unit1 = @m.xdut.xdac.xunit1.msky130_fd_pr__nfet_01v8[vdsat]
+let c7_vdsat_unit2 = @m.xdut.xdac.xunit2.msky130_fd_pr__nfet_01v8[vdsat]
+let c7_vdsat_unit3 = @m.xdut.xdac.xunit3.msky130_fd_pr__nfet_01v8[vdsat]
+let c7_vdsat_unit4 = @m.xdut.xdac.xunit4.msky130_fd_pr__nfet_01v8[vdsat]
+let c7_vdsat_unit5 = @m.xdut.xdac.xunit5.msky130_fd_pr__nfet_01v8[vdsat]
+let c7_vdsat_unit6 = @m.xdut.xdac.xunit6.msky130_fd_pr__nfet_01v8[vdsat]
+let c7_vdsat_unit7 = @m.xdut.xdac.xunit7.msky130_fd_pr__nfet_01v8[vdsat]
 let c7_vdsat_ib4    = @m.xdut.xcore.xib4.msky130_fd_pr__nfet_01v8[vdsat]
 let c7_vdsat_m1     = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let c7_vdsat_m2     = @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -86,8 +86,8 @@ let c7_isupply      = -i(vsupply)
 
 print c7_vdd c7_in c7_code2 c7_code1 c7_code0
 print c7_tail c7_src9 c7_follow c7_outp c7_outn c7_otatail
-print c7_vdsat_unit0 c7_vdsat_unit1a c7_vdsat_unit2a c7_vdsat_unit2b
-print c7_vdsat_unit4a c7_vdsat_unit4b c7_vdsat_unit4c c7_vdsat_unit4d
+print c7_vdsat_unit0 c7_vdsat_unit1 c7_vdsat_unit2 c7_vdsat_unit3
+print c7_vdsat_unit4 c7_vdsat_unit5 c7_vdsat_unit6 c7_vdsat_unit7
 print c7_vdsat_ib4 c7_vdsat_m1 c7_vdsat_m2 c7_vdsat_m9 c7_vdsat_xtail
 print c7_gm_m1 c7_gm_m3 c7_gm_m4 c7_gds_m1 c7_gds_m2 c7_gds_ib2n c7_gds_ib2p
 print c7_id_m1 c7_id_m2 c7_id_ib2n c7_id_ib2p c7_isupply

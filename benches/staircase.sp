@@ -17,9 +17,9 @@ renable drive_en en  1k
 * ------------------------------------------------------------------------------
 * Code pins
 * ------------------------------------------------------------------------------
-* Code 0 from the operating point, then 1, 2 ... 7, 6 ... 0, each held 0.8 us,
+* Code 0 from the operating point, then 1, 2 ... 7, 6 ... 0, each held 0.5 us,
 * the first edge at 1 us, 1 ns edges. Edges lie on whole tone periods.
-.param t1=1u hold=0.8u
+.param t1=1u hold=0.5u
 vcode0  drive0 0     pwl(0 0 {t1} 0 {t1 + 1n} {vdd} {t1 + hold} {vdd} {t1 + hold + 1n} 0
 +                    {t1 + 2 * hold} 0 {t1 + 2 * hold + 1n} {vdd} {t1 + 3 * hold} {vdd} {t1 + 3 * hold + 1n} 0
 +                    {t1 + 4 * hold} 0 {t1 + 4 * hold + 1n} {vdd} {t1 + 5 * hold} {vdd} {t1 + 5 * hold + 1n} 0
@@ -50,7 +50,7 @@ set noaskquit
 set wr_singlescale
 set wr_vecnames
 save v(in) v(outp) v(outn) v(xdut.ibd)
-tran 0.25n 12.2u 0 0.25n
+tran 0.5n 8u 0 0.5n
 let vin = v(in)
 let voutp = v(outp)
 let voutn = v(outn)

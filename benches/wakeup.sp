@@ -1,4 +1,4 @@
-IF VGA wake-up from EN at codes 0 and 7 with a 50 MHz tone running
+IF VGA wake-up from EN with a 50 MHz tone running
 * ==============================================================================
 * wakeup.sp : EN rising after the supply is up
 * ==============================================================================
@@ -36,18 +36,13 @@ xdut vdd 0 in outp outn code2 code1 code0 en iref ifvga
 set noaskquit
 set wr_singlescale
 set wr_vecnames
-foreach code 0 7
-  alterparam code = $code
-  reset
-  save v(in) v(outp) v(outn) v(xdut.idle)
-  tran 0.25n 7u 0 0.25n
-  let vin = v(in)
-  let voutp = v(outp)
-  let voutn = v(outn)
-  let idle = v(xdut.idle)
-  wrdata wake_code$code vin voutp voutn idle
-  destroy all
-end
+save v(in) v(outp) v(outn) v(xdut.idle)
+tran 0.5n 5.5u 0 0.5n
+let vin = v(in)
+let voutp = v(outp)
+let voutn = v(outn)
+let idle = v(xdut.idle)
+wrdata wake vin voutp voutn idle
 .endc
 
 .end

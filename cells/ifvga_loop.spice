@@ -50,11 +50,12 @@ xc1   IDLE FOLLOW sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 * ------------------------------------------------------------------------------
 * Holds IDLE at IN while PRESET is high, so the pair wakes balanced and the
 * loop only has to take up its own offset. A transmission gate, because at
-* 1.62 V an NMOS alone has little drive at VCM 1.0 V. 0.5 um long to keep the
-* off leakage at 85 C far below the 0.1 mV that it may move IDLE through
-* 1/Gm, and 1 um wide for a few kohm against the OTA's current while preset.
-xpresetn IDLE PRESET  IN  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
-xpresetp IDLE presetb IN  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
+* 1.62 V an NMOS alone has little drive at VCM 1.0 V. FOLLOW's rise of about
+* 0.7 V on waking pulls IDLE through C1, and a 1/0.5 um gate let IDLE reach
+* 1.25 V at ss_cold, which the OTA then slewed back for 2 us. 3/0.18 um holds
+* it within tens of mV and adds about 4 fF to IDLE.
+xpresetn IDLE PRESET  IN  VSS sky130_fd_pr__nfet_01v8 w=3    l=0.18 ad=0.87   as=0.87   pd=6.58 ps=6.58
+xpresetp IDLE presetb IN  VDD sky130_fd_pr__pfet_01v8 w=3    l=0.18 ad=0.87   as=0.87   pd=6.58 ps=6.58
 
 * inverter for the PMOS gate, minimum size
 xinvn    presetb PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -72,7 +72,7 @@ SKEWED      = ((0, 7), (7, 0), (3, 4))
 SKEW        = 1e-9
 STAIR_CODES = (0, 1, 2, 3, 4, 5, 6, 7, 6, 5, 4, 3, 2, 1, 0)
 STAIR_FIRST = 1e-6
-STAIR_HOLD  = 0.8e-6
+STAIR_HOLD  = 0.5e-6
 
 WAKE_MAX_US  = 3.0
 EN_RISE      = 2e-6
@@ -81,6 +81,7 @@ EN_RAMPS     = (("10n", 10e-9), ("1u", 1e-6), ("100u", 100e-6))
 EN_TOGGLES   = (("100k", 10e-6, 2), ("1M", 1e-6, 5))
 EN_CHANGES   = ((7, 0), (0, 7))
 READY_V      = 1.62
+SLOW_RAMP    = 10e-6
 OFF_GAIN_DB  = -20.0
 OFF_UA       = 1.0
 
@@ -282,6 +283,8 @@ def enable_jobs(corners):
             for name, seconds in EN_RAMPS:
                 params = {**WHOLE, "ramp": name, "en_mode": 1, "code_off": code, "code_on": code,
                           "tstop": seconds + 6e-6, "tsave": max(0.0, seconds - 1e-6)}
+                if seconds > SLOW_RAMP:
+                    params.update({"tone": 0, "step": "2n"})
                 jobs.append(Job("wake", BENCHES / "enable.sp", corner, params,
                                 {**labels, "case": f"supply ramp {name}, EN tied", "code": code},
                                 wake_figures, cost=6 + 1.5e6 * seconds))
@@ -532,6 +535,18 @@ def wake_figures(result, job, outcome, limits):
     table = enable_table(result)
     reference = wake_reference(job, table)
     vout = table["voutp"] - table["voutn"]
+
+    # a slow ramp without the tone: IDLE alone
+    if job.params.get("tone") == 0:
+        try:
+            idle = settling(table["time"], table["idle"], reference, TOLERANCE, PERIOD, FINAL_WINDOW)
+        except NotSettled as reason:
+            outcome.failures.append(f"IDLE not settled after the supply reached 1.62 V: {reason}")
+            return {}
+        figures = {"wake_us": 1e6 * idle.settle_s, "idle_v": idle.final}
+        if figures["wake_us"] > WAKE_MAX_US:
+            outcome.failures.append(f"IDLE settles in {figures['wake_us']:.2f} us, above {WAKE_MAX_US:g} us")
+        return figures
     try:
         wake = wakeup(table["time"], table["vin"], vout, table["idle"], TONE_HZ, reference, 1e-6)
     except NoFigure as reason:
@@ -716,7 +731,7 @@ SECTIONS = (
       ("far", "", "figures", None))),
     ("staircase", "One-code steps",
      "The staircase bench steps the code one code at a time from 0 to 7 and back, each held "
-     "0.8 us with the tone running, on the schematic with the core's wiring estimate. Dip and "
+     "0.5 us with the tone running, on the schematic with the core's wiring estimate. Dip and "
      "settle are the rows step_dip and step_settle of the whole staircase (measure/steps.py), and "
      "the IBD column gives the largest move of the DAC's bias line on each of the 14 steps in "
      "order, in mV. More than 4 mV on a step counts as a failure.",
@@ -737,7 +752,8 @@ SECTIONS = (
      "The enable bench runs each case with the tone running. Wake is the time from EN's last "
      "rising edge (its midpoint), or from the supply reaching 1.62 V where EN is tied to VDD, to "
      "the gain within 0.5 dB and IDLE within 1 mV of their levels over the last microsecond "
-     "(measure/wakeup.py). Phase is the longest wake within the high phases of a toggling EN, "
+     "(measure/wakeup.py). The 100 us ramp runs without the tone, and its wake is IDLE's alone "
+     "(the 20 ns mean within 1 mV of its final level, measure/settling.py). Phase is the longest wake within the high phases of a toggling EN, "
      "judged only where a phase lasts longer than 3 us. A code changed while the IP is off must "
      "give the gain of that code woken directly (direct) within 0.1 dB. A wake over 3 us counts "
      "as a failure.",

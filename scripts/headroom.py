@@ -20,8 +20,8 @@ VCM_ENDS  = (0.8, 1.0)
 WORKERS   = 4
 SPARE_MV  = 50.0
 
-DAC_UNITS = ("unit0", "unit1a", "unit2a", "unit2b",
-             "unit4a", "unit4b", "unit4c", "unit4d")
+DAC_UNITS = ("unit0", "unit1", "unit2", "unit3",
+             "unit4", "unit5", "unit6", "unit7")
 
 REQUIRED = (
     ["c7_vdd", "c7_in", "c7_code2", "c7_code1", "c7_code0",

@@ -26,7 +26,7 @@ vtail   tail    0        0.35
 rcode2  code2   0        1k
 rcode1  code1   0        1k
 rcode0  code0   0        1k
-xdac    vdd 0 code2 code1 code0 tail ibddac                 ifvga_dac
+xdac    vdd 0 code2 code1 code0 tail ibddac otab            ifvga_dac
 xbias   vddbias 0 iref en nb pb ibd preset                  ifvga_bias
 
 * ------------------------------------------------------------------------------

@@ -77,7 +77,7 @@ The datasheet, doc/datasheet.rst, gives every row at every corner, the gain of e
 
 ## 3. Model
 
-The model (model/ifvga.py) gives the gain, imbalance and noise from the design's terms, A = (1 + k d) A1 / (1 + T_IF) with A1 = gm1/gm3, the follower gain k = gm9/gm10 with its corner fc, the share d of FOLLOW that reaches the idle gate, the output and follower poles, the OTA's Gm and mirror pole, and the tail's common-mode leak. The model bench (`model` in signoff/ifvga.toml, `python3 -m model.bench`) runs the block decks of benches/model through each corner's models and netlist (the extracted core included), fits the model, runs the whole circuit by AC at 50 MHz at every code, and prints the largest gain difference as gain_error_db. It is within 0.102 dB of the extracted core at every code and corner (row model_agreement of `make signoff`, and runs/model.txt from `make model-records`). `python3 -m model.law` fits the model at tt from the schematics and fails when its gain law is not monotonic in code, which the planted MSB fault must trigger.
+The model (model/ifvga.py) gives the gain, imbalance and noise from the design's terms, A = (1 + k d - e) A1 / (1 + T_IF) with A1 = gm1/gm3, T_IF = A1 Gm Z_IDLE, the follower gain k = gm9/gm10 with its corner, the share d of FOLLOW that reaches the idle gate, the pull e of IN on the idle gate through M2's own gate, the output and follower poles, the OTA's Gm at each code, and the tail's common-mode leak. The OTA's transconductance, the admittances of IDLE, FOLLOW and C1 and M9's drive are taken over frequency from their block runs (20 points a decade, interpolated in log frequency), not fitted at one point. The model bench (`model` in signoff/ifvga.toml, `python3 -m model.bench`) runs the block decks of benches/model through each corner's models and netlist (the extracted core included), fits the model, and runs the whole circuit by AC at every code at 2, 5, 20, 50, 100, 150 and 200 MHz. It prints the largest gain difference at 50 MHz as gain_error_db (row model_agreement) and over those frequencies as band_error_db (row model_band). `python3 -m model.law` fits the model at tt from the schematics and fails when its gain law is not monotonic in code, which the planted MSB fault must trigger. The model imports nothing from scripts/, and the scripts take their run helper, error type, ngspice failure list and table writer from model/spice.py.
 
 ## 4. Sign-off
 
