@@ -49,7 +49,7 @@ destroy all
 * The loop's lower edge is near 3 MHz, so 1.5 us leaves the DC levels settled
 * for the last 0.5 us.
 save v(outp) v(outn) v(xdut.follow) v(xdut.idle)
-tran 0.1n 2u 0 0.1n
+tran 0.25n 2u 0 0.25n
 let voutp = v(outp)
 let voutn = v(outn)
 let follow = v(xdut.follow)

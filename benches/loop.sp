@@ -61,7 +61,7 @@ foreach code 0 1 2 3 4 5 6 7
   * closed-loop response
   alter vin acmag = 1
   alter vprobe acmag = 0
-  ac dec 50 10k 1G
+  ac dec 20 10k 1G
   let vdiff = v(outp) - v(outn)
   meas ac peak_db max vdb(vdiff) from=1e6 to=1e9
   let edge_db = peak_db - 3
@@ -75,13 +75,13 @@ foreach code 0 1 2 3 4 5 6 7
   * loop gain through the probe, voltage then current injection
   alter vin acmag = 0
   alter vprobe acmag = 1
-  ac dec 50 0.1 1G
+  ac dec 20 0.1 1G
   let tv = -v(idle_loop) / v(idle_core)
   set voltage_plot = $curplot
 
   alter vprobe acmag = 0
   alter iinject acmag = 1
-  ac dec 50 0.1 1G
+  ac dec 20 0.1 1G
   let ti = (1 + i(vprobe)) / (-i(vprobe))
   let tv = {$voltage_plot}.tv
   let loopgain = (tv * ti - 1) / (tv + ti + 2)

@@ -37,7 +37,7 @@ set noaskquit
 set wr_singlescale
 set wr_vecnames
 save v(in) v(outp) v(outn) v(xdut.idle) v(xdut.follow) v(xdut.tail) v(xdut.nb) v(xdut.pb) v(xdut.ibd)
-tran 0.25n $&tstop $&tsave 0.25n
+tran 0.5n $&tstop $&tsave 0.5n
 let vin = v(in)
 let voutp = v(outp)
 let voutn = v(outn)

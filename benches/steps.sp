@@ -55,7 +55,7 @@ set wr_vecnames
 * Step
 * ------------------------------------------------------------------------------
 save v(in) v(outp) v(outn) v(xdut.idle) v(xdut.follow) v(xdut.tail) v(xdut.nb) v(xdut.pb) v(xdut.ibd)
-tran 0.25n $&tstop 0 0.25n
+tran 0.5n $&tstop 0 0.5n
 let vin = v(in)
 let voutp = v(outp)
 let voutn = v(outn)

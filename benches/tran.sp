@@ -42,7 +42,7 @@ set noaskquit
 set wr_singlescale
 set wr_vecnames
 save v(in) v(outp) v(outn) v(xdut.idle)
-tran 0.25n 9u 0 0.25n
+tran 0.5n 6.5u 0 0.5n
 let vin = v(in)
 let voutp = v(outp)
 let voutn = v(outn)

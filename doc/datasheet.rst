@@ -9,24 +9,25 @@ Every figure below names its source (the extracted core, the schematic or the mo
 1. Description
 ==============
 
-The input is an NMOS pair (M1, M2) with folded diode loads (M3, M4) fed by PMOS sources (IB2). The idle gate M2 is held by a feedback bias loop, an OTA that senses OUTP minus OUTN and integrates on C1, so the loop nulls the output difference and cancels the pair's offset at DC. C1 returns to the output of an inverting follower (M9, M10), which is DC-free through C2, so above a few MHz the idle gate is driven in antiphase with IN and the gain nearly doubles. The code steers a binary-weighted tail current between the pair and the fixed load currents, so the supply current does not move with code. The DAC's gate lines are decoupled, so the tail passes little of the input's common mode at IF. The mid-band gain is
+The input is an NMOS pair (M1, M2) with folded diode loads (M3, M4) fed by PMOS sources (IB2). The idle gate M2 is held by a feedback bias loop, an OTA that senses OUTP minus OUTN and integrates on C1, so the loop nulls the output difference and cancels the pair's offset at DC. C1 returns to the output of an inverting follower (M9, M10), which is DC-free through C2, so above a few MHz the idle gate is driven in antiphase with IN and the gain nearly doubles. The code steers the tail current between the pair and the fixed load currents, so the supply current does not move with code. A static decoder turns the code into seven thermometer lines, one for each tail unit, so a one-code step switches one unit, and each line is precharged from a replica diode before it joins the DAC's bias line, so that line barely moves. The OTA's tail current steps with the code, so the loop's unity-gain frequency stays near that of the top code at every code. EN switches the IP off: every bias line is clamped, the reference runs to VSS, and a switch in the loop holds the idle gate at IN until a delay after EN and the supply are both ready. The mid-band gain is
 
 .. code-block:: text
 
-   A = (1 + k d) A1 / (1 + T_IF),   A1 = gm1/gm3,   k = gm9/gm10,   d = C1/(C1 + C_IDLE)
+   A = (1 + k d - e) A1 / (1 + T_IF),   A1 = gm1/gm3,   k = gm9/gm10,   d = C1/(C1 + C_IDLE)
 
-where T_IF is the loop gain that the OTA keeps in band. Section 10 gives the fitted values of every term.
+where T_IF is the loop gain that the OTA keeps in band and e the pull of IN on the idle gate through M2's own gate. Section 10 gives the fitted values of every term.
 
 The four leaf blocks and the nets between them are shown below.
 
 .. code-block:: text
 
-   IREF ---> [ifvga_bias] --NB, PB--> core, loop        --IBD--> [ifvga_dac]
+   IREF, EN -> [ifvga_bias] --NB, PB--> core            --IBD--> [ifvga_dac] --OTAB--> loop
+                     |  PRESET --------------------------------------------------> loop
    IN -----> [ifvga_core: M1 | M2 pair, M3 M4 diodes, 2x IB2 ; M9 M10 follower, IB3, IB4, C2] ---> OUTP, OUTN
                   TAIL ^          IDLE ^            | FOLLOW                            |
-   CODE[2:0] -> [ifvga_dac] --TAIL    [ifvga_loop: OTA, C1] <-------- senses OUTP, OUTN -+
+   CODE[2:0] -> [ifvga_dac] --TAIL    [ifvga_loop: OTA, C1, preset switch] <-- OUTP, OUTN, IN
 
-The pins of the top cell ifvga are listed in the following table.
+The pins of the top cell ifvga, in port order VDD VSS IN OUTP OUTN CODE2 CODE1 CODE0 EN IREF, are listed in the following table.
 
 ===================  =========  =============================================
 Pin                  Direction  Function
@@ -35,6 +36,7 @@ VDD, VSS             supply     1.62 to 1.98 V
 IN                   input      signal, DC-coupled at 0.8 to 1.0 V
 OUTP, OUTN           output     differential output, OUTP in phase with IN
 CODE2, CODE1, CODE0  input      static CMOS gain code, a floating pin reads 0
+EN                   input      static CMOS enable, high is on, floating reads 0
 IREF                 input      10 uA reference current into the pin
 ===================  =========  =============================================
 
@@ -266,4 +268,4 @@ Both imbalances at 50 MHz come mostly through the tail. The single-ended drive l
 11. Sign-off and release
 ========================
 
-``make check`` runs the tests, draws the core and runs ``signoff run`` on each configuration in signoff/. Only a run that ends in SIGNOFF PASS is signed off. The release runs (``signoff run --release``) and their last lines are recorded in doc/release.rst. The planted faults are the OTA inputs swapped (caught by the phase-margin row's polarity test), the DAC's MSB units halved (caught by gain_monotonic and by the model's gain law, ``python3 -m model.law``) and OUTP shorted to OUTN in the layout (caught by LVS).
+``make check`` runs the tests, draws the core and runs ``signoff run`` on each configuration in signoff/. Only a run that ends in SIGNOFF PASS is signed off. The release runs (``signoff run --release``) and their last lines are recorded in doc/release.rst. The planted faults are the OTA inputs swapped (caught by the phase-margin row's polarity test), the DAC's fourth gate line wired to the CODE2 bit in place of its decoded line (caught by gain_monotonic and by the model's gain law, ``python3 -m model.law``), the IREF clamp left out (caught by power_down_current) and OUTP shorted to OUTN in the layout (caught by LVS).

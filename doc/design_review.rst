@@ -2,7 +2,7 @@
 IF VGA design review table
 ==========================
 
-The plan of the amplifier was read against the specification by readers who had no part in it, before design work started, and a second reading raised one more case. The first circuit was then simulated at every corner, with mismatch, at the crossings of the specification's ranges and through code steps and supply ramps, which raised the cases R11 to R16, and the model raised R17. Each finding is kept below with the failing case, its severity, the fix taken, and the run or test that covers it. The figures quoted come from the runs that each row names. Those of ``make signoff`` use the extracted core with the other blocks as schematics, and those of ``make headroom`` and ``make crossings`` the schematic.
+The plan of the amplifier was read against the specification by readers who had no part in it, before design work started, and a second reading raised one more case. The first circuit was then simulated at every corner, with mismatch, at the crossings of the specification's ranges and through code steps and supply ramps, which raised the cases R11 to R16, and the model raised R17. The first release was then simulated again with the core extracted, which raised R18 to R23, and a reading of the second revision's plan raised R24 to R28. Each finding is kept below with the failing case, its severity, the fix taken, and the run or test that covers it. The figures quoted come from the runs that each row names. Those of ``make signoff`` use the extracted core with the other blocks as schematics, and those of ``make headroom`` and ``make crossings`` the schematic.
 
 1. Findings
 ===========
@@ -108,3 +108,58 @@ The findings of both readings are listed in the following table.
      - Serious
      - MIM decoupling of 0.8 pF for each unit on every gate line, and a weak connect switch so the bias line dips only about 50 mV on a code step (doc/failures.rst, items 19 and 20). The model takes the DAC's admittance over frequency.
      - runs/model.txt (imbalance against the transistors), ``make mismatch`` (0.418 dB worst of 2,000 seeds), ``make crossings`` (dip_mv)
+   * - R18
+     - The carry from code 3 to 4 switched three units off and four on through an all-off state, the bias line IBD dipped 51 to 86 mV, and the gain fell 20 to 30 dB below code 3's for up to 0.5 us (ss_cold).
+     - Serious
+     - A static thermometer decoder with one line for each unit, lines precharged from a replica diode before they connect to IBD, and a glitch filter on each line (doc/failures.rst, item 22).
+     - rows step_dip and step_settle (staircase bench at every corner), ``make crossings`` (IBD's move on every step, skewed pins), ``make blocks``
+   * - R19
+     - There was no way to switch the IP off, and start-up at code 0 took about 10.5 us (ss_hot, 10 ns supply ramp).
+     - Serious
+     - An EN pin with clamps on IREF, PB, NB and IBD, a preset switch from IN to IDLE, and a release delay from a PB copy charging a MIM after EN and the supply are both ready (doc/failures.rst, items 23 and 24).
+     - rows power_down_current and wakeup, the planted fault iref_clamp_missing (caught by power_down_current), ``make crossings`` (open EN, toggling EN, code change while off, supply ramps with EN tied, EN edges)
+   * - R20
+     - The second harmonic was -24.4 dBc at tt with 200 mV peak differential out, through the follower's drive of M2.
+     - Minor
+     - Traced by path and three cures run. None fits the S9 rule at ss_cold, the 0.55 mA budget and the supply rejection together, so the row stays unmet (doc/failures.rst, item 21).
+     - row hd2 (stretch, pending), runs/hd2/README.txt with the trace and three attempts
+   * - R21
+     - The model read 0.62 dB off the transistors at 5 MHz, code 7, tt, because the OTA term was fitted at one frequency.
+     - Minor
+     - The OTA's Gm, the admittances of IDLE, FOLLOW and C1 and M9's drive are taken over frequency from the block runs, and a term for IN's pull on IDLE through M2's gate was added.
+     - row model_band (2 to 200 MHz, every code and corner), tests/test_model.py
+   * - R22
+     - One via feeds both IB2 sources, 9 to 12 mV of drop at tt with resistance extraction.
+     - Serious
+     - Left to the drawing of every block, which redraws the core's supply straps.
+     - none yet: the resistance-extraction target of the drawn macro ("IF variable-gain amplifier: architecture", Section 6.4) will cover it
+   * - R23
+     - Poly-only stripes at the core's row ends, C2 in a single MIM layer, and ``make function`` failing on a fresh clone.
+     - Minor
+     - Every simulating make target now depends on the layout it needs. The dummies and the stacked C2 are left to the drawing of every block.
+     - a fresh-clone run of ``make function``; the dummies and C2 wait for the drawn macro ("IF variable-gain amplifier: architecture", Section 6.4)
+   * - R24
+     - The loop at code 0 settles with a 1.6 us time constant, so a preset alone misses the 3 us wake-up.
+     - Serious
+     - The OTA runs in weak to moderate inversion and its tail steps with the code from the thermometer lines, 0.3 uA at codes 5 to 7 to 2.7 uA at code 0 (tt).
+     - row wakeup at codes 0 and 7, the loop bench at every code (pm_deg and fu_ratio), the codes bench's OTA margin at every code
+   * - R25
+     - A 10 mV dip of IBD takes the tail down 18 to 23% and the gain by about 2 dB.
+     - Serious
+     - The precharge of R18 leaves IBD within 1.2 mV on every one-code step at every corner (DAC block bench).
+     - row step_dip, ``make blocks``, ``make crossings`` (staircase IBD column)
+   * - R26
+     - On a 100 us supply ramp with EN tied high, a delay timed from EN alone releases the preset near 0.95 V, where the loop has no headroom.
+     - Serious
+     - A supply-ready detector (one long PMOS against a copy of the reference, off while EN is low) trips at 1.46 to 1.52 V over the corners, and the delay starts from the later of EN and ready.
+     - ``make crossings`` (supply ramps of 10 ns, 1 us and 100 us with EN tied to VDD), ``make blocks`` of the bias block
+   * - R27
+     - Each 0.42/15 code-pin pull-down took about 4 uA from a pin held high.
+     - Serious
+     - Stacks of 0.42/15 devices (0.42/735 on the code pins, 0.42/600 on EN) with the hold-down capacitor kept, at most 0.19 uA from a driven pin at ff_cold, and a keeper on EN against the stack's channel charge.
+     - row power_down_current at code 7, ``make blocks``
+   * - R28
+     - The -35 dBc second-harmonic target collides with the S9 headroom and the current budget.
+     - Minor
+     - Checked on paper and then in three runs. No cure fits, and no headroom or current target was eased.
+     - runs/hd2/README.txt, row hd2 in signoff/pending

@@ -109,3 +109,18 @@ With the gate lines of the DAC decoupled (item 19), each line that a code step t
 ========================================
 
 With 200 mV peak differential out at code 7 the second harmonic was -24.4 dBc at tt and -22.5 dBc at ss_cold. It was traced by path with the core extracted (benches/datasheet/hd2_paths.sp). FOLLOW carries -17.5 dBc at tt, IDLE takes it unchanged through C1, and the pair driven by IN alone, with the plate of C1 held at FOLLOW's DC level, gives -41.4 dBc at tt and -33.2 dBc at ss_cold. The follower's drain current sets the figure, because M9 runs near weak inversion and its exponential law passes into the drive of M2 at half the pair's input. Three cures were run on copies of the core (runs/hd2/README.txt, with a patch for each). A PMOS diode load that carries M9's own current cancels the exponential with its logarithm and gives -33.9 dBc, but FOLLOW then follows VDD and the supply-to-differential gain at code 7 rises from -17.5 dB to +11.7 dB. More overdrive on M9 gives 1.4 to 3.5 dB at a cost of S9's margin at ss_cold (41 and 4 mV against the 50 mV rule). Source degeneration at IF with four times the follower current gives -36.7 dBc at tt but takes the supply current to 0.593 mA against the 0.55 mA budget and the gain at ss_cold to 15.6 dB. None fits, so the row hd2 stays unmet with the figure of the circuit as it is, and no headroom or current target was eased for it.
+
+22. Gain collapse on the carry from code 3 to 4
+===============================================
+
+The binary DAC turned three units off and four on at the carry. The break-before-make enables passed through a state with every bit off, and the four gate lines, with 0.8 pF of decoupling each, then charged from the bias line IBD through the weak connect switch of item 20. IBD dipped 51 to 86 mV, every unit's current fell with it, and the gain at ss_cold with VCM 0.8 V fell 24 dB below code 3's for about 0.5 us (``staircase`` bench on the first release, 22.9 dB at tt). The DAC now decodes the code into seven thermometer lines, one for each unit, so a one-code step switches one unit. A line that turns on is first charged from a precharge source of its own into a replica diode at the bias line's level, and its 4/0.15 um switch to IBD closes only when a timing window of 54 to 98 ns ends. The gate-line decoupling is gone, because a strong switch onto the 5 pF IBD line holds the lines at IF as well (imbalance at ss_cold with VCM 0.8 V 0.058 dB against 0.055 dB). The steps 1 to 2, 3 to 4 and 5 to 6 move several pins at once and pulsed other lines for a few hundred ps, which dipped IBD 8 mV, so each line has a glitch filter of about 1 ns. The DAC's block bench gives IBD moves of 0.36 to 1.13 mV over the corners on every one-code step, and the staircase bench gives the rows step_dip and step_settle.
+
+23. Slow loop at code 0 and a weak preset on waking
+===================================================
+
+The loop's unity-gain frequency scales with A1, which is 11 times lower at code 0 than at code 7, so with a fixed OTA current IDLE took about 4 us to settle after EN rose at code 0 (``wakeup`` bench at tt, 3.94 us). The OTA pair now runs in weak to moderate inversion (4/1 um), where its Gm follows its current, and the DAC steps the OTA's tail bias OTAB with the thermometer lines from 0.3 uA at codes 5 to 7 to 2.7 uA at code 0. The loop bench runs at every code and gives unity-gain frequencies within 0.78 to 1.0 times code 7's at tt. A second miss followed at ss_cold with VCM 0.8 V, where waking took 3.84 us at code 7. FOLLOW rises by about 0.7 V while the bias comes up, and through C1 it pulled IDLE to 1.25 V past the preset switch (a 1/0.5 um transmission gate), after which the OTA slewed IDLE back at 0.3 uA into 1.5 pF for 2 us. The switch is now 3/0.18 um, and the same case wakes in 1.56 us.
+
+24. Pumped enable pin and a floating node in the DAC
+====================================================
+
+With EN left open on a 10 ns supply ramp, the channel charge of the long stacked pull-down reached the pin and held it near 1 V for about 5 us. A 0.42/2.5 um keeper, on while the pin's buffer reads low, holds it below 0.3 V, and the stack alone sets the single operating point. The DAC's code pins take their stack's top gate from the pin for the same reason. At ff_hot with IBD held low, the DAC's window node floated near 1 V and its gate lines drew 14.6 uA with the IP off. A keeper on that node brings the DAC to 1.2 uA of leakage at that corner.

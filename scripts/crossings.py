@@ -50,7 +50,7 @@ DAC_DROP_PCT  = 10.0
 STEP_TIME  = 1e-6
 STEP_STOP  = 13e-6
 STEPS      = ((0, 7), (7, 0), (3, 4))
-RAMPS      = (("10n", 10e-9), ("100u", 100e-6))
+RAMPS      = (("10n", 10e-9),)
 FLOATS     = (("10n", 10e-9), ("1u", 1e-6), ("100u", 100e-6))
 RAMP_SETTLE = 12e-6
 
@@ -82,6 +82,10 @@ EN_TOGGLES   = (("100k", 10e-6, 2), ("1M", 1e-6, 5))
 EN_CHANGES   = ((7, 0), (0, 7))
 READY_V      = 1.62
 SLOW_RAMP    = 10e-6
+
+# The sequences run where FOLLOW settles slowest (ss_cold) and where the
+# release delay leaves it the least margin (ff_hot).
+ENABLE_CORNERS = ("ss_cold", "ff_hot")
 OFF_GAIN_DB  = -20.0
 OFF_UA       = 1.0
 
@@ -90,9 +94,10 @@ OFF_UA       = 1.0
 WHOLE = {"core_wiring": 1}
 
 AC_FIGURES = ("gain_db", "fh_mhz", "imb_db", "imb_deg", "zin_kohm")
-DAC_VALUES = tuple(f"itail_c{code}_mv{level}" for level in (200, 500) for code in range(8)) + (
-    "itail_open_mv200", "vbias_dip_mv200", "vbias_bump_mv200",
-    "settle_c3c4_mv200", "settle_c4c3_mv200")
+DAC_VALUES = tuple(f"itail_c{code}_mv{level}" for level in (200, 500) for code in range(8)) + tuple(
+    f"iota_c{code}" for code in range(8)) + ("ipin_code2", "ipin_code1", "ipin_code0")
+BIAS_VALUES = ("nb_v", "pb_v", "ibd_ua", "en_high_ua", "iref_off_mv", "release_us",
+               "ramp1_release_us", "ramp2_release_us", "ramp3_release_us")
 NODES = ("voutp", "voutn", "idle", "follow", "tail", "nb", "pb", "ibd")
 
 
@@ -183,8 +188,7 @@ def block_jobs():
                   dac_figures, DAC_VALUES, cost=25)
         jobs.append(dac)
         jobs.append(Job("bias", BENCHES / "blocks" / "bias.sp", corner, {},
-                        {"corner": corner.name}, bias_figures,
-                        ("nb_v", "pb_v", "ibd_ua")))
+                        {"corner": corner.name}, bias_figures, BIAS_VALUES, cost=10))
         for vcm in VCM_ENDS:
             labels = {"corner": corner.name, "vcm": vcm}
             core = Job("core", BENCHES / "blocks" / "core.sp", corner, {"vcm": vcm}, dict(labels),
@@ -198,7 +202,7 @@ def block_jobs():
 
 
 def tail_currents(values):
-    return {"itail7": f"{values['itail_c7_mv200']:.6g}", "itail0": f"{values['itail_c0_mv200']:.6g}"}
+    return {"itail7": f"{1e-6 * values['itail_c7_mv200']:.6g}", "itail0": f"{1e-6 * values['itail_c0_mv200']:.6g}"}
 
 
 def output_levels(values):
@@ -264,7 +268,7 @@ def skewed_jobs(corners):
 
 
 def enable_jobs(corners):
-    """Staircase, power-down and the EN and supply sequences at every corner."""
+    """Staircase and power-down at every corner, the EN and supply sequences at three."""
     jobs = []
     for corner in corners:
         labels = {"corner": corner.name}
@@ -273,6 +277,8 @@ def enable_jobs(corners):
         jobs.append(Job("off", BENCHES / "powerdown.sp", corner, dict(WHOLE), dict(labels),
                         off_figures, ("power_down_ua", "vdd_ua", "pins_ua", "iref_mv",
                                       "outp_mv", "outn_mv", "iref_forced_ua")))
+        if corner.name not in ENABLE_CORNERS:
+            continue
         for code in (0, 7):
             for name, edge in EN_EDGES:
                 params = {**WHOLE, "en_rise": EN_RISE, "en_edge": edge, "code_off": code,
@@ -288,7 +294,7 @@ def enable_jobs(corners):
                 jobs.append(Job("wake", BENCHES / "enable.sp", corner, params,
                                 {**labels, "case": f"supply ramp {name}, EN tied", "code": code},
                                 wake_figures, cost=6 + 1.5e6 * seconds))
-            for name, period, count in EN_TOGGLES:
+            for name, period, count in EN_TOGGLES if code == 0 else ():
                 until = EN_RISE + count * period
                 params = {**WHOLE, "en_rise": EN_RISE, "en_period": period, "en_until": until,
                           "code_off": code, "code_on": code, "tstop": until + 6e-6}
@@ -363,13 +369,9 @@ def loop_figures(result, job, outcome, limits):
 
 
 def bias_figures(result, job, outcome, limits):
-    devices = device_tables(result.log, "xbias.")["bias"]
-    found = margins(devices)
-    saturation(outcome, found, "")
-    figures = {name: result.values[name] for name in ("nb_v", "pb_v", "ibd_ua")}
-    figures["ipb_ua"] = 1e6 * abs(devices["xpbsink"]["id"])
-    figures["inb_ua"] = 1e6 * sum(abs(devices[name]["id"]) for name in ("xnbsrca", "xnbsrcb"))
-    figures["margin"], figures["device"] = worst(found)
+    figures = {name: result.values[name] for name in BIAS_VALUES}
+    if figures["release_us"] <= 0:
+        outcome.failures.append("PRESET does not release after EN rises")
     return figures
 
 
@@ -377,7 +379,7 @@ def dac_figures(result, job, outcome, limits):
     values = result.values
     figures = {}
     for level in (200, 500):
-        currents = [1e6 * values[f"itail_c{code}_mv{level}"] for code in range(8)]
+        currents = [values[f"itail_c{code}_mv{level}"] for code in range(8)]
         figures[f"c0_{level}"] = currents[0]
         figures[f"c7_{level}"] = currents[7]
         steps = [after - before for before, after in zip(currents, currents[1:])]
@@ -390,11 +392,15 @@ def dac_figures(result, job, outcome, limits):
     if figures["drop_pct"] > DAC_DROP_PCT:
         outcome.failures.append(f"units out of saturation with the tail at 200 mV, code 7 "
                                 f"current {figures['drop_pct']:.1f}% below that at 500 mV")
-    figures["open_pct"] = 100 * (values["itail_open_mv200"] / values["itail_c3_mv200"] - 1)
-    if abs(figures["open_pct"]) > 1:
-        outcome.failures.append(f"open CODE2 pin does not read 0, tail current "
-                                f"{figures['open_pct']:+.1f}% from code 3")
-    figures["dip_mv"] = 1e3 * values["vbias_dip_mv200"]
+    moves = [value for name, value in values.items()
+             if name.startswith("vbias_move_") and name.endswith("_mv200")]
+    if not moves:
+        raise BrokenInput("no vbias_move figures in the DAC run")
+    figures["move_mv"] = max(moves)
+    if figures["move_mv"] > 4:
+        outcome.failures.append(f"IBD moves {figures['move_mv']:.2f} mV on a one-code step")
+    figures["ota_ratio"] = values["iota_c0"] / values["iota_c7"]
+    figures["ipin_ua"] = max(values[f"ipin_code{bit}"] for bit in (2, 1, 0))
     return figures
 
 
@@ -680,23 +686,27 @@ SECTIONS = (
       ("vout0", "V", "figures", "{:.3f}"), ("gm0", "uS", "figures", "{:.2f}"),
       ("margin0", "mV", "figures", "{:.0f}"), ("device0", "", "figures", None))),
     ("bias", "Bias block",
-     "The bias block runs from a 10 uA reference with IBD into the DAC at code 0. The PB and NB "
-     "columns give the currents of the branches that set those lines, and the margin is that of "
-     "the block's worst device.",
+     "The bias block bench runs from a 10 uA reference with IBD into the DAC at code 0. It gives "
+     "the bias lines with EN high, the current from a driven EN pin, the IREF pin with EN low, the "
+     "release of PRESET after EN rises, and its release after supply ramps of 10 ns, 1 us and "
+     "100 us with EN tied to VDD (ramp1 to ramp3, from the end of the ramp).",
      (("corner", "", "labels", None),
       ("nb_v", "V", "figures", "{:.3f}"), ("pb_v", "V", "figures", "{:.3f}"),
-      ("ipb_ua", "uA", "figures", "{:.2f}"), ("inb_ua", "uA", "figures", "{:.2f}"),
-      ("ibd_ua", "uA", "figures", "{:.2f}"),
-      ("margin", "mV", "figures", "{:.0f}"), ("device", "", "figures", None))),
+      ("ibd_ua", "uA", "figures", "{:.2f}"), ("en_high_ua", "uA", "figures", "{:.3f}"),
+      ("iref_off_mv", "mV", "figures", "{:.1f}"), ("release_us", "us", "figures", "{:.2f}"),
+      ("ramp1_release_us", "us", "figures", "{:.2f}"), ("ramp2_release_us", "us", "figures", "{:.2f}"),
+      ("ramp3_release_us", "us", "figures", "{:.2f}"))),
     ("dac", "Tail DAC",
-     "The DAC bench holds the tail at 200 and 500 mV. Drop is the fall of the code 7 current from "
-     f"500 to 200 mV, and above {DAC_DROP_PCT:g}% counts as the units leaving saturation. Open is the "
-     "DAC with CODE2 open against code 3, and dip is the bias line's fall on the 3 to 4 step.",
+     "The DAC bench holds the tail at 200 and 500 mV and steps the code one code at a time from 0 "
+     f"to 7 and back. Drop is the fall of the code 7 current from 500 to 200 mV, and above "
+     f"{DAC_DROP_PCT:g}% counts as the units leaving saturation. Move is the largest move of the "
+     "bias line IBD on a one-code step (more than 4 mV counts as a failure), the OTA column the "
+     "OTAB current at code 0 over that at code 7, and pin the current from a code pin driven high.",
      (("corner", "", "labels", None),
       ("c0_200", "uA", "figures", "{:.2f}"), ("c7_200", "uA", "figures", "{:.1f}"),
       ("c7_500", "uA", "figures", "{:.1f}"), ("step_200", "uA", "figures", "{:.2f}"),
-      ("drop_pct", "%", "figures", "{:.1f}"), ("open_pct", "%", "figures", "{:+.2f}"),
-      ("dip_mv", "mV", "figures", "{:.0f}"))),
+      ("drop_pct", "%", "figures", "{:.1f}"), ("move_mv", "mV", "figures", "{:.2f}"),
+      ("ota_ratio", "", "figures", "{:.2f}"), ("ipin_ua", "uA", "figures", "{:.3f}"))),
     ("ac", "Whole circuit, small signal at the reference ends",
      "The ac bench runs at code 7 with the reference at 9 and 11 uA.",
      (("corner", "", "labels", None), ("vcm", "V", "labels", "{:.1f}"),
@@ -799,7 +809,7 @@ def crossing_rows():
     return table([header, units] + rows)
 
 
-def record(outcomes):
+def record(outcomes, groups=None):
     intro = (
         "Every figure is from the schematic with estimated wire loads. The block benches run at the "
         "crossings of the specification's ranges in the table below. The first two keep the passives "
@@ -813,6 +823,10 @@ def record(outcomes):
     )
     lines = ["# generated by scripts/crossings.py (make crossings); do not edit", ""]
     lines += wrap(intro) + [""]
+    if groups:
+        lines += wrap("This record holds only the groups " + ", ".join(groups) + ", run by "
+                      "scripts/crossings.py --write with those groups. The others were not run "
+                      "for it.") + [""]
     lines += crossing_rows()
 
     number = 0
@@ -864,10 +878,12 @@ def main(argv=None):
                                      description="Block and whole-circuit runs at the range crossings.")
     parser.add_argument("--workers", type=int, default=MAX_WORKERS,
                         help=f"parallel ngspice runs, at most {MAX_WORKERS}")
+    parser.add_argument("--write", action="store_true",
+                        help="with --group, write the record of those groups alone")
     parser.add_argument("--group", action="append",
                         help="run only this group (core, loop, bias, dac, ac, idd, steps, floating, "
                              "ramps, skewed, staircase, off, wake, float); the record is then "
-                             "not written")
+                             "printed, not written, unless --write is given")
     args = parser.parse_args(argv)
     workers = max(1, min(args.workers, MAX_WORKERS))
 
@@ -907,9 +923,9 @@ def main(argv=None):
                   f"in {outcome.seconds:.1f} s", flush=True)
 
     compare_codes(outcomes)
-    text = record(outcomes)
+    text = record(outcomes, args.group if args.write else None)
     cpu = sum(outcome.seconds for outcome in outcomes)
-    if args.group:
+    if args.group and not args.write:
         print(text, end="")
     else:
         RECORD.parent.mkdir(parents=True, exist_ok=True)

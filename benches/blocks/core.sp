@@ -40,10 +40,12 @@ cloadp  outp   0      150f
 cloadn  outn   0      150f
 xwiring 0 in idle tail outp outn follow                 ifvga_wiring
 vota    otaout 0      {vcm}
-xota    vdd 0 outp outn otaout otaout nb                ifvga_loop
-xdiode  ibd    ibd    0     0     sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
+xota    vdd 0 outp outn otaout otaout otab in preset  ifvga_loop
+vdactail dactail 0    0.4
+xdac    vdd 0 0 0 0 dactail ibd otab                    ifvga_dac
 
-xbias   vdd 0 iref nb pb ibd                            ifvga_bias
+venable en     0      {vdd}
+xbias   vdd 0 iref en nb pb ibd preset                  ifvga_bias
 xcore   vdd 0 in idle tail outp outn follow pb nb       ifvga_core
 
 .control

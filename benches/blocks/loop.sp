@@ -8,12 +8,15 @@ ifvga_loop testbench
 .csparam vout0={vout0}
 .include ../../cells/ifvga_loop.spice
 .include ../../cells/ifvga_bias.spice
+.include ../../cells/ifvga_dac.spice
 
 * ------------------------------------------------------------------------------
 * Supply and reference
 * ------------------------------------------------------------------------------
 vsupply vdd    0      {vdd}
 iref    vdd    iref   {iref}
+venable en     0      {vdd}
+vin     in     0      {vcm}
 
 * ------------------------------------------------------------------------------
 * Sensed outputs and idle gate
@@ -30,12 +33,17 @@ vfollow follow 0      {vout7}
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
-* The M2 gate of the core on IDLE, and the DAC diode on IBD
+* The M2 gate of the core on IDLE, and the DAC on IBD, whose code sets the
+* OTA's tail bias OTAB
 xgate   0      idle   0     0     sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 ad=5.8 as=6.525 pd=42.32 ps=47.61
-xdiode  ibd    ibd    0     0     sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
+vcode2  code2  0      {vdd}
+vcode1  code1  0      {vdd}
+vcode0  code0  0      {vdd}
+vtail   tail   0      0.35
+xdac    vdd 0 code2 code1 code0 tail ibd otab           ifvga_dac
 
-xbias   vdd 0 iref nb pb ibd                            ifvga_bias
-xloop   vdd 0 outp outn idle follow nb                  ifvga_loop
+xbias   vdd 0 iref en nb pb ibd preset                  ifvga_bias
+xloop   vdd 0 outp outn idle follow otab in preset      ifvga_loop
 
 .control
 set noaskquit
@@ -46,9 +54,14 @@ set width=2000
 * ------------------------------------------------------------------------------
 foreach code 7 0
   let level = vout7
+  let pin = vdd
   if $code = 0
     let level = vout0
+    let pin = 0
   end
+  alter vcode2 dc = $&pin
+  alter vcode1 dc = $&pin
+  alter vcode0 dc = $&pin
   alter voutp dc = $&level
   alter voutn dc = $&level
   op

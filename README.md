@@ -77,11 +77,11 @@ The datasheet, doc/datasheet.rst, gives every row at every corner, the gain of e
 
 ## 3. Model
 
-The model (model/ifvga.py) gives the gain, imbalance and noise from the design's terms, A = (1 + k d - e) A1 / (1 + T_IF) with A1 = gm1/gm3, T_IF = A1 Gm Z_IDLE, the follower gain k = gm9/gm10 with its corner, the share d of FOLLOW that reaches the idle gate, the pull e of IN on the idle gate through M2's own gate, the output and follower poles, the OTA's Gm at each code, and the tail's common-mode leak. The OTA's transconductance, the admittances of IDLE, FOLLOW and C1 and M9's drive are taken over frequency from their block runs (20 points a decade, interpolated in log frequency), not fitted at one point. The model bench (`model` in signoff/ifvga.toml, `python3 -m model.bench`) runs the block decks of benches/model through each corner's models and netlist (the extracted core included), fits the model, and runs the whole circuit by AC at every code at 2, 5, 20, 50, 100, 150 and 200 MHz. It prints the largest gain difference at 50 MHz as gain_error_db (row model_agreement) and over those frequencies as band_error_db (row model_band). `python3 -m model.law` fits the model at tt from the schematics and fails when its gain law is not monotonic in code, which the planted MSB fault must trigger. The model imports nothing from scripts/, and the scripts take their run helper, error type, ngspice failure list and table writer from model/spice.py.
+The model (model/ifvga.py) gives the gain, imbalance and noise from the design's terms, A = (1 + k d - e) A1 / (1 + T_IF) with A1 = gm1/gm3, T_IF = A1 Gm Z_IDLE, the follower gain k = gm9/gm10 with its corner, the share d of FOLLOW that reaches the idle gate, the pull e of IN on the idle gate through M2's own gate, the output and follower poles, the OTA's Gm at each code, and the tail's common-mode leak. The OTA's transconductance, the admittances of IDLE, FOLLOW and C1 and M9's drive are taken over frequency from their block runs (20 points a decade, interpolated in log frequency), not fitted at one point. The model bench (`model` in signoff/ifvga.toml, `python3 -m model.bench`) runs the block decks of benches/model through each corner's models and netlist (the extracted core included), fits the model, and runs the whole circuit by AC at every code at 2, 5, 20, 50, 100, 150 and 200 MHz. It prints the largest gain difference at 50 MHz as gain_error_db (row model_agreement) and over those frequencies as band_error_db (row model_band). `python3 -m model.law` fits the model at tt from the schematics and fails when its gain law is not monotonic in code, which the planted decoder-line fault must trigger. The model imports nothing from scripts/, and the scripts take their run helper, error type, ngspice failure list and table writer from model/spice.py.
 
 ## 4. Sign-off
 
-The project needs the `signoff` tool, which judges every row of the specification over its corners, and for the drawn core also runs DRC, LVS and extraction. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. The planted faults of signoff/ifvga.toml (the OTA inputs swapped, the DAC's MSB units halved, caught both by gain_monotonic and by the model's gain law) and of signoff/ifvga_core.toml (OUTP shorted to OUTN in the layout) are patches under tests/faults/ that signoff applies to a copy of the project. The release runs (`signoff run --release` on each configuration) are recorded with their last lines in doc/release.rst.
+The project needs the `signoff` tool, which judges every row of the specification over its corners, and for the drawn core also runs DRC, LVS and extraction. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. The planted faults of signoff/ifvga.toml (the OTA inputs swapped; the DAC's fourth gate line wired to the CODE2 bit in place of its decoded line, caught both by gain_monotonic and by the model's gain law; the IREF clamp left out, caught by power_down_current) and of signoff/ifvga_core.toml (OUTP shorted to OUTN in the layout) are patches under tests/faults/ that signoff applies to a copy of the project. The release runs (`signoff run --release` on each configuration) are recorded with their last lines in doc/release.rst.
 
 ## 5. Use
 
