@@ -59,40 +59,40 @@ Load                     150 fF a side   the following mixer's input
 3. Electrical characteristics
 =============================
 
-The rows of the specification are given in the following table, from ``make signoff`` (``signoff run signoff/ifvga.toml``, extracted core, which ended in SIGNOFF PASS). Minimum and maximum are over the five corners and both ends of VCM where the row runs there, and tt gives VCM 0.8 and 1.0 V. The binding limit holds at every corner.
+The rows of the specification are given in the following table, from ``signoff run signoff/ifvga.toml`` (extracted core), whose run of the present circuit passed every row of the specification. Minimum and maximum are over the five corners and both ends of VCM where the row runs there, and tt gives VCM 0.8 and 1.0 V. The binding limit holds at every corner.
 
 ====================================  ==============  ==========  =============  ==========  ==================
 Parameter                             Limit           Minimum     tt             Maximum     Worst at
 ====================================  ==============  ==========  =============  ==========  ==================
-Gain at 50 MHz, code 7                at least 15 dB  16.55 dB    17.58 / 18.09  18.28 dB    ss_cold, VCM 0.8 V
-Upper -3 dB frequency, code 7         >= 150 MHz      180.0 MHz   210.7 / 210.7  258.5 MHz   ss_hot, VCM 1.0 V
-Lower -3 dB frequency, codes 0 and 7  <= 5 MHz        1.93 MHz    2.44 / 2.52    3.18 MHz    ff_cold, VCM 1.0 V
-Bias-loop phase margin                >= 60 deg       84.1 deg    85.6 / 85.5    86.9 deg    ff_hot, VCM 1.0 V
-Gain range, code 0 to 7               >= 18 dB        20.50 dB    20.85 / 20.86  21.49 dB    ss_cold, VCM 0.8 V
+Gain at 50 MHz, code 7                at least 15 dB  16.52 dB    17.54 / 18.04  18.22 dB    ss_cold, VCM 0.8 V
+Upper -3 dB frequency, code 7         >= 150 MHz      178.7 MHz   209.9 / 209.9  259.5 MHz   ss_hot, VCM 1.0 V
+Lower -3 dB frequency, every code     <= 5 MHz        1.96 MHz    2.42 / 2.50    2.98 MHz    ff_cold, VCM 1.0 V
+Bias-loop phase margin, every code    >= 60 deg       84.1 deg    85.9 / 85.8    87.4 deg    ff_hot, VCM 1.0 V
+Gain range, code 0 to 7               >= 18 dB        20.53 dB    20.90 / 20.88  21.52 dB    ss_cold, VCM 0.8 V
 Smallest gain step                    >= 0 dB         1.24 dB     1.26 / 1.27    1.29 dB     ff_hot, VCM 1.0 V
-Amplitude imbalance at 50 MHz         <= 0.5 dB       0.007 dB    0.014 / 0.011  0.055 dB    ss_cold, VCM 0.8 V
-Phase imbalance at 50 MHz             <= 5 deg        0.14 deg    0.31 / 0.15    0.54 deg    ss_cold, VCM 0.8 V
-Amplitude imbalance, 20 seeds         <= 0.5 dB       0.000 dB                   0.238 dB    ss_cold, VCM 0.8 V
-Phase imbalance, 20 seeds             <= 5 deg        0.02 deg                   0.74 deg    ss_cold, VCM 0.8 V
-Input impedance at 100 MHz            >= 5 kohm       10.73 kohm  11.22 / 10.93  11.64 kohm  ff_cold, VCM 1.0 V
-Supply current, any code (tt)         <= 0.6 mA                   0.536 mA                   tt
-Tone gain after power-up (tt)         >= 15 dB                    17.87 dB                   tt
-Tone gain after power-up              >= 15 dB        16.53 dB    17.57 / 18.08  18.27 dB    ss_cold, VCM 0.8 V
-Model against transistors, any code   <= 0.5 dB       0.083 dB    0.096          0.102 dB    ss_hot
+Amplitude imbalance at 50 MHz         <= 0.5 dB       0.017 dB    0.064 / 0.046  0.094 dB    ff_hot, VCM 0.8 V
+Phase imbalance at 50 MHz             <= 5 deg        0.21 deg    0.41 / 0.21    0.78 deg    ss_cold, VCM 0.8 V
+Amplitude imbalance, 20 seeds         <= 0.5 dB       0.000 dB                   0.281 dB    ff_cold, VCM 0.8 V
+Phase imbalance, 20 seeds             <= 5 deg        0.09 deg                   1.02 deg    ss_cold, VCM 0.8 V
+Input impedance at 100 MHz            >= 5 kohm       10.53 kohm  10.98 / 10.71  11.37 kohm  ff_cold, VCM 1.0 V
+Supply current, any code (tt)         <= 0.6 mA                   0.537 mA                   tt
+Tone gain after power-up (tt)         >= 15 dB                    17.83 dB                   tt
+Tone gain after power-up              >= 15 dB        16.50 dB    17.53 / 18.03  18.21 dB    ss_cold, VCM 0.8 V
+Model against transistors, any code   <= 0.5 dB       0.006 dB    0.013          0.046 dB    ff_cold
 ====================================  ==============  ==========  =============  ==========  ==================
 
-The lower edge and phase margin rows run the loop bench, which places the leaves itself. The model row is the largest gain difference over the eight codes (Section 10). The drawn core also has a configuration of its own (signoff/ifvga_core.toml: KLayout and Magic DRC, LVS, extraction and an upper edge of 180.0 MHz at ss_hot), whose last run ended in SIGNOFF PASS.
+The lower edge and phase margin rows run the loop bench, which places the leaves itself, at every code. Its unity-gain frequency at every code lies within 0.62 to 1.0 times that of code 7 at every corner, because the OTA's tail steps with the code. The model row is the largest gain difference over the eight codes (Section 10). The drawn core also has a configuration of its own (signoff/ifvga_core.toml: KLayout and Magic DRC, LVS, extraction and the upper edge at ss_hot), whose last run ended in SIGNOFF PASS.
 
-The gain of every code at 50 MHz is given in the following table, from ``make model-records`` (the whole-circuit deck of the model bench, extracted core, each corner at its own VCM). doc/plot_gain_code.png draws the same law over the corners from ``make plot-runs``.
+The gain of every code at 50 MHz is given in the following table, from ``make model-records`` (the whole-circuit deck of the model bench, extracted core, each corner at its own VCM). doc/plot_gain_code.png draws the same law over the corners from ``make plot-runs`` on the first release, whose gain law the thermometer DAC keeps (the tail current of every code is unchanged within 0.01%).
 
 =======  =====  ====  ====  =====  =====  =====  =====  =====
 Code     0      1     2     3      4      5      6      7
 =======  =====  ====  ====  =====  =====  =====  =====  =====
-tt       -2.99  4.92  8.85  11.50  13.53  15.19  16.61  17.89
-ss_cold  -3.96  3.79  7.63  10.24  12.23  13.87  15.29  16.55
-ss_hot   -3.79  4.36  8.43  11.17  13.25  14.93  16.37  17.63
-ff_cold  -3.03  4.71  8.55  11.16  13.16  14.81  16.24  17.53
-ff_hot   -2.63  5.36  9.31  11.97  13.99  15.63  17.03  18.28
+tt       -3.07  4.86  8.79  11.45  13.48  15.15  16.57  17.84
+ss_cold  -4.01  3.74  7.59  10.20  12.20  13.85  15.26  16.52
+ss_hot   -3.87  4.29  8.37  11.11  13.19  14.89  16.32  17.58
+ff_cold  -3.10  4.65  8.50  11.12  13.12  14.78  16.21  17.50
+ff_hot   -2.72  5.28  9.24  11.91  13.93  15.58  16.98  18.22
 =======  =====  ====  ====  =====  =====  =====  =====  =====
 
 .. image:: plot_gain_frequency.png
@@ -144,11 +144,11 @@ The specification gives two stretch rows, which are printed by sign-off and bind
 =================================  ====================  ============  =============
 Parameter                          Stretch limit         tt            ss_hot
 =================================  ====================  ============  =============
-Input noise at 50 MHz, code 7      at most 12 nV/rtHz    9.88 nV/rtHz  11.69 nV/rtHz
-Output 1 dB compression at 50 MHz  at least 200 mV peak  307 mV peak
+Input noise at 50 MHz, code 7      at most 12 nV/rtHz    9.84 nV/rtHz  11.69 nV/rtHz
+Output 1 dB compression at 50 MHz  at least 200 mV peak  310 mV peak
 =================================  ====================  ============  =============
 
-The noise includes the 50 ohm source (0.9 nV/rtHz). The ss_hot figure is from the noise sweep of ``make plot-runs``. The model (Section 10, runs/model.txt from ``make model-records``) puts 83% of the output noise power at 50 MHz in the follower's devices, whose current reaches the idle gate at the follower's gain, and 15% in the pair and its loads.
+The noise includes the 50 ohm source (0.9 nV/rtHz). The ss_hot figure is from the noise sweep of ``make plot-runs`` on the first release, which was not run again for the second revision, whose core and follower are unchanged. The model (Section 10, runs/model.txt from ``make model-records``) puts 83% of the output noise power at 50 MHz in the follower's devices, whose current reaches the idle gate at the follower's gain, and 15% in the pair and its loads.
 
 .. image:: plot_noise.png
    :width: 560
@@ -211,6 +211,42 @@ Amplitude imbalance  0.078 / 0.664 dB (ss_cold)  0.006 / 0.037 dB (ss_cold)
 Phase imbalance      0.88 / 1.87 deg (ss_cold)   0.12 / 0.18 deg (ss_cold)
 ===================  ==========================  ==========================
 
+7.5 Gain steps
+--------------
+
+The staircase bench steps the code one code at a time from 0 to 7 and back with a 5 mV tone at 50 MHz running, each code held 0.5 us, and measure/steps.py takes the gain over every tone period. The dip is the largest fall below the lower of the two codes' settled gains during any step, and the settling time the longest time from a code edge to within 0.5 dB of the new gain. The figures are given in the following table, from ``signoff run signoff/ifvga.toml`` (rows step_dip and step_settle, extracted core, each corner at its own VCM), with the DAC bias line's largest move on any step.
+
+=======  =========  ===========  ============
+Corner   Dip        Settling     IBD move
+=======  =========  ===========  ============
+tt       0.59 dB    0.06 us      0.50 mV
+ss_cold  0.45 dB    0.10 us      0.78 mV
+ss_hot   0.45 dB    0.08 us      0.35 mV
+ff_cold  0.60 dB    0.06 us      1.00 mV
+ff_hot   0.84 dB    0.04 us      0.77 mV
+=======  =========  ===========  ============
+
+The limits of the project's own rows are a dip of at most 1 dB and settling within 0.3 us. A step across several codes passes through the codes between them.
+
+7.6 Power-down and wake-up
+--------------------------
+
+With EN low every bias line is clamped and the reference runs to VSS. The powerdown bench holds code 7 on the pins through their drivers, forces 10 uA into IREF from a supply of its own, and takes the current into VDD and into every pin but IREF 5 us after EN falls. It is 0.28 uA at tt (row power_down_current, limit 1 uA, ``signoff run signoff/ifvga.toml``, extracted core). Section 7.7 gives it at every corner.
+
+The wakeup bench starts from the operating point with EN low and raises EN with a 1 ns edge, with a 5 mV tone at 50 MHz running. The wake-up time runs from EN's edge to the gain within 0.5 dB and IDLE within 1 mV of their final levels (measure/wakeup.py). The figures are given in the following table, from ``signoff run signoff/ifvga.toml`` (row wakeup, limit 3 us, extracted core).
+
+=======  ====================  ====================  ====================  ====================
+Corner   Code 0, VCM 0.8 V     Code 0, VCM 1.0 V     Code 7, VCM 0.8 V     Code 7, VCM 1.0 V
+=======  ====================  ====================  ====================  ====================
+tt       1.54 us               1.24 us               1.24 us               1.24 us
+ss_cold  1.96 us               1.78 us               2.00 us               1.42 us
+ss_hot   1.64 us               1.66 us               1.38 us               1.38 us
+ff_cold  1.38 us               1.22 us               1.20 us               1.18 us
+ff_hot   1.42 us               1.34 us               1.20 us               1.18 us
+=======  ====================  ====================  ====================  ====================
+
+The preset switch holds IDLE at IN until a delay of 1.0 to 1.5 us after EN and the supply-ready detector are both high. The detector trips at 1.46 to 1.52 V over the corners (bias block bench, ``make blocks`` and runs/crossings.txt), so a slow supply ramp with EN tied to VDD does not release the loop before it can work.
+
 8. Against the RC-biased input stage
 ====================================
 
@@ -238,32 +274,33 @@ The core is drawn by the klayout.db script layout/ifvga_core.py (128 x 114 um) w
 10. Model
 =========
 
-The model (model/ifvga.py) gives the gain, imbalance and noise from the terms of Section 1, with both upper poles, the OTA's mirror pole and the tail's common-mode leak. Its values come from block decks (benches/model) that the model bench runs at each corner through the corner's models and netlist, with the extracted core: the DAC's unit currents at each code's tail voltage, the core's output admittance, pair and follower transconductances, the loop's Gm and C1, and each node's short-circuit noise current. The fitted terms at code 7 are given in the following table, from ``make model-records`` (runs/model.txt).
+The model (model/ifvga.py) gives the gain, imbalance and noise from the terms of Section 1, with both upper poles, the OTA's Gm at each code, IN's pull e on the idle gate and the tail's common-mode leak. Its values come from block decks (benches/model) that the model bench runs at each corner through the corner's models and netlist, with the extracted core: the DAC's unit currents at each code's tail voltage, the core's output admittance, pair and follower transconductances, the loop's Gm and C1, and each node's short-circuit noise current. The OTA's Gm, the admittances of IDLE, FOLLOW and C1 and M9's drive are taken over frequency from the block runs and interpolated in log frequency, so the model holds over the band and not only at 50 MHz. The fitted terms at code 7 are given in the following table, from ``make model-records`` (runs/model.txt). fF and d are the follower pole and share at 50 MHz from the swept admittances, and feed is e over A1's drive.
 
-=======  ======  =======  ====  =======  ====  =======  =====  =======  ====  ======  =======  =======
-Corner   ITAIL   gm1      A1    fo       k     fc       C2     fF       d     Gm      fu       T_IF
-=======  ======  =======  ====  =======  ====  =======  =====  =======  ====  ======  =======  =======
-tt       191 uA  1.86 mS  4.08  268 MHz  1.06  2.5 MHz  21 pF  308 MHz  0.92  3.7 uS  1.6 MHz  0.11 dB
-ss_cold  170 uA  1.91 mS  3.65  305 MHz  0.95  2.2 MHz  24 pF  349 MHz  0.93  3.7 uS  1.3 MHz  0.10 dB
-ss_hot   186 uA  1.58 mS  4.03  229 MHz  1.03  1.9 MHz  23 pF  269 MHz  0.93  3.1 uS  1.2 MHz  0.12 dB
-ff_cold  194 uA  2.19 mS  3.94  332 MHz  1.04  3.3 MHz  19 pF  371 MHz  0.91  4.5 uS  2.1 MHz  0.08 dB
-ff_hot   206 uA  1.78 mS  4.24  250 MHz  1.10  2.8 MHz  19 pF  291 MHz  0.91  3.8 uS  1.9 MHz  0.10 dB
-=======  ======  =======  ====  =======  ====  =======  =====  =======  ====  ======  =======  =======
+=======  ======  =======  ====  =======  ====  =======  =====  =======  ====  ======  =======  ======
+Corner   ITAIL   gm1      A1    fo       k     fc       C2     fF       d     Gm      fu       feed
+=======  ======  =======  ====  =======  ====  =======  =====  =======  ====  ======  =======  ======
+tt       191 uA  1.86 mS  4.08  268 MHz  1.06  2.5 MHz  21 pF  383 MHz  0.94  3.7 uS  1.6 MHz  0.049
+ss_cold  170 uA  1.91 mS  3.65  304 MHz  0.95  2.2 MHz  24 pF  428 MHz  0.95  2.9 uS  1.0 MHz  0.041
+ss_hot   186 uA  1.58 mS  4.03  228 MHz  1.03  1.9 MHz  23 pF  331 MHz  0.95  3.3 uS  1.3 MHz  0.051
+ff_cold  194 uA  2.19 mS  3.94  330 MHz  1.04  3.3 MHz  19 pF  463 MHz  0.93  3.6 uS  1.7 MHz  0.046
+ff_hot   206 uA  1.78 mS  4.24  249 MHz  1.10  2.8 MHz  19 pF  363 MHz  0.93  4.1 uS  2.1 MHz  0.054
+=======  ======  =======  ====  =======  ====  =======  =====  =======  ====  ======  =======  ======
 
-The model and the transistors are compared in the following table, at code 7 unless stated, from ``make model-records``. Worst is over the five corners, each at its own VCM, and need not be the same corner for both. The gain row is the row model_agreement of Section 3.
+The model and the transistors are compared in the following table, at code 7 unless stated, from ``make model-records``. Worst is over the five corners, each at its own VCM, and need not be the same corner for both. The first two rows are the rows model_agreement and model_band.
 
-==============================  ====================  =======================
-Figure                          Model, tt / worst     Transistors, tt / worst
-==============================  ====================  =======================
-Gain error at 50 MHz, any code  0.096 / 0.102 dB      (the limit is 0.5 dB)
-Upper -3 dB frequency           209.6 / 181.5 MHz     210.2 / 180.1 MHz
-Lower -3 dB frequency           2.61 / 3.38 MHz       2.49 / 3.18 MHz
-Phase imbalance at 50 MHz       0.21 / 0.59 deg       0.19 / 0.54 deg
-Amplitude imbalance at 50 MHz   0.006 / 0.070 dB      0.015 / 0.055 dB
-Input noise at 50 MHz           9.67 / 11.46 nV/rtHz  9.91 / 11.73 nV/rtHz
-==============================  ====================  =======================
+==================================  ====================  =======================
+Figure                              Model, tt / worst     Transistors, tt / worst
+==================================  ====================  =======================
+Gain error at 50 MHz, any code      0.013 / 0.046 dB      (the limit is 0.5 dB)
+Gain error, 2 to 200 MHz, any code  0.035 / 0.077 dB      (the limit is 0.5 dB)
+Upper -3 dB frequency               210.6 / 180.3 MHz     209.4 / 178.8 MHz
+Lower -3 dB frequency               2.48 / 2.91 MHz       2.47 / 2.90 MHz
+Phase imbalance at 50 MHz           0.25 / 0.86 deg       0.27 / 0.78 deg
+Amplitude imbalance at 50 MHz       0.005 / 0.052 dB      0.057 / 0.076 dB
+Input noise at 50 MHz               9.88 / 11.69 nV/rtHz  9.87 / 11.68 nV/rtHz
+==================================  ====================  =======================
 
-Both imbalances at 50 MHz come mostly through the tail. The single-ended drive leaves (1 - k d)/2 of IN as common mode at the pair, and the tail's admittance lets part of it through to one side. The model takes the DAC's output admittance over frequency from its block run, because at ss_cold with VCM 0.8 V the units sit near their knee and their gates couple the tail's swing into the gate lines, which made the admittance 0.57 + j0.28 mS at 50 MHz (the model bench's DAC run at ss_cold, schematic) before the gate lines were decoupled. That path set the gate-line decoupling of the DAC (doc/failures.rst, item 19). The model's imbalance changes by about 0.09 dB and 0.1 deg for 1% of mismatch between the two loads, and not at all for a mismatch of the pair alone, since the tail carries a fixed current. runs/model.txt also gives the model's gain against code and frequency at every corner and its noise against frequency.
+Both imbalances at 50 MHz come mostly through the tail. The single-ended drive leaves (1 - k d)/2 of IN as common mode at the pair, and the tail's admittance lets part of it through to one side. The model takes the DAC's output admittance over frequency from its block run, because at ss_cold with VCM 0.8 V the units sit near their knee and their gates couple the tail's swing into the gate lines (doc/failures.rst, item 19). With the thermometer DAC the gate lines are held by a strong switch onto the decoupled bias line. The model's amplitude imbalance now sits below the transistors' at most corners (0.005 against 0.057 dB at tt), so the transistors show a path of about 0.05 dB that the model leaves out. The model's imbalance changes by about 0.09 dB and 0.1 deg for 1% of mismatch between the two loads, and not at all for a mismatch of the pair alone, since the tail carries a fixed current. runs/model.txt also gives the model's gain against code and frequency at every corner and its noise against frequency.
 
 11. Sign-off and release
 ========================

@@ -1,6 +1,6 @@
 # sweepgain-if-balun
 
-An IF variable-gain amplifier for the IF strip of a receiver, built from SKY130 1.8 V devices. It takes a single-ended signal from the preceding mixer, DC-coupled at a common mode of 0.8 to 1.0 V, and gives a balanced differential output with 15 dB of gain to 150 MHz. A 3-bit code sets the gain over about 21 dB (20.50 dB at worst, extracted core, `make signoff`). The design follows the amplifier of "A 2-V CMOS IF Amplifier with Improved Single-to-Differential Signal Converter" (Palmisano and Pennisi, Section 2 and Fig. 2).
+An IF variable-gain amplifier for the IF strip of a receiver, built from SKY130 1.8 V devices. It takes a single-ended signal from the preceding mixer, DC-coupled at a common mode of 0.8 to 1.0 V, and gives a balanced differential output with 15 dB of gain to 150 MHz. A 3-bit code sets the gain over about 21 dB (20.53 dB at worst, extracted core, `signoff run signoff/ifvga.toml`). The design follows the amplifier of "A 2-V CMOS IF Amplifier with Improved Single-to-Differential Signal Converter" (Palmisano and Pennisi, Section 2 and Fig. 2).
 
 The input is an NMOS pair with folded diode loads. Its idle gate is held by a feedback bias loop, an OTA that senses the output difference and integrates on C1, so the loop cancels the pair's offset at DC. C1 returns to the output of an inverting follower, so at IF the idle gate is driven in antiphase and the gain nearly doubles. The code steers a tail current between the pair and the fixed load currents, so the supply current does not move with code. A thermometer decoder turns one unit of the tail on or off for each code step, and the OTA's tail current steps with the code, so the loop settles at every code as fast as at the top code.
 
@@ -31,47 +31,59 @@ The pins of the top cell ifvga (cells/ifvga.spice), in port order VDD VSS IN OUT
 
 ## 2. Results
 
-The binding rows are given below from the run `make signoff` (`signoff run signoff/ifvga.toml`), which simulates the core from the capacitance extraction of its drawn layout (doc/layout.rst) and the loop, DAC and bias block from their schematics, with the estimated wiring between the blocks in the top cell. Each row gives the worst value over the five corners of the specification and both ends of the input common mode. The mismatch rows take 20 fixed seeds at every corner and both VCM ends. signoff labels each row "met on the schematic" because three of the four blocks are schematics, and its notes name the core as extracted.
+The binding rows are given below from `signoff run signoff/ifvga.toml`, which simulates the core from the capacitance extraction of its drawn layout (doc/layout.rst) and the loop, DAC and bias block from their schematics, with the estimated wiring between the blocks in the top cell. Each row gives the worst value over the five corners of the specification and both ends of the input common mode. The mismatch rows take 20 fixed seeds at every corner and both VCM ends. signoff labels each row "met on the schematic" because three of the four blocks are schematics, and its notes name the core as extracted.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| Gain at 50 MHz, code 7 | at least 15 dB | 16.55 dB | ss_cold, VCM 0.8 V | extracted core | met |
-| Upper -3 dB frequency, code 7 | at least 150 MHz | 180.0 MHz | ss_hot, VCM 1.0 V | extracted core | met |
-| Lower -3 dB frequency, codes 0 and 7 | at most 5 MHz | 3.18 MHz | ff_cold, VCM 1.0 V | extracted core | met |
-| Bias-loop phase margin, codes 0 and 7 | at least 60 deg | 84.1 deg | ff_hot, VCM 1.0 V | extracted core | met |
-| Gain range, code 0 to 7 | at least 18 dB | 20.50 dB | ss_cold, VCM 0.8 V | extracted core | met |
+| Gain at 50 MHz, code 7 | at least 15 dB | 16.52 dB | ss_cold, VCM 0.8 V | extracted core | met |
+| Upper -3 dB frequency, code 7 | at least 150 MHz | 178.7 MHz | ss_hot, VCM 1.0 V | extracted core | met |
+| Lower -3 dB frequency, every code | at most 5 MHz | 2.98 MHz | ff_cold, VCM 1.0 V | extracted core | met |
+| Bias-loop phase margin, every code | at least 60 deg | 84.1 deg | ff_hot, VCM 1.0 V | extracted core | met |
+| Gain range, code 0 to 7 | at least 18 dB | 20.53 dB | ss_cold, VCM 0.8 V | extracted core | met |
 | Smallest gain step | at least 0 dB | 1.24 dB | ff_hot, VCM 1.0 V | extracted core | met |
-| Amplitude imbalance | at most 0.5 dB | 0.055 dB | ss_cold, VCM 0.8 V | extracted core | met |
-| Phase imbalance | at most 5 deg | 0.54 deg | ss_cold, VCM 0.8 V | extracted core | met |
-| Amplitude imbalance, 20 seeds | at most 0.5 dB | 0.238 dB | ss_cold, VCM 0.8 V, seed 13 | extracted core | met |
-| Phase imbalance, 20 seeds | at most 5 deg | 0.74 deg | ss_cold, VCM 0.8 V, seed 13 | extracted core | met |
-| Input impedance at 100 MHz | at least 5 kohm | 10.73 kohm | ff_cold, VCM 1.0 V | extracted core | met |
-| Supply current, any code | at most 0.6 mA | 0.536 mA | tt | extracted core | met |
-| Tone gain after power-up, typical | at least 15 dB | 17.87 dB | tt | extracted core | met |
-| Tone gain after power-up | at least 15 dB | 16.53 dB | ss_cold, VCM 0.8 V | extracted core | met |
-| Model against transistors, gain at 50 MHz, any code | at most 0.5 dB | 0.102 dB | ss_hot, VCM 0.8 V | model against extracted core | met |
-| Input noise at 50 MHz (stretch) | at most 12 nV/rtHz | 9.88 nV/rtHz | tt | extracted core | met |
-| Output 1 dB compression (stretch) | at least 200 mV | 307 mV | tt | extracted core | met |
+| Amplitude imbalance | at most 0.5 dB | 0.094 dB | ff_hot, VCM 0.8 V | extracted core | met |
+| Phase imbalance | at most 5 deg | 0.78 deg | ss_cold, VCM 0.8 V | extracted core | met |
+| Amplitude imbalance, 20 seeds | at most 0.5 dB | 0.281 dB | ff_cold, VCM 0.8 V, seed 20 | extracted core | met |
+| Phase imbalance, 20 seeds | at most 5 deg | 1.02 deg | ss_cold, VCM 0.8 V, seed 1 | extracted core | met |
+| Input impedance at 100 MHz | at least 5 kohm | 10.53 kohm | ff_cold, VCM 1.0 V | extracted core | met |
+| Supply current, any code | at most 0.6 mA | 0.537 mA | tt | extracted core | met |
+| Tone gain after power-up, typical | at least 15 dB | 17.83 dB | tt | extracted core | met |
+| Tone gain after power-up | at least 15 dB | 16.50 dB | ss_cold, VCM 0.8 V | extracted core | met |
+| Model against transistors, gain at 50 MHz, any code | at most 0.5 dB | 0.046 dB | ff_cold | model against extracted core | met |
+| Input noise at 50 MHz (stretch) | at most 12 nV/rtHz | 9.84 nV/rtHz | tt | extracted core | met |
+| Output 1 dB compression (stretch) | at least 200 mV | 310 mV | tt | extracted core | met |
 
-`make signoff` also runs signoff/ifvga_core.toml, which holds the drawn core to the kit's KLayout and Magic rules, LVS and the row core_bandwidth_high (180.0 MHz at ss_hot, VCM 1.0 V, limit 150 MHz). Its last run ended in SIGNOFF PASS.
+The project's own rows, also in signoff/ifvga.toml, are given in the following table from the same run.
 
-The design margins that no row states are recorded by the runs in the following table. The targets are those of the architecture, held with the estimate that stood for the core's wiring before it was drawn, and the 200-seed aim is that every seed meets the binding limits.
+| Row | Limit | Worst | Corner | Source | Status |
+|---|---|---|---|---|---|
+| step_dip: gain fall on a one-code step | at most 1 dB | 0.84 dB | ff_hot | extracted core | met |
+| step_settle: time to 0.5 dB of the new gain | at most 0.3 us | 0.10 us | ss_cold | extracted core | met |
+| power_down_current: VDD and every pin but IREF, EN low | at most 1 uA | 0.28 uA | tt | extracted core | met |
+| wakeup: EN to gain within 0.5 dB and IDLE within 1 mV, codes 0 and 7 | at most 3 us | 2.00 us | ss_cold, VCM 0.8 V, code 7 | extracted core | met |
+| model_band: model against transistors, 2 to 200 MHz, any code | at most 0.5 dB | 0.077 dB | ss_cold | model against extracted core | met |
+| hd2: second harmonic, 200 mV peak differential out, code 7 | at most -35 dBc | -22.2 dBc | ss_cold (tt -23.8 dBc) | extracted core | unmet, in signoff/pending |
+
+The second harmonic comes from the follower's drive of M2 (doc/failures.rst, item 21). Three cures were run and recorded in runs/hd2, and none fits the S9 headroom rule at ss_cold, the 0.55 mA budget and the supply rejection together, so the row stays in signoff/pending with its best figure, the circuit as it is.
+
+`make signoff` also runs signoff/ifvga_core.toml, which holds the drawn core to the kit's KLayout and Magic rules, LVS and the row core_bandwidth_high (the upper edge at ss_hot with the extracted core, limit 150 MHz).
+
+The design margins that no row states are given in the following table. The targets are those of the architecture, held with the estimate that stood for the core's wiring before it was drawn, and the 200-seed aim is that every seed meets the binding limits. The mismatch rows come from the record of the first release, which was not run again for the second revision (its 2,500 runs take about an hour on 8 cores with the thermometer DAC).
 
 | Margin | Target | Worst | Where | Source, run |
 |---|---|---|---|---|
-| Upper edge, before drawing | at least 170 MHz | 170.5 MHz | ss_hot, VCM 1.0 V | schematic with the core's wiring estimate, `make schematic-margins` |
-| Gain, before drawing | at least 16.5 dB | 16.59 dB | ss_cold, VCM 0.8 V | schematic with the core's wiring estimate, `make schematic-margins` |
-| Supply current | at most 0.55 mA at tt | 0.536 mA | tt | extracted core, `make signoff` |
-| Gain, 200 seeds | at least 15 dB every seed | 15.56 dB (sigma 0.35 dB) | ss_cold, VCM 0.8 V, seed 24 | extracted core, `make mismatch` |
-| Upper edge, 200 seeds | at least 150 MHz every seed | 166.4 MHz | ss_hot, VCM 1.0 V, seed 97 | extracted core, `make mismatch` |
-| Amplitude imbalance, 200 seeds | at most 0.5 dB every seed | 0.418 dB (sigma 0.075 dB) | ss_cold, VCM 0.8 V, seed 156 | extracted core, `make mismatch` (doc/failures.rst, items 16 and 19) |
-| Output DC offset, 200 seeds, untrimmed | none | 15.0 mV (sigma 5.3 mV) | ss_cold, VCM 1.0 V | extracted core, `make mismatch` |
-| OTA beyond saturation, any code, 50 seeds | above 0 mV every seed | 49 mV | ss_hot, VCM 0.8 V | extracted core, `make mismatch` |
-| OTA beyond saturation, any code | above 50 mV nominal | 113 mV | ss_hot, VCM 0.8 V, code 0 | schematic, `make headroom` |
-| IDLE from IN, any code, nominal | at most 20 mV | 11.2 mV | ff_hot, VCM 0.8 V, code 0 | schematic, `make headroom` |
-| IDLE settling after a code step | at most 5 us to 1 mV | 2.45 us | ss_cold, VCM 1.0 V, code 7 to 0 | schematic, `make crossings` |
+| Upper edge, before drawing | at least 170 MHz | 169.3 MHz, missed | ss_hot, VCM 1.0 V | schematic with the core's wiring estimate, `signoff sim signoff/ifvga.toml ac --schematic --at core_wiring=1` |
+| Gain, before drawing | at least 16.5 dB | 16.56 dB | ss_cold, VCM 0.8 V | the same run |
+| Supply current | at most 0.55 mA at tt | 0.537 mA | tt | extracted core, `signoff run signoff/ifvga.toml` |
+| Loop unity-gain frequency against code 7's, any code | within a factor of 2 | 0.62 to 1.0 | ss_hot, code 0 | extracted core, loop bench of the same run |
+| Gain, 200 seeds | at least 15 dB every seed | 15.56 dB (sigma 0.35 dB) | ss_cold, VCM 0.8 V, seed 24 | first release, extracted core, `make mismatch` |
+| Upper edge, 200 seeds | at least 150 MHz every seed | 166.4 MHz | ss_hot, VCM 1.0 V, seed 97 | first release, extracted core, `make mismatch` |
+| Amplitude imbalance, 200 seeds | at most 0.5 dB every seed | 0.418 dB (sigma 0.075 dB) | ss_cold, VCM 0.8 V, seed 156 | first release, extracted core, `make mismatch` (doc/failures.rst, items 16 and 19) |
+| Output DC offset, 200 seeds, untrimmed | none | 15.0 mV (sigma 5.3 mV) | ss_cold, VCM 1.0 V | first release, extracted core, `make mismatch` |
 
-The full records are runs/mismatch.txt, runs/crossings.txt (the crossings of the specification's ranges, IREF at 9 and 11 uA, code steps, open code pins and supply ramps), runs/headroom.txt (operating-point margins) and runs/schematic_margins.md. What is still open would be listed in signoff/pending, which CI prints. It is empty.
+The upper edge before drawing fell from 170.5 to 169.3 MHz with the thermometer DAC and the 3/0.18 um preset switch, which is 0.4% short of the architecture's target. A 1.5/0.18 um switch gave 169.9 MHz and lengthened the wake-up at ss_cold to 2.68 us, so the stronger switch was kept. The extracted core, whose wiring the estimate stood for, gives 178.7 MHz.
+
+The full records are runs/crossings.txt (the new sequences: staircase, power-down, EN and supply sequences, skewed code steps), runs/headroom.txt (operating-point margins), runs/mismatch.txt, runs/schematic_margins.md and runs/crossings_first_release.txt (the first release's, including the block benches at the crossings of the specification's ranges). What is still open is listed in signoff/pending, which CI prints.
 
 The datasheet, doc/datasheet.rst, gives every row at every corner, the gain of every code, the stretch rows, supply rejection, overload recovery, the reference-current and common-mode ranges, and a comparison with the RC-biased input stage that the IP replaces. Its records are runs/model.txt (the model at every corner against the transistors), runs/user.txt and runs/compare.txt, and its plots come from `make plot-runs` and `make plots`.
 
@@ -85,7 +97,9 @@ The project needs the `signoff` tool, which judges every row of the specificatio
 
 ## 5. Use
 
-The main job, the power-up and 50 MHz tone bench of the whole circuit at the typical corner:
+The project needs the following tools, which CI finds or installs as .ci/run shows: GNU make, ngspice 45 (one thread a run), the `signoff` command, KLayout with its Python module `klayout` in the Python that `PYTHON_EXE` names, Magic and Netgen for the drawn core's checks, and Python 3.11 with NumPy and pytest. `make plots` also needs matplotlib, which CI does not install. The PDK is sky130A under $PDK_ROOT.
+
+The main job, the power-up and 50 MHz tone bench of the whole circuit at the typical corner (it draws the core first, so it runs on a fresh clone):
 
     make function
 
@@ -93,24 +107,26 @@ The tests, the drawn core, and then sign-off of every configuration in signoff/ 
 
     make check
 
+The times in the following tables were taken on this project's 8-core machine. `make function` takes about 3 minutes, and `make check` about 30 minutes, most of it the transient benches at every corner, because the thermometer DAC adds about 500 devices to every whole-circuit run.
+
 Other targets are listed in the following table. The records that they write under runs/ are committed.
 
 | Target | Does |
 |---|---|
-| `make bench BENCH=ac CORNER=ss_hot` | one bench at one corner |
-| `make layout` | the drawn core, build/gds/ifvga_core.gds, from layout/ifvga_core.py |
+| `make bench BENCH=ac CORNER=ss_hot` | one bench at one corner (seconds for the AC benches, 2 to 4 minutes for a transient bench) |
+| `make layout` | the drawn core, build/gds/ifvga_core.gds, from layout/ifvga_core.py (under a second) |
 | `make layout-png` | the picture doc/ifvga_core_layout.png |
 | `make headroom` | operating-point margins, runs/headroom.txt |
-| `make mismatch` | 200 seeds of the ac bench and 50 of the codes bench at every corner, runs/mismatch.txt (about 7 minutes on 6 cores) |
-| `make crossings` | block benches at the crossings, IREF ends, code steps, open code pins and supply ramps, runs/crossings.txt (about 4 minutes on 6 cores) |
+| `make mismatch` | 200 seeds of the ac bench and 50 of the codes bench at every corner, runs/mismatch.txt (about an hour on 8 cores) |
+| `make crossings` | block benches at the crossings, IREF ends, code steps, open code pins, supply ramps, the staircase, power-down and the EN and supply sequences, runs/crossings.txt (several hours on 6 cores; `python3 scripts/crossings.py --group NAME --write` records some groups alone) |
 | `make schematic-margins` | every bench on the schematic with the core's wiring estimate, runs/schematic_margins.md |
-| `make model-records` | the model bench at every corner and the model's records, runs/model.txt (about 20 seconds on 5 cores) |
-| `make user-records` | supply rejection, overload recovery, IREF from 8 to 12 uA and VCM outside its range, runs/user.txt (about 2 minutes) |
+| `make model-records` | the model bench at every corner and the model's records, runs/model.txt |
+| `make user-records` | supply rejection, overload recovery, IREF from 8 to 12 uA, VCM outside its range, output common mode, harmonics, two-tone intermodulation and noise figure, runs/user.txt |
 | `make compare` | the IP against the RC-biased input stage, runs/compare.txt |
-| `make plot-runs` | the runs behind the datasheet's plots, under build/plots (about 2 minutes) |
+| `make plot-runs` | the runs behind the datasheet's plots, under build/plots |
 | `make plots` | the datasheet's plots, doc/plot_*.png, from those runs (needs matplotlib, which CI does not install) |
 | `make netlists` | one flat netlist of the IP, parse-checked |
-| `make blocks` | the DAC's block bench |
+| `make blocks` | the DAC's block bench (about 5 minutes) |
 
 ## 6. Files
 
@@ -128,3 +144,4 @@ The project is laid out as shown in the following table.
 | runs/ | committed records |
 | doc/ | datasheet and its plots, design review table, design failures, the drawn core and the release record |
 | tests/ | pytest tests of the model, the measurements and scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
+| runs/hd2/ | the second-harmonic trace and the three attempts at a cure, each a patch |
