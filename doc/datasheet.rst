@@ -104,7 +104,7 @@ ff_hot   -2.72  5.28  9.24  11.91  13.93  15.58  16.98  18.22
 4. Mismatch and corner crossings
 ================================
 
-The mismatch record (``make mismatch``, runs/mismatch.txt, extracted core) runs 200 fixed seeds of the ac bench and 50 of the codes bench at every corner and both VCM ends. Its worst figures are given in the following table.
+The mismatch record (``make mismatch``, runs/mismatch.txt, extracted core) runs 200 fixed seeds of the ac bench and 50 of the codes bench at every corner and both VCM ends. The record is that of the first release, because its 2,500 runs take about an hour on 8 cores with the thermometer DAC and were not repeated for the second revision. The 20-seed rows of Section 3 come from the present circuit. Its worst figures are given in the following table.
 
 ===============================  ==============  =========================  ==================
 Figure                           Limit           Worst of the seeds         Where
@@ -122,7 +122,7 @@ No seed of the 2,000 lies outside a binding limit. The worst amplitude imbalance
 .. image:: plot_imbalance_seeds.png
    :width: 560
 
-The crossings record (``make crossings``, runs/crossings.txt, schematic) runs each block's bench at the crossings of the specification's ranges, the whole circuit with IREF at 9 and 11 uA, code steps, open code pins and supply ramps. Every run passes. IDLE settles to 1 mV within 2.45 us of any code step (ss_cold, VCM 1.0 V, code 7 to 0), and an open code pin stays below the supply on a 10 ns ramp.
+The first release's crossings record (runs/crossings_first_release.txt, schematic) ran each block's bench at the crossings of the specification's ranges, the whole circuit with IREF at 9 and 11 uA, code steps, open code pins and supply ramps, and every run passed. The present record (``python3 scripts/crossings.py --write`` with the groups named in it, runs/crossings.txt, schematic with the core's wiring estimate) holds the power-down current and pin voltages at every corner, an open EN at every corner, and at ss_cold EN toggling at 1 MHz, a code change while the IP is off, EN edges of 1 ns and 1 us, and supply ramps of 10 ns and 1 us with EN tied to VDD. It was run with --quick, which leaves out the 100 us supply ramp and the 100 kHz toggling, and the staircase and the skewed code steps were left out of it. The staircase runs at every corner in the rows step_dip and step_settle (Section 7.5). The DAC's block bench (``make blocks``) steps the code with the pins 1 ns apart in either order, and the bias block's bench releases PRESET after supply ramps of 10 ns, 1 us and 100 us with EN tied to VDD at every corner. Section 7.7 gives the record's figures.
 
 5. Output DC offset
 ===================
@@ -132,8 +132,8 @@ The output DC offset is untrimmed, because the bias loop nulls the OTA's input, 
 =========================  ===========================  =====================================
 Condition                  Offset                       Source, run
 =========================  ===========================  =====================================
-No mismatch, every corner  -2.20 to +0.27 mV            extracted core, ``make user-records``
-200 seeds, every corner    15.0 mV worst, sigma 5.3 mV  extracted core, ``make mismatch``
+No mismatch, every corner  -6.62 to -1.64 mV            extracted core, ``make user-records``
+200 seeds, every corner    15.0 mV worst, sigma 5.3 mV  first release, ``make mismatch``
 =========================  ===========================  =====================================
 
 6. Stretch characteristics
@@ -159,43 +159,43 @@ The noise includes the 50 ohm source (0.9 nV/rtHz). The ss_hot figure is from th
 7. Characteristics beyond the specification
 ===========================================
 
-No row binds the figures of this section, which a user of the IP needs for the system budget. They come from ``make user-records`` (runs/user.txt, extracted core, every corner at its own VCM unless stated), and the tables give tt and the worst corner.
+No row binds the figures of Sections 7.1 to 7.4 and 7.8 to 7.10, which a user of the IP needs for the system budget. They come from ``make user-records`` (runs/user.txt, extracted core, every corner at its own VCM unless stated), and the tables give tt and the worst corner. That record was made on the second revision before its DAC and bias block were final, with the present core, follower and loop block and a DAC that held the OTA's tail current fixed. It was not run again after the thermometer DAC and the preset timing landed (about 40 minutes on 2 cores), so these figures differ from the present circuit's by the DAC's share, which is 0.02 dB in gain at 50 MHz (Section 3 against the record).
 
 7.1 Supply rejection
 --------------------
 
-A 1 V ripple on VDD with the input quiet reaches the outputs as given in the following table, over 1 to 100 MHz and every code. The differential part grows with the signal gain from code to code, so the rejection stays near 34 dB at every code. Which branch carries the ripple was not traced.
+A 1 V ripple on VDD with the input quiet reaches the outputs as given in the following table, over 1 to 100 MHz and every code. The differential part grows with the signal gain from code to code, so the rejection stays near 33 to 35 dB at every code but code 0 at ss_hot. Which branch carries the ripple was not traced.
 
 ===========================================  ========  ====================
 Figure                                       tt        Worst (corner, code)
 ===========================================  ========  ====================
-PSRR of OUTP - OUTN at 50 MHz, code 7        35.0 dB   33.4 dB (ss_hot)
-PSRR of OUTP - OUTN, 1 to 100 MHz, any code  34.5 dB   32.1 dB (ss_hot, 0)
+PSRR of OUTP - OUTN at 50 MHz, code 7        34.8 dB   33.2 dB (ss_hot)
+PSRR of OUTP - OUTN, 1 to 100 MHz, any code  34.2 dB   29.7 dB (ss_hot, 0)
 Supply to common-mode output, 1 to 100 MHz   -21.8 dB  -16.2 dB (ss_hot, 0)
 ===========================================  ========  ====================
 
 7.2 Overload recovery
 ---------------------
 
-A 600 mV burst at IN for 1 us, on a 5 mV tone at 50 MHz and code 7, pulls IDLE down by up to 339 mV in its mean and leaves the recovery times given in the following table, counted from the end of the burst.
+A 600 mV burst at IN for 1 us, on a 5 mV tone at 50 MHz and code 7, pulls IDLE down by up to 339 mV in its mean (ss_cold) and leaves the recovery times given in the following table, counted from the end of the burst.
 
 =================================  =======  =================
 Figure                             tt       Worst (corner)
 =================================  =======  =================
 Tone back within 1 dB              0.52 us  0.69 us (ss_cold)
-IDLE back within 1 mV of its mean  0.90 us  1.14 us (ss_hot)
+IDLE back within 1 mV of its mean  1.00 us  1.40 us (ss_cold)
 =================================  =======  =================
 
 7.3 Reference current
 ---------------------
 
-The gain and upper edge follow IREF, because every bias current scales with it. Their values at code 7 with IREF from 8 to 12 uA are given in the following table. The untrimmed offset without mismatch moves by less than 0.3 mV over the same range.
+The gain and upper edge follow IREF, because every bias current scales with it. Their values at code 7 with IREF from 8 to 12 uA are given in the following table. The untrimmed offset without mismatch moves by less than 0.5 mV over the same range.
 
 =====================  ==================  =====================
 Figure                 tt, 8 to 12 uA      Worst corner, at 8 uA
 =====================  ==================  =====================
-Gain at 50 MHz         16.94 to 18.66 dB   15.71 dB (ss_cold)
-Upper -3 dB frequency  188.5 to 229.9 MHz  162.0 MHz (ss_hot)
+Gain at 50 MHz         16.91 to 18.62 dB   15.70 dB (ss_cold)
+Upper -3 dB frequency  189.6 to 230.5 MHz  162.8 MHz (ss_hot)
 =====================  ==================  =====================
 
 7.4 Input common mode outside the operating range
@@ -206,9 +206,9 @@ The figures at code 7 with VCM outside the range of 0.8 to 1.0 V are given in th
 ===================  ==========================  ==========================
 Figure               VCM 0.7 V, tt / worst       VCM 1.1 V, tt / worst
 ===================  ==========================  ==========================
-Gain at 50 MHz       16.76 / 14.26 dB (ss_cold)  18.24 / 17.45 dB (ss_cold)
-Amplitude imbalance  0.078 / 0.664 dB (ss_cold)  0.006 / 0.037 dB (ss_cold)
-Phase imbalance      0.88 / 1.87 deg (ss_cold)   0.12 / 0.18 deg (ss_cold)
+Gain at 50 MHz       16.74 / 14.27 dB (ss_cold)  18.21 / 17.44 dB (ss_cold)
+Amplitude imbalance  0.007 / 0.585 dB (ss_cold)  0.036 / 0.066 dB (ff_hot)
+Phase imbalance      0.97 / 2.08 deg (ss_cold)   0.17 / 0.21 deg (ff_hot)
 ===================  ==========================  ==========================
 
 7.5 Gain steps
@@ -246,6 +246,58 @@ ff_hot   1.42 us               1.34 us               1.20 us               1.18 
 =======  ====================  ====================  ====================  ====================
 
 The preset switch holds IDLE at IN until a delay of 1.0 to 1.5 us after EN and the supply-ready detector are both high. The detector trips at 1.46 to 1.52 V over the corners (bias block bench, ``make blocks`` and runs/crossings.txt), so a slow supply ramp with EN tied to VDD does not release the loop before it can work.
+
+7.7 Power-down and EN sequences at the corners
+---------------------------------------------
+
+The crossings record (runs/crossings.txt, schematic with the core's wiring estimate) gives the power-down current and the pin voltages while the IP is off at every corner, and the EN and supply sequences at ss_cold, where the wake-up row is worst. Its sections name each case, and every wake-up there is timed as in Section 7.6.
+
+7.8 Output common mode
+----------------------
+
+The output common mode (OUTP + OUTN)/2 follows VGS3 at I3 = IB2 - ITAIL/2, so it falls as the code rises. It is given in the following table (common_mode bench, runs/user.txt).
+
+=======  ========  ========  ==============
+Corner   Code 0    Code 7    Move, 0 to 7
+=======  ========  ========  ==============
+tt       1.232 V   1.048 V   184 mV
+ss_cold  1.182 V   1.041 V   141 mV
+ss_hot   1.312 V   1.107 V   205 mV
+ff_cold  1.139 V   0.985 V   154 mV
+ff_hot   1.270 V   1.047 V   223 mV
+=======  ========  ========  ==============
+
+7.9 Distortion
+--------------
+
+The harmonics at 200 mV peak differential out and the two-tone products at 50 and 51 MHz with 100 mV peak out for each tone, both at code 7, are given in the following table (hd2 and twotone benches, runs/user.txt). The second harmonic comes from the follower's drive of M2 (doc/failures.rst, item 21), and the project's row hd2 at -35 dBc is unmet and stands in signoff/pending.
+
+=======  =========  =========  ==========  ===========
+Corner   HD2        HD3        IM3         OIP3
+=======  =========  =========  ==========  ===========
+tt       -23.9 dBc  -44.2 dBc  -40.4 dBc   998 mV peak
+ss_cold  -22.3 dBc  -41.3 dBc  -36.5 dBc   780 mV peak
+ss_hot   -25.1 dBc  -45.2 dBc  -42.0 dBc   1093 mV peak
+ff_cold  -22.4 dBc  -43.4 dBc  -38.3 dBc   878 mV peak
+ff_hot   -24.8 dBc  -46.1 dBc  -42.8 dBc   1155 mV peak
+=======  =========  =========  ==========  ===========
+
+OIP3 is the output tone raised by half of IM3 in dB, per tone in peak differential volts. The signoff run of the present circuit gives HD2 of -23.8 dBc at tt and -22.2 dBc at ss_cold (row hd2).
+
+7.10 Noise figure
+-----------------
+
+The noise figure from a 50 ohm source at 290 K, at 50 MHz, is given in the following table (noise_figure bench, runs/user.txt). The input is a high-impedance gate, so the figure is that of a voltage amplifier whose input noise (Section 6) stands against the 0.9 nV/rtHz of 50 ohm, and it is much higher at code 0, where the pair runs at 7.5 uA a side.
+
+=======  ==========  ==========
+Corner   Code 0      Code 7
+=======  ==========  ==========
+tt       30.6 dB     20.8 dB
+ss_cold  29.6 dB     19.8 dB
+ss_hot   32.3 dB     22.3 dB
+ff_cold  28.7 dB     19.1 dB
+ff_hot   31.7 dB     21.7 dB
+=======  ==========  ==========
 
 8. Against the RC-biased input stage
 ====================================

@@ -112,12 +112,12 @@ The findings of both readings are listed in the following table.
      - The carry from code 3 to 4 switched three units off and four on through an all-off state, the bias line IBD dipped 51 to 86 mV, and the gain fell 20 to 30 dB below code 3's for up to 0.5 us (ss_cold).
      - Serious
      - A static thermometer decoder with one line for each unit, lines precharged from a replica diode before they connect to IBD, and a glitch filter on each line (doc/failures.rst, item 22).
-     - rows step_dip and step_settle (staircase bench at every corner), ``make crossings`` (IBD's move on every step, skewed pins), ``make blocks``
+     - rows step_dip and step_settle (staircase bench at every corner), ``make blocks`` (the DAC bench: IBD's move on every step, and the pins changing 1 ns apart in either order)
    * - R19
      - There was no way to switch the IP off, and start-up at code 0 took about 10.5 us (ss_hot, 10 ns supply ramp).
      - Serious
      - An EN pin with clamps on IREF, PB, NB and IBD, a preset switch from IN to IDLE, and a release delay from a PB copy charging a MIM after EN and the supply are both ready (doc/failures.rst, items 23 and 24).
-     - rows power_down_current and wakeup, the planted fault iref_clamp_missing (caught by power_down_current), ``make crossings`` (open EN, toggling EN, code change while off, supply ramps with EN tied, EN edges)
+     - rows power_down_current and wakeup, the planted fault iref_clamp_missing (caught by power_down_current), ``make crossings`` (open EN, EN toggling at 1 MHz, code change while off, supply ramps with EN tied, EN edges of 1 ns and 1 us)
    * - R20
      - The second harmonic was -24.4 dBc at tt with 200 mV peak differential out, through the follower's drive of M2.
      - Minor
@@ -147,12 +147,12 @@ The findings of both readings are listed in the following table.
      - A 10 mV dip of IBD takes the tail down 18 to 23% and the gain by about 2 dB.
      - Serious
      - The precharge of R18 leaves IBD within 1.2 mV on every one-code step at every corner (DAC block bench).
-     - row step_dip, ``make blocks``, ``make crossings`` (staircase IBD column)
+     - row step_dip, ``make blocks`` (IBD's move on every step at tt; the same bench's figures at every corner are given in doc/failures.rst, item 22)
    * - R26
      - On a 100 us supply ramp with EN tied high, a delay timed from EN alone releases the preset near 0.95 V, where the loop has no headroom.
      - Serious
      - A supply-ready detector (one long PMOS against a copy of the reference, off while EN is low) trips at 1.46 to 1.52 V over the corners, and the delay starts from the later of EN and ready.
-     - ``make crossings`` (supply ramps of 10 ns, 1 us and 100 us with EN tied to VDD), ``make blocks`` of the bias block
+     - the bias block bench (benches/blocks/bias.sp: PRESET's release after supply ramps of 10 ns, 1 us and 100 us with EN tied to VDD, every corner), ``make crossings`` (the whole circuit woken by ramps of 10 ns and 1 us with EN tied to VDD in the committed record; its 100 us ramp runs without --quick)
    * - R27
      - Each 0.42/15 code-pin pull-down took about 4 uA from a pin held high.
      - Serious

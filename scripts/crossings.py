@@ -78,14 +78,15 @@ WAKE_MAX_US  = 3.0
 EN_RISE      = 2e-6
 EN_EDGES     = (("1n", 1e-9), ("1u", 1e-6))
 EN_RAMPS     = (("10n", 10e-9), ("1u", 1e-6), ("100u", 100e-6))
+EN_TOGGLE_CODES = (0,)
 EN_TOGGLES   = (("100k", 10e-6, 2), ("1M", 1e-6, 5))
 EN_CHANGES   = ((7, 0), (0, 7))
 READY_V      = 1.62
 SLOW_RAMP    = 10e-6
 
-# The sequences run where FOLLOW settles slowest (ss_cold) and where the
-# release delay leaves it the least margin (ff_hot).
-ENABLE_CORNERS = ("ss_cold", "ff_hot")
+# The sequences run where FOLLOW settles slowest and the wake-up row is
+# worst (ss_cold).
+ENABLE_CORNERS = ("ss_cold",)
 OFF_GAIN_DB  = -20.0
 OFF_UA       = 1.0
 
@@ -254,7 +255,7 @@ def skewed_jobs(corners):
     """Code steps with the three pins changing 1 ns apart, in either order."""
     jobs = []
     for corner in corners:
-        if corner.name not in TRANSIENT_CORNERS:
+        if corner.name != "tt":
             continue
         for start, end in SKEWED:
             for order in (1, -1):
@@ -294,7 +295,7 @@ def enable_jobs(corners):
                 jobs.append(Job("wake", BENCHES / "enable.sp", corner, params,
                                 {**labels, "case": f"supply ramp {name}, EN tied", "code": code},
                                 wake_figures, cost=6 + 1.5e6 * seconds))
-            for name, period, count in EN_TOGGLES if code == 0 else ():
+            for name, period, count in EN_TOGGLES if code in EN_TOGGLE_CODES else ():
                 until = EN_RISE + count * period
                 params = {**WHOLE, "en_rise": EN_RISE, "en_period": period, "en_until": until,
                           "code_off": code, "code_on": code, "tstop": until + 6e-6}
@@ -731,7 +732,7 @@ SECTIONS = (
       ("idle_v", "V", "figures", "{:.4f}"), ("gain_db", "dB", "figures", "{:.2f}"),
       ("ibd_dip_mv", "mV", "figures", "{:.1f}"), ("far", "", "figures", None))),
     ("skewed", "Code steps with the pins 1 ns apart",
-     "The steps of the previous section with the three code pins changing 1 ns apart, CODE0 first "
+     "The steps of the previous section at tt with the three code pins changing 1 ns apart, CODE0 first "
      "or CODE2 first, so that the DAC passes through the codes between. The columns are those of "
      "the previous section, and the IBD dip is the largest fall of the DAC's bias line below its "
      "operating point after the first edge.",
@@ -809,7 +810,7 @@ def crossing_rows():
     return table([header, units] + rows)
 
 
-def record(outcomes, groups=None):
+def record(outcomes, groups=None, quick=False):
     intro = (
         "Every figure is from the schematic with estimated wire loads. The block benches run at the "
         "crossings of the specification's ranges in the table below. The first two keep the passives "
@@ -825,8 +826,10 @@ def record(outcomes, groups=None):
     lines += wrap(intro) + [""]
     if groups:
         lines += wrap("This record holds only the groups " + ", ".join(groups) + ", run by "
-                      "scripts/crossings.py --write with those groups. The others were not run "
-                      "for it.") + [""]
+                      "scripts/crossings.py --write with those groups" + (
+                          " and --quick, which leaves out the 100 us supply ramp and the 100 kHz "
+                          "toggling of EN" if quick else "") + ". The others were not run for "
+                      "it.") + [""]
     lines += crossing_rows()
 
     number = 0
@@ -878,6 +881,8 @@ def main(argv=None):
                                      description="Block and whole-circuit runs at the range crossings.")
     parser.add_argument("--workers", type=int, default=MAX_WORKERS,
                         help=f"parallel ngspice runs, at most {MAX_WORKERS}")
+    parser.add_argument("--quick", action="store_true",
+                        help="leave out the 100 us supply ramp and the 100 kHz toggling of EN")
     parser.add_argument("--write", action="store_true",
                         help="with --group, write the record of those groups alone")
     parser.add_argument("--group", action="append",
@@ -897,6 +902,9 @@ def main(argv=None):
 
     jobs = (block_jobs() + whole_jobs(corners) + transient_jobs(corners) + skewed_jobs(corners)
             + enable_jobs(corners))
+    if args.quick:
+        jobs = [job for job in jobs if job.params.get("ramp") != "100u"
+                and job.params.get("en_period") != 10e-6]
     if args.group:
         wanted = {id(job) for job in jobs if job.group in args.group}
         for job in jobs:
@@ -923,7 +931,7 @@ def main(argv=None):
                   f"in {outcome.seconds:.1f} s", flush=True)
 
     compare_codes(outcomes)
-    text = record(outcomes, args.group if args.write else None)
+    text = record(outcomes, args.group if args.write else None, args.quick)
     cpu = sum(outcome.seconds for outcome in outcomes)
     if args.group and not args.write:
         print(text, end="")

@@ -83,7 +83,7 @@ The design margins that no row states are given in the following table. The targ
 
 The upper edge before drawing fell from 170.5 to 169.3 MHz with the thermometer DAC and the 3/0.18 um preset switch, which is 0.4% short of the architecture's target. A 1.5/0.18 um switch gave 169.9 MHz and lengthened the wake-up at ss_cold to 2.68 us, so the stronger switch was kept. The extracted core, whose wiring the estimate stood for, gives 178.7 MHz.
 
-The full records are runs/crossings.txt (the new sequences: staircase, power-down, EN and supply sequences, skewed code steps), runs/headroom.txt (operating-point margins), runs/mismatch.txt, runs/schematic_margins.md and runs/crossings_first_release.txt (the first release's, including the block benches at the crossings of the specification's ranges). What is still open is listed in signoff/pending, which CI prints.
+The full records are runs/crossings.txt (power-down and open EN at every corner, and the EN and supply sequences at ss_cold, run with --quick), runs/headroom.txt (operating-point margins), runs/mismatch.txt, runs/schematic_margins.md and runs/crossings_first_release.txt (the first release's, including the block benches at the crossings of the specification's ranges). What is still open is listed in signoff/pending, which CI prints.
 
 The datasheet, doc/datasheet.rst, gives every row at every corner, the gain of every code, the stretch rows, supply rejection, overload recovery, the reference-current and common-mode ranges, and a comparison with the RC-biased input stage that the IP replaces. Its records are runs/model.txt (the model at every corner against the transistors), runs/user.txt and runs/compare.txt, and its plots come from `make plot-runs` and `make plots`.
 
