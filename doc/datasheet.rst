@@ -250,7 +250,19 @@ The preset switch holds IDLE at IN until a delay of 1.0 to 1.5 us after EN and t
 7.7 Power-down and EN sequences at the corners
 ---------------------------------------------
 
-The crossings record (runs/crossings.txt, schematic with the core's wiring estimate) gives the power-down current and the pin voltages while the IP is off at every corner, and the EN and supply sequences at ss_cold, where the wake-up row is worst. Its sections name each case, and every wake-up there is timed as in Section 7.6.
+The crossings record (runs/crossings.txt, schematic with the core's wiring estimate, run with --quick) gives the power-down current and the pin voltages while the IP is off at every corner, and the EN and supply sequences at ss_cold, where the wake-up row is worst. The power-down figures are given in the following table.
+
+=======  ==========  ========  ===========  ==========
+Corner   Total       Into VDD  IREF pin     OUTP, OUTN
+=======  ==========  ========  ===========  ==========
+tt       0.276 uA    0.030 uA  8.2 mV       364 mV
+ss_cold  0.219 uA    0.017 uA  8.4 mV       425 mV
+ss_hot   0.203 uA    0.056 uA  12.6 mV      317 mV
+ff_cold  0.475 uA    0.007 uA  5.3 mV       423 mV
+ff_hot   1.579 uA    1.280 uA  7.8 mV       280 mV
+=======  ==========  ========  ===========  ==========
+
+The 1 uA limit binds at tt only, and the ff_hot figure is the DAC's logic leakage. At ss_cold the IP wakes within 2.74 us of the supply reaching 1.62 V on a 1 us ramp with EN tied to VDD, a code changed while the IP is off wakes into the gain of that code, and an open EN keeps the IP off. On a 10 ns supply ramp with EN tied to VDD the wake at code 7 takes 3.20 us, over the 3 us of the wakeup row, and the cause is not traced. Two cases at code 0 (the 1 us EN edge and EN toggling at 1 MHz) read a wake of 0 us, which the release delay rules out, so their measurement is not yet trusted. The three cases stand in signoff/pending.
 
 7.8 Output common mode
 ----------------------
