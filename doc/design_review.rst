@@ -107,7 +107,7 @@ The findings of both readings are listed in the following table.
      - The model showed that the amplitude imbalance at ss_cold with VCM 0.8 V (0.134 dB) came through the tail: the DAC units near their knee coupled the tail's swing into their undecoupled gate lines, and one seed of 2,000 gave 0.608 dB.
      - Serious
      - MIM decoupling of 0.8 pF for each unit on every gate line, and a weak connect switch so the bias line dips only about 50 mV on a code step (doc/failures.rst, items 19 and 20). The model takes the DAC's admittance over frequency.
-     - runs/model.txt (imbalance against the transistors), ``make mismatch`` (0.418 dB worst of 2,000 seeds), ``make crossings`` (dip_mv)
+     - runs/model.txt (imbalance against the transistors), ``make mismatch`` (0.418 dB worst of 2,000 seeds), runs/crossings_first_release.txt (dip_mv, first release)
    * - R18
      - The carry from code 3 to 4 switched three units off and four on through an all-off state, the bias line IBD dipped 51 to 86 mV, and the gain fell 20 to 30 dB below code 3's for up to 0.5 us (ss_cold).
      - Serious
