@@ -36,10 +36,10 @@ cloadn  outn   0     150f
 * FOLLOW), and a voltage injection alone reads a false loop gain near 0 dB at
 * 1 GHz. A current injection at the same point gives the second half of
 * Middlebrook's method, which is exact at every frequency.
-xcore   vdd 0 in idle_core tail outp outn follow pb nb  ifvga_core
+xcore   vdd 0 in idle_core tail outp outn follow pb nb pb3 ifvga_core
 xloop   vdd 0 outp outn idle_loop follow otab in preset ifvga_loop
-xdac    vdd 0 code2 code1 code0 tail ibd otab           ifvga_dac
-xbias   vdd 0 iref en nb pb ibd preset              ifvga_bias
+xdac    vdd 0 code2 code1 code0 tail ibd otab pdn       ifvga_dac
+xbias   vdd 0 iref en nb pb ibd preset pdn pb3      ifvga_bias
 xwiring 0 in idle_core tail outp outn follow                   ifvga_wiring
 vprobe  idle_core idle_loop dc 0 ac 0
 iinject 0         idle_loop dc 0 ac 0

@@ -33,9 +33,9 @@ cw_tail   TAIL   VSS {10f + core_wiring * 5f}
 * ------------------------------------------------------------------------------
 
 .subckt ifvga VDD VSS IN OUTP OUTN CODE2 CODE1 CODE0 EN IREF
-xcore VDD VSS IN IDLE TAIL OUTP OUTN FOLLOW PB NB        ifvga_core
+xcore VDD VSS IN IDLE TAIL OUTP OUTN FOLLOW PB NB PB3    ifvga_core
 xloop VDD VSS OUTP OUTN IDLE FOLLOW OTAB IN PRESET       ifvga_loop
-xdac  VDD VSS CODE2 CODE1 CODE0 TAIL IBD OTAB            ifvga_dac
-xbias VDD VSS IREF EN NB PB IBD PRESET                   ifvga_bias
+xdac  VDD VSS CODE2 CODE1 CODE0 TAIL IBD OTAB PDN        ifvga_dac
+xbias VDD VSS IREF EN NB PB IBD PRESET PDN PB3          ifvga_bias
 xwiring VSS IN IDLE TAIL OUTP OUTN FOLLOW                ifvga_wiring
 .ends ifvga

@@ -2,7 +2,7 @@
 * ifvga_bias.spice : reference mirrors, power-down and preset timing
 * ==============================================================================
 
-.subckt ifvga_bias VDD VSS IREF EN NB PB IBD PRESET
+.subckt ifvga_bias VDD VSS IREF EN NB PB IBD PRESET PDN PB3
 
 * ------------------------------------------------------------------------------
 * Reference diode and PMOS diode
@@ -173,6 +173,19 @@ xwait2p    released waiting VDD    VDD     sky130_fd_pr__pfet_01v8     w=0.84 l=
 * PRESET, 1 um long low-VT PMOS for low leakage at ff_hot, drives about 10 fF
 xwait3n    PRESET  released VSS    VSS     sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xwait3p    PRESET  released VDD    VDD     sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+
+* ------------------------------------------------------------------------------
+* IB3 line
+* ------------------------------------------------------------------------------
+xpb3sink PB3  IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5     l=1   ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpb3     PB3  PB3  VDD VDD sky130_fd_pr__pfet_01v8 w=2.532 l=0.5 ad=0.73 as=0.73 pd=6.12  ps=6.12
+xclamppb3 PB3 enable VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* ------------------------------------------------------------------------------
+* Pin pull-down bias
+* ------------------------------------------------------------------------------
+xleg     PDN  VSS  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42  l=15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xpdn     PDN  PDN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42  l=2   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------------------
 * Wire loads (estimate)

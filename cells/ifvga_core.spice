@@ -2,7 +2,7 @@
 * ifvga_core.spice : input pair, folded diode loads, inverting follower
 * ==============================================================================
 
-.subckt ifvga_core VDD VSS IN IDLE TAIL OUTP OUTN FOLLOW PB NB
+.subckt ifvga_core VDD VSS IN IDLE TAIL OUTP OUTN FOLLOW PB NB PB3
 
 * ------------------------------------------------------------------------------
 * Input pair
@@ -39,8 +39,8 @@ xm9  FOLLOW IN     SRC9 VSS sky130_fd_pr__nfet_01v8_lvt w=10.5 l=0.25 nf=2 ad=1.
 * IB3 less I9, 44 uA. L of 0.5 um halves the gate load on FOLLOW against
 * 1 um at the same gm10, which moves the follower pole up.
 xm10 FOLLOW FOLLOW VSS  VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.5 nf=2 ad=0.32625 as=0.6525 pd=2.83 ps=5.66
-* IB3, 60 uA from PB
-xib3 FOLLOW PB     VDD  VDD sky130_fd_pr__pfet_01v8 w=19 l=0.5 nf=4 ad=2.755 as=4.1325 pd=20.16 ps=30.24
+* IB3, 60 uA from its own line PB3, a PB copy released slowly on wake-up
+xib3 FOLLOW PB3    VDD  VDD sky130_fd_pr__pfet_01v8 w=19 l=0.5 nf=4 ad=2.755 as=4.1325 pd=20.16 ps=30.24
 * IB4, 17 uA from the NB diode, under 0.1 V of saturation voltage for the
 * low S9 at ss_cold. 18 um rather than 17 raises k and the gain at ss_cold.
 xib4 SRC9   NB     VSS  VSS sky130_fd_pr__nfet_01v8 w=18 l=1 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74

@@ -200,7 +200,7 @@ cwire        GATE       VSS        5f
 * DAC
 * ------------------------------------------------------------------------------
 
-.subckt ifvga_dac VDD VSS CODE2 CODE1 CODE0 TAIL IBD OTAB
+.subckt ifvga_dac VDD VSS CODE2 CODE1 CODE0 TAIL IBD OTAB PDN
 
 * bias diode
 * Four units of W/L 20 at 10 uA each put it near weak inversion, about

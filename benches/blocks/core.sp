@@ -42,11 +42,11 @@ xwiring 0 in idle tail outp outn follow                 ifvga_wiring
 vota    otaout 0      {vcm}
 xota    vdd 0 outp outn otaout otaout otab in preset  ifvga_loop
 vdactail dactail 0    0.4
-xdac    vdd 0 0 0 0 dactail ibd otab                    ifvga_dac
+xdac    vdd 0 0 0 0 dactail ibd otab pdn                ifvga_dac
 
 venable en     0      {vdd}
-xbias   vdd 0 iref en nb pb ibd preset                  ifvga_bias
-xcore   vdd 0 in idle tail outp outn follow pb nb       ifvga_core
+xbias   vdd 0 iref en nb pb ibd preset pdn pb3          ifvga_bias
+xcore   vdd 0 in idle tail outp outn follow pb nb pb3   ifvga_core
 
 .control
 set noaskquit

@@ -40,9 +40,9 @@ vcode2  code2  0      {vdd}
 vcode1  code1  0      {vdd}
 vcode0  code0  0      {vdd}
 vtail   tail   0      0.35
-xdac    vdd 0 code2 code1 code0 tail ibd otab           ifvga_dac
+xdac    vdd 0 code2 code1 code0 tail ibd otab pdn       ifvga_dac
 
-xbias   vdd 0 iref en nb pb ibd preset                  ifvga_bias
+xbias   vdd 0 iref en nb pb ibd preset pdn pb3          ifvga_bias
 xloop   vdd 0 outp outn idle follow otab in preset      ifvga_loop
 
 .control

@@ -16,8 +16,8 @@ iref    vdd    iref   {iref}
 itail   tail   0      {itail7}
 vdactail dactail 0    0.4
 venable en     0      {vdd}
-xbias   vdd 0 iref en nb pb ibd preset                ifvga_bias
-xdac    vdd 0 0 0 0 dactail ibd otab                    ifvga_dac
+xbias   vdd 0 iref en nb pb ibd preset pdn pb3        ifvga_bias
+xdac    vdd 0 0 0 0 dactail ibd otab pdn                ifvga_dac
 
 * ------------------------------------------------------------------------------
 * Gates and loads, as in the core run
@@ -29,7 +29,7 @@ cloadn  outn   0      150f
 xwiring 0 in idle tail outp outn follow                 ifvga_wiring
 vota    otaout 0      {vcm}
 xota    vdd 0 outp outn otaout otaout otab in preset  ifvga_loop
-xcore   vdd 0 in idle tail outp outn follow pb nb       ifvga_core
+xcore   vdd 0 in idle tail outp outn follow pb nb pb3   ifvga_core
 
 * ------------------------------------------------------------------------------
 * Shorts

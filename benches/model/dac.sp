@@ -34,8 +34,8 @@ vtail   hold   0     dc {vtail7} ac 0
 rsense  hold   tail  1
 
 venable en 0 {vdd}
-xbias vdd 0 iref en nb pb ibd preset                  ifvga_bias
-xdac  vdd 0 code2 code1 code0 tail ibd otab             ifvga_dac
+xbias vdd 0 iref en nb pb ibd preset pdn pb3          ifvga_bias
+xdac  vdd 0 code2 code1 code0 tail ibd otab pdn         ifvga_dac
 
 .control
 set noaskquit

@@ -32,8 +32,8 @@ rcode0  drive0 code0  1k
 * with its tail on a held node.
 vdactail dactail 0    0.4
 venable en     0      {vdd}
-xbias   vdd 0 iref en nb pb ibd preset                ifvga_bias
-xdac    vdd 0 code2 code1 code0 dactail ibd otab        ifvga_dac
+xbias   vdd 0 iref en nb pb ibd preset pdn pb3        ifvga_bias
+xdac    vdd 0 code2 code1 code0 dactail ibd otab pdn    ifvga_dac
 
 * ------------------------------------------------------------------------------
 * Held pins
