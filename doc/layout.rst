@@ -43,7 +43,7 @@ The devices sit in one band of rows, 128 x 114 um in all, on a common horizontal
    * - IB3
      - 4 of 4.75 x 0.5
      -
-     - own nwell
+     - own nwell, gate on PB3
    * - IB4
      - 4 of 4.5 x 1.0
      -
@@ -55,12 +55,14 @@ The devices sit in one band of rows, 128 x 114 um in all, on a common horizontal
 
 OUTN and FOLLOW rise to metal 2 trunks above the rows and OUTP and SRC9 fall to trunks below. The OUTP and OUTN trunks, gate stubs and pads are mirror images about the row axis. The drain columns that feed them follow the interleaved finger order, so they are not exact mirror images, and the extraction below gives the difference that remains. Substrate taps (VSS) surround the NMOS rows and every nwell has its own VDD tap ring. The dummy poly at each row end is tied to the tap beside it, because a floating dummy leaves an isolated net in the extracted netlist.
 
+The gate lines run on metal 3. IN joins the pair and M9 above the band, and IDLE, NB, PB and PB3 leave the band at its lower edge, where their labels are placed. IB3's gate is on its own line PB3, apart from the PB line of the IB2 loads. A short PB stub above the loads mirrors the PB route below them, so that OUTN and OUTP each cross PB once.
+
 The schematic gives every device its finger count (nf) and the drain and source areas and perimeters of its drawn fingers, with each shared strip counted once and perimeters including the gate edge, as the kit's models expect. The diodes use 2 um fingers because 1 um fingers raised VGS3 by about 30 mV through the narrow-width threshold, which the loop cannot spare at code 0.
 
 2. Checks
 =========
 
-``signoff run signoff/ifvga_core.toml`` runs the kit's KLayout rule deck and Magic's full rules (no errors in either), matches the Magic extraction against cells/ifvga_core.spice (22 devices and 10 ports), and simulates the ac bench with the extracted core for the row core_bandwidth_high. The planted fault tests/faults/layout_short.patch adds a metal 2 bar between the OUTP and OUTN trunks, and LVS reports the two ports shorted.
+``signoff run signoff/ifvga_core.toml`` runs the kit's KLayout rule deck and Magic's full rules (no errors in either), matches the Magic extraction against cells/ifvga_core.spice (22 devices and 11 ports), and simulates the ac bench with the extracted core for the row core_bandwidth_high. The planted fault tests/faults/layout_short.patch adds a metal 2 bar between the OUTP and OUTN trunks, and LVS reports the two ports shorted.
 
 3. Extracted capacitance
 ========================
@@ -81,15 +83,15 @@ The capacitance that the extraction adds to each net is compared with the schema
      - 20
    * - OUTN
      - 60
-     - 24.9
+     - 24.8
      - 20
    * - FOLLOW
      - 40
-     - 9.1
+     - 9.0
      - 10
    * - IN
      - 15
-     - 12.2
+     - 10.7
      - 10
    * - TAIL
      - 15
@@ -100,4 +102,4 @@ The capacitance that the extraction adds to each net is compared with the schema
      - 5.5
      - 10
 
-The two outputs differ by 0.2 fF in all. OUTP carries the two unshared diode drain strips, whose junction sits in the device model rather than in this table, and OUTN the pair's interleaved drain columns. SRC9 carries about 1.04 pF of plate and wiring capacitance on top of C2, which only lowers the follower's corner. The deck of each whole-circuit run (for example build/signoff/ifvga.sim.ac/spec/ac/ss_hot_vcm_0.8/cells.spice) holds the Magic extraction of ifvga_core and no other copy of it, so the extracted core is the one simulated. ngspice warns there that ifvga_dac_switch is defined twice, because the deck's own copy of the DAC file comes in beside signoff's, and both copies are the same file.
+The two outputs differ by 0.3 fF in all. OUTP carries the two unshared diode drain strips, whose junction sits in the device model rather than in this table, and OUTN the pair's interleaved drain columns. SRC9 carries about 1.04 pF of plate and wiring capacitance on top of C2, which only lowers the follower's corner. The deck of each whole-circuit run (for example build/signoff/ifvga.sim.ac/spec/ac/ss_hot_vcm_0.8/cells.spice) holds the Magic extraction of ifvga_core and no other copy of it, so the extracted core is the one simulated. ngspice warns there that ifvga_dac_switch is defined twice, because the deck's own copy of the DAC file comes in beside signoff's, and both copies are the same file.

@@ -370,8 +370,8 @@ cursor = nmos_right + 0.8 + WELL_GROW
 ib3_ring = cursor
 cursor += TAP_WIDTH + ROW_GAP
 nets = strips_of(SIZES["ib3"], "VDD", "FOLLOW")
-rows["ib3"] = mos_row(cursor, SIZES["ib3"], nets, ["PB"] * (len(nets) - 1),
-                      {"top": ("PB", "right", "met3")}, well=True)
+rows["ib3"] = mos_row(cursor, SIZES["ib3"], nets, ["PB3"] * (len(nets) - 1),
+                      {"top": ("PB3", "right", "met3")}, well=True)
 cursor = rows["ib3"]["right"] + ROW_GAP
 ring(ib3_ring, -RING_OUT, cursor + TAP_WIDTH, RING_OUT, well=True)
 band_right = cursor + TAP_WIDTH
@@ -442,17 +442,19 @@ pair_in, m9_in = rows["pair"]["pads"]["top"], rows["m9"]["pads"]["top"]
 met3_path([pair_in, (pair_in[0], in_y), (m9_in[0], in_y), m9_in])
 label("met3", "IN", (pair_in[0] + m9_in[0]) / 2, in_y)
 
-loads_pb, ib3_pb = rows["loads"]["pads"]["top"], rows["ib3"]["pads"]["top"]
-met3_path([loads_pb, (loads_pb[0], pb_y), (ib3_pb[0], pb_y), ib3_pb])
-label("met3", "PB", (loads_pb[0] + ib3_pb[0]) / 2, pb_y)
-
 pair_idle = rows["pair"]["pads"]["bottom"]
 met3_path([pair_idle, (pair_idle[0], port_y)])
 label("met3", "IDLE", pair_idle[0], port_y)
 
-# mirror of the PB route where it leaves the loads
-loads_pb_low = rows["loads"]["pads"]["bottom"]
+# PB stub above the loads, mirroring the route below
+loads_pb, loads_pb_low = rows["loads"]["pads"]["top"], rows["loads"]["pads"]["bottom"]
+met3_path([loads_pb, (loads_pb[0], pb_y)])
 met3_path([loads_pb_low, (loads_pb_low[0], port_y)])
+label("met3", "PB", loads_pb_low[0], port_y)
+
+ib3_pb3 = rows["ib3"]["pads"]["top"]
+met3_path([ib3_pb3, (ib3_pb3[0], port_y)])
+label("met3", "PB3", ib3_pb3[0], port_y)
 
 ib4_nb = rows["ib4"]["pads"]["bottom"]
 met3_path([ib4_nb, (ib4_nb[0], port_y)])
