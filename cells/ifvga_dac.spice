@@ -2,321 +2,172 @@
 * ifvga_dac.spice : thermometer-coded tail current DAC
 * ==============================================================================
 
-* ------------------------------------------------------------------------------
-* Code pin
-* ------------------------------------------------------------------------------
-* A floating pin reads 0. The pull-down is 49 devices of 0.42/15 in series
-* (0.42/735 in all), so a pin driven high loses at most 0.16 uA (ff_cold).
-* The devices are 15 um long because 20 um sits on a model bin edge. The pin
-* group is ifvga_dac_pin with its stack ifvga_dac_stack.
-
-.subckt ifvga_dac_stack TOP BOTTOM VDD VSS
-xstack1      TOP        VDD        s1         VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=15   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xstack2      s1         VDD        s2         VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=15   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xstack3      s2         VDD        s3         VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=15   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xstack4      s3         VDD        s4         VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=15   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xstack5      s4         VDD        s5         VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=15   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xstack6      s5         VDD        s6         VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=15   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xstack7      s6         VDD        s7         VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=15   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xstack8      s7         VDD        BOTTOM     VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=15   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-.ends ifvga_dac_stack
-
-.subckt ifvga_dac_pin VDD VSS PIN OUTB OUT
-
-* pull-down, 0.42/735
-* The top device takes its gate from the pin, not from VDD. On a fast supply
-* ramp the stack's channel charge is drawn from its ends, and with every gate
-* on VDD an open pin was pumped to 1.0 V. With its gate on the pin the top
-* device stays off while the pin is low, so the pin keeps its charge.
-xtop         PIN        PIN        p1         VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=15   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xstacka      p1         p2         VDD        VSS        ifvga_dac_stack
-xstackb      p2         p3         VDD        VSS        ifvga_dac_stack
-xstackc      p3         p4         VDD        VSS        ifvga_dac_stack
-xstackd      p4         p5         VDD        VSS        ifvga_dac_stack
-xstacke      p5         p6         VDD        VSS        ifvga_dac_stack
-xstackf      p6         VSS        VDD        VSS        ifvga_dac_stack
-
-* hold-down, about 50 fF
-xholddown    PIN        VSS        sky130_fd_pr__cap_mim_m3_1 w=5     l=5
-
-* input buffer, minimum size
-xbuf1n       OUTB       PIN        VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xbuf1p       OUTB       PIN        VDD        VDD        sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xbuf2n       OUT        OUTB       VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xbuf2p       OUT        OUTB       VDD        VDD        sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-
-.ends ifvga_dac_pin
-
-* ------------------------------------------------------------------------------
-* Thermometer decoder
-* ------------------------------------------------------------------------------
-* ONBn is low from code n up, one static gate for each line. Series devices
-* are widened by their stack depth.
-
-.subckt ifvga_dac_decoder VDD VSS C2 C1 C0 ONB1 ONB2 ONB3 ONB4 ONB5 ONB6 ONB7
-
-* line 1, NOR3
-xl1n2        ONB1       C2         VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xl1n1        ONB1       C1         VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xl1n0        ONB1       C0         VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xl1p2        l1a        C2         VDD        VDD        sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1
-xl1p1        l1b        C1         l1a        VDD        sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1
-xl1p0        ONB1       C0         l1b        VDD        sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1
-
-* line 2, NOR2
-xl2n2        ONB2       C2         VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xl2n1        ONB2       C1         VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xl2p2        l2a        C2         VDD        VDD        sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1
-xl2p1        ONB2       C1         l2a        VDD        sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1
-
-* line 3, not (C2 or C1 and C0)
-xl3n2        ONB3       C2         VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xl3n1        ONB3       C1         l3a        VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xl3n0        l3a        C0         VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xl3p2        l3b        C2         VDD        VDD        sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1
-xl3p1        ONB3       C1         l3b        VDD        sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1
-xl3p0        ONB3       C0         l3b        VDD        sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1
-
-* line 4, inverter
-xl4n2        ONB4       C2         VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xl4p2        ONB4       C2         VDD        VDD        sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-
-* line 5, not (C2 and (C1 or C0))
-xl5n2        ONB5       C2         l5a        VSS        sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xl5n1        l5a        C1         VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xl5n0        l5a        C0         VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xl5p2        ONB5       C2         VDD        VDD        sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xl5p1        ONB5       C1         l5b        VDD        sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
-xl5p0        l5b        C0         VDD        VDD        sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
-
-* line 6, NAND2
-xl6n2        ONB6       C2         l6a        VSS        sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xl6n1        l6a        C1         VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xl6p2        ONB6       C2         VDD        VDD        sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xl6p1        ONB6       C1         VDD        VDD        sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-
-* line 7, NAND3
-xl7n2        ONB7       C2         l7a        VSS        sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1
-xl7n1        l7a        C1         l7b        VSS        sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1
-xl7n0        l7b        C0         VSS        VSS        sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1
-xl7p2        ONB7       C2         VDD        VDD        sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xl7p1        ONB7       C1         VDD        VDD        sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xl7p0        ONB7       C0         VDD        VDD        sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-
-.ends ifvga_dac_decoder
-
-* ------------------------------------------------------------------------------
-* Gate line switch
-* ------------------------------------------------------------------------------
-* A line that turns on is first charged from CHARGE into its own replica
-* diode and reaches BIAS only when the precharge window closes, so the bias
-* line gives almost no charge. The precharge ends a few gate delays after
-* the connect switch closes. That overlap is harmless, because both paths
-* hold the line at the same level. Connect and ground are break-before-make.
-* ON is high while the line is on.
-
-.subckt ifvga_dac_line VDD VSS ONB CHARGE TIMING BIAS GATE ON
-
-* glitch filter
-* A one-code step that moves two or three pins can pulse other lines for a
-* fraction of a nanosecond while the decoder settles. A 1 um channel into
-* about 20 fF makes the line ignore pulses shorter than about 1 ns.
-xfiltn       filter     ONB        VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xfiltp       filter     ONB        VDD        VDD        sky130_fd_pr__pfet_01v8 w=0.84  l=1    ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xfiltcap     filter     VSS        sky130_fd_pr__cap_mim_m3_1 w=3     l=3
-xoffn        off        filter     VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xoffp        off        filter     VDD        VDD        sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xonn         ON         off        VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xonp         ON         off        VDD        VDD        sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-
-* precharge window
-* A copy of the precharge diode (TIMING, about 0.4 uA) charges about 35 fF
-* past the inverter threshold, so the window follows the precharge current
-* over the corners (54 to 98 ns). It is cleared at once when the line turns
-* off.
-xslowp       slowsrc    off        VDD        VDD        sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xslowsrc     slow       TIMING     slowsrc    VDD        sky130_fd_pr__pfet_01v8 w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xslown       slow       off        VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xslowcap     slow       VSS        sky130_fd_pr__cap_mim_m3_1 w=4     l=4
-* The keeper holds the node high once it has crossed. With the bias line
-* at VSS the source only leaks, and at ff_hot that left the node near 1 V
-* and the inverters below drawing 2 uA a line.
-xslowkeep    slow       lateb      VDD        VDD        sky130_fd_pr__pfet_01v8 w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-* 0.5 um long, so the slow ramp draws little crossbar current
-xlate1n      lateb      slow       VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xlate1p      lateb      slow       VDD        VDD        sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xlate2n      late       lateb      VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xlate2p      late       lateb      VDD        VDD        sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-* 0.5 um long for the overlap of connect and precharge
-xlast1n      lastb      late       VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xlast1p      lastb      late       VDD        VDD        sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xlast2n      last       lastb      VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xlast2p      last       lastb      VDD        VDD        sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-
-* connect, on and late
-xconn1       connect    off        VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xconn2       connect    lateb      VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xconp1       conna      off        VDD        VDD        sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
-xconp2       connect    lateb      conna      VDD        sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
-
-* ground, neither on nor late
-xgndn1       ground     ON         VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xgndn2       ground     late       VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xgndp1       gnda       ON         VDD        VDD        sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
-xgndp2       ground     late       gnda       VDD        sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
-
-* precharge, on and not last
-xpren1       precharge  off        VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpren2       precharge  last       VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xprep1       prea       off        VDD        VDD        sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
-xprep2       precharge  last       prea       VDD        sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
-
-* connect switch
-* 4 um wide for about 0.4 kohm onto BIAS. The tail's swing couples through
-* each unit's gate-drain capacitance into its line, and a weak switch let
-* that through to the outputs (0.11 dB of imbalance at 1 um, ss_cold, VCM
-* 0.8 V).
-xconnect     BIAS       connect    GATE       VSS        sky130_fd_pr__nfet_01v8 w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
-* 1 um wide empties a line in a few ns, 0.3 um long keeps its off leakage
-* from the bias line low at the hot corners
-xground      GATE       ground     VSS        VSS        sky130_fd_pr__nfet_01v8 w=1     l=0.3  ad=0.29   as=0.29   pd=2.58   ps=2.58
-
-* precharge switches
-xcharge      CHARGE     precharge  GATE       VSS        sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xreplsw      GATE       precharge  replica    VSS        sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
-
-* replica diode
-* At the 4.8 uA precharge current (tt) this width leaves the line about
-* 13 mV below BIAS when the window closes. That offsets the charge that the
-* connect switch's channel takes from BIAS as it turns on.
-xreplica     replica    replica    VSS        VSS        sky130_fd_pr__nfet_01v8 w=14    l=1    ad=4.06   as=4.06   pd=28.58  ps=28.58
-
-* wire load (estimate)
-cwire        GATE       VSS        5f
-
-.ends ifvga_dac_line
-
-* ------------------------------------------------------------------------------
-* DAC
-* ------------------------------------------------------------------------------
-
 .subckt ifvga_dac VDD VSS CODE2 CODE1 CODE0 TAIL IBD OTAB PDN
 
-* bias diode
-* Four units of W/L 20 at 10 uA each put it near weak inversion, about
-* 0.1 V of saturation voltage, 1 um long for output resistance and matching
-xdiodea      IBD        IBD        VSS        VSS        sky130_fd_pr__nfet_01v8 w=20    l=1    ad=5.8    as=5.8    pd=40.58  ps=40.58
-xdiodeb      IBD        IBD        VSS        VSS        sky130_fd_pr__nfet_01v8 w=20    l=1    ad=5.8    as=5.8    pd=40.58  ps=40.58
-xdiodec      IBD        IBD        VSS        VSS        sky130_fd_pr__nfet_01v8 w=20    l=1    ad=5.8    as=5.8    pd=40.58  ps=40.58
-xdioded      IBD        IBD        VSS        VSS        sky130_fd_pr__nfet_01v8 w=20    l=1    ad=5.8    as=5.8    pd=40.58  ps=40.58
+* ------------------------------------------------------------------------------
+* Code pins
+* ------------------------------------------------------------------------------
+* A floating pin reads 0. Each pull-down is an exact copy of the PDN diode in
+* the bias block, which runs from the supply alone, so it holds with the IP
+* off and takes the same small current from a pin driven high. The decoder
+* needs only the inverted bits.
+xpull2   CODE2  PDN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xpull1   CODE1  PDN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xpull0   CODE0  PDN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
-* bias line decoupling
-* 50 um square for about 5 pF. The gate lines hang on the bias line through
-* their connect switches, so it also holds them against the tail's swing.
-xdecouple    IBD        VSS        sky130_fd_pr__cap_mim_m3_1 w=50    l=50
+* hold-down, about 50 fF, keeps an open pin low while the supply rises
+xhold2   CODE2  VSS    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xhold1   CODE1  VSS    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xhold0   CODE0  VSS    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* always-on unit
-* width sets 15.3 uA at the 10 uA reference (tt)
-xunit0       TAIL       IBD        VSS        VSS        sky130_fd_pr__nfet_01v8 w=32.1  l=1    ad=9.309  as=9.309  pd=64.78  ps=64.78
+* input inverters, 0.5 um long for low leakage and little through current on
+* a released pin
+xinv2n   bit2b  CODE2  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xinv2p   bit2b  CODE2  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xinv1n   bit1b  CODE1  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xinv1p   bit1b  CODE1  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xinv0n   bit0b  CODE0  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xinv0p   bit0b  CODE0  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 
-* switched units, unit n on from code n
-* width sets 24.6 uA per unit at the 10 uA reference (tt)
-xunit1       TAIL       gate1      VSS        VSS        sky130_fd_pr__nfet_01v8 w=52.9  l=1    ad=15.34  as=15.34  pd=106.38 ps=106.38
-xunit2       TAIL       gate2      VSS        VSS        sky130_fd_pr__nfet_01v8 w=52.9  l=1    ad=15.34  as=15.34  pd=106.38 ps=106.38
-xunit3       TAIL       gate3      VSS        VSS        sky130_fd_pr__nfet_01v8 w=52.9  l=1    ad=15.34  as=15.34  pd=106.38 ps=106.38
-xunit4       TAIL       gate4      VSS        VSS        sky130_fd_pr__nfet_01v8 w=52.9  l=1    ad=15.34  as=15.34  pd=106.38 ps=106.38
-xunit5       TAIL       gate5      VSS        VSS        sky130_fd_pr__nfet_01v8 w=52.9  l=1    ad=15.34  as=15.34  pd=106.38 ps=106.38
-xunit6       TAIL       gate6      VSS        VSS        sky130_fd_pr__nfet_01v8 w=52.9  l=1    ad=15.34  as=15.34  pd=106.38 ps=106.38
-xunit7       TAIL       gate7      VSS        VSS        sky130_fd_pr__nfet_01v8 w=52.9  l=1    ad=15.34  as=15.34  pd=106.38 ps=106.38
+* ------------------------------------------------------------------------------
+* Thermometer decoder and switch drivers
+* ------------------------------------------------------------------------------
+* ONn is high from code n up and drives the gate of switch n directly. Each
+* gate rises at full strength but falls through a starved NMOS on IBD, so a
+* switch gate crosses the window in which its unit's drain moves slowly. The
+* unit's drain charge then reaches IBD over tens of nanoseconds, which its
+* diode absorbs, and a wrong code lasting a few nanoseconds (pin skew) moves
+* no gate into that window. A unit that turns on only pushes IBD up, so the
+* rising edge needs no such care.
 
-* code pins and decoder
-xpin2        VDD        VSS        CODE2      bit2b      bit2       ifvga_dac_pin
-xpin1        VDD        VSS        CODE1      bit1b      bit1       ifvga_dac_pin
-xpin0        VDD        VSS        CODE0      bit0b      bit0       ifvga_dac_pin
-xdecoder     VDD        VSS        bit2       bit1       bit0       onb1       onb2       onb3       onb4       onb5       onb6       onb7       ifvga_dac_decoder
+* line 1, C2 or C1 or C0
+xl1p2    ON1    bit2b  l1t    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xl1p1    ON1    bit1b  l1t    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xl1p0    ON1    bit0b  l1t    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xl1n2    ON1    bit2b  l1a    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl1n1    l1a    bit1b  l1b    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl1n0    l1b    bit0b  l1s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl1s     l1s    IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=5.7  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl1r     l1t    pbias  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=11.4 ad=0.203  as=0.203  pd=2.18   ps=2.18
 
-* precharge current
-* Two 2/1 devices in series take 0.44 uA from the bias line into the PMOS
-* diode. The source copies it about 11 times (4.8 uA) into whichever line
-* is precharging, and each line times its window from the same diode.
-xchargesinka chargesink IBD        VSS        VSS        sky130_fd_pr__nfet_01v8 w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58
-xchargesinkb chargebias IBD        chargesink VSS        sky130_fd_pr__nfet_01v8 w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58
-xchargediode chargebias chargebias VDD        VDD        sky130_fd_pr__pfet_01v8 w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xchargesrc   charge     chargebias VDD        VDD        sky130_fd_pr__pfet_01v8 w=30    l=0.5  ad=8.7    as=8.7    pd=60.58  ps=60.58
-* The source's drain falls from VDD each time a line connects to it. About
-* 0.4 pF holds its gate against that step.
-xchargehold  chargebias VDD        sky130_fd_pr__cap_mim_m3_1 w=14    l=14
+* line 2, C2 or C1
+xl2p2    ON2    bit2b  l2t    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xl2p1    ON2    bit1b  l2t    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xl2n2    ON2    bit2b  l2a    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl2n1    l2a    bit1b  l2s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl2s     l2s    IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4.7  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl2r     l2t    pbias  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=9.4  ad=0.203  as=0.203  pd=2.18   ps=2.18
 
-* line switches
-xline1       VDD        VSS        onb1       charge     chargebias IBD        gate1      on1        ifvga_dac_line
-xline2       VDD        VSS        onb2       charge     chargebias IBD        gate2      on2        ifvga_dac_line
-xline3       VDD        VSS        onb3       charge     chargebias IBD        gate3      on3        ifvga_dac_line
-xline4       VDD        VSS        onb4       charge     chargebias IBD        gate4      on4        ifvga_dac_line
-xline5       VDD        VSS        onb5       charge     chargebias IBD        gate5      on5        ifvga_dac_line
-xline6       VDD        VSS        onb6       charge     chargebias IBD        gate6      on6        ifvga_dac_line
-xline7       VDD        VSS        onb7       charge     chargebias IBD        gate7      on7        ifvga_dac_line
+* line 3, C2 or (C1 and C0)
+xl3p2    ON3    bit2b  l3t    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xl3p1    l3c    bit1b  l3t    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xl3p0    ON3    bit0b  l3c    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xl3n2    ON3    bit2b  l3a    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl3n1    l3a    bit1b  l3s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl3n0    l3a    bit0b  l3s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl3s     l3s    IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=3.8  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl3r     l3t    pbias  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=7.6  ad=0.203  as=0.203  pd=2.18   ps=2.18
+
+* line 4, C2
+xl4p2    ON4    bit2b  l4t    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xl4n2    ON4    bit2b  l4s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl4s     l4s    IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2.9  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl4r     l4t    pbias  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=5.8  ad=0.203  as=0.203  pd=2.18   ps=2.18
+
+* line 5, C2 and (C1 or C0)
+xl5p2    l5c    bit2b  l5t    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xl5p1    ON5    bit1b  l5c    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xl5p0    ON5    bit0b  l5c    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xl5n2    ON5    bit2b  l5s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl5n1    ON5    bit1b  l5a    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl5n0    l5a    bit0b  l5s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl5s     l5s    IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2.2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl5r     l5t    pbias  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=4.4  ad=0.203  as=0.203  pd=2.18   ps=2.18
+
+* line 6, C2 and C1
+xl6p2    l6c    bit2b  l6t    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xl6p1    ON6    bit1b  l6c    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xl6n2    ON6    bit2b  l6s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl6n1    ON6    bit1b  l6s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl6s     l6s    IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1.7  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl6r     l6t    pbias  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=3.4  ad=0.203  as=0.203  pd=2.18   ps=2.18
+
+* line 7, C2 and C1 and C0
+xl7p2    l7c    bit2b  l7t    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xl7p1    l7d    bit1b  l7c    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xl7p0    ON7    bit0b  l7d    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xl7n2    ON7    bit2b  l7s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl7n1    ON7    bit1b  l7s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl7n0    ON7    bit0b  l7s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl7s     l7s    IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1.3  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl7r     l7t    pbias  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=2.6  ad=0.203  as=0.203  pd=2.18   ps=2.18
+
+* ------------------------------------------------------------------------------
+* Bias diode and decoupling
+* ------------------------------------------------------------------------------
+* 40 uA in four 20/1 fingers, near weak inversion, so the units stay
+* saturated on the low tail of ss_cold
+xdiode   IBD    IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=60.0  l=0.75  nf=4 ad=8.7     as=13.05   pd=61.16  ps=91.74
+* 5 pF, with about 3 pF of unit gates, absorbs the units' drain charge
+xdecouple IBD   VSS    sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* ------------------------------------------------------------------------------
+* Units and switches
+* ------------------------------------------------------------------------------
+* Every gate stays on IBD, and unit n reaches TAIL through switch n. The
+* widths follow the gain law for steps of about 3 dB: code 0 carries 15.3 uA
+* at tt, and each unit adds 6.6, 9.5, 13.8, 19.9, 28.4, 39.9 and 54.0 uA, to
+* 187 uA at code 7. Each switch is 0.4 um wide per uA, for about 2 mV across
+* it at ss_cold.
+xunit0   TAIL   IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=24.8   l=0.75 nf=2 ad=3.596   as=7.192   pd=25.38  ps=50.76
+xunit1   drain1 IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=10.97  l=0.75 nf=1 ad=3.1813  as=3.1813  pd=22.52  ps=22.52
+xunit2   drain2 IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=15.76  l=0.75 nf=2 ad=2.2852  as=4.5704  pd=16.34  ps=32.68
+xunit3   drain3 IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=22.87  l=0.75 nf=2 ad=3.3161  as=6.6323  pd=23.45  ps=46.9
+xunit4   drain4 IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=32.99  l=0.75 nf=3 ad=6.3781  as=6.3781  pd=45.147 ps=45.147
+xunit5   drain5 IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=47.12  l=0.75 nf=4 ad=6.8324  as=10.2486 pd=48.28  ps=72.42
+xunit6   drain6 IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=66.13  l=0.75 nf=6 ad=9.5888  as=12.7851 pd=67.87  ps=90.493
+xunit7   drain7 IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=89.53  l=0.75 nf=8 ad=12.9818 as=16.2273 pd=91.85  ps=114.812
+
+xswitch1 TAIL   ON1    drain1 VSS  sky130_fd_pr__nfet_01v8 w=2.6   l=0.15 nf=1 ad=0.754   as=0.754   pd=5.78   ps=5.78
+xswitch2 TAIL   ON2    drain2 VSS  sky130_fd_pr__nfet_01v8 w=3.8   l=0.15 nf=1 ad=1.102   as=1.102   pd=8.18   ps=8.18
+xswitch3 TAIL   ON3    drain3 VSS  sky130_fd_pr__nfet_01v8 w=5.5   l=0.15 nf=1 ad=1.595   as=1.595   pd=11.58  ps=11.58
+xswitch4 TAIL   ON4    drain4 VSS  sky130_fd_pr__nfet_01v8 w=8.0   l=0.15 nf=2 ad=1.16    as=2.32    pd=8.58   ps=17.16
+xswitch5 TAIL   ON5    drain5 VSS  sky130_fd_pr__nfet_01v8 w=11.4  l=0.15 nf=2 ad=1.653   as=3.306   pd=11.98  ps=23.96
+xswitch6 TAIL   ON6    drain6 VSS  sky130_fd_pr__nfet_01v8 w=16.0  l=0.15 nf=3 ad=3.0933  as=3.0933  pd=22.493 ps=22.493
+xswitch7 TAIL   ON7    drain7 VSS  sky130_fd_pr__nfet_01v8 w=21.6  l=0.15 nf=4 ad=3.132   as=4.698   pd=22.76  ps=34.14
 
 * ------------------------------------------------------------------------------
 * OTA tail bias
 * ------------------------------------------------------------------------------
-* Four 2/1 devices in series take 0.21 uA from the bias line into the PMOS
-* diode, so the sink tracks the bias diode over the corners. The base copy
-* gives 0.3 uA at every code. Each step adds its share below its code and is
-* switched off at its source by ON of the line of the same number. Narrow
-* PMOS devices in this kit carry far more current per width than wide ones,
-* so every step width was set by simulation at tt, and the two smallest
-* steps are longer to keep their widths above the minimum.
+* The loop's unity-gain frequency goes as A1 times the OTA's Gm, and A1 falls
+* about 3 dB a code, so the OTA tail doubles every two codes down: 0.3 uA at
+* codes 6 and 7, then 0.6, 1.2 and 2.4 uA. Each step is a PMOS copy that
+* its line switches off at the source from its code up.
+xotasink pbias IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.6   l=1    ad=0.174   as=0.174   pd=1.78   ps=1.78
+xotadiode pbias pbias VDD  VDD  sky130_fd_pr__pfet_01v8 w=1     l=1    ad=0.29    as=0.29    pd=2.58   ps=2.58
+xotabase OTAB   pbias VDD    VDD  sky130_fd_pr__pfet_01v8 w=1     l=1    ad=0.29    as=0.29    pd=2.58   ps=2.58
+xotastep6 OTAB  pbias ota6   VDD  sky130_fd_pr__pfet_01v8 w=1     l=1    ad=0.29    as=0.29    pd=2.58   ps=2.58
+xotastep4 OTAB  pbias ota4   VDD  sky130_fd_pr__pfet_01v8 w=2     l=1    nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xotastep2 OTAB  pbias ota2   VDD  sky130_fd_pr__pfet_01v8 w=5     l=1    nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74
+xotasw6  ota6   ON6    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+xotasw4  ota4   ON4    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+xotasw2  ota2   ON2    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436  as=0.2436  pd=2.26   ps=2.26
 
-xotasinka    otasinka   IBD        VSS        VSS        sky130_fd_pr__nfet_01v8 w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58
-xotasinkb    otasinkb   IBD        otasinka   VSS        sky130_fd_pr__nfet_01v8 w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58
-xotasinkc    otasinkc   IBD        otasinkb   VSS        sky130_fd_pr__nfet_01v8 w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58
-xotasinkd    otabias    IBD        otasinkc   VSS        sky130_fd_pr__nfet_01v8 w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58
-* short channels keep the diode's gate load small, so OTAB settles within
-* 0.4 us of the bias line coming up
-xotadiode    otabias    otabias    VDD        VDD        sky130_fd_pr__pfet_01v8 w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xotabase     OTAB       otabias    VDD        VDD        sky130_fd_pr__pfet_01v8 w=3.04  l=0.5  ad=0.8816 as=0.8816 pd=6.66   ps=6.66
-
-* steps
-* step 1 (1.65 uA, code 0) by line 1, step 2 (0.39 uA, codes 0 and 1) by
-* line 2, step 3 (0.18 uA) by line 3, step 4 (0.105 uA) by line 4 and
-* step 5 (0.075 uA, codes 0 to 4) by line 5
-xotastep1    OTAB       otabias    ota1       VDD        sky130_fd_pr__pfet_01v8 w=30.12 l=0.5  ad=8.735  as=8.735  pd=60.82  ps=60.82
-xotastep2    OTAB       otabias    ota2       VDD        sky130_fd_pr__pfet_01v8 w=4.96  l=0.5  ad=1.438  as=1.438  pd=10.5   ps=10.5
-xotastep3    OTAB       otabias    ota3       VDD        sky130_fd_pr__pfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xotastep4    OTAB       otabias    ota4       VDD        sky130_fd_pr__pfet_01v8 w=1.58  l=0.7  ad=0.4582 as=0.4582 pd=3.74   ps=3.74
-xotastep5    OTAB       otabias    ota5       VDD        sky130_fd_pr__pfet_01v8 w=0.43  l=0.8  ad=0.1247 as=0.1247 pd=1.44   ps=1.44
-xotasw1      ota1       on1        VDD        VDD        sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xotasw2      ota2       on2        VDD        VDD        sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xotasw3      ota3       on3        VDD        VDD        sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xotasw4      ota4       on4        VDD        VDD        sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xotasw5      ota5       on5        VDD        VDD        sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-
-* OTAB clear
-* With the bias line at VSS the OTAB diode would float at a few hundred mV
-* on its copies' leakage. The sense device holds idle low while the bias
-* line is up, against 90 nA from eight 0.42/15 PMOS in series with their
-* gates on VSS. When the line falls idle rises and the clear device pulls
-* OTAB to VSS.
-xidleup1     idleu1     VSS        VDD        VDD        sky130_fd_pr__pfet_01v8 w=0.42  l=15   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xidleup2     idleu2     VSS        idleu1     VDD        sky130_fd_pr__pfet_01v8 w=0.42  l=15   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xidleup3     idleu3     VSS        idleu2     VDD        sky130_fd_pr__pfet_01v8 w=0.42  l=15   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xidleup4     idleu4     VSS        idleu3     VDD        sky130_fd_pr__pfet_01v8 w=0.42  l=15   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xidleup5     idleu5     VSS        idleu4     VDD        sky130_fd_pr__pfet_01v8 w=0.42  l=15   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xidleup6     idleu6     VSS        idleu5     VDD        sky130_fd_pr__pfet_01v8 w=0.42  l=15   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xidleup7     idleu7     VSS        idleu6     VDD        sky130_fd_pr__pfet_01v8 w=0.42  l=15   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xidleup8     idle       VSS        idleu7     VDD        sky130_fd_pr__pfet_01v8 w=0.42  l=15   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-* 2/1 sinks about 1 uA at the bias line's level, ten times the pull-up
-xidlesense   idle       IBD        VSS        VSS        sky130_fd_pr__nfet_01v8 w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58
-xotaclear    OTAB       idle       VSS        VSS        sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-
-* OTAB diode, a copy of the OTA's tail device
-xotab        OTAB       OTAB       VSS        VSS        sky130_fd_pr__nfet_01v8 w=1     l=4    ad=0.29   as=0.29   pd=2.58   ps=2.58
+* OTAB diode, an exact copy of the OTA's tail device
+xotab    OTAB   OTAB   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1     l=4    ad=0.29    as=0.29    pd=2.58   ps=2.58
 
 * ------------------------------------------------------------------------------
 * Wire loads (estimate)
 * ------------------------------------------------------------------------------
-cwirebias    IBD        VSS        5f
-cwiretail    TAIL       VSS        10f
-cwireotab    OTAB       VSS        5f
+cwirebias IBD   VSS    5f
+cwiretail TAIL  VSS    10f
+cwireotab OTAB  VSS    5f
+cwireon1  ON1   VSS    2f
+cwireon2  ON2   VSS    2f
+cwireon3  ON3   VSS    2f
+cwireon4  ON4   VSS    2f
+cwireon5  ON5   VSS    2f
+cwireon6  ON6   VSS    2f
+cwireon7  ON7   VSS    2f
 
 .ends ifvga_dac

@@ -29,7 +29,7 @@ def run_dac(setup, tail_voltages, name):
     params = {f"vtail{code}": level for code, level in enumerate(tail_voltages)}
     values = simulate(name, DECKS / "dac.sp", setup, params,
                       required=[f"unit{unit}_code{code}" for code in ifvga.CODES
-                                for unit in (0, 1, 2, 4)])
+                                for unit in range(code + 1)])
     return fit.tail_law(values)
 
 

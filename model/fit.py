@@ -162,8 +162,9 @@ def tail_law(values):
     """Tail current of each code from the DAC's units at that code's tail voltage."""
     currents = []
     for code in CODES:
-        units = [value(values, f"unit{unit}_code{code}", "DAC run") for unit in (0, 1, 2, 4)]
-        currents.append(tail_current(code, *units))
+        units = [value(values, f"unit{unit}_code{code}", "DAC run") for unit in range(code + 1)]
+        units += [0.0] * (len(CODES) - len(units))
+        currents.append(tail_current(code, units))
     return currents
 
 

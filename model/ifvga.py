@@ -108,12 +108,13 @@ class Model:
 # Tail law
 # ------------------------------------------------------------------------------
 
-def tail_current(code, unit0, unit1, unit2, unit4):
-    """ITAIL = I0 + b0 IU1 + b1 IU2 + b2 IU4."""
+def tail_current(code, units):
+    """ITAIL = I0 + I1 + ... + In for code n, one unit for each step of the thermometer."""
     if code not in CODES:
         raise ValueError(f"code {code} is not 0 to 7")
-    return (unit0 + (code & 1) * unit1 + ((code >> 1) & 1) * unit2
-            + ((code >> 2) & 1) * unit4)
+    if len(units) != len(CODES):
+        raise ValueError(f"{len(units)} unit currents, not {len(CODES)}")
+    return sum(units[:code + 1])
 
 
 # ------------------------------------------------------------------------------

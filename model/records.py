@@ -39,7 +39,7 @@ def corner_model(folder):
     vcm = VCM_LINE.search(header)
     if not temperature or not vcm:
         raise RunError(f"{folder}: no .temp or vcm in the header")
-    units = [f"unit{unit}_code{code}" for code in ifvga.CODES for unit in (0, 1, 2, 4)]
+    units = [f"unit{unit}_code{code}" for code in ifvga.CODES for unit in range(code + 1)]
     gains = [f"gain_code{code}" for code in ifvga.CODES]
     currents = fit.tail_law(read_values(folder / "dac" / "run.log", units))
     model = fit.model(folder, currents, float(temperature.group(1)))

@@ -62,17 +62,25 @@ def model(one_code, the_follower=None, the_noise=None, source=50.0):
 # Tail law
 # ------------------------------------------------------------------------------
 
-def test_tail_law_adds_each_bit_once():
-    assert ifvga.tail_current(0, 15, 25, 50, 100) == 15
-    assert ifvga.tail_current(1, 15, 25, 50, 100) == 40
-    assert ifvga.tail_current(4, 15, 25, 50, 100) == 115
-    assert ifvga.tail_current(5, 15, 25, 50, 100) == 140
-    assert ifvga.tail_current(7, 15, 25, 50, 100) == 190
+UNITS = [15, 7, 10, 14, 20, 28, 40, 54]
+
+
+def test_tail_law_adds_the_units_up_to_the_code():
+    assert ifvga.tail_current(0, UNITS) == 15
+    assert ifvga.tail_current(1, UNITS) == 22
+    assert ifvga.tail_current(3, UNITS) == 46
+    assert ifvga.tail_current(4, UNITS) == 66
+    assert ifvga.tail_current(7, UNITS) == 188
 
 
 def test_tail_law_refuses_a_code_outside_three_bits():
     with pytest.raises(ValueError):
-        ifvga.tail_current(8, 15, 25, 50, 100)
+        ifvga.tail_current(8, UNITS)
+
+
+def test_tail_law_refuses_a_short_unit_list():
+    with pytest.raises(ValueError):
+        ifvga.tail_current(3, UNITS[:4])
 
 
 # ------------------------------------------------------------------------------
@@ -432,7 +440,7 @@ def test_a_dac_sweep_that_does_not_rise_fails(tmp_path):
 
 
 def test_tail_law_needs_every_unit():
-    values = {f"unit{unit}_code{number}": 1e-6 for number in ifvga.CODES for unit in (0, 1, 2)}
+    values = {f"unit{unit}_code{number}": 1e-6 for number in ifvga.CODES for unit in range(number)}
     with pytest.raises(fit.FitError):
         fit.tail_law(values)
 

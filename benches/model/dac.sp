@@ -52,25 +52,26 @@ let vtails[6] = vtail6
 let vtails[7] = vtail7
 let high = vdd
 
-* Each unit alone at each code's tail voltage. The units share only the
-* gate line, so their sum is the tail current of any code. The code is set
-* on the pin sources, which needs no reload of the circuit.
+* Each unit at each code's tail voltage, as the step in tail current when
+* its line turns on, so units 0 to n add up to the tail current of code n.
+* The code is set on the pin sources, which needs no reload of the circuit.
 foreach code 0 1 2 3 4 5 6 7
   let level = vtails[$code]
   alter vtail dc = $&level
 
   set base = 0
-  foreach unit 0 1 2 4
-    alter vcode2 dc = $&high * floor($unit / 4)
-    alter vcode1 dc = $&high * (floor($unit / 2) - 2 * floor($unit / 4))
-    alter vcode0 dc = $&high * ($unit - 2 * floor($unit / 2))
-    op
-    let current = -i(vtail) - $base
-    echo "unit{$unit}_code$code = $&current"
-    if $unit = 0
-      set base = "$&current"
+  foreach unit 0 1 2 3 4 5 6 7
+    if $unit le $code
+      alter vcode2 dc = $&high * floor($unit / 4)
+      alter vcode1 dc = $&high * (floor($unit / 2) - 2 * floor($unit / 4))
+      alter vcode0 dc = $&high * ($unit - 2 * floor($unit / 2))
+      op
+      let total = -i(vtail)
+      let current = total - $base
+      echo "unit{$unit}_code$code = $&current"
+      set base = "$&total"
+      destroy
     end
-    destroy
   end
 
   * output admittance of the whole code, over frequency
