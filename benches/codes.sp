@@ -74,37 +74,33 @@ foreach code 0 1 2 3 4 5 6 7
   destroy
 end
 
-* range and smallest step
+* range, each one-code step, smallest step and spread about the mean step
 let range_db = $gain7 - $gain0
+let mean_step_db = range_db / 7
 let step_min_db = $gain1 - $gain0
-let step = $gain2 - $gain1
-if step < step_min_db
-  let step_min_db = step
-end
-let step = $gain3 - $gain2
-if step < step_min_db
-  let step_min_db = step
-end
-let step = $gain4 - $gain3
-if step < step_min_db
-  let step_min_db = step
-end
-let step = $gain5 - $gain4
-if step < step_min_db
-  let step_min_db = step
-end
-let step = $gain6 - $gain5
-if step < step_min_db
-  let step_min_db = step
-end
-let step = $gain7 - $gain6
-if step < step_min_db
-  let step_min_db = step
+let step_spread_db = 0
+set previous = "$gain0"
+set lower = 0
+foreach gain $gain1 $gain2 $gain3 $gain4 $gain5 $gain6 $gain7
+  let upper = $lower + 1
+  let step = $gain - $previous
+  echo "step_code{$lower}_to{$&upper}_db = $&step"
+  if step < step_min_db
+    let step_min_db = step
+  end
+  let spread = abs(step - mean_step_db)
+  if spread > step_spread_db
+    let step_spread_db = spread
+  end
+  set previous = "$gain"
+  set lower = "$&upper"
 end
 echo "range_db = $&range_db"
+echo "mean_step_db = $&mean_step_db"
 echo "ota_margin_mv = $ota_min"
 echo "idle_offset_mv = $idle_max"
 echo "step_min_db = $&step_min_db"
+echo "step_spread_db = $&step_spread_db"
 .endc
 
 .end

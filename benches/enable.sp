@@ -22,11 +22,17 @@ iref    vdd    iref  pwl(0 0 {ramp} {iref})
 * ------------------------------------------------------------------------------
 * en_mode 0: driven low, rising at en_rise with an en_edge edge. With
 * en_period above 0 it toggles from en_rise on at that period and stays high
-* from en_until. en_mode 1: tied to VDD through 1 kohm. en_mode 2: left open.
-.param toggles={en_period > 0 ? floor((en_until - en_rise) / en_period) : 0}
+* from en_until, a whole number of periods later. en_mode 1: tied to VDD
+* through 1 kohm. en_mode 2: left open.
+* ngspice pastes a brace term into a B-source as its text, where a comparison
+* binds to the terms around it, so the driver takes its switch from a .param.
+.param toggles={en_period > 0 ? floor((en_until - en_rise) / en_period + 0.5) : 0}
+.param toggling={en_period > 0 ? 1 : 0}
+.csparam en_mode={en_mode}
+.csparam toggles={toggles}
 venable drive_en 0   pulse(0 {vdd} {en_rise} {en_edge} {en_edge} {en_period > 0 ? en_period / 2 - en_edge : tstop} {en_period > 0 ? en_period : 2 * tstop} {toggles + 1})
 vlate   late_en  0   pwl(0 0 {max(en_until, en_rise)} 0 {max(en_until, en_rise) + en_edge} {vdd})
-bhigh   drive_hi 0   v = {en_period > 0} * max(v(drive_en), v(late_en)) + {en_period == 0} * v(drive_en)
+bhigh   drive_hi 0   v = ({toggling}) * max(v(drive_en), v(late_en)) + (1 - ({toggling})) * v(drive_en)
 renable drive_hi en  {en_mode == 0 ? 1k : 1e12}
 rtied   vdd      en  {en_mode == 1 ? 1k : 1e12}
 
@@ -39,9 +45,9 @@ rtied   vdd      en  {en_mode == 1 ? 1k : 1e12}
 .param off0={code_off - 2 * floor(code_off / 2)}
 .param on2={floor(code_on / 4)} on1={floor(code_on / 2) - 2 * floor(code_on / 4)}
 .param on0={code_on - 2 * floor(code_on / 2)}
-bcode2  drive2 0     v = v(vdd) * ({off2} + ({on2} - {off2}) * (time > {tcode}))
-bcode1  drive1 0     v = v(vdd) * ({off1} + ({on1} - {off1}) * (time > {tcode}))
-bcode0  drive0 0     v = v(vdd) * ({off0} + ({on0} - {off0}) * (time > {tcode}))
+bcode2  drive2 0     v = v(vdd) * (({off2}) + (({on2}) - ({off2})) * (time > ({tcode})))
+bcode1  drive1 0     v = v(vdd) * (({off1}) + (({on1}) - ({off1})) * (time > ({tcode})))
+bcode0  drive0 0     v = v(vdd) * (({off0}) + (({on0}) - ({off0})) * (time > ({tcode})))
 rcode2  drive2 code2 1k
 rcode1  drive1 code1 1k
 rcode0  drive0 code0 1k
@@ -73,6 +79,23 @@ let enable = v(en)
 let preset = v(xdut.preset)
 let isupply = -i(vsupply)
 wrdata enable.txt vin voutp voutn idle supply enable preset isupply
+
+* EN levels in turn, which the post script checks against the run's own EN
+if en_mode = 1
+  echo "high" > en_phases.txt
+else
+  if en_mode = 2
+    echo "low" > en_phases.txt
+  else
+    set phases = "low"
+    let count = 0
+    while count < toggles
+      set phases = "$phases high low"
+      let count = count + 1
+    end
+    echo "$phases high" > en_phases.txt
+  end
+end
 .endc
 
 .end

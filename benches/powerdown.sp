@@ -36,7 +36,12 @@ xdut vdd 0 in outp outn code2 code1 code0 en iref ifvga
 
 .control
 set noaskquit
+set wr_singlescale
+set wr_vecnames
 tran 2n 6u 0 2n
+let supply = v(vdd)
+let enable = v(en)
+wrdata enable.txt supply enable
 
 * means over the last microsecond, each as current into the IP
 meas tran isupply avg i(vsupply) from=5u to=6u

@@ -41,13 +41,15 @@ xdut vdd 0 in outp outn code2 code1 code0 en iref ifvga
 set noaskquit
 set wr_singlescale
 set wr_vecnames
-save v(in) v(outp) v(outn) v(xdut.idle)
+save v(in) v(outp) v(outn) v(xdut.idle) v(vdd) v(en)
 tran 0.5n 6.5u 0 0.5n
 let vin = v(in)
 let voutp = v(outp)
 let voutn = v(outn)
 let idle = v(xdut.idle)
-wrdata tone.txt vin voutp voutn idle
+let supply = v(vdd)
+let enable = v(en)
+wrdata tone.txt vin voutp voutn idle supply enable
 .endc
 
 .end
