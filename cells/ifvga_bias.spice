@@ -50,74 +50,58 @@ xcpb    PB   VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcnb    NB   VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ------------------------------------------------------------------------------
+* IB3 line
+* ------------------------------------------------------------------------------
+* PB3 follows PB through an NMOS pass and has its own clamp. The pass
+* conducts at every corner, with PB 0.33 V above VSS at ss_cold and 0.9 V at
+* ff_hot. Releasing PB3 slowly into its own capacitor did not slow FOLLOW:
+* FOLLOW rises fastest when M9 leaves triode as C2 ends charging, and a slow
+* PB3 only delayed FOLLOW's settling past the release.
+xpb3pass  PB3      VDD      PB       VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* ------------------------------------------------------------------------------
+* Pin pull-down bias
+* ------------------------------------------------------------------------------
+* Eight long PMOS with their gates on VSS need no bias and run with the IP
+* off. At full gate drive the current spreads only about three times over
+* the corners, 42 nA at ss_hot to 131 nA at ff_cold. 18 um keeps each device
+* inside one model bin, whose upper end is 20.2 um.
+xleg1     leg1     VSS      VDD      VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=18    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xleg2     leg2     VSS      leg1     VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=18    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xleg3     leg3     VSS      leg2     VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=18    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xleg4     leg4     VSS      leg3     VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=18    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xleg5     leg5     VSS      leg4     VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=18    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xleg6     leg6     VSS      leg5     VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=18    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xleg7     leg7     VSS      leg6     VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=18    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xleg8     PDN      VSS      leg7     VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=18    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* diode, 8 um long so that a pin held at VDD draws within a few percent of
+* the leg current
+xpdn      PDN      PDN      VSS      VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=8     ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* ------------------------------------------------------------------------------
 * EN pin
 * ------------------------------------------------------------------------------
-* pull-down, forty 0.42/15 in series for 0.19 uA from a driven pin at ff_cold
-* (a 20 um device sits on a model bin edge)
-xpulldown1   EN       VDD     stack1   VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown2   stack1   VDD     stack2   VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown3   stack2   VDD     stack3   VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown4   stack3   VDD     stack4   VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown5   stack4   VDD     stack5   VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown6   stack5   VDD     stack6   VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown7   stack6   VDD     stack7   VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown8   stack7   VDD     stack8   VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown9   stack8   VDD     stack9   VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown10  stack9   VDD     stack10  VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown11  stack10  VDD     stack11  VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown12  stack11  VDD     stack12  VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown13  stack12  VDD     stack13  VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown14  stack13  VDD     stack14  VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown15  stack14  VDD     stack15  VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown16  stack15  VDD     stack16  VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown17  stack16  VDD     stack17  VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown18  stack17  VDD     stack18  VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown19  stack18  VDD     stack19  VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown20  stack19  VDD     stack20  VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown21  stack20  VDD     stack21  VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown22  stack21  VDD     stack22  VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown23  stack22  VDD     stack23  VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown24  stack23  VDD     stack24  VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown25  stack24  VDD     stack25  VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown26  stack25  VDD     stack26  VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown27  stack26  VDD     stack27  VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown28  stack27  VDD     stack28  VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown29  stack28  VDD     stack29  VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown30  stack29  VDD     stack30  VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown31  stack30  VDD     stack31  VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown32  stack31  VDD     stack32  VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown33  stack32  VDD     stack33  VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown34  stack33  VDD     stack34  VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown35  stack34  VDD     stack35  VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown36  stack35  VDD     stack36  VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown37  stack36  VDD     stack37  VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown38  stack37  VDD     stack38  VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown39  stack38  VDD     stack39  VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpulldown40  stack39  VDD     VSS      VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=15   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* pull-down, exact copy of the PDN diode, as on every code pin
+xpulldown EN       PDN      VSS      VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=8     ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 * hold-down, about 50 fF
-xholddown  EN      VSS     sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* keeper, 2.5 um long, so a driver overrides it with at most 33 uA
-* On a 10 ns supply ramp the stack's channel charge flows out at the pin, and
-* without the keeper it held an open pin near 1 V for 5 us. The keeper holds
-* the pin below 0.3 V while the buffer reads low. The stack alone still pulls
-* the pin low, so the pin keeps a single operating point.
-xkeeper    EN      disable VSS     VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=2.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xholddown EN       VSS      sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * buffer, PMOS 0.5 um long for low leakage at ff_hot
-xbuf1n     disable EN      VSS     VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xbuf1p     disable EN      VDD     VDD     sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xbuf2n     enable  disable VSS     VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xbuf2p     enable  disable VDD     VDD     sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xbuf1n    disable  EN       VSS      VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xbuf1p    disable  EN       VDD      VDD   sky130_fd_pr__pfet_01v8     w=0.84  l=0.5   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xbuf2n    enable   disable  VSS      VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xbuf2p    enable   disable  VDD      VDD   sky130_fd_pr__pfet_01v8     w=0.84  l=0.5   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
 * ------------------------------------------------------------------------------
 * Power-down clamps
 * ------------------------------------------------------------------------------
 * IREF to VSS, 1 um wide for at most 13 mV at 10 uA
-xclampref  IREF    disable VSS     VSS     sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-* PB to VDD, 0.5 um long for low leakage into PB
-xclamppb   PB      enable  VDD     VDD     sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xclampref IREF     disable  VSS      VSS   sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+* PB and PB3 to VDD, 0.5 um long for low leakage into the lines
+xclamppb  PB       enable   VDD      VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xclamppb3 PB3      enable   VDD      VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 * NB and IBD to VSS, minimum size
-xclampnb   NB      disable VSS     VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xclampibd  IBD     disable VSS     VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xclampnb  NB       disable  VSS      VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xclampibd IBD      disable  VSS      VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------------------
 * Supply-ready detector
@@ -128,64 +112,45 @@ xclampibd  IBD     disable VSS     VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * with the PMOS from ss to ff, so the trip stays at 1.46 to 1.52 V over the
 * corners.
 * detector, 12 um long to trip near 1.5 V on the reference copy
-xsense     sense   disable VDD     VDD     sky130_fd_pr__pfet_01v8 w=0.42 l=12   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xsense    sense    disable  VDD      VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=12    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 * reference copy, 0.42/3 for about 0.4 uA
-xsenseref  sense   IREF    VSS     VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=3    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xsenseref sense    IREF     VSS      VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=3     ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 * off state, minimum size
-xsenseoff  sense   disable VSS     VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-* buffer, first stage 1 um long for a small through current on a slow supply
-xready1n   notready sense  VSS     VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xready1p   notready sense  VDD     VDD     sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xready2n   ready   notready VSS    VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xready2p   ready   notready VDD    VDD     sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xsenseoff sense    disable  VSS      VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* inverter, 1 um long for a small through current on a slow supply
+xready1n  notready sense    VSS      VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xready1p  notready sense    VDD      VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------------------
 * Release delay
 * ------------------------------------------------------------------------------
-* The timer is held empty unless EN is high and the supply is ready, so the
+* The timer is held empty while EN is low or the supply is not ready, so the
 * delay runs from the later of the two. Its charging current is a PB copy,
 * which flows only once PB has come down from VDD, so the delay also covers
 * the settling of the bias lines.
-* timer reset, NAND of enable and ready
-xresetn1   reset   enable  resetmid VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xresetn2   resetmid ready  VSS     VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xresetp1   reset   enable  VDD     VDD     sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xresetp2   reset   ready   VDD     VDD     sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 * charging current, four 0.42/0.5 in series for about 0.6 uA from PB
 * At the PB diode's own length the current stays within 0.55 to 0.70 uA over
 * the corners. One 0.42/2 device gave 0.48 uA at ss_hot and 0.71 uA at ss_cold.
-xcharge1   charge1 PB      VDD     VDD     sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xcharge2   charge2 PB      charge1 VDD     sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xcharge3   charge3 PB      charge2 VDD     sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xcharge4   timer   PB      charge3 VDD     sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-* reset switch, 0.5 um long for low leakage
-xempty     timer   reset   VSS     VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xcharge1  charge1  PB       VDD      VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xcharge2  charge2  PB       charge1  VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xcharge3  charge3  PB       charge2  VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xcharge4  timer    PB       charge3  VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* reset switches in parallel, 0.5 um long for low leakage
+xempty1   timer    disable  VSS      VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xempty2   timer    notready VSS      VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 * timer, 15 x 15 um for a release 1.35 to 1.4 times the settling of FOLLOW
-xtimer     timer   VSS     sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xtimer    timer    VSS      sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * output buffer, first stage 1 um long for a small through current
 * The first and last stages have low-VT PMOS, so PRESET follows the supply
 * from about 0.75 V on a 1 us ramp at ss_cold. With standard-VT PMOS it stayed
 * low up to 1.0 V.
-xwait1n    waiting timer   VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xwait1p    waiting timer   VDD     VDD     sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xwait2n    released waiting VSS    VSS     sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xwait2p    released waiting VDD    VDD     sky130_fd_pr__pfet_01v8     w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xwait1n   waiting  timer    VSS      VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xwait1p   waiting  timer    VDD      VDD   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xwait2n   released waiting  VSS      VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xwait2p   released waiting  VDD      VDD   sky130_fd_pr__pfet_01v8     w=0.84  l=0.5   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 * PRESET, 1 um long low-VT PMOS for low leakage at ff_hot, drives about 10 fF
-xwait3n    PRESET  released VSS    VSS     sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xwait3p    PRESET  released VDD    VDD     sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-
-* ------------------------------------------------------------------------------
-* IB3 line
-* ------------------------------------------------------------------------------
-xpb3sink PB3  IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5     l=1   ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpb3     PB3  PB3  VDD VDD sky130_fd_pr__pfet_01v8 w=2.532 l=0.5 ad=0.73 as=0.73 pd=6.12  ps=6.12
-xclamppb3 PB3 enable VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-
-* ------------------------------------------------------------------------------
-* Pin pull-down bias
-* ------------------------------------------------------------------------------
-xleg     PDN  VSS  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42  l=15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpdn     PDN  PDN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42  l=2   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xwait3n   PRESET   released VSS      VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xwait3p   PRESET   released VDD      VDD   sky130_fd_pr__pfet_01v8_lvt w=0.84  l=1     ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
 * ------------------------------------------------------------------------------
 * Wire loads (estimate)
@@ -195,5 +160,7 @@ cw_nb   NB   VSS 10f
 cw_pb   PB   VSS 20f
 cw_ibd  IBD  VSS 10f
 cw_en   EN   VSS 5f
+cw_pb3  PB3  VSS 10f
+cw_pdn  PDN  VSS 10f
 
 .ends ifvga_bias

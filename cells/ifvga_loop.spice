@@ -49,13 +49,13 @@ xc1   IDLE FOLLOW sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 * Preset switch
 * ------------------------------------------------------------------------------
 * Holds IDLE at IN while PRESET is high, so the pair wakes balanced and the
-* loop only has to take up its own offset. A transmission gate, because at
-* 1.62 V an NMOS alone has little drive at VCM 1.0 V. FOLLOW's rise of about
-* 0.7 V on waking pulls IDLE through C1, and a 1/0.5 um gate let IDLE reach
-* 1.25 V at ss_cold, which the OTA then slewed back for 2 us. 3/0.18 um holds
-* it within tens of mV and adds about 4 fF to IDLE.
-xpresetn IDLE PRESET  IN  VSS sky130_fd_pr__nfet_01v8 w=3    l=0.18 ad=0.87   as=0.87   pd=6.58 ps=6.58
-xpresetp IDLE presetb IN  VDD sky130_fd_pr__pfet_01v8 w=3    l=0.18 ad=0.87   as=0.87   pd=6.58 ps=6.58
+* loop only has to take up its own offset. Low-VT devices, because at 1.62 V
+* and VCM 0.8 V a standard-VT gate barely conducts. The NMOS carries most of
+* the conductance (1.7 kohm at ss_cold, 250 ohm at ff_hot); the PMOS is kept
+* small for VCM 1.0 V at low supply. Both fold around a shared drain on IDLE,
+* which holds the switch to 4.6 fF on IDLE.
+xpresetn IDLE PRESET  IN  VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xpresetp IDLE presetb IN  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * inverter for the PMOS gate, minimum size
 xinvn    presetb PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
