@@ -121,4 +121,4 @@ blocks:
 	@mkdir -p build/blocks/dac
 	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > build/blocks/dac/.spiceinit
 	cd build/blocks/dac && ngspice -b $(CURDIR)/benches/blocks/dac.sp > dac.log 2>&1
-	grep -E '^(itail|settle|vbias|idd|iota|ipin|votab)' build/blocks/dac/dac.log
+	grep -E '^(itail|ibd_move)' build/blocks/dac/dac.log

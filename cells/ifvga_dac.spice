@@ -11,9 +11,9 @@
 * the bias block, which runs from the supply alone, so it holds with the IP
 * off and takes the same small current from a pin driven high. The decoder
 * needs only the inverted bits.
-xpull2   CODE2  PDN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpull1   CODE1  PDN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpull0   CODE0  PDN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xpull2   CODE2  PDN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xpull1   CODE1  PDN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xpull0   CODE0  PDN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * hold-down, about 50 fF, keeps an open pin low while the supply rises
 xhold2   CODE2  VSS    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -48,7 +48,7 @@ xl1n2    ON1    bit2b  l1a    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xl1n1    l1a    bit1b  l1b    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xl1n0    l1b    bit0b  l1s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xl1s     l1s    IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=5.7  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xl1r     l1t    pbias  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=11.4 ad=0.203  as=0.203  pd=2.18   ps=2.18
+xl1r     l1t    pbias  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=5.7  ad=0.203  as=0.203  pd=2.18   ps=2.18
 
 * line 2, C2 or C1
 xl2p2    ON2    bit2b  l2t    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -56,7 +56,7 @@ xl2p1    ON2    bit1b  l2t    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24
 xl2n2    ON2    bit2b  l2a    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xl2n1    l2a    bit1b  l2s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xl2s     l2s    IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4.7  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xl2r     l2t    pbias  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=9.4  ad=0.203  as=0.203  pd=2.18   ps=2.18
+xl2r     l2t    pbias  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=4.7  ad=0.203  as=0.203  pd=2.18   ps=2.18
 
 * line 3, C2 or (C1 and C0)
 xl3p2    ON3    bit2b  l3t    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -66,13 +66,13 @@ xl3n2    ON3    bit2b  l3a    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xl3n1    l3a    bit1b  l3s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xl3n0    l3a    bit0b  l3s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xl3s     l3s    IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=3.8  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xl3r     l3t    pbias  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=7.6  ad=0.203  as=0.203  pd=2.18   ps=2.18
+xl3r     l3t    pbias  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=3.8  ad=0.203  as=0.203  pd=2.18   ps=2.18
 
 * line 4, C2
 xl4p2    ON4    bit2b  l4t    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xl4n2    ON4    bit2b  l4s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xl4s     l4s    IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2.9  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xl4r     l4t    pbias  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=5.8  ad=0.203  as=0.203  pd=2.18   ps=2.18
+xl4r     l4t    pbias  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=2.9  ad=0.203  as=0.203  pd=2.18   ps=2.18
 
 * line 5, C2 and (C1 or C0)
 xl5p2    l5c    bit2b  l5t    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -82,7 +82,7 @@ xl5n2    ON5    bit2b  l5s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xl5n1    ON5    bit1b  l5a    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xl5n0    l5a    bit0b  l5s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xl5s     l5s    IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2.2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xl5r     l5t    pbias  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=4.4  ad=0.203  as=0.203  pd=2.18   ps=2.18
+xl5r     l5t    pbias  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=2.2  ad=0.203  as=0.203  pd=2.18   ps=2.18
 
 * line 6, C2 and C1
 xl6p2    l6c    bit2b  l6t    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -90,7 +90,7 @@ xl6p1    ON6    bit1b  l6c    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24
 xl6n2    ON6    bit2b  l6s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xl6n1    ON6    bit1b  l6s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xl6s     l6s    IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1.7  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xl6r     l6t    pbias  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=3.4  ad=0.203  as=0.203  pd=2.18   ps=2.18
+xl6r     l6t    pbias  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=1.7  ad=0.203  as=0.203  pd=2.18   ps=2.18
 
 * line 7, C2 and C1 and C0
 xl7p2    l7c    bit2b  l7t    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -100,7 +100,7 @@ xl7n2    ON7    bit2b  l7s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xl7n1    ON7    bit1b  l7s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xl7n0    ON7    bit0b  l7s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xl7s     l7s    IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1.3  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xl7r     l7t    pbias  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=2.6  ad=0.203  as=0.203  pd=2.18   ps=2.18
+xl7r     l7t    pbias  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=1.3  ad=0.203  as=0.203  pd=2.18   ps=2.18
 
 * ------------------------------------------------------------------------------
 * Bias diode and decoupling
