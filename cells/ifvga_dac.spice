@@ -47,16 +47,16 @@ xl1p0    ON1    bit0b  l1t    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24
 xl1n2    ON1    bit2b  l1a    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xl1n1    l1a    bit1b  l1b    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xl1n0    l1b    bit0b  l1s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xl1s     l1s    IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=5.7  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xl1r     l1t    pbias  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=5.7  ad=0.203  as=0.203  pd=2.18   ps=2.18
+xl1s     l1s    nslew  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=5.7  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl1r     l1t    pslew  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=5.7  ad=0.203  as=0.203  pd=2.18   ps=2.18
 
 * line 2, C2 or C1
 xl2p2    ON2    bit2b  l2t    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xl2p1    ON2    bit1b  l2t    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xl2n2    ON2    bit2b  l2a    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xl2n1    l2a    bit1b  l2s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xl2s     l2s    IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4.7  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xl2r     l2t    pbias  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=4.7  ad=0.203  as=0.203  pd=2.18   ps=2.18
+xl2s     l2s    nslew  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4.7  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl2r     l2t    pslew  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=4.7  ad=0.203  as=0.203  pd=2.18   ps=2.18
 
 * line 3, C2 or (C1 and C0)
 xl3p2    ON3    bit2b  l3t    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -65,14 +65,14 @@ xl3p0    ON3    bit0b  l3c    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24
 xl3n2    ON3    bit2b  l3a    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xl3n1    l3a    bit1b  l3s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xl3n0    l3a    bit0b  l3s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xl3s     l3s    IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=3.8  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xl3r     l3t    pbias  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=3.8  ad=0.203  as=0.203  pd=2.18   ps=2.18
+xl3s     l3s    nslew  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=3.8  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl3r     l3t    pslew  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=3.8  ad=0.203  as=0.203  pd=2.18   ps=2.18
 
 * line 4, C2
 xl4p2    ON4    bit2b  l4t    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xl4n2    ON4    bit2b  l4s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xl4s     l4s    IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2.9  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xl4r     l4t    pbias  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=2.9  ad=0.203  as=0.203  pd=2.18   ps=2.18
+xl4s     l4s    nslew  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2.9  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl4r     l4t    pslew  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=2.9  ad=0.203  as=0.203  pd=2.18   ps=2.18
 
 * line 5, C2 and (C1 or C0)
 xl5p2    l5c    bit2b  l5t    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -81,16 +81,16 @@ xl5p0    ON5    bit0b  l5c    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24
 xl5n2    ON5    bit2b  l5s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xl5n1    ON5    bit1b  l5a    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xl5n0    l5a    bit0b  l5s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xl5s     l5s    IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2.2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xl5r     l5t    pbias  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=2.2  ad=0.203  as=0.203  pd=2.18   ps=2.18
+xl5s     l5s    nslew  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2.2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl5r     l5t    pslew  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=2.2  ad=0.203  as=0.203  pd=2.18   ps=2.18
 
 * line 6, C2 and C1
 xl6p2    l6c    bit2b  l6t    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xl6p1    ON6    bit1b  l6c    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xl6n2    ON6    bit2b  l6s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xl6n1    ON6    bit1b  l6s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xl6s     l6s    IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1.7  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xl6r     l6t    pbias  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=1.7  ad=0.203  as=0.203  pd=2.18   ps=2.18
+xl6s     l6s    nslew  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl6r     l6t    pslew  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=2    ad=0.203  as=0.203  pd=2.18   ps=2.18
 
 * line 7, C2 and C1 and C0
 xl7p2    l7c    bit2b  l7t    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -99,8 +99,17 @@ xl7p0    ON7    bit0b  l7d    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24
 xl7n2    ON7    bit2b  l7s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xl7n1    ON7    bit1b  l7s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xl7n0    ON7    bit0b  l7s    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xl7s     l7s    IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1.3  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xl7r     l7t    pbias  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=1.3  ad=0.203  as=0.203  pd=2.18   ps=2.18
+xl7s     l7s    nslew  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1.6  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl7r     l7t    pslew  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.7  l=1.6  ad=0.203  as=0.203  pd=2.18   ps=2.18
+
+* slew bias
+* The starved devices get lines of their own. Each decoder gate that
+* switches kicks its starve device's gate through the gate-drain overlap, and
+* on the OTA's bias line that kick reached IDLE as a step of about 0.7 mV.
+xslewsink pslew IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.6  l=1    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xslewp   pslew  pslew  VDD    VDD  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
+xslewcopy nslew pslew  VDD    VDD  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
+xslewn   nslew  nslew  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.6  l=1    ad=0.174  as=0.174  pd=1.78   ps=1.78
 
 * ------------------------------------------------------------------------------
 * Bias diode and decoupling
@@ -155,6 +164,9 @@ xotasw2  ota2   ON2    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2
 
 * OTAB diode, an exact copy of the OTA's tail device
 xotab    OTAB   OTAB   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1     l=4    ad=0.29    as=0.29    pd=2.58   ps=2.58
+* 0.8 pF smooths each step of the OTA's tail over about 100 ns, so the OTA
+* does not pass the switching edge on to IDLE
+xotabcap OTAB   VSS    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ------------------------------------------------------------------------------
 * Wire loads (estimate)

@@ -36,9 +36,24 @@ def mean(time, signal, begin, end):
 
 
 def phasor(time, signal, frequency, begin, end):
+    """Fourier coefficient of the straight-line interpolant of the samples.
+
+    The integral is taken exactly over each step. A trapezoid sum of the
+    product was exact only on an even grid, and the simulator packs its steps
+    around every edge, which made the period that holds an edge read up to
+    0.25 dB low at 0.5 ns steps.
+    """
     points, values = segment(time, signal, begin, end)
-    rotation = np.exp(-2j * np.pi * frequency * points)
-    return 2 * np.trapezoid(values * rotation, points) / (end - begin)
+    step = np.diff(points)
+    keep = step > 0
+    start, step = points[:-1][keep], step[keep]
+    first, slope = values[:-1][keep], (np.diff(values)[keep] / step)
+    rate = 2j * np.pi * frequency
+    decay = np.exp(-rate * step)
+    flat = -np.expm1(-rate * step) / rate
+    ramp = (flat - step * decay) / rate
+    total = np.sum(np.exp(-rate * start) * (first * flat + slope * ramp))
+    return 2 * total / (end - begin)
 
 
 # ------------------------------------------------------------------------------

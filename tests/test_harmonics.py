@@ -70,7 +70,8 @@ def test_command_line(tmp_path, capsys):
     assert main([str(table), "--frequency=50e6", f"--start={START}", "--nodes", "follow"]) == 0
     printed = capsys.readouterr().out
     assert "hd2_dbc = -26.02" in printed
-    assert "out_mv_follow = 200" in printed
+    level = float(printed.split("out_mv_follow = ")[1].split()[0])
+    assert level == pytest.approx(200, rel=1e-3)
 
 
 def test_missing_column_fails(tmp_path):

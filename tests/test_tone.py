@@ -193,3 +193,25 @@ def test_time_not_increasing(tmp_path, capsys):
     table = write_table(tmp_path / "tone.txt", columns)
     assert main(arguments(table)) != 0
     assert capsys.readouterr().out == ""
+
+
+# ------------------------------------------------------------------------------
+# Steps packed around an edge
+# ------------------------------------------------------------------------------
+# ngspice packs its steps around every edge. The period that holds such a
+# cluster must read the same tone as its neighbours, which sit on 0.5 ns steps,
+# and the input's DC level of about 1 V must not leak into it.
+
+def test_phasor_ignores_a_cluster_of_steps():
+    from measure.tone import phasor
+    edge = PERIOD + 3e-9
+    before = np.arange(0, edge, 0.5e-9)
+    cluster = edge + np.cumsum(np.geomspace(2e-12, 0.5e-9, 30))
+    after = np.arange(cluster[-1] + 0.5e-9, 4 * PERIOD, 0.5e-9)
+    time = np.concatenate((before, cluster, after))
+    delay = 3.3e-9
+    signal = 1.0 + 0.02 * np.sin(2 * np.pi * FREQUENCY * (time - delay))
+    plain = abs(phasor(time, signal, FREQUENCY, 0, PERIOD))
+    packed = abs(phasor(time, signal, FREQUENCY, PERIOD, 2 * PERIOD))
+    assert 20 * np.log10(packed / plain) == pytest.approx(0, abs=0.005)
+    assert plain == pytest.approx(0.02, rel=3e-3)
