@@ -58,6 +58,9 @@ xcnb    NB   VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * FOLLOW rises fastest when M9 leaves triode as C2 ends charging, and a slow
 * PB3 only delayed FOLLOW's settling past the release.
 xpb3pass  PB3      VDD      PB       VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* 2 pF to VDD with the pass's 20 kohm puts a pole near 4 MHz, so the pass's
+* own noise does not reach IB3 and the follower in band
+xcpb3     PB3      VDD      sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * ------------------------------------------------------------------------------
 * Pin pull-down bias

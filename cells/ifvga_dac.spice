@@ -166,7 +166,7 @@ xotasw2  ota2   ON2    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2
 xotab    OTAB   OTAB   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1     l=4    ad=0.29    as=0.29    pd=2.58   ps=2.58
 * 0.8 pF smooths each step of the OTA's tail over about 100 ns, so the OTA
 * does not pass the switching edge on to IDLE
-xotabcap OTAB   VSS    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xotabcap OTAB   VSS    sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * ------------------------------------------------------------------------------
 * Wire loads (estimate)

@@ -2,7 +2,7 @@
 IF VGA design review table
 ==========================
 
-The plan of the amplifier was read against the specification by readers who had no part in it, before design work started, and a second reading raised one more case. The first circuit was then simulated at every corner, with mismatch, at the crossings of the specification's ranges and through code steps and supply ramps, which raised the cases R11 to R16, and the model raised R17. The first release was then simulated again with the core extracted, which raised R18 to R23, and a reading of the second revision's plan raised R24 to R28. Each finding is kept below with the failing case, its severity, the fix taken, and the run or test that covers it. The figures quoted come from the runs that each row names. Those of ``make signoff`` use the extracted core with the other blocks as schematics, and those of ``make headroom`` and ``make crossings`` the schematic.
+The plan of the amplifier was read against the specification by readers who had no part in it, before design work started, and a second reading raised one more case. The first circuit was then simulated at every corner, with mismatch, at the crossings of the specification's ranges and through code steps and supply ramps, which raised the cases R11 to R16, and the model raised R17. The first release was then simulated again with the core extracted, which raised R18 to R23, a reading of the second revision's plan raised R24 to R28, the second revision simulated again raised R29 to R35, and a reading of the lean-DAC plan raised R36 to R39. Each finding is kept below with the failing case, its severity, the fix taken, and the run or test that covers it. The figures quoted come from the runs that each row names. Those of ``make signoff`` use the extracted core with the other blocks as schematics, and those of ``make headroom`` and ``make crossings`` the schematic.
 
 1. Findings
 ===========
@@ -163,3 +163,58 @@ The findings of both readings are listed in the following table.
      - Minor
      - Checked on paper and then in three runs. No cure fits, and no headroom or current target was eased.
      - runs/hd2/README.txt, row hd2 in signoff/pending
+   * - R29
+     - With the code pins 1 or 5 ns apart, a step from code 3 to 4 or back passed through code 0, and the lines pulsed off re-ran their precharge window, so the gain sat 14 to 15 dB below code 3's for about 100 ns (ss_cold, ff_hot).
+     - Serious
+     - Units switched at the drain by thermometer lines whose drivers are starved on both edges, so a wrong code lasting 5 ns moves no switch gate into the window where its unit's drain moves (doc/failures.rst, item 25).
+     - row step_skew (skew bench, every corner)
+   * - R30
+     - After a 10 ns supply ramp the first wake at ss_cold, code 7, took 3.22 to 3.24 us, because the DAC's precharge bias slewed down from VDD. The wakeup bench started from an operating point with EN low, which a power-up never leaves. The preset switch barely conducted at 1.62 V with VCM 0.8 V.
+     - Serious
+     - No precharge in the DAC, the wakeup bench ramps the supply with EN low first, a new start-up row, and a low-VT preset switch (doc/failures.rst, items 26 and 33).
+     - rows wakeup and startup at codes 0 and 7, every corner, and row preset_kick (open at the slow corners, signoff/pending)
+   * - R31
+     - benches/enable.sp held EN at 1.0 V from the start, because ngspice pasted its brace terms into the B-source as text, and the wake measurement read 0 us where the IP settled before its reference.
+     - Serious
+     - Parenthesised brace terms, each EN-driven bench checks its own EN waveform, and the wake measurement fails when its signals are settled at the reference (doc/failures.rst, item 27).
+     - tests/test_wakeup.py and tests/test_enable.py; the crossings record is not yet run again (signoff/pending)
+   * - R32
+     - The DAC held 481 transistors and the bias block 82, against 10 in the core.
+     - Serious
+     - Units on IBD with series switches, one decoder gate for each line as its switch driver, and one shared pull-down leg in the bias block mirrored onto each pin.
+     - the transistor counts in the datasheet (Section 7.11)
+   * - R33
+     - Under mismatch the staircase fell more than 1 dB in 9 of 24 samples at ff_hot, and the row judged the nominal figure alone.
+     - Serious
+     - The units' drain charge reaches IBD slowly, the starved drivers and the OTA's tail have separate bias lines, and the OTA's tail steps are smoothed on OTAB (doc/failures.rst, items 29 and 31).
+     - row step_dip_mismatch (8 samples at every corner) beside row step_dip
+   * - R34
+     - The steps fell from 7.9 dB (code 0 to 1) to 1.3 dB (code 6 to 7) at tt.
+     - Minor
+     - Units sized from the gain law for steps of about 3 dB.
+     - row step_spread (codes bench, every corner, both VCM ends)
+   * - R35
+     - With EN low the IP drew 1.58 uA at ff_hot, the records were not run again for the second revision, and the upper edge on the schematic with the core's wiring estimate was 169.3 MHz at ss_hot.
+     - Minor
+     - The lean DAC's logic has no static path with EN low. The records are run again for the lean DAC where signoff/pending does not list them.
+     - row power_down_current at every corner, and the records named in the datasheet
+   * - R36
+     - The largest unit puts about 30 fC on IBD when its switch opens, 4 to 6 mV if it arrives at once, against the 1.7 mV that a 0.3 dB dip allows.
+     - Serious
+     - Units of 0.75 um length, and switch gates that cross the drain's window over tens of nanoseconds (doc/failures.rst, item 28).
+     - rows step_dip and step_dip_mismatch, ``make blocks`` (IBD's move on every step)
+   * - R37
+     - A preset switch large enough to hold IDLE within 20 mV against FOLLOW's rise would put about 70 fF on IDLE.
+     - Serious
+     - A low-VT switch of 4.6 fF. Limiting FOLLOW's rise by releasing IB3's line slowly did not work, because FOLLOW rises fastest as M9 leaves triode (doc/failures.rst, item 33).
+     - row preset_kick (met at tt and the fast corners, open at the slow corners in signoff/pending)
+   * - R38
+     - A pin held only by a keeper from its own buffer stays high for about 45 ms when its driver lets go.
+     - Serious
+     - An unconditional pull-down on every pin, mirrored from one leg of eight long PMOS in the bias block that runs with the IP off, 0.04 to 0.14 uA from a driven pin over the corners.
+     - row pin_release (pins bench, every corner, EN low and EN high)
+   * - R39
+     - The lean DAC as first counted needed 111 transistors.
+     - Minor
+     - Drivers merged into the decoder gates, one fingered IBD diode, and an OTAB path with no clear circuit.
+     - the transistor counts in the datasheet (Section 7.11)

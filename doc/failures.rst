@@ -124,3 +124,48 @@ The loop's unity-gain frequency scales with A1, which is 11 times lower at code 
 ====================================================
 
 With EN left open on a 10 ns supply ramp, the channel charge of the long stacked pull-down reached the pin and held it near 1 V for about 5 us. A 0.42/2.5 um keeper, on while the pin's buffer reads low, holds it below 0.3 V, and the stack alone sets the single operating point. The DAC's code pins take their stack's top gate from the pin for the same reason. At ff_hot with IBD held low, the DAC's window node floated near 1 V and its gate lines drew 14.6 uA with the IP off. A keeper on that node brings the DAC to 1.2 uA of leakage at that corner.
+
+25. Gain hole when the code pins change apart
+=============================================
+
+The thermometer DAC of item 22 switched its units' gates through a sequencer on each line. With the code pins changing 1 or 5 ns apart, a step from code 3 to 4 or back passed through code 0, the lines pulsed off ran their 54 to 98 ns precharge window again, and the gain sat 14 to 15 dB below code 3's for about 100 ns at ss_cold and ff_hot. The staircase bench drove every pin at once, so no row saw it. Every unit's gate now stays on IBD and each unit reaches TAIL through a series switch on its thermometer line. Each line is driven by its decoder gate through starved devices on both sides, so the switch gate crosses the window in which the unit's drain moves in tens of nanoseconds, and a wrong code that lasts 5 ns moves no switch gate into that window. The skew bench drives the steps that move two or three pins with the pins 1 and 5 ns apart, in the order that passes through the lowest code (row step_skew).
+
+26. Late DAC after a supply ramp
+================================
+
+After a 10 ns supply ramp the first wake at ss_cold and code 7 took 3.22 us with EN tied high and 3.24 us with EN raised later. The DAC's precharge bias was held at VDD by its own capacitor and slewed down at about 0.74 V/us, so the gate lines connected 2.4 us after the supply. The wakeup bench started from an operating point with EN low, where that bias already sat at 1.07 V, so the row did not see it. The DAC of item 25 has no precharge and is ready as soon as IBD is. The wakeup bench now ramps the supply with EN low before it raises EN, and the row startup ramps the supply in 10 ns with EN tied high.
+
+27. EN held constant by the sequence bench
+==========================================
+
+In benches/enable.sp ngspice pasted the brace terms of the EN driver (``{en_period > 0} * max(...) + {en_period == 0} * v(drive_en)``) into the B-source as text, so EN sat at a constant 1.0 V from the start and every EN-driven case of the crossings record woke on the supply ramp. The wake measurement then read 0 us where the IP had settled before its reference. Each brace term is now in parentheses, the EN-driven benches check their own EN waveform (measure/enable.py), the wake measurement takes its reference from the run's own EN or supply waveform, and it fails when the gain and IDLE are already settled at that reference (tests/test_wakeup.py).
+
+28. Tail current lost to the units' short channels
+==================================================
+
+Units of 0.5 um length put a quarter of the channel charge of 1 um units on IBD when their switches open, but at ss_cold with VCM 0.8 V the tail sits at 0.13 V while the IBD diode's drain sits at 0.67 V. The units' threshold then lies higher than the diode's through the drain's pull on the barrier, code 7 carried 8.7% less tail current than with 1 um units, and the gain at ss_cold fell to 15.75 dB (schematic) against 16.61 dB. A self-cascoded diode left its lower device in triode at 30 to 80 mV. The units are now 0.75 um long and 3% wider than the diode ratio, which gives 16.46 dB at ss_cold with the core's wiring estimate, and IBD moves at most 1.17 mV on any one-code step at ff_hot and 0.35 mV at ss_cold (DAC block bench with the tail held at 0.40 and 0.13 V behind 300 ohm).
+
+29. Starved drivers kicking the OTA's bias
+==========================================
+
+The starved PMOS of the line drivers first shared their gate line with the OTA's tail copies. Each decoder gate that switches kicks its starve device's gate through the gate-drain overlap, and at every pin edge the OTA's tail moved and IDLE stepped by about 0.7 mV, which showed in the staircase as falls of 0.2 to 0.3 dB on the steps up. The starved devices now have their own PMOS and NMOS lines from IBD (pslew and nslew), and the same steps show no fall (staircase at ff_hot, eight samples, schematic).
+
+30. False dips from the tone measurement
+========================================
+
+The tone's phasor over each period was a trapezoid sum of the product of the samples with the rotating phasor. That sum is exact on an even grid, but ngspice packs its steps around every edge, and in the period that holds an edge the input's DC level of about 1 V leaked into the 50 MHz term. The staircase read falls of 0.13 to 0.24 dB on the steps up at 0.5 ns steps where the same run at 0.1 ns steps read none, and the fine run's waveforms read on the coarse run's time points gave the false falls again. measure/tone.py now integrates the straight-line interpolant exactly over each step, which reads the same in both runs, and tests/test_tone.py holds a tone with a packed cluster of steps and a 1 V level.
+
+31. OTA tail steps reaching IDLE
+================================
+
+The OTA's tail steps at lines 2, 4 and 6 change its systematic offset within the lines' edge, and the loop then moves IDLE by about 1.8 mV at the low codes. At ss_cold the staircase fell 0.40 dB below code 1's gain on the step from code 2 to 1 (schematic). A capacitor on OTAB smooths each step. 0.8 pF brought the fall to 0.08 dB but left OTAB charging for about 2 us at code 7's 0.3 uA after EN rose, and waking at ss_cold took 3.32 us. 0.29 pF (12 x 12 um) gives 0.19 dB and wakes in 1.74 us at ss_cold (schematic).
+
+32. Noise through the IB3 line
+==============================
+
+IB3's gate line PB3 follows PB through a 0.42/1 um pass device of about 20 kohm, and with no capacitor on PB3 that resistance's noise reached IB3 and the follower in band. The input noise at tt rose from 9.84 to 16.8 nV/rtHz (row noise, stretch). 2 pF from PB3 to VDD puts a pole near 4 MHz, and the noise is 9.75 nV/rtHz again.
+
+33. FOLLOW's rise while the preset holds IDLE
+=============================================
+
+FOLLOW rises by about 0.7 V on waking, and through C1 it pulls IDLE away from IN while the preset switch holds it. A low-VT transmission gate (8/0.15 um NMOS, 2/0.35 um PMOS, 4.6 fF on IDLE) brings the kick at ss_cold from 460 mV to about 58 mV, and it meets 20 mV at tt and at the fast corners. Limiting FOLLOW to about 4 V/us was tried by releasing IB3's line slowly, through a long device into its own capacitor, with NMOS, PMOS and combined pass devices. FOLLOW rises fastest when M9 leaves triode as C2 ends charging, with IB3 already at 60 to 75% of its current, so a slow IB3 only brought the slope from 15 to 11 V/us and left FOLLOW unsettled at the release. The kick at the slow corners stays open (row preset_kick in signoff/pending). The switch restores IDLE within a few nanoseconds of the kick, so the wake-up and start-up rows are met.
