@@ -115,10 +115,14 @@ clean:
 # ------------------------------------------------------------------------------
 # Block benches
 # ------------------------------------------------------------------------------
-# Plain ngspice decks with their own model call, run at tt while designing.
+# The DAC's deck is plain ngspice with its own model call. The bias block's
+# and the preset's decks are benches of the sign-off configuration that no
+# row reads, run through signoff sim on the schematic.
 
 blocks:
 	@mkdir -p build/blocks/dac
 	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > build/blocks/dac/.spiceinit
 	cd build/blocks/dac && ngspice -b $(CURDIR)/benches/blocks/dac.sp > dac.log 2>&1
 	grep -E '^(itail|ibd_move)' build/blocks/dac/dac.log
+	$(SIGNOFF) sim $(CONFIG) bias --corner $(CORNER) --schematic --samples 0 --out build/blocks/bias
+	$(SIGNOFF) sim $(CONFIG) preset --corner $(CORNER) --schematic --samples 0 --out build/blocks/preset

@@ -33,12 +33,13 @@ xinv0p   bit0b  CODE0  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.24
 * Thermometer decoder and switch drivers
 * ------------------------------------------------------------------------------
 * ONn is high from code n up and drives the gate of switch n directly. Each
-* gate rises at full strength but falls through a starved NMOS on IBD, so a
-* switch gate crosses the window in which its unit's drain moves slowly. The
-* unit's drain charge then reaches IBD over tens of nanoseconds, which its
-* diode absorbs, and a wrong code lasting a few nanoseconds (pin skew) moves
-* no gate into that window. A unit that turns on only pushes IBD up, so the
-* rising edge needs no such care.
+* gate rises and falls through starved devices, so a switch gate crosses the
+* window in which its unit's drain moves over tens of nanoseconds. The unit's
+* drain charge then reaches IBD slowly enough for its diode to absorb, and a
+* wrong code lasting a few nanoseconds (pin skew) moves no gate into that
+* window. The starve lengths go inversely with the switch widths, so every
+* line takes about the same time, and lines 6 and 7 are slower again for the
+* largest units.
 
 * line 1, C2 or C1 or C0
 xl1p2    ON1    bit2b  l1t    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -114,8 +115,8 @@ xslewn   nslew  nslew  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.6  l=1    ad=0.17
 * ------------------------------------------------------------------------------
 * Bias diode and decoupling
 * ------------------------------------------------------------------------------
-* 40 uA in four 20/1 fingers, near weak inversion, so the units stay
-* saturated on the low tail of ss_cold
+* 40 uA in four 15/0.75 fingers, near weak inversion, so the units stay
+* saturated on the 0.13 V tail of ss_cold
 xdiode   IBD    IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=60.0  l=0.75  nf=4 ad=8.7     as=13.05   pd=61.16  ps=91.74
 * 5 pF, with about 3 pF of unit gates, absorbs the units' drain charge
 xdecouple IBD   VSS    sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -124,10 +125,13 @@ xdecouple IBD   VSS    sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * Units and switches
 * ------------------------------------------------------------------------------
 * Every gate stays on IBD, and unit n reaches TAIL through switch n. The
-* widths follow the gain law for steps of about 3 dB: code 0 carries 15.3 uA
-* at tt, and each unit adds 6.6, 9.5, 13.8, 19.9, 28.4, 39.9 and 54.0 uA, to
-* 187 uA at code 7. Each switch is 0.4 um wide per uA, for about 2 mV across
-* it at ss_cold.
+* widths follow the gain law for steps of about 3 dB: code 0 carries 15.4 uA
+* at tt, and each unit adds 6.8, 9.7, 14.2, 20.5, 29.3, 41.1 and 55.6 uA, to
+* 193 uA at code 7. 0.75 um long puts a third of a 1 um unit's channel
+* charge on IBD. At 0.5 um the threshold moved with the drain voltage, and
+* with the tail at 0.13 V (ss_cold) code 7 lost 9% of its current. The units
+* are 3% wider than the diode ratio for what 0.75 um still loses there. Each
+* switch is 0.4 um wide per uA, for 2 mV across it at ss_cold, VCM 0.8 V.
 xunit0   TAIL   IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=24.8   l=0.75 nf=2 ad=3.596   as=7.192   pd=25.38  ps=50.76
 xunit1   drain1 IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=10.97  l=0.75 nf=1 ad=3.1813  as=3.1813  pd=22.52  ps=22.52
 xunit2   drain2 IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=15.76  l=0.75 nf=2 ad=2.2852  as=4.5704  pd=16.34  ps=32.68
@@ -150,8 +154,9 @@ xswitch7 TAIL   ON7    drain7 VSS  sky130_fd_pr__nfet_01v8 w=21.6  l=0.15 nf=4 a
 * ------------------------------------------------------------------------------
 * The loop's unity-gain frequency goes as A1 times the OTA's Gm, and A1 falls
 * about 3 dB a code, so the OTA tail doubles every two codes down: 0.3 uA at
-* codes 6 and 7, then 0.6, 1.2 and 2.4 uA. Each step is a PMOS copy that
-* its line switches off at the source from its code up.
+* codes 6 and 7, then 0.6, 1.2 and 2.7 uA, the last a little more for the
+* OTA's Gm, which grows slower than its current there. Each step is a PMOS
+* copy that its line switches off at the source from its code up.
 xotasink pbias IBD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.6   l=1    ad=0.174   as=0.174   pd=1.78   ps=1.78
 xotadiode pbias pbias VDD  VDD  sky130_fd_pr__pfet_01v8 w=1     l=1    ad=0.29    as=0.29    pd=2.58   ps=2.58
 xotabase OTAB   pbias VDD    VDD  sky130_fd_pr__pfet_01v8 w=1     l=1    ad=0.29    as=0.29    pd=2.58   ps=2.58
@@ -164,8 +169,9 @@ xotasw2  ota2   ON2    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2
 
 * OTAB diode, an exact copy of the OTA's tail device
 xotab    OTAB   OTAB   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1     l=4    ad=0.29    as=0.29    pd=2.58   ps=2.58
-* 0.8 pF smooths each step of the OTA's tail over about 100 ns, so the OTA
-* does not pass the switching edge on to IDLE
+* 0.29 pF smooths each step of the OTA's tail, which otherwise moved IDLE
+* at the low codes. 0.8 pF smoothed more but took about 2 us to charge at
+* code 7's 0.3 uA after EN rose.
 xotabcap OTAB   VSS    sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * ------------------------------------------------------------------------------

@@ -2,14 +2,14 @@
 IFVGA: IF variable-gain amplifier, SKY130
 =========================================
 
-The IFVGA is a single-ended-in, differential-out variable-gain amplifier for the IF strip of a receiver, built from the SKY130 1.8 V devices. It takes the mixer's output, DC-coupled at a common mode of 0.8 to 1.0 V, and gives a balanced output with at least 15 dB of gain to 150 MHz into 150 fF a side. A 3-bit code sets the gain from about -3 dB to 18 dB (Section 3, extracted core). It follows the amplifier of "A 2-V CMOS IF Amplifier with Improved Single-to-Differential Signal Converter" (Palmisano and Pennisi, Section 2 and Fig. 2).
+The IFVGA is a single-ended-in, differential-out variable-gain amplifier for the IF strip of a receiver, built from the SKY130 1.8 V devices. It takes the mixer's output, DC-coupled at a common mode of 0.8 to 1.0 V, and gives a balanced output with at least 15 dB of gain to 150 MHz into 150 fF a side. A 3-bit code sets the gain in steps of about 3 dB from about -3 dB to 18 dB (Section 3, extracted core). It follows the amplifier of "A 2-V CMOS IF Amplifier with Improved Single-to-Differential Signal Converter" (Palmisano and Pennisi, Section 2 and Fig. 2).
 
 Every figure below names its source (the extracted core, the schematic or the model) and the run that made it. "Extracted core" means that ifvga_core was simulated from the capacitance extraction of its drawn layout and ifvga_loop, ifvga_dac and ifvga_bias from their schematics, with the estimated wiring between the blocks in the top cell. The runs are make targets of the project, and their records are committed under runs/.
 
 1. Description
 ==============
 
-The input is an NMOS pair (M1, M2) with folded diode loads (M3, M4) fed by PMOS sources (IB2). The idle gate M2 is held by a feedback bias loop, an OTA that senses OUTP minus OUTN and integrates on C1, so the loop nulls the output difference and cancels the pair's offset at DC. C1 returns to the output of an inverting follower (M9, M10), which is DC-free through C2, so above a few MHz the idle gate is driven in antiphase with IN and the gain nearly doubles. The code steers the tail current between the pair and the fixed load currents, so the supply current does not move with code. A static decoder turns the code into seven thermometer lines, one for each tail unit, so a one-code step switches one unit, and each line is precharged from a replica diode before it joins the DAC's bias line, so that line barely moves. The OTA's tail current steps with the code, so the loop's unity-gain frequency stays near that of the top code at every code. EN switches the IP off: every bias line is clamped, the reference runs to VSS, and a switch in the loop holds the idle gate at IN until a delay after EN and the supply are both ready. The mid-band gain is
+The input is an NMOS pair (M1, M2) with folded diode loads (M3, M4) fed by PMOS sources (IB2). The idle gate M2 is held by a feedback bias loop, an OTA that senses OUTP minus OUTN and integrates on C1, so the loop nulls the output difference and cancels the pair's offset at DC. C1 returns to the output of an inverting follower (M9, M10), which is DC-free through C2, so above a few MHz the idle gate is driven in antiphase with IN and the gain nearly doubles. The code steers the tail current between the pair and the fixed load currents, so the supply current does not move with code. A static decoder turns the code into seven thermometer lines, one for each tail unit, so a one-code step switches one unit. Every unit's gate stays on the DAC's bias line and each unit reaches the tail through a series switch on its line. The decoder gates drive the switches through starved devices, so a switch crosses the window in which its unit's drain moves over tens of nanoseconds, its unit's drain charge reaches the bias line slowly, and a wrong code that lasts a few nanoseconds while the pins change apart moves no switch. The units are sized from the gain law, so every step is close to 3 dB. The OTA's tail current doubles every two codes down, so the loop's unity-gain frequency stays near that of the top code at every code. EN switches the IP off: every bias line is clamped, the reference runs to VSS, and a switch in the loop holds the idle gate at IN until a delay after EN and the supply are both ready. The mid-band gain is
 
 .. code-block:: text
 
@@ -21,7 +21,7 @@ The four leaf blocks and the nets between them are shown below.
 
 .. code-block:: text
 
-   IREF, EN -> [ifvga_bias] --NB, PB--> core            --IBD--> [ifvga_dac] --OTAB--> loop
+   IREF, EN -> [ifvga_bias] --NB, PB, PB3--> core       --IBD, PDN--> [ifvga_dac] --OTAB--> loop
                      |  PRESET --------------------------------------------------> loop
    IN -----> [ifvga_core: M1 | M2 pair, M3 M4 diodes, 2x IB2 ; M9 M10 follower, IB3, IB4, C2] ---> OUTP, OUTN
                   TAIL ^          IDLE ^            | FOLLOW                            |
@@ -59,41 +59,53 @@ Load                     150 fF a side   the following mixer's input
 3. Electrical characteristics
 =============================
 
-The rows of the specification are given in the following table, from ``signoff run signoff/ifvga.toml`` (extracted core), whose run of the present circuit passed every row of the specification. Minimum and maximum are over the five corners and both ends of VCM where the row runs there, and tt gives VCM 0.8 and 1.0 V. The binding limit holds at every corner.
+The rows of the specification are given in the following table, from ``signoff run signoff/ifvga.toml`` (extracted core), whose run of the present circuit met every row of the specification. Minimum and maximum are over the five corners and both ends of VCM where the row runs there, and tt gives VCM 0.8 and 1.0 V. The binding limit holds at every corner.
 
 ====================================  ==============  ==========  =============  ==========  ==================
 Parameter                             Limit           Minimum     tt             Maximum     Worst at
 ====================================  ==============  ==========  =============  ==========  ==================
-Gain at 50 MHz, code 7                at least 15 dB  16.52 dB    17.54 / 18.04  18.22 dB    ss_cold, VCM 0.8 V
-Upper -3 dB frequency, code 7         >= 150 MHz      178.7 MHz   209.9 / 209.9  259.5 MHz   ss_hot, VCM 1.0 V
-Lower -3 dB frequency, every code     <= 5 MHz        1.96 MHz    2.42 / 2.50    2.98 MHz    ff_cold, VCM 1.0 V
-Bias-loop phase margin, every code    >= 60 deg       84.1 deg    85.9 / 85.8    87.4 deg    ff_hot, VCM 1.0 V
-Gain range, code 0 to 7               >= 18 dB        20.53 dB    20.90 / 20.88  21.52 dB    ss_cold, VCM 0.8 V
-Smallest gain step                    >= 0 dB         1.24 dB     1.26 / 1.27    1.29 dB     ff_hot, VCM 1.0 V
-Amplitude imbalance at 50 MHz         <= 0.5 dB       0.017 dB    0.064 / 0.046  0.094 dB    ff_hot, VCM 0.8 V
-Phase imbalance at 50 MHz             <= 5 deg        0.21 deg    0.41 / 0.21    0.78 deg    ss_cold, VCM 0.8 V
-Amplitude imbalance, 20 seeds         <= 0.5 dB       0.000 dB                   0.281 dB    ff_cold, VCM 0.8 V
-Phase imbalance, 20 seeds             <= 5 deg        0.09 deg                   1.02 deg    ss_cold, VCM 0.8 V
-Input impedance at 100 MHz            >= 5 kohm       10.53 kohm  10.98 / 10.71  11.37 kohm  ff_cold, VCM 1.0 V
-Supply current, any code (tt)         <= 0.6 mA                   0.537 mA                   tt
-Tone gain after power-up (tt)         >= 15 dB                    17.83 dB                   tt
-Tone gain after power-up              >= 15 dB        16.50 dB    17.53 / 18.03  18.21 dB    ss_cold, VCM 0.8 V
-Model against transistors, any code   <= 0.5 dB       0.006 dB    0.013          0.046 dB    ff_cold
+Gain at 50 MHz, code 7                at least 15 dB  16.43 dB    17.55 / 18.12  18.36 dB    ss_cold, VCM 0.8 V
+Upper -3 dB frequency, code 7         >= 150 MHz      178.8 MHz   209.5 / 209.0  255.6 MHz   ss_hot, VCM 1.0 V
+Lower -3 dB frequency, every code     <= 5 MHz        1.91 MHz    2.64 / 2.73    3.66 MHz    ff_cold, VCM 1.0 V
+Bias-loop phase margin, every code    >= 60 deg       83.9 deg    85.8 / 85.7    87.4 deg    ff_hot, VCM 1.0 V
+Gain range, code 0 to 7               >= 18 dB        20.41 dB    20.81 / 20.82  21.44 dB    ss_cold, VCM 0.8 V
+Smallest gain step                    >= 0 dB         2.87 dB     2.96 / 2.95    3.02 dB     ss_cold, VCM 0.8 V
+Amplitude imbalance at 50 MHz         <= 0.5 dB       0.018 dB    0.060 / 0.043  0.086 dB    ff_hot, VCM 0.8 V
+Phase imbalance at 50 MHz             <= 5 deg        0.20 deg    0.37 / 0.21    0.59 deg    ss_cold, VCM 0.8 V
+Amplitude imbalance, 20 seeds         <= 0.5 dB       0.000 dB                   0.218 dB    ff_cold, VCM 0.8 V
+Phase imbalance, 20 seeds             <= 5 deg        0.05 deg                   1.08 deg    ss_cold, VCM 0.8 V
+Input impedance at 100 MHz            >= 5 kohm       10.46 kohm  10.90 / 10.63  11.28 kohm  ff_cold, VCM 1.0 V
+Supply current, any code (tt)         <= 0.6 mA                   0.538 mA                   tt
+Tone gain after power-up (tt)         >= 15 dB                    17.88 dB                   tt
+Tone gain after power-up              >= 15 dB        16.41 dB    17.54 / 18.11  18.36 dB    ss_cold, VCM 0.8 V
+Model against transistors, any code   <= 0.5 dB       0.011 dB    0.015          0.045 dB    ff_hot
 ====================================  ==============  ==========  =============  ==========  ==================
 
-The lower edge and phase margin rows run the loop bench, which places the leaves itself, at every code. Its unity-gain frequency at every code lies within 0.62 to 1.0 times that of code 7 at every corner, because the OTA's tail steps with the code. The model row is the largest gain difference over the eight codes (Section 10). The drawn core also has a configuration of its own (signoff/ifvga_core.toml: KLayout and Magic DRC, LVS, extraction and the upper edge at ss_hot), whose last run ended in SIGNOFF PASS.
+The lower edge and phase margin rows run the loop bench, which places the leaves itself, at every code. Its unity-gain frequency at every code lies within 0.61 to 1.0 times that of code 7 at every corner, because the OTA's tail doubles every two codes down. The model row is the largest gain difference over the eight codes (Section 10). The drawn core also has a configuration of its own (signoff/ifvga_core.toml: KLayout and Magic DRC, LVS, extraction and the upper edge at ss_hot), whose last run ended in SIGNOFF PASS.
 
-The gain of every code at 50 MHz is given in the following table, from ``make model-records`` (the whole-circuit deck of the model bench, extracted core, each corner at its own VCM). doc/plot_gain_code.png draws the same law over the corners from ``make plot-runs`` on the first release, whose gain law the thermometer DAC keeps (the tail current of every code is unchanged within 0.01%).
+The gain of every code at 50 MHz is given in the following table, from the whole-circuit deck of the model bench in ``signoff run signoff/ifvga.toml`` (extracted core, each corner at its own VCM). Every one-code step lies within 0.08 dB of the mean step at every corner and both ends of VCM (row step_spread, codes bench).
 
-=======  =====  ====  ====  =====  =====  =====  =====  =====
-Code     0      1     2     3      4      5      6      7
-=======  =====  ====  ====  =====  =====  =====  =====  =====
-tt       -3.07  4.86  8.79  11.45  13.48  15.15  16.57  17.84
-ss_cold  -4.01  3.74  7.59  10.20  12.20  13.85  15.26  16.52
-ss_hot   -3.87  4.29  8.37  11.11  13.19  14.89  16.32  17.58
-ff_cold  -3.10  4.65  8.50  11.12  13.12  14.78  16.21  17.50
-ff_hot   -2.72  5.28  9.24  11.91  13.93  15.58  16.98  18.22
-=======  =====  ====  ====  =====  =====  =====  =====  =====
+=======  =====  =====  ====  ====  ====  =====  =====  =====
+Code     0      1      2     3     4     5      6      7
+=======  =====  =====  ====  ====  ====  =====  =====  =====
+tt       -2.94  0.01   2.97  5.94  8.94  11.90  14.90  17.89
+ss_cold  -3.99  -1.11  1.77  4.67  7.60  10.52  13.47  16.43
+ss_hot   -3.78  -0.76  2.28  5.35  8.45  11.51  14.58  17.57
+ff_cold  -2.92  -0.01  2.89  5.79  8.71  11.62  14.59  17.61
+ff_hot   -2.52  0.49   3.49  6.47  9.48  12.44  15.43  18.36
+=======  =====  =====  ====  ====  ====  =====  =====  =====
+
+The tail current is the always-on unit 0 and the units 1 to n of code n. The unit currents at code 7's tail voltage are given in the following table, from the DAC deck of the same model bench (benches/model/dac.sp, each corner at its own VCM). The widths are 24.8, 10.97, 15.76, 22.87, 32.99, 47.12, 66.13 and 89.53 um at 0.75 um length against the 60/0.75 um bias diode at 40 uA.
+
+=======  ====  ===  ====  ====  ====  ====  ====  ====  ========
+Unit     0     1    2     3     4     5     6     7     Code 7
+=======  ====  ===  ====  ====  ====  ====  ====  ====  ========
+tt       15.4  6.8  9.7   14.2  20.5  29.3  41.1  55.6  192.7 uA
+ss_cold  13.5  5.9  8.4   12.4  17.9  25.6  35.9  48.7  168.3 uA
+ss_hot   14.9  6.5  9.3   13.7  19.7  28.2  39.6  53.7  185.6 uA
+ff_cold  15.8  7.0  10.0  14.6  21.0  29.9  42.0  56.8  197.0 uA
+ff_hot   16.8  7.5  10.6  15.5  22.3  31.9  44.7  60.5  209.8 uA
+=======  ====  ===  ====  ====  ====  ====  ====  ====  ========
 
 .. image:: plot_gain_frequency.png
    :width: 560
@@ -214,38 +226,63 @@ Phase imbalance      0.97 / 2.08 deg (ss_cold)   0.17 / 0.21 deg (ff_hot)
 7.5 Gain steps
 --------------
 
-The staircase bench steps the code one code at a time from 0 to 7 and back with a 5 mV tone at 50 MHz running, each code held 0.5 us, and measure/steps.py takes the gain over every tone period. The dip is the largest fall below the lower of the two codes' settled gains during any step, and the settling time the longest time from a code edge to within 0.5 dB of the new gain. The figures are given in the following table, from ``signoff run signoff/ifvga.toml`` (rows step_dip and step_settle, extracted core, each corner at its own VCM), with the DAC bias line's largest move on any step.
+The staircase bench steps the code one code at a time from 0 to 7 and back with a 5 mV tone at 50 MHz running, each code held 0.5 us, and measure/steps.py takes the gain over every tone period. The dip is the largest fall below the lower of the two codes' settled gains during any step, and the settling time the longest time from a code edge to within 0.5 dB of the new gain. The skew bench steps 1 to 2, 3 to 4 and 5 to 6 and back with the pins 1 ns and then 5 ns apart, in the order that passes through the lowest code, and gives the largest fall below the lower code's gain. The figures are given in the following table, from ``signoff run signoff/ifvga.toml`` (rows step_dip, step_dip_mismatch with 8 fixed seeds, step_settle, step_skew and step_spread, extracted core, each corner at its own VCM), with the DAC bias line's largest move on any step and the largest difference of a one-code step from the mean step over both ends of VCM.
 
-=======  =========  ===========  ============
-Corner   Dip        Settling     IBD move
-=======  =========  ===========  ============
-tt       0.59 dB    0.06 us      0.50 mV
-ss_cold  0.45 dB    0.10 us      0.78 mV
-ss_hot   0.45 dB    0.08 us      0.35 mV
-ff_cold  0.60 dB    0.06 us      1.00 mV
-ff_hot   0.84 dB    0.04 us      0.77 mV
-=======  =========  ===========  ============
+=======  =======  ==============  =========  =======  ========  =========
+Corner   Dip      Dip, 8 seeds    Settling   Skewed   IBD move  Spread
+=======  =======  ==============  =========  =======  ========  =========
+tt       0.11 dB  0.16 dB         0.16 us    0.10 dB  0.94 mV   0.026 dB
+ss_cold  0.19 dB  0.25 dB         0.18 us    0.18 dB  0.56 mV   0.078 dB
+ss_hot   0.10 dB  0.15 dB         0.18 us    0.10 dB  0.79 mV   0.056 dB
+ff_cold  0.15 dB  0.23 dB         0.14 us    0.13 dB  1.01 mV   0.083 dB
+ff_hot   0.03 dB  0.09 dB         0.14 us    0.00 dB  1.25 mV   0.059 dB
+=======  =======  ==============  =========  =======  ========  =========
 
-The limits of the project's own rows are a dip of at most 1 dB and settling within 0.3 us. A step across several codes passes through the codes between them.
+The limits of the project's own rows are a dip of at most 0.3 dB with and without mismatch, settling within 0.3 us, a fall of at most 1 dB with the pins apart and a spread of at most 1 dB. The largest dip is on the step from code 2 to 1 at four corners, where the OTA's tail also steps, and on the step from 7 to 6 at ff_hot. The largest IBD move is on the steps of units 6 and 7 (DAC block bench). A step across several codes passes through the codes between them.
 
-7.6 Power-down and wake-up
---------------------------
+The low codes are the weak point under mismatch. The pair runs at 7 to 11 uA a side at codes 0 and 1, so the load sources' mismatch and the OTA's offset over the small A1 of those codes give input offsets of tens of millivolts, and the loop moves the output's DC level while it nulls them again after a step. The staircase at ss_cold with the core's schematic and the same 8 seeds (``signoff sim signoff/ifvga.toml staircase --corner ss_cold --schematic --samples 8``) falls 0.44 to 1.84 dB below code 0's gain on the step from code 0 to 1 in four of the eight seeds, where the sign-off row's draws on the extracted core stay within 0.25 dB. That miss stands in signoff/pending.
 
-With EN low every bias line is clamped and the reference runs to VSS. The powerdown bench holds code 7 on the pins through their drivers, forces 10 uA into IREF from a supply of its own, and takes the current into VDD and into every pin but IREF 5 us after EN falls. It is 0.28 uA at tt (row power_down_current, limit 1 uA, ``signoff run signoff/ifvga.toml``, extracted core). Section 7.7 gives it at every corner.
+7.6 Power-down, pins and wake-up
+--------------------------------
 
-The wakeup bench starts from the operating point with EN low and raises EN with a 1 ns edge, with a 5 mV tone at 50 MHz running. The wake-up time runs from EN's edge to the gain within 0.5 dB and IDLE within 1 mV of their final levels (measure/wakeup.py). The figures are given in the following table, from ``signoff run signoff/ifvga.toml`` (row wakeup, limit 3 us, extracted core).
+With EN low every bias line is clamped and the reference runs to VSS. The powerdown bench holds code 7 on the pins through their drivers, forces 10 uA into IREF from a supply of its own, and takes the current into VDD and into every pin but IREF 5 us after EN falls. Each code pin and EN has a pull-down mirrored from one leg of eight long PMOS in the bias block, which runs from the supply alone, so it holds with the IP off. The pins bench ramps the supply, drives each pin high through a driver that is then tri-stated, with EN low and with EN high, and releases EN from high the same way. The figures are given in the following table, from ``signoff run signoff/ifvga.toml`` (rows power_down_current and pin_release, limits 1 uA and 5 us, extracted core).
 
-=======  ====================  ====================  ====================  ====================
-Corner   Code 0, VCM 0.8 V     Code 0, VCM 1.0 V     Code 7, VCM 0.8 V     Code 7, VCM 1.0 V
-=======  ====================  ====================  ====================  ====================
-tt       1.54 us               1.24 us               1.24 us               1.24 us
-ss_cold  1.96 us               1.78 us               2.00 us               1.42 us
-ss_hot   1.64 us               1.66 us               1.38 us               1.38 us
-ff_cold  1.38 us               1.22 us               1.20 us               1.18 us
-ff_hot   1.42 us               1.34 us               1.20 us               1.18 us
-=======  ====================  ====================  ====================  ====================
+=======  ==========  ========  ===========  ====================  =====================  ==========
+Corner   EN low      Into VDD  Into pins    Pin release, EN low   Pin release, EN high   EN release
+=======  ==========  ========  ===========  ====================  =====================  ==========
+tt       0.313 uA    0.080 uA  0.232 uA     1.07 us               0.91 us                0.96 us
+ss_cold  0.182 uA    0.046 uA  0.136 uA     2.87 us               1.60 us                1.69 us
+ss_hot   0.181 uA    0.049 uA  0.131 uA     3.13 us               1.66 us                1.75 us
+ff_cold  0.542 uA    0.135 uA  0.407 uA     0.50 us               0.49 us                0.53 us
+ff_hot   0.519 uA    0.160 uA  0.360 uA     0.58 us               0.57 us                0.61 us
+=======  ==========  ========  ===========  ====================  =====================  ==========
 
-The preset switch holds IDLE at IN until a delay of 1.0 to 1.5 us after EN and the supply-ready detector are both high. The detector trips at 1.46 to 1.52 V over the corners (bias block bench, ``make blocks`` and runs/crossings.txt), so a slow supply ramp with EN tied to VDD does not release the loop before it can work.
+The wakeup bench ramps the supply in 10 ns with EN low, checks that the IP has settled off (its supply current before the edge), and raises EN with a 1 ns edge, with a 5 mV tone at 50 MHz running. The startup bench ramps the supply in 10 ns with EN tied to VDD. Each time runs from EN crossing half the supply, or from VDD reaching 1.62 V, to the gain within 0.5 dB and IDLE within 1 mV of their final levels (measure/wakeup.py, which fails where they are already settled at that reference). The figures are given in the following table, from ``signoff run signoff/ifvga.toml`` (rows wakeup and startup, limit 3 us, extracted core).
+
+=======  ===============  ===============  ===============  ===============  ==============  ==============
+Corner   Wake, code 0     Wake, code 0     Wake, code 7     Wake, code 7     Start, code 0   Start, code 7
+         VCM 0.8 V        VCM 1.0 V        VCM 0.8 V        VCM 1.0 V
+=======  ===============  ===============  ===============  ===============  ==============  ==============
+tt       1.66 us          1.48 us          1.48 us          1.44 us          1.44 us         1.66 us
+ss_cold  1.74 us          2.14 us          1.78 us          1.74 us          1.96 us         1.74 us
+ss_hot   2.40 us          2.54 us          2.24 us          2.26 us          2.42 us         2.24 us
+ff_cold  1.58 us          1.50 us          1.40 us          1.38 us          1.52 us         1.40 us
+ff_hot   1.68 us          1.74 us          1.56 us          1.58 us          1.70 us         1.56 us
+=======  ===============  ===============  ===============  ===============  ==============  ==============
+
+The preset switch holds IDLE at IN until a delay of 1.0 to 1.5 us after EN and the supply-ready detector are both high. The detector trips at 1.46 to 1.52 V over the corners (bias block bench), so a slow supply ramp with EN tied to VDD does not release the loop before it can work. While the preset holds IDLE, FOLLOW rises by about 0.7 V and pulls IDLE through C1. The largest |IDLE - IN| while PRESET is high after EN rises is given in the following table (wakeup bench, row preset_kick, limit 20 mV at each corner's own VCM, extracted core).
+
+=======  ===========  ===========
+Corner   VCM 0.8 V    VCM 1.0 V
+=======  ===========  ===========
+tt       6.8 mV       18.5 mV
+ss_cold  43.9 mV      137.7 mV
+ss_hot   20.0 mV      100.1 mV
+ff_cold  2.8 mV       4.6 mV
+ff_hot   13.6 mV      9.3 mV
+=======  ===========  ===========
+
+The kick meets 20 mV at tt and the fast corners and misses at the slow corners (doc/failures.rst, item 33, and signoff/pending). The low-VT switch restores IDLE within a few nanoseconds, so the wake-up and start-up times above are met. A supply of 1.62 V with VCM at 1.0 V leaves the switch's NMOS off, and the kick there reaches 138 mV.
 
 7.7 Power-down and EN sequences at the corners
 ---------------------------------------------
@@ -311,6 +348,23 @@ ff_cold  28.7 dB     19.1 dB
 ff_hot   31.7 dB     21.7 dB
 =======  ==========  ==========
 
+7.11 Blocks and transistor counts
+---------------------------------
+
+The transistors of each leaf block, counted flat from its schematic, are given in the following table with the block's contents. The DAC held 481 and the bias block 82 in the second revision, most of them in stacked pin pull-downs and the gate-line sequencers of its DAC.
+
+============  ===========  ====  ===================================================================
+Block         Transistors  MIM   Contents
+============  ===========  ====  ===================================================================
+ifvga_core    10           12    pair, folded diode loads, IB2 sources, follower, IB3, IB4, C2
+ifvga_loop    9            1     OTA, C1, low-VT preset switch and its inverter
+ifvga_dac     87           5     3 pin pull-downs and inverters (9), decoder and starved drivers
+                                 (48), slew bias (4), IBD diode (1), 8 units, 7 switches, OTA tail
+                                 steps and OTAB diode (10)
+ifvga_bias    48           5     reference and PB, NB and IBD mirrors, PB3 pass, pull-down leg and
+                                 EN pin, clamps, supply-ready detector and preset timer
+============  ===========  ====  ===================================================================
+
 8. Against the RC-biased input stage
 ====================================
 
@@ -369,4 +423,4 @@ Both imbalances at 50 MHz come mostly through the tail. The single-ended drive l
 11. Sign-off and release
 ========================
 
-``make check`` runs the tests, draws the core and runs ``signoff run`` on each configuration in signoff/. Only a run that ends in SIGNOFF PASS is signed off. The release runs (``signoff run --release``) and their last lines are recorded in doc/release.rst. The planted faults are the OTA inputs swapped (caught by the phase-margin row's polarity test), the DAC's fourth gate line wired to the CODE2 bit in place of its decoded line (caught by gain_monotonic and by the model's gain law, ``python3 -m model.law``), the IREF clamp left out (caught by power_down_current) and OUTP shorted to OUTN in the layout (caught by LVS).
+``make check`` runs the tests, draws the core and runs ``signoff run`` on each configuration in signoff/. Only a run that ends in SIGNOFF PASS is signed off. The release runs (``signoff run --release``) and their last lines are recorded in doc/release.rst. The planted faults are the OTA inputs swapped (caught by the phase-margin row's polarity test), the DAC's fourth switch driven from the inverted CODE2 bit in place of its decoded line (caught by gain_monotonic and by the model's gain law, ``python3 -m model.law``), the IREF clamp left out and a code pin's pull-down with its gate on VDD in place of the PDN line (both caught by power_down_current), and OUTP shorted to OUTN in the layout (caught by LVS).

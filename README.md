@@ -1,17 +1,17 @@
 # sweepgain-if-balun
 
-An IF variable-gain amplifier for the IF strip of a receiver, built from SKY130 1.8 V devices. It takes a single-ended signal from the preceding mixer, DC-coupled at a common mode of 0.8 to 1.0 V, and gives a balanced differential output with 15 dB of gain to 150 MHz. A 3-bit code sets the gain over about 21 dB (20.53 dB at worst, extracted core, `signoff run signoff/ifvga.toml`). The design follows the amplifier of "A 2-V CMOS IF Amplifier with Improved Single-to-Differential Signal Converter" (Palmisano and Pennisi, Section 2 and Fig. 2).
+An IF variable-gain amplifier for the IF strip of a receiver, built from SKY130 1.8 V devices. It takes a single-ended signal from the preceding mixer, DC-coupled at a common mode of 0.8 to 1.0 V, and gives a balanced differential output with 15 dB of gain to 150 MHz. A 3-bit code sets the gain in steps of about 3 dB over about 21 dB (20.41 dB at worst, extracted core, `signoff run signoff/ifvga.toml`). The design follows the amplifier of "A 2-V CMOS IF Amplifier with Improved Single-to-Differential Signal Converter" (Palmisano and Pennisi, Section 2 and Fig. 2).
 
-The input is an NMOS pair with folded diode loads. Its idle gate is held by a feedback bias loop, an OTA that senses the output difference and integrates on C1, so the loop cancels the pair's offset at DC. C1 returns to the output of an inverting follower, so at IF the idle gate is driven in antiphase and the gain nearly doubles. The code steers a tail current between the pair and the fixed load currents, so the supply current does not move with code. A thermometer decoder turns one unit of the tail on or off for each code step, and the OTA's tail current steps with the code, so the loop settles at every code as fast as at the top code.
+The input is an NMOS pair with folded diode loads. Its idle gate is held by a feedback bias loop, an OTA that senses the output difference and integrates on C1, so the loop cancels the pair's offset at DC. C1 returns to the output of an inverting follower, so at IF the idle gate is driven in antiphase and the gain nearly doubles. The code steers a tail current between the pair and the fixed load currents, so the supply current does not move with code. A thermometer decoder turns one unit of the tail on or off for each code step. Every unit's gate stays on the DAC's bias line, and each unit reaches the tail through a series switch whose gate its decoder gate drives through starved devices, so the unit's drain charge reaches the bias line slowly and a code that is wrong for a few nanoseconds while the pins change apart moves no unit. The units are sized for steps of about 3 dB, and the OTA's tail current doubles every two codes down, so the loop settles at every code about as fast as at the top code.
 
-EN switches the IP off. With EN low every bias line is clamped, the reference current runs to VSS, and a switch in the loop holds the idle gate at IN. When EN rises, and once the supply is above about 1.5 V, a delay timed by a bias current lets the follower settle before the switch opens.
+EN switches the IP off. With EN low every bias line is clamped, the reference current runs to VSS, and a switch in the loop holds the idle gate at IN. When EN rises, and once the supply is above about 1.5 V, a delay timed by a bias current lets the follower settle before the switch opens. Each code pin and EN has a pull-down mirrored from one leg in the bias block that runs from the supply alone, so a pin that its driver lets go reads low with the IP on or off.
 
 ## 1. Block diagram
 
 The four leaf blocks and the nets between them are shown below.
 
 ```
-IREF, EN -> [ifvga_bias] --NB, PB--> core            --IBD--> [ifvga_dac] --OTAB--> loop
+IREF, EN -> [ifvga_bias] --NB, PB, PB3--> core       --IBD, PDN--> [ifvga_dac] --OTAB--> loop
                   |  PRESET --------------------------------------------------> loop
 IN -----> [ifvga_core: M1 | M2 pair, M3 M4 diodes, 2x IB2 ; M9 M10 follower, IB3, IB4, C2] ---> OUTP, OUTN
                TAIL ^          IDLE ^            | FOLLOW                            |
@@ -35,34 +35,42 @@ The binding rows are given below from `signoff run signoff/ifvga.toml`, which si
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| Gain at 50 MHz, code 7 | at least 15 dB | 16.52 dB | ss_cold, VCM 0.8 V | extracted core | met |
-| Upper -3 dB frequency, code 7 | at least 150 MHz | 178.7 MHz | ss_hot, VCM 1.0 V | extracted core | met |
-| Lower -3 dB frequency, every code | at most 5 MHz | 2.98 MHz | ff_cold, VCM 1.0 V | extracted core | met |
-| Bias-loop phase margin, every code | at least 60 deg | 84.1 deg | ff_hot, VCM 1.0 V | extracted core | met |
-| Gain range, code 0 to 7 | at least 18 dB | 20.53 dB | ss_cold, VCM 0.8 V | extracted core | met |
-| Smallest gain step | at least 0 dB | 1.24 dB | ff_hot, VCM 1.0 V | extracted core | met |
-| Amplitude imbalance | at most 0.5 dB | 0.094 dB | ff_hot, VCM 0.8 V | extracted core | met |
-| Phase imbalance | at most 5 deg | 0.78 deg | ss_cold, VCM 0.8 V | extracted core | met |
-| Amplitude imbalance, 20 seeds | at most 0.5 dB | 0.281 dB | ff_cold, VCM 0.8 V, seed 20 | extracted core | met |
-| Phase imbalance, 20 seeds | at most 5 deg | 1.02 deg | ss_cold, VCM 0.8 V, seed 1 | extracted core | met |
-| Input impedance at 100 MHz | at least 5 kohm | 10.53 kohm | ff_cold, VCM 1.0 V | extracted core | met |
-| Supply current, any code | at most 0.6 mA | 0.537 mA | tt | extracted core | met |
-| Tone gain after power-up, typical | at least 15 dB | 17.83 dB | tt | extracted core | met |
-| Tone gain after power-up | at least 15 dB | 16.50 dB | ss_cold, VCM 0.8 V | extracted core | met |
-| Model against transistors, gain at 50 MHz, any code | at most 0.5 dB | 0.046 dB | ff_cold | model against extracted core | met |
-| Input noise at 50 MHz (stretch) | at most 12 nV/rtHz | 9.84 nV/rtHz | tt | extracted core | met |
-| Output 1 dB compression (stretch) | at least 200 mV | 310 mV | tt | extracted core | met |
+| Gain at 50 MHz, code 7 | at least 15 dB | 16.43 dB | ss_cold, VCM 0.8 V | extracted core | met |
+| Upper -3 dB frequency, code 7 | at least 150 MHz | 178.8 MHz | ss_hot, VCM 1.0 V | extracted core | met |
+| Lower -3 dB frequency, every code | at most 5 MHz | 3.66 MHz | ff_cold, VCM 1.0 V | extracted core | met |
+| Bias-loop phase margin, every code | at least 60 deg | 83.9 deg | ff_hot, VCM 1.0 V | extracted core | met |
+| Gain range, code 0 to 7 | at least 18 dB | 20.41 dB | ss_cold, VCM 0.8 V | extracted core | met |
+| Smallest gain step | at least 0 dB | 2.87 dB | ss_cold, VCM 0.8 V | extracted core | met |
+| Amplitude imbalance | at most 0.5 dB | 0.086 dB | ff_hot, VCM 0.8 V | extracted core | met |
+| Phase imbalance | at most 5 deg | 0.59 deg | ss_cold, VCM 0.8 V | extracted core | met |
+| Amplitude imbalance, 20 seeds | at most 0.5 dB | 0.218 dB | ff_cold, VCM 0.8 V, seed 20 | extracted core | met |
+| Phase imbalance, 20 seeds | at most 5 deg | 1.08 deg | ss_cold, VCM 0.8 V, seed 1 | extracted core | met |
+| Input impedance at 100 MHz | at least 5 kohm | 10.46 kohm | ff_cold, VCM 1.0 V | extracted core | met |
+| Supply current, any code | at most 0.6 mA | 0.538 mA | tt | extracted core | met |
+| Tone gain after power-up, typical | at least 15 dB | 17.88 dB | tt | extracted core | met |
+| Tone gain after power-up | at least 15 dB | 16.41 dB | ss_cold, VCM 0.8 V | extracted core | met |
+| Model against transistors, gain at 50 MHz, any code | at most 0.5 dB | 0.045 dB | ff_hot | model against extracted core | met |
+| Input noise at 50 MHz (stretch) | at most 12 nV/rtHz | 9.75 nV/rtHz | tt | extracted core | met |
+| Output 1 dB compression (stretch) | at least 200 mV | 315 mV | tt | extracted core | met |
 
 The project's own rows, also in signoff/ifvga.toml, are given in the following table from the same run.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| step_dip: gain fall on a one-code step | at most 1 dB | 0.84 dB | ff_hot | extracted core | met |
-| step_settle: time to 0.5 dB of the new gain | at most 0.3 us | 0.10 us | ss_cold | extracted core | met |
-| power_down_current: VDD and every pin but IREF, EN low | at most 1 uA | 0.28 uA | tt | extracted core | met |
-| wakeup: EN to gain within 0.5 dB and IDLE within 1 mV, codes 0 and 7 | at most 3 us | 2.00 us | ss_cold, VCM 0.8 V, code 7 | extracted core | met |
-| model_band: model against transistors, 2 to 200 MHz, any code | at most 0.5 dB | 0.077 dB | ss_cold | model against extracted core | met |
-| hd2: second harmonic, 200 mV peak differential out, code 7 | at most -35 dBc | -22.2 dBc | ss_cold (tt -23.8 dBc) | extracted core | unmet, in signoff/pending |
+| step_dip: gain fall on a one-code step | at most 0.3 dB | 0.19 dB | ss_cold | extracted core | met |
+| step_dip_mismatch: the same, 8 seeds at every corner | at most 0.3 dB | 0.25 dB | ss_cold, seed 4 | extracted core | met |
+| step_settle: time to 0.5 dB of the new gain | at most 0.3 us | 0.18 us | ss_cold | extracted core | met |
+| step_skew: fall on a step with the pins 1 or 5 ns apart | at most 1 dB | 0.18 dB | ss_cold | extracted core | met |
+| step_spread: a one-code step against the mean step | at most 1 dB | 0.083 dB | ff_cold, VCM 1.0 V | extracted core | met |
+| power_down_current: VDD and every pin but IREF, EN low | at most 1 uA | 0.54 uA | ff_cold | extracted core | met |
+| pin_release: a pin let go from high, to below VDD/3 | at most 5 us | 3.13 us | ss_hot, EN low | extracted core | met |
+| startup: 10 ns supply ramp, EN tied high, codes 0 and 7 | at most 3 us | 2.42 us | ss_hot, code 0 | extracted core | met |
+| wakeup: EN rising after a ramp with EN low, codes 0 and 7 | at most 3 us | 2.54 us | ss_hot, VCM 1.0 V, code 0 | extracted core | met |
+| preset_kick: IDLE against IN while PRESET is high | at most 20 mV | 43.9 mV | ss_cold | extracted core | unmet, in signoff/pending |
+| model_band: model against transistors, 2 to 200 MHz, any code | at most 0.5 dB | 0.045 dB | ff_hot | model against extracted core | met |
+| hd2: second harmonic, 200 mV peak differential out, code 7 | at most -35 dBc | -22.1 dBc | ss_cold (tt -23.7 dBc) | extracted core | unmet, in signoff/pending |
+
+The preset switch holds IDLE within 20 mV at tt and the fast corners and within 44 mV at the slow corners, where FOLLOW's rise on waking pulls IDLE through C1 faster than the low-VT switch can hold it (doc/failures.rst, item 33). The switch restores IDLE within a few nanoseconds, so the wake-up and start-up rows are met. Under mismatch the steps between the lowest codes are the weak point, and the core's schematic with the same 8 seeds falls up to 1.84 dB at ss_cold on the step from code 0 to 1, which stands in signoff/pending (doc/datasheet.rst, Section 7.5).
 
 The second harmonic comes from the follower's drive of M2 (doc/failures.rst, item 21). Three cures were run and recorded in runs/hd2, and none fits the S9 headroom rule at ss_cold, the 0.55 mA budget and the supply rejection together, so the row stays in signoff/pending with its best figure, the circuit as it is.
 
@@ -89,11 +97,11 @@ The datasheet, doc/datasheet.rst, gives every row at every corner, the gain of e
 
 ## 3. Model
 
-The model (model/ifvga.py) gives the gain, imbalance and noise from the design's terms, A = (1 + k d - e) A1 / (1 + T_IF) with A1 = gm1/gm3, T_IF = A1 Gm Z_IDLE, the follower gain k = gm9/gm10 with its corner, the share d of FOLLOW that reaches the idle gate, the pull e of IN on the idle gate through M2's own gate, the output and follower poles, the OTA's Gm at each code, and the tail's common-mode leak. The OTA's transconductance, the admittances of IDLE, FOLLOW and C1 and M9's drive are taken over frequency from their block runs (20 points a decade, interpolated in log frequency), not fitted at one point. The model bench (`model` in signoff/ifvga.toml, `python3 -m model.bench`) runs the block decks of benches/model through each corner's models and netlist (the extracted core included), fits the model, and runs the whole circuit by AC at every code at 2, 5, 20, 50, 100, 150 and 200 MHz. It prints the largest gain difference at 50 MHz as gain_error_db (row model_agreement) and over those frequencies as band_error_db (row model_band). `python3 -m model.law` fits the model at tt from the schematics and fails when its gain law is not monotonic in code, which the planted decoder-line fault must trigger. The model imports nothing from scripts/, and the scripts take their run helper, error type, ngspice failure list and table writer from model/spice.py.
+The model (model/ifvga.py) gives the gain, imbalance and noise from the design's terms, A = (1 + k d - e) A1 / (1 + T_IF) with A1 = gm1/gm3, T_IF = A1 Gm Z_IDLE, the follower gain k = gm9/gm10 with its corner, the share d of FOLLOW that reaches the idle gate, the pull e of IN on the idle gate through M2's own gate, the output and follower poles, the OTA's Gm at each code, and the tail's common-mode leak. The tail current of code n is the sum of the DAC's units 0 to n, each taken as the step in tail current when its line turns on at that code's tail voltage. The OTA's transconductance, the admittances of IDLE, FOLLOW and C1 and M9's drive are taken over frequency from their block runs (20 points a decade, interpolated in log frequency), not fitted at one point. The model bench (`model` in signoff/ifvga.toml, `python3 -m model.bench`) runs the block decks of benches/model through each corner's models and netlist (the extracted core included), fits the model, and runs the whole circuit by AC at every code at 2, 5, 20, 50, 100, 150 and 200 MHz. It prints the largest gain difference at 50 MHz as gain_error_db (row model_agreement) and over those frequencies as band_error_db (row model_band). `python3 -m model.law` fits the model at tt from the schematics and fails when its gain law is not monotonic in code, which the planted switch-line fault must trigger. The model imports nothing from scripts/, and the scripts take their run helper, error type, ngspice failure list and table writer from model/spice.py.
 
 ## 4. Sign-off
 
-The project needs the `signoff` tool, which judges every row of the specification over its corners, and for the drawn core also runs DRC, LVS and extraction. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. The planted faults of signoff/ifvga.toml (the OTA inputs swapped; the DAC's fourth gate line wired to the CODE2 bit in place of its decoded line, caught both by gain_monotonic and by the model's gain law; the IREF clamp left out, caught by power_down_current) and of signoff/ifvga_core.toml (OUTP shorted to OUTN in the layout) are patches under tests/faults/ that signoff applies to a copy of the project. The release runs (`signoff run --release` on each configuration) are recorded with their last lines in doc/release.rst.
+The project needs the `signoff` tool, which judges every row of the specification over its corners, and for the drawn core also runs DRC, LVS and extraction. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. The planted faults of signoff/ifvga.toml (the OTA inputs swapped; the DAC's fourth switch driven from the inverted CODE2 bit in place of its decoded line, caught both by gain_monotonic and by the model's gain law; the IREF clamp left out and a code pin's pull-down with its gate on VDD in place of the PDN line, both caught by power_down_current) and of signoff/ifvga_core.toml (OUTP shorted to OUTN in the layout) are patches under tests/faults/ that signoff applies to a copy of the project. The release runs (`signoff run --release` on each configuration) are recorded with their last lines in doc/release.rst.
 
 ## 5. Use
 
@@ -126,7 +134,7 @@ Other targets are listed in the following table. The records that they write und
 | `make plot-runs` | the runs behind the datasheet's plots, under build/plots |
 | `make plots` | the datasheet's plots, doc/plot_*.png, from those runs (needs matplotlib, which CI does not install) |
 | `make netlists` | one flat netlist of the IP, parse-checked |
-| `make blocks` | the DAC's block bench (about 5 minutes) |
+| `make blocks` | the DAC's block bench (tail current of every code and IBD's move on every step), the bias block's bench and the preset bench at `CORNER` (about 25 s) |
 
 ## 6. Files
 
