@@ -36,11 +36,11 @@ cloadn  outn   0     150f
 * With hold = 1 the plate of C1 is held at the follower's DC level by a
 * bench source behind 1 ohm, so the pair sees IN alone and the follower still
 * runs into its own load. With hold = 0 the 1 ohm joins the two as in the IP.
-xcore   vdd 0 in idle tail outp outn follow pb nb pb3   ifvga_core
-xloop   vdd 0 outp outn idle plate otab in preset     ifvga_loop
-xdac    vdd 0 code2 code1 code0 tail ibd otab pdn       ifvga_dac
-xbias   vdd 0 iref en nb pb ibd preset pdn pb3      ifvga_bias
-xwiring 0 in idle tail outp outn follow                 ifvga_wiring
+xcore   vdd 0 in idle tail outp outn follow pb nb pb3  ifvga_core
+xloop   vdd 0 outp outn idle plate otab in preset      ifvga_loop
+xdac    vdd 0 code2 code1 code0 tail ibd otab pdn      ifvga_dac
+xbias   vdd 0 iref en nb pb ibd preset pdn pb3         ifvga_bias
+xwiring 0 in idle tail outp outn follow                ifvga_wiring
 rjoin   follow plate {1 + 1e12 * hold}
 vplate  held   0     dc 0.9
 rhold   held   plate {1 + 1e12 * (1 - hold)}

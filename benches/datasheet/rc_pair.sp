@@ -55,7 +55,8 @@ xcbias12 IDLE VSS sky130_fd_pr__cap_mim_m3_1 w=30   l=30
 xcbias13 IDLE VSS sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
 * tail at the code's current and the bias lines, the IF VGA's own cells
-* OTAB and PRESET serve the bias loop, which this stage does not have.
+* OTAB and PRESET serve the bias loop and PB3 the follower, neither of which
+* this stage has.
 xdac  VDD VSS CODE2 CODE1 CODE0 TAIL IBD OTAB PDN ifvga_dac
 xbias VDD VSS IREF EN NB PB IBD PRESET PDN PB3 ifvga_bias
 
