@@ -144,23 +144,23 @@ The output DC offset is untrimmed, because the bias loop nulls the OTA's input, 
 =========================  ===========================  =====================================
 Condition                  Offset                       Source, run
 =========================  ===========================  =====================================
-No mismatch, every corner  -6.62 to -1.64 mV            extracted core, ``make user-records``
-200 seeds, every corner    15.0 mV worst, sigma 5.3 mV  first release, ``make mismatch``
+No mismatch, every corner  -6.28 to -1.46 mV            extracted core, ``make user-records``
+200 seeds, every corner    MISMATCH_OFFSET              extracted core, ``make mismatch``
 =========================  ===========================  =====================================
 
 6. Stretch characteristics
 ==========================
 
-The specification gives two stretch rows, which are printed by sign-off and bind nothing. They are given in the following table, from ``make signoff`` (extracted core, tt).
+The specification gives two stretch rows, which are printed by sign-off and bind nothing. They are given in the following table, from ``make signoff`` (extracted core, tt) and ``make plot-runs`` (ss_hot).
 
 =================================  ====================  ============  =============
 Parameter                          Stretch limit         tt            ss_hot
 =================================  ====================  ============  =============
-Input noise at 50 MHz, code 7      at most 12 nV/rtHz    9.84 nV/rtHz  11.69 nV/rtHz
-Output 1 dB compression at 50 MHz  at least 200 mV peak  310 mV peak
+Input noise at 50 MHz, code 7      at most 12 nV/rtHz    9.75 nV/rtHz  11.56 nV/rtHz
+Output 1 dB compression at 50 MHz  at least 200 mV peak  315 mV peak
 =================================  ====================  ============  =============
 
-The noise includes the 50 ohm source (0.9 nV/rtHz). The ss_hot figure is from the noise sweep of ``make plot-runs`` on the first release, which was not run again for the second revision, whose core and follower are unchanged. The model (Section 10, runs/model.txt from ``make model-records``) puts 83% of the output noise power at 50 MHz in the follower's devices, whose current reaches the idle gate at the follower's gain, and 15% in the pair and its loads.
+The noise includes the 50 ohm source (0.9 nV/rtHz). The ss_hot figure is from the noise sweep of ``make plot-runs``. IB3's gate line PB3 carries 2 pF to VDD, so the noise of the device that feeds it from PB stays out of the band (doc/failures.rst, item 32). The model (Section 10, runs/model.txt from ``make model-records``) puts 83% of the output noise power at 50 MHz in the follower's devices, whose current reaches the idle gate at the follower's gain, and 15% in the pair and its loads.
 
 .. image:: plot_noise.png
    :width: 560
@@ -171,19 +171,19 @@ The noise includes the 50 ohm source (0.9 nV/rtHz). The ss_hot figure is from th
 7. Characteristics beyond the specification
 ===========================================
 
-No row binds the figures of Sections 7.1 to 7.4 and 7.8 to 7.10, which a user of the IP needs for the system budget. They come from ``make user-records`` (runs/user.txt, extracted core, every corner at its own VCM unless stated), and the tables give tt and the worst corner. That record was made on the second revision before its DAC and bias block were final, with the present core, follower and loop block and a DAC that held the OTA's tail current fixed. It was not run again after the thermometer DAC and the preset timing landed (about 40 minutes on 2 cores), so these figures differ from the present circuit's by the DAC's share, which is 0.02 dB in gain at 50 MHz (Section 3 against the record).
+No row binds the figures of Sections 7.1 to 7.4 and 7.8 to 7.10, which a user of the IP needs for the system budget. They come from ``make user-records`` (runs/user.txt, extracted core, every corner at its own VCM unless stated, about 4 minutes on 2 cores), run on the present circuit, and the tables give tt and the worst corner.
 
 7.1 Supply rejection
 --------------------
 
-A 1 V ripple on VDD with the input quiet reaches the outputs as given in the following table, over 1 to 100 MHz and every code. The differential part grows with the signal gain from code to code, so the rejection stays near 33 to 35 dB at every code but code 0 at ss_hot. Which branch carries the ripple was not traced.
+A 1 V ripple on VDD with the input quiet reaches the outputs as given in the following table, over 1 to 100 MHz and every code. The differential part grows with the signal gain from code to code, so the rejection stays between 32.6 and 37 dB at every code and corner. Which branch carries the ripple was not traced.
 
 ===========================================  ========  ====================
 Figure                                       tt        Worst (corner, code)
 ===========================================  ========  ====================
-PSRR of OUTP - OUTN at 50 MHz, code 7        34.8 dB   33.2 dB (ss_hot)
-PSRR of OUTP - OUTN, 1 to 100 MHz, any code  34.2 dB   29.7 dB (ss_hot, 0)
-Supply to common-mode output, 1 to 100 MHz   -21.8 dB  -16.2 dB (ss_hot, 0)
+PSRR of OUTP - OUTN at 50 MHz, code 7        36.0 dB   34.3 dB (ss_hot)
+PSRR of OUTP - OUTN, 1 to 100 MHz, any code  35.2 dB   32.6 dB (ss_hot, 0)
+Supply to common-mode output, 1 to 100 MHz   -20.5 dB  -16.4 dB (ss_hot, 0)
 ===========================================  ========  ====================
 
 7.2 Overload recovery
@@ -194,20 +194,20 @@ A 600 mV burst at IN for 1 us, on a 5 mV tone at 50 MHz and code 7, pulls IDLE d
 =================================  =======  =================
 Figure                             tt       Worst (corner)
 =================================  =======  =================
-Tone back within 1 dB              0.52 us  0.69 us (ss_cold)
-IDLE back within 1 mV of its mean  1.00 us  1.40 us (ss_cold)
+Tone back within 1 dB              0.51 us  0.68 us (ss_cold)
+IDLE back within 1 mV of its mean  0.91 us  1.28 us (ss_cold)
 =================================  =======  =================
 
 7.3 Reference current
 ---------------------
 
-The gain and upper edge follow IREF, because every bias current scales with it. Their values at code 7 with IREF from 8 to 12 uA are given in the following table. The untrimmed offset without mismatch moves by less than 0.5 mV over the same range.
+The gain and upper edge follow IREF, because every bias current scales with it. Their values at code 7 with IREF from 8 to 12 uA are given in the following table. The untrimmed offset without mismatch moves by at most 0.4 mV over the same range.
 
 =====================  ==================  =====================
 Figure                 tt, 8 to 12 uA      Worst corner, at 8 uA
 =====================  ==================  =====================
-Gain at 50 MHz         16.91 to 18.62 dB   15.70 dB (ss_cold)
-Upper -3 dB frequency  189.6 to 230.5 MHz  162.8 MHz (ss_hot)
+Gain at 50 MHz         16.96 to 18.65 dB   15.60 dB (ss_cold)
+Upper -3 dB frequency  187.4 to 228.0 MHz  161.7 MHz (ss_hot)
 =====================  ==================  =====================
 
 7.4 Input common mode outside the operating range
@@ -218,9 +218,9 @@ The figures at code 7 with VCM outside the range of 0.8 to 1.0 V are given in th
 ===================  ==========================  ==========================
 Figure               VCM 0.7 V, tt / worst       VCM 1.1 V, tt / worst
 ===================  ==========================  ==========================
-Gain at 50 MHz       16.74 / 14.27 dB (ss_cold)  18.21 / 17.44 dB (ss_cold)
-Amplitude imbalance  0.007 / 0.585 dB (ss_cold)  0.036 / 0.066 dB (ff_hot)
-Phase imbalance      0.97 / 2.08 deg (ss_cold)   0.17 / 0.21 deg (ff_hot)
+Gain at 50 MHz       16.68 / 14.10 dB (ss_cold)  18.29 / 17.43 dB (ss_cold)
+Amplitude imbalance  0.014 / 0.578 dB (ss_cold)  0.031 / 0.061 dB (ff_hot)
+Phase imbalance      0.89 / 1.91 deg (ss_cold)   0.17 / 0.22 deg (ff_hot)
 ===================  ==========================  ==========================
 
 7.5 Gain steps
@@ -309,11 +309,11 @@ The output common mode (OUTP + OUTN)/2 follows VGS3 at I3 = IB2 - ITAIL/2, so it
 =======  ========  ========  ==============
 Corner   Code 0    Code 7    Move, 0 to 7
 =======  ========  ========  ==============
-tt       1.232 V   1.048 V   184 mV
-ss_cold  1.182 V   1.041 V   141 mV
-ss_hot   1.312 V   1.107 V   205 mV
-ff_cold  1.139 V   0.985 V   154 mV
-ff_hot   1.270 V   1.047 V   223 mV
+tt       1.232 V   1.046 V   186 mV
+ss_cold  1.182 V   1.042 V   140 mV
+ss_hot   1.312 V   1.108 V   204 mV
+ff_cold  1.139 V   0.982 V   157 mV
+ff_hot   1.270 V   1.042 V   228 mV
 =======  ========  ========  ==============
 
 7.9 Distortion
@@ -324,28 +324,28 @@ The harmonics at 200 mV peak differential out and the two-tone products at 50 an
 =======  =========  =========  ==========  ===========
 Corner   HD2        HD3        IM3         OIP3
 =======  =========  =========  ==========  ===========
-tt       -23.9 dBc  -44.2 dBc  -40.4 dBc   998 mV peak
-ss_cold  -22.3 dBc  -41.3 dBc  -36.5 dBc   780 mV peak
-ss_hot   -25.1 dBc  -45.2 dBc  -42.0 dBc   1093 mV peak
-ff_cold  -22.4 dBc  -43.4 dBc  -38.3 dBc   878 mV peak
-ff_hot   -24.8 dBc  -46.1 dBc  -42.8 dBc   1155 mV peak
+tt       -23.7 dBc  -43.9 dBc  -40.5 dBc   1002 mV peak
+ss_cold  -22.1 dBc  -40.8 dBc  -36.0 dBc   759 mV peak
+ss_hot   -24.9 dBc  -44.7 dBc  -41.8 dBc   1081 mV peak
+ff_cold  -22.3 dBc  -43.2 dBc  -38.5 dBc   891 mV peak
+ff_hot   -24.7 dBc  -45.8 dBc  -42.9 dBc   1162 mV peak
 =======  =========  =========  ==========  ===========
 
-OIP3 is the output tone raised by half of IM3 in dB, per tone in peak differential volts. The signoff run of the present circuit gives HD2 of -23.8 dBc at tt and -22.2 dBc at ss_cold (row hd2).
+OIP3 is the output tone raised by half of IM3 in dB, per tone in peak differential volts. The signoff run of the present circuit gives HD2 of -23.7 dBc at tt and -22.1 dBc at ss_cold (row hd2).
 
 7.10 Noise figure
 -----------------
 
-The noise figure from a 50 ohm source at 290 K, at 50 MHz, is given in the following table (noise_figure bench, runs/user.txt). The input is a high-impedance gate, so the figure is that of a voltage amplifier whose input noise (Section 6) stands against the 0.9 nV/rtHz of 50 ohm, and it is much higher at code 0, where the pair runs at 7.5 uA a side.
+The noise figure from a 50 ohm source at 290 K, at 50 MHz, is given in the following table (noise_figure bench, runs/user.txt). The input is a high-impedance gate, so the figure is that of a voltage amplifier whose input noise (Section 6) stands against the 0.9 nV/rtHz of 50 ohm, and it is much higher at code 0, where the pair runs at about 7.7 uA a side (Section 3).
 
 =======  ==========  ==========
 Corner   Code 0      Code 7
 =======  ==========  ==========
-tt       30.6 dB     20.8 dB
-ss_cold  29.6 dB     19.8 dB
-ss_hot   32.3 dB     22.3 dB
-ff_cold  28.7 dB     19.1 dB
-ff_hot   31.7 dB     21.7 dB
+tt       30.4 dB     20.7 dB
+ss_cold  29.5 dB     19.7 dB
+ss_hot   32.0 dB     22.2 dB
+ff_cold  28.4 dB     19.0 dB
+ff_hot   31.3 dB     21.6 dB
 =======  ==========  ==========
 
 7.11 Blocks and transistor counts
@@ -373,13 +373,14 @@ The IP replaces a plain input stage, a pair with the same folded diode loads who
 ==========================  ==========  =========  ==========  ==========  ===========  ===========
 Figure                      IP, tt      RC, tt     IP, ss_hot  RC, ss_hot  IP, ss_cold  RC, ss_cold
 ==========================  ==========  =========  ==========  ==========  ===========  ===========
-Gain at 50 MHz              17.89 dB    11.88 dB   17.63 dB    11.74 dB    16.55 dB     10.96 dB
-Upper -3 dB frequency       210.6 MHz   277.4 MHz  180.2 MHz   236.2 MHz   237.4 MHz    314.7 MHz
-Lower -3 dB frequency       2.49 MHz    2.50 MHz   1.93 MHz    1.92 MHz    2.17 MHz     2.04 MHz
-Input impedance at 100 MHz  11.05 kohm  2.58 kohm  11.64 kohm  3.00 kohm   11.63 kohm   2.84 kohm
+Gain at 50 MHz              17.89 dB    11.95 dB   17.57 dB    11.73 dB    16.43 dB     10.88 dB
+Upper -3 dB frequency       209.1 MHz   276.9 MHz  179.5 MHz   236.2 MHz   237.8 MHz    315.3 MHz
+Lower -3 dB frequency       2.56 MHz    2.50 MHz   1.80 MHz    1.92 MHz    1.98 MHz     2.04 MHz
+Input impedance at 100 MHz  10.75 kohm  2.58 kohm  11.28 kohm  2.99 kohm   11.28 kohm   2.84 kohm
+Output offset               -3.92 mV    0 mV       -4.08 mV    0 mV        -1.46 mV     0 mV
 ==========================  ==========  =========  ==========  ==========  ===========  ===========
 
-The follower's antiphase drive gives the IP 6 dB more gain, and the RC stage's resistor loads its input to about a quarter of the IP's impedance. The RC stage's upper edge is its output pole alone, about 30% above the IP's, whose follower pole also shapes the response. Its outputs are balanced only by matching, with no loop to cancel the pair's offset, so the comparison without mismatch shows no offset for either.
+The follower's antiphase drive gives the IP 6 dB more gain, and the RC stage's resistor loads its input to about a quarter of the IP's impedance. The RC stage's upper edge is its output pole alone, about 30% above the IP's, whose follower pole also shapes the response. Its outputs are balanced only by matching, with no loop to cancel the pair's offset. Without mismatch its offset is zero by symmetry, and the IP's is the loop's own systematic offset, so the comparison does not show the loop's cancellation of the pair's mismatch.
 
 9. Layout
 =========
