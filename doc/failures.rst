@@ -168,4 +168,4 @@ IB3's gate line PB3 follows PB through a 0.42/1 um pass device of about 20 kohm,
 33. FOLLOW's rise while the preset holds IDLE
 =============================================
 
-FOLLOW rises by about 0.7 V on waking, and through C1 it pulls IDLE away from IN while the preset switch holds it. A low-VT transmission gate (8/0.15 um NMOS, 2/0.35 um PMOS, 4.6 fF on IDLE) brings the kick at ss_cold from 460 mV to about 58 mV, and it meets 20 mV at tt and at the fast corners. Limiting FOLLOW to about 4 V/us was tried by releasing IB3's line slowly, through a long device into its own capacitor, with NMOS, PMOS and combined pass devices. FOLLOW rises fastest when M9 leaves triode as C2 ends charging, with IB3 already at 60 to 75% of its current, so a slow IB3 only brought the slope from 15 to 11 V/us and left FOLLOW unsettled at the release. A PMOS gate capacitor of 1.2 or 2.5 pF switched onto FOLLOW while PRESET is high was run at ss_cold, VCM 0.8 V, code 7 (wakeup bench): with the core's schematic the kick fell from 113 to 44 mV, but with the extracted core FOLLOW's rise and the kick (43 to 44 mV) did not change, so it was not kept. The kick at the slow corners stays open (row preset_kick in signoff/pending). The switch restores IDLE within a few nanoseconds of the kick, so the wake-up and start-up rows are met.
+FOLLOW rises by about 0.7 V on waking, and through C1 it pulls IDLE away from IN while the preset switch holds it. A low-VT transmission gate (8/0.15 um NMOS, 2/0.35 um PMOS, 4.6 fF on IDLE) brings the kick at ss_cold from 460 mV to about 58 mV, and it meets 20 mV at tt and at the fast corners. Limiting FOLLOW to about 4 V/us was tried by releasing IB3's line slowly, through a long device into its own capacitor, with NMOS, PMOS and combined pass devices. FOLLOW rises fastest when M9 leaves triode as C2 ends charging, with IB3 already at 60 to 75% of its current, so a slow IB3 only brought the slope from 15 to 11 V/us and left FOLLOW unsettled at the release. A PMOS gate capacitor of 1.2 or 2.5 pF switched onto FOLLOW while PRESET is high was run at ss_cold, VCM 0.8 V, code 7 (wakeup bench). The kick stayed at 43 to 44 mV with the core's schematic and with its extraction, so it was not kept, and the cause of the kick is not fully traced. The kick at the slow corners stays open (row preset_kick in signoff/pending). The switch restores IDLE within a few nanoseconds of the kick, so the wake-up and start-up rows are met.
