@@ -52,16 +52,23 @@ let c7_follow       = v(xdut.follow)
 let c7_outp         = v(outp)
 let c7_outn         = v(outn)
 let c7_otatail      = v(xdut.xloop.otatail)
+let c7_drain1       = v(xdut.xdac.drain1)
+let c7_drain2       = v(xdut.xdac.drain2)
+let c7_drain3       = v(xdut.xdac.drain3)
+let c7_drain4       = v(xdut.xdac.drain4)
+let c7_drain5       = v(xdut.xdac.drain5)
+let c7_drain6       = v(xdut.xdac.drain6)
+let c7_drain7       = v(xdut.xdac.drain7)
 
 * saturation voltages
 let c7_vdsat_unit0  = @m.xdut.xdac.xunit0.msky130_fd_pr__nfet_01v8[vdsat]
-let c7_vdsat_unit1 = @m.xdut.xdac.xunit1.msky130_fd_pr__nfet_01v8[vdsat]
-let c7_vdsat_unit2 = @m.xdut.xdac.xunit2.msky130_fd_pr__nfet_01v8[vdsat]
-let c7_vdsat_unit3 = @m.xdut.xdac.xunit3.msky130_fd_pr__nfet_01v8[vdsat]
-let c7_vdsat_unit4 = @m.xdut.xdac.xunit4.msky130_fd_pr__nfet_01v8[vdsat]
-let c7_vdsat_unit5 = @m.xdut.xdac.xunit5.msky130_fd_pr__nfet_01v8[vdsat]
-let c7_vdsat_unit6 = @m.xdut.xdac.xunit6.msky130_fd_pr__nfet_01v8[vdsat]
-let c7_vdsat_unit7 = @m.xdut.xdac.xunit7.msky130_fd_pr__nfet_01v8[vdsat]
+let c7_vdsat_unit1  = @m.xdut.xdac.xunit1.msky130_fd_pr__nfet_01v8[vdsat]
+let c7_vdsat_unit2  = @m.xdut.xdac.xunit2.msky130_fd_pr__nfet_01v8[vdsat]
+let c7_vdsat_unit3  = @m.xdut.xdac.xunit3.msky130_fd_pr__nfet_01v8[vdsat]
+let c7_vdsat_unit4  = @m.xdut.xdac.xunit4.msky130_fd_pr__nfet_01v8[vdsat]
+let c7_vdsat_unit5  = @m.xdut.xdac.xunit5.msky130_fd_pr__nfet_01v8[vdsat]
+let c7_vdsat_unit6  = @m.xdut.xdac.xunit6.msky130_fd_pr__nfet_01v8[vdsat]
+let c7_vdsat_unit7  = @m.xdut.xdac.xunit7.msky130_fd_pr__nfet_01v8[vdsat]
 let c7_vdsat_ib4    = @m.xdut.xcore.xib4.msky130_fd_pr__nfet_01v8[vdsat]
 let c7_vdsat_m1     = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let c7_vdsat_m2     = @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -86,6 +93,7 @@ let c7_isupply      = -i(vsupply)
 
 print c7_vdd c7_in c7_code2 c7_code1 c7_code0
 print c7_tail c7_src9 c7_follow c7_outp c7_outn c7_otatail
+print c7_drain1 c7_drain2 c7_drain3 c7_drain4 c7_drain5 c7_drain6 c7_drain7
 print c7_vdsat_unit0 c7_vdsat_unit1 c7_vdsat_unit2 c7_vdsat_unit3
 print c7_vdsat_unit4 c7_vdsat_unit5 c7_vdsat_unit6 c7_vdsat_unit7
 print c7_vdsat_ib4 c7_vdsat_m1 c7_vdsat_m2 c7_vdsat_m9 c7_vdsat_xtail

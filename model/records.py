@@ -217,7 +217,7 @@ TERMS = ("itail_ua", "gm1_ms", "gm3_ms", "a1", "fo_mhz", "k", "fc_mhz", "c2_pf",
 
 def main():
     parser = argparse.ArgumentParser(description="model records over the corners")
-    parser.add_argument("--jobs", type=int, default=5)
+    parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args()
 
     start = time.monotonic()

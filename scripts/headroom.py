@@ -17,7 +17,7 @@ BUILD     = ROOT / "build" / "headroom"
 RECORD    = ROOT / "runs" / "headroom.txt"
 
 VCM_ENDS  = (0.8, 1.0)
-WORKERS   = 4
+WORKERS   = 3
 SPARE_MV  = 50.0
 
 DAC_UNITS = ("unit0", "unit1", "unit2", "unit3",
@@ -26,6 +26,7 @@ DAC_UNITS = ("unit0", "unit1", "unit2", "unit3",
 REQUIRED = (
     ["c7_vdd", "c7_in", "c7_code2", "c7_code1", "c7_code0",
      "c7_tail", "c7_src9", "c7_follow", "c7_outp", "c7_outn", "c7_otatail"]
+    + [f"c7_drain{unit}" for unit in range(1, len(DAC_UNITS))]
     + [f"c7_vdsat_{unit}" for unit in DAC_UNITS]
     + ["c7_vdsat_ib4", "c7_vdsat_m1", "c7_vdsat_m2", "c7_vdsat_m9",
        "c7_vdsat_xtail",
@@ -82,8 +83,14 @@ def ota_margin(v, code):
                tail - v[f"{code}_vdsat_otatail"])
 
 
+def unit_drain(v, index):
+    """Unit 0 sits on TAIL, every other unit below its own switch."""
+    return v["c7_tail"] if index == 0 else v[f"c7_drain{index}"]
+
+
 def margins(v):
-    tail_vdsat = max(v[f"c7_vdsat_{unit}"] for unit in DAC_UNITS)
+    tail = min(unit_drain(v, index) - v[f"c7_vdsat_{unit}"]
+               for index, unit in enumerate(DAC_UNITS))
     m1_side = v["c7_outn"] - v["c7_tail"] - v["c7_vdsat_m1"]
     m2_side = v["c7_outp"] - v["c7_tail"] - v["c7_vdsat_m2"]
     ib2n    = v["c0_vdd"] - v["c0_outn"] - abs(v["c0_vdsat_ib2n"])
@@ -91,7 +98,7 @@ def margins(v):
     gds_m   = (v["c7_gds_m1"] + v["c7_gds_ib2n"]) / v["c7_gm_m3"]
     gds_p   = (v["c7_gds_m2"] + v["c7_gds_ib2p"]) / v["c7_gm_m4"]
     return {
-        "tail":    1e3 * (v["c7_tail"] - tail_vdsat),
+        "tail":    1e3 * tail,
         "s9":      1e3 * (v["c7_src9"] - v["c7_vdsat_ib4"]),
         "m1":      1e3 * min(m1_side, m2_side),
         "m9":      1e3 * (v["c7_follow"] - v["c7_src9"] - v["c7_vdsat_m9"]),
@@ -153,8 +160,9 @@ def record(rows):
         "# Margins are the available voltage less the vdsat of the named "
         "device, in mV, from the schematic with estimated wire loads; each "
         "needs 50 mV of spare. All at code 7 except ib2 and itail0 at code 0; "
-        "ota7 and ota0 are the smallest margin of the bias loop's OTA devices "
-        "at codes 7 and 0, and idle7 and idle0 are IDLE less IN there; "
+        "tail is the smallest margin of the DAC's units, each at its own drain "
+        "below its switch (unit 0 at TAIL); ota7 and ota0 are the smallest "
+        "margin of the bias loop's OTA devices at codes 7 and 0, and idle7 and idle0 are IDLE less IN there; "
         "gds/gm is gds of M1 or M2 plus gds of IB2 over gm of the M3 or M4 "
         "diode on the same output, the larger side.",
         "",

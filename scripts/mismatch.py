@@ -18,7 +18,7 @@ BUILD   = ROOT / "build" / "signoff"
 RECORD  = ROOT / "runs" / "mismatch.txt"
 
 VCM_ENDS = (0.8, 1.0)
-JOBS     = 6
+JOBS     = 3
 
 SAMPLES = {
     "ac":    200,
