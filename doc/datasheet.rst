@@ -116,20 +116,22 @@ ff_hot   16.8  7.5  10.6  15.5  22.3  31.9  44.7  60.5  209.8 uA
 4. Mismatch and corner crossings
 ================================
 
-The mismatch record (``make mismatch``, runs/mismatch.txt, extracted core) runs 200 fixed seeds of the ac bench and 50 of the codes bench at every corner and both VCM ends. The record is that of the first release, because its 2,500 runs take about an hour on 8 cores with the thermometer DAC and were not repeated for the second revision. The 20-seed rows of Section 3 come from the present circuit. Its worst figures are given in the following table.
+The mismatch record (``make mismatch``, runs/mismatch.txt, extracted core) runs 200 fixed seeds of the ac bench and 50 of the codes bench at every corner and both VCM ends (28 minutes with three runs at a time). The 20-seed rows of Section 3 come from the same circuit. Its worst figures are given in the following table.
 
-===============================  ==============  =========================  ==================
+===============================  ==============  =========================  ========================
 Figure                           Limit           Worst of the seeds         Where
-===============================  ==============  =========================  ==================
-Gain at 50 MHz, code 7           at least 15 dB  15.56 dB (sigma 0.35 dB)   ss_cold, VCM 0.8 V
-Upper -3 dB frequency            >= 150 MHz      166.4 MHz                  ss_hot, VCM 1.0 V
-Amplitude imbalance              <= 0.5 dB       0.418 dB (sigma 0.075 dB)  ss_cold, VCM 0.8 V
-Phase imbalance                  <= 5 deg        0.94 deg                   ss_cold, VCM 0.8 V
-Gain range                       >= 18 dB        20.25 dB                   ss_cold, VCM 0.8 V
-OTA beyond saturation, any code  above 0 mV      49 mV                      ss_hot, VCM 0.8 V
-===============================  ==============  =========================  ==================
+===============================  ==============  =========================  ========================
+Gain at 50 MHz, code 7           at least 15 dB  15.31 dB (sigma 0.37 dB)   ss_cold, VCM 0.8 V, 101
+Upper -3 dB frequency            >= 150 MHz      168.2 MHz (sigma 3.7 MHz)  ss_hot, VCM 1.0 V, 73
+Amplitude imbalance              <= 0.5 dB       0.315 dB (sigma 0.064 dB)  ff_cold, VCM 0.8 V, 83
+Phase imbalance                  <= 5 deg        1.08 deg                   ss_cold, VCM 0.8 V, 1
+Gain range                       >= 18 dB        20.15 dB                   ss_cold, VCM 0.8 V, 33
+Smallest gain step               >= 0 dB         2.75 dB                    ff_cold, VCM 1.0 V, 48
+OTA beyond saturation, any code  above 0 mV      67 mV                      ss_hot, VCM 0.8 V, 13
+IDLE against IN, any code        none            45.5 mV                    ff_hot, VCM 0.8 V, 7
+===============================  ==============  =========================  ========================
 
-No seed of the 2,000 lies outside a binding limit. The worst amplitude imbalance is at ss_cold with VCM 0.8 V, where the tail sits near the DAC units' knee (Section 10). doc/plot_imbalance_seeds.png gives the amplitude imbalance of 200 seeds there (``make plot-runs``, extracted core).
+No seed of the 2,000 lies outside a binding limit. The last row is the input-referred offset that the loop nulls, largest at the low codes, where the pair runs at 7 to 11 uA a side (Section 7.5). doc/plot_imbalance_seeds.png gives the amplitude imbalance of 200 seeds at ss_cold with VCM 0.8 V (``make plot-runs``, extracted core).
 
 .. image:: plot_imbalance_seeds.png
    :width: 560
@@ -145,7 +147,7 @@ The output DC offset is untrimmed, because the bias loop nulls the OTA's input, 
 Condition                  Offset                       Source, run
 =========================  ===========================  =====================================
 No mismatch, every corner  -6.28 to -1.46 mV            extracted core, ``make user-records``
-200 seeds, every corner    MISMATCH_OFFSET              extracted core, ``make mismatch``
+200 seeds, every corner    17.3 mV worst, sigma 3.7 mV  extracted core, ``make mismatch``
 =========================  ===========================  =====================================
 
 6. Stretch characteristics
@@ -393,16 +395,16 @@ The core is drawn by the klayout.db script layout/ifvga_core.py (128 x 114 um) w
 10. Model
 =========
 
-The model (model/ifvga.py) gives the gain, imbalance and noise from the terms of Section 1, with both upper poles, the OTA's Gm at each code, IN's pull e on the idle gate and the tail's common-mode leak. Its values come from block decks (benches/model) that the model bench runs at each corner through the corner's models and netlist, with the extracted core: the DAC's unit currents at each code's tail voltage, the core's output admittance, pair and follower transconductances, the loop's Gm and C1, and each node's short-circuit noise current. The OTA's Gm, the admittances of IDLE, FOLLOW and C1 and M9's drive are taken over frequency from the block runs and interpolated in log frequency, so the model holds over the band and not only at 50 MHz. The fitted terms at code 7 are given in the following table, from ``make model-records`` (runs/model.txt). fF and d are the follower pole and share at 50 MHz from the swept admittances, and feed is e over A1's drive.
+The model (model/ifvga.py) gives the gain, imbalance and noise from the terms of Section 1, with both upper poles, the OTA's Gm at each code, IN's pull e on the idle gate and the tail's common-mode leak. Its values come from block decks (benches/model) that the model bench runs at each corner through the corner's models and netlist, with the extracted core: the DAC's unit currents at each code's tail voltage, summed up to the code, the core's output admittance, pair and follower transconductances, the loop's Gm and C1, and each node's short-circuit noise current. The OTA's Gm, the admittances of IDLE, FOLLOW and C1 and M9's drive are taken over frequency from the block runs and interpolated in log frequency, so the model holds over the band and not only at 50 MHz. The fitted terms at code 7 are given in the following table, from ``make model-records`` (runs/model.txt). fF and d are the follower pole and share at 50 MHz from the swept admittances, and feed is e over A1's drive.
 
 =======  ======  =======  ====  =======  ====  =======  =====  =======  ====  ======  =======  ======
 Corner   ITAIL   gm1      A1    fo       k     fc       C2     fF       d     Gm      fu       feed
 =======  ======  =======  ====  =======  ====  =======  =====  =======  ====  ======  =======  ======
-tt       191 uA  1.86 mS  4.08  268 MHz  1.06  2.5 MHz  21 pF  383 MHz  0.94  3.7 uS  1.6 MHz  0.049
-ss_cold  170 uA  1.91 mS  3.65  304 MHz  0.95  2.2 MHz  24 pF  428 MHz  0.95  2.9 uS  1.0 MHz  0.041
-ss_hot   186 uA  1.58 mS  4.03  228 MHz  1.03  1.9 MHz  23 pF  331 MHz  0.95  3.3 uS  1.3 MHz  0.051
-ff_cold  194 uA  2.19 mS  3.94  330 MHz  1.04  3.3 MHz  19 pF  463 MHz  0.93  3.6 uS  1.7 MHz  0.046
-ff_hot   206 uA  1.78 mS  4.24  249 MHz  1.10  2.8 MHz  19 pF  363 MHz  0.93  4.1 uS  2.1 MHz  0.054
+tt       193 uA  1.87 mS  4.11  267 MHz  1.06  2.5 MHz  21 pF  381 MHz  0.94  3.9 uS  1.7 MHz  0.049
+ss_cold  168 uA  1.89 mS  3.61  305 MHz  0.95  2.2 MHz  24 pF  427 MHz  0.95  3.0 uS  1.0 MHz  0.041
+ss_hot   186 uA  1.58 mS  4.03  229 MHz  1.03  1.9 MHz  23 pF  330 MHz  0.95  2.7 uS  1.0 MHz  0.051
+ff_cold  197 uA  2.22 mS  4.01  328 MHz  1.04  3.3 MHz  19 pF  459 MHz  0.93  5.4 uS  2.6 MHz  0.046
+ff_hot   210 uA  1.81 mS  4.33  248 MHz  1.09  2.8 MHz  19 pF  361 MHz  0.93  4.7 uS  2.4 MHz  0.054
 =======  ======  =======  ====  =======  ====  =======  =====  =======  ====  ======  =======  ======
 
 The model and the transistors are compared in the following table, at code 7 unless stated, from ``make model-records``. Worst is over the five corners, each at its own VCM, and need not be the same corner for both. The first two rows are the rows model_agreement and model_band.
@@ -410,16 +412,16 @@ The model and the transistors are compared in the following table, at code 7 unl
 ==================================  ====================  =======================
 Figure                              Model, tt / worst     Transistors, tt / worst
 ==================================  ====================  =======================
-Gain error at 50 MHz, any code      0.013 / 0.046 dB      (the limit is 0.5 dB)
-Gain error, 2 to 200 MHz, any code  0.035 / 0.077 dB      (the limit is 0.5 dB)
-Upper -3 dB frequency               210.6 / 180.3 MHz     209.4 / 178.8 MHz
-Lower -3 dB frequency               2.48 / 2.91 MHz       2.47 / 2.90 MHz
-Phase imbalance at 50 MHz           0.25 / 0.86 deg       0.27 / 0.78 deg
-Amplitude imbalance at 50 MHz       0.005 / 0.052 dB      0.057 / 0.076 dB
-Input noise at 50 MHz               9.88 / 11.69 nV/rtHz  9.87 / 11.68 nV/rtHz
+Gain error at 50 MHz, any code      0.014 / 0.045 dB      (the limit is 0.5 dB)
+Gain error, 2 to 200 MHz, any code  0.019 / 0.045 dB      (the limit is 0.5 dB)
+Upper -3 dB frequency               209.8 / 180.5 MHz     208.7 / 179.5 MHz
+Lower -3 dB frequency               2.57 / 3.54 MHz       2.56 / 3.53 MHz
+Phase imbalance at 50 MHz           0.24 / 0.65 deg       0.26 / 0.59 deg
+Amplitude imbalance at 50 MHz       0.002 / 0.047 dB      0.054 / 0.070 dB
+Input noise at 50 MHz               9.78 / 11.60 nV/rtHz  9.77 / 11.58 nV/rtHz
 ==================================  ====================  =======================
 
-Both imbalances at 50 MHz come mostly through the tail. The single-ended drive leaves (1 - k d)/2 of IN as common mode at the pair, and the tail's admittance lets part of it through to one side. The model takes the DAC's output admittance over frequency from its block run, because at ss_cold with VCM 0.8 V the units sit near their knee and their gates couple the tail's swing into the gate lines (doc/failures.rst, item 19). With the thermometer DAC the gate lines are held by a strong switch onto the decoupled bias line. The model's amplitude imbalance now sits below the transistors' at most corners (0.005 against 0.057 dB at tt), so the transistors show a path of about 0.05 dB that the model leaves out. The model's imbalance changes by about 0.09 dB and 0.1 deg for 1% of mismatch between the two loads, and not at all for a mismatch of the pair alone, since the tail carries a fixed current. runs/model.txt also gives the model's gain against code and frequency at every corner and its noise against frequency.
+Both imbalances at 50 MHz come mostly through the tail. The single-ended drive leaves (1 - k d)/2 of IN as common mode at the pair, and the tail's admittance lets part of it through to one side. The model takes the DAC's output admittance over frequency from its block run, because at ss_cold with VCM 0.8 V the units sit near their knee and their gates couple the tail's swing into the gate lines (doc/failures.rst, item 19). With the drain-switched DAC the units' gates sit on the decoupled bias line itself. The model's amplitude imbalance sits below the transistors' at most corners (0.002 against 0.054 dB at tt), so the transistors show a path of about 0.05 dB that the model leaves out. The model's imbalance changes by about 0.09 dB and 0.1 deg for 1% of mismatch between the two loads, and not at all for a mismatch of the pair alone, since the tail carries a fixed current. runs/model.txt also gives the model's gain against code and frequency at every corner and its noise against frequency.
 
 11. Sign-off and release
 ========================

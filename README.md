@@ -76,20 +76,22 @@ The second harmonic comes from the follower's drive of M2 (doc/failures.rst, ite
 
 `make signoff` also runs signoff/ifvga_core.toml, which holds the drawn core to the kit's KLayout and Magic rules, LVS and the row core_bandwidth_high (the upper edge at ss_hot with the extracted core, limit 150 MHz).
 
-The design margins that no row states are given in the following table. The targets are those of the architecture, held with the estimate that stood for the core's wiring before it was drawn, and the 200-seed aim is that every seed meets the binding limits. The mismatch rows come from the record of the first release, which was not run again for the second revision (its 2,500 runs take about an hour on 8 cores with the thermometer DAC).
+The design margins that no row states are given in the following table. The targets are those of the architecture, held with the estimate that stood for the core's wiring before it was drawn, and the 200-seed aim is that every seed meets the binding limits.
 
 | Margin | Target | Worst | Where | Source, run |
 |---|---|---|---|---|
-| Upper edge, before drawing | at least 170 MHz | 169.3 MHz, missed | ss_hot, VCM 1.0 V | schematic with the core's wiring estimate, `signoff sim signoff/ifvga.toml ac --schematic --at core_wiring=1` |
-| Gain, before drawing | at least 16.5 dB | 16.56 dB | ss_cold, VCM 0.8 V | the same run |
-| Supply current | at most 0.55 mA at tt | 0.537 mA | tt | extracted core, `signoff run signoff/ifvga.toml` |
-| Loop unity-gain frequency against code 7's, any code | within a factor of 2 | 0.62 to 1.0 | ss_hot, code 0 | extracted core, loop bench of the same run |
-| Gain, 200 seeds | at least 15 dB every seed | 15.56 dB (sigma 0.35 dB) | ss_cold, VCM 0.8 V, seed 24 | first release, extracted core, `make mismatch` |
-| Upper edge, 200 seeds | at least 150 MHz every seed | 166.4 MHz | ss_hot, VCM 1.0 V, seed 97 | first release, extracted core, `make mismatch` |
-| Amplitude imbalance, 200 seeds | at most 0.5 dB every seed | 0.418 dB (sigma 0.075 dB) | ss_cold, VCM 0.8 V, seed 156 | first release, extracted core, `make mismatch` (doc/failures.rst, items 16 and 19) |
-| Output DC offset, 200 seeds, untrimmed | none | 15.0 mV (sigma 5.3 mV) | ss_cold, VCM 1.0 V | first release, extracted core, `make mismatch` |
+| Upper edge, before drawing | at least 170 MHz | 169.4 MHz, missed | ss_hot, VCM 1.0 V | schematic with the core's wiring estimate, `make schematic-margins` (runs/schematic_margins.md) |
+| Gain, before drawing | at least 16.5 dB | 16.47 dB, missed | ss_cold, VCM 0.8 V | the same run |
+| Supply current | at most 0.55 mA at tt | 0.538 mA | tt | extracted core, `signoff run signoff/ifvga.toml` |
+| Loop unity-gain frequency against code 7's, any code | within a factor of 2 | 0.61 to 1.0 | ff_hot, code 0 | extracted core, loop bench of the same run |
+| Switch drop in the DAC, code 7 | at most 3 mV | 2.0 mV | ss_cold, VCM 0.8 V | schematic, operating point (doc/failures.rst, item 28) |
+| IBD move on a one-code step | at most 1.5 mV | 1.17 mV | ff_hot | DAC block bench with the tail held behind 300 ohm |
+| Gain, 200 seeds | at least 15 dB every seed | 15.31 dB (sigma 0.37 dB) | ss_cold, VCM 0.8 V, seed 101 | extracted core, `make mismatch` (runs/mismatch.txt) |
+| Upper edge, 200 seeds | at least 150 MHz every seed | 168.2 MHz | ss_hot, VCM 1.0 V, seed 73 | extracted core, `make mismatch` |
+| Amplitude imbalance, 200 seeds | at most 0.5 dB every seed | 0.315 dB (sigma 0.064 dB) | ff_cold, VCM 0.8 V, seed 83 | extracted core, `make mismatch` |
+| Output DC offset, 200 seeds, untrimmed | none | 17.3 mV (sigma 3.7 mV) | ff_hot, VCM 0.8 V, seed 155 | extracted core, `make mismatch` |
 
-The upper edge before drawing fell from 170.5 to 169.3 MHz with the thermometer DAC and the 3/0.18 um preset switch, which is 0.4% short of the architecture's target. A 1.5/0.18 um switch gave 169.9 MHz and lengthened the wake-up at ss_cold to 2.68 us, so the stronger switch was kept. The extracted core, whose wiring the estimate stood for, gives 178.7 MHz.
+The upper edge and the gain before drawing both miss the architecture's targets by about 0.4% and 0.03 dB. The units at 0.75 um lose a little tail current to the drain voltage at ss_cold, and the 3% that they carry above the diode ratio for it takes a little of the output pole at ss_hot (doc/failures.rst, item 28). The extracted core, whose wiring the estimate stood for, gives 178.8 MHz at ss_hot and 16.43 dB at ss_cold. Both targets stand in signoff/pending.
 
 The full records are runs/crossings.txt (power-down and open EN at every corner, and the EN and supply sequences at ss_cold, run with --quick), runs/headroom.txt (operating-point margins), runs/mismatch.txt, runs/schematic_margins.md and runs/crossings_first_release.txt (the first release's, including the block benches at the crossings of the specification's ranges). What is still open is listed in signoff/pending, which CI prints.
 
