@@ -117,23 +117,23 @@ The tests, the drawn core, and then sign-off of every configuration in signoff/ 
 
     make check
 
-The times in the following tables were taken on this project's 8-core machine. `make function` takes about 3 minutes, and `make check` about 30 minutes, most of it the transient benches at every corner, because the thermometer DAC adds about 500 devices to every whole-circuit run.
+The times below were taken on this project's 8-core machine. `make function` takes about 20 s, and `make check` CHECK_TIME on a clean clone with nothing else running, most of it the transient benches at every corner and the staircase's mismatch samples.
 
-Other targets are listed in the following table. The records that they write under runs/ are committed.
+Other targets are listed in the following table. The records that they write under runs/ are committed. Their times were taken while other runs shared the cores, so they are upper bounds.
 
 | Target | Does |
 |---|---|
-| `make bench BENCH=ac CORNER=ss_hot` | one bench at one corner (seconds for the AC benches, 2 to 4 minutes for a transient bench) |
+| `make bench BENCH=ac CORNER=ss_hot` | one bench at one corner (seconds for the AC benches, 20 to 90 s for a transient bench) |
 | `make layout` | the drawn core, build/gds/ifvga_core.gds, from layout/ifvga_core.py (under a second) |
 | `make layout-png` | the picture doc/ifvga_core_layout.png |
-| `make headroom` | operating-point margins, runs/headroom.txt |
-| `make mismatch` | 200 seeds of the ac bench and 50 of the codes bench at every corner, runs/mismatch.txt (about an hour on 8 cores) |
+| `make headroom` | operating-point margins, runs/headroom.txt (about 5 s) |
+| `make mismatch` | 200 seeds of the ac bench and 50 of the codes bench at every corner, runs/mismatch.txt (28 minutes with three runs at a time) |
 | `make crossings` | block benches at the crossings, IREF ends, code steps, open code pins, supply ramps, the staircase, power-down and the EN and supply sequences, runs/crossings.txt (several hours on 6 cores; `python3 scripts/crossings.py --group NAME --write` records some groups alone) |
-| `make schematic-margins` | every bench on the schematic with the core's wiring estimate, runs/schematic_margins.md |
-| `make model-records` | the model bench at every corner and the model's records, runs/model.txt |
-| `make user-records` | supply rejection, overload recovery, IREF from 8 to 12 uA, VCM outside its range, output common mode, harmonics, two-tone intermodulation and noise figure, runs/user.txt |
-| `make compare` | the IP against the RC-biased input stage, runs/compare.txt |
-| `make plot-runs` | the runs behind the datasheet's plots, under build/plots |
+| `make schematic-margins` | every bench on the schematic with the core's wiring estimate, runs/schematic_margins.md (about 1.5 minutes) |
+| `make model-records` | the model bench at every corner and the model's records, runs/model.txt (under a minute) |
+| `make user-records` | supply rejection, overload recovery, IREF from 8 to 12 uA, VCM outside its range, output common mode, harmonics, two-tone intermodulation and noise figure, runs/user.txt (about 4 minutes) |
+| `make compare` | the IP against the RC-biased input stage, runs/compare.txt (about 25 s) |
+| `make plot-runs` | the runs behind the datasheet's plots, under build/plots (about 3 minutes) |
 | `make plots` | the datasheet's plots, doc/plot_*.png, from those runs (needs matplotlib, which CI does not install) |
 | `make netlists` | one flat netlist of the IP, parse-checked |
 | `make blocks` | the DAC's block bench (tail current of every code and IBD's move on every step), the bias block's bench and the preset bench at `CORNER` (about 25 s) |
