@@ -48,13 +48,13 @@ def half_crossing(time, supply, signal, first, last):
     return float(time[index] + (time[index + 1] - time[index]) * before / (before - after))
 
 
-def edges(time, supply, signal, phases, name="EN"):
+def edges(time, supply, signal, phases, name="EN", longest_edge=EDGE_S):
     """Edges of a signal that must hold the given levels in turn, as (time, rising).
 
     Between its edges the signal stays below LOW_SHARE of the final supply or
     above HIGH_SHARE of the supply at that instant, and each edge passes
-    between the two in at most EDGE_S. While the supply is below half its
-    final value the levels are not judged.
+    between the two in at most longest_edge. While the supply is below half
+    its final value the levels are not judged.
     """
     time = np.asarray(time, dtype=float)
     supply = np.asarray(supply, dtype=float)
@@ -86,7 +86,7 @@ def edges(time, supply, signal, phases, name="EN"):
                                     f"{1e6 * time[last]:.4g} to {1e6 * time[index]:.4g} us")
         else:
             gap = time[index] - time[last]
-            if gap > EDGE_S:
+            if gap > longest_edge:
                 raise WrongStimulus(f"{name} stays between its levels for {1e9 * gap:.3g} ns "
                                     f"from {1e6 * time[last]:.4g} us")
             found.append((level, half_crossing(time, supply, signal, last, index)))
@@ -106,8 +106,8 @@ def edges(time, supply, signal, phases, name="EN"):
     return [(at, LEVELS[level] == "high") for level, at in found[1:]]
 
 
-def rises(time, supply, signal, phases, name="EN"):
-    return [at for at, rising in edges(time, supply, signal, phases, name) if rising]
+def rises(time, supply, signal, phases, name="EN", longest_edge=EDGE_S):
+    return [at for at, rising in edges(time, supply, signal, phases, name, longest_edge) if rising]
 
 
 # ------------------------------------------------------------------------------

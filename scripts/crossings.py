@@ -9,7 +9,6 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
-from runlog import table, wrap
 
 import numpy as np
 
@@ -18,23 +17,28 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from measure import BrokenInput, read_table                      # noqa: E402
+from measure.enable import (EDGE_S, LOW_SHARE, HIGH_SHARE,       # noqa: E402
+                            WrongStimulus, edges, parse_phases)
+from measure.envelope import envelope, settle_time, window      # noqa: E402
 from measure.pins import NotLow, floating_pins                   # noqa: E402
+from measure.release import releases                             # noqa: E402
 from measure.settling import (NotSettled, excursion, far_nodes,  # noqa: E402
                               final_level, settling)
-from measure.envelope import envelope, settle_time, window      # noqa: E402
 from measure.steps import staircase                              # noqa: E402
 from measure.tone import tone_gain                               # noqa: E402
-from measure.wakeup import (GAIN_BAND_DB, IDLE_BAND_V, NoFigure, # noqa: E402
-                            wakeup)
+from measure.wakeup import (GAIN_BAND_DB, IDLE_BAND_V, NoFigure,  # noqa: E402
+                            supply_reference, wakeup)
+from runlog import table, wrap                                   # noqa: E402
 from spicerun import (Corner, RunError, check_temperature,       # noqa: E402
                       deck, device_tables, limits_corners, run)
 
 LIMITS  = ROOT / "signoff" / "ifvga.limits.toml"
+PROJECT = ROOT / "signoff" / "ifvga.toml"
 BENCHES = ROOT / "benches"
 BUILD   = ROOT / "build" / "crossings"
 RECORD  = ROOT / "runs" / "crossings.txt"
 
-MAX_WORKERS = 6
+MAX_WORKERS = 4
 VCM_ENDS    = (0.8, 1.0)
 IREF_ENDS   = ("9u", "11u")
 
@@ -47,12 +51,17 @@ FAR_MV        = 5.0
 PIN_LOW_V     = 0.1
 DAC_DROP_PCT  = 10.0
 
-STEP_TIME  = 1e-6
-STEP_STOP  = 13e-6
-STEPS      = ((0, 7), (7, 0), (3, 4))
-RAMPS      = (("10n", 10e-9),)
-FLOATS     = (("10n", 10e-9), ("1u", 1e-6), ("100u", 100e-6))
-RAMP_SETTLE = 12e-6
+# Targets of the lean DAC that no row states ("IF variable-gain amplifier:
+# architecture", Section 6.5).
+IBD_KICK_MV  = 1.5
+PULL_DOWN_NA = 200.0
+
+STEP_TIME    = 1e-6
+STEP_STOP    = 13e-6
+STEPS        = ((0, 7), (7, 0), (3, 4))
+RAMPS        = (("10n", 10e-9),)
+RAMP_SETTLE  = 12e-6
+SUPPLY_RAMPS = (("10n", 10e-9), ("1u", 1e-6), ("100u", 100e-6))
 
 # Crossings of the specification's ranges. The first two move the supply to
 # the other end for a process and temperature, the others swap the passives
@@ -68,38 +77,49 @@ CROSSINGS = (
 
 TRANSIENT_CORNERS = ("tt", "ss_cold")
 
+# The DAC bench's holds in order. Steps 0 to 13 move one unit, step 14 moves
+# three at once (0 to 3) and step 15 goes from 3 to 4 with the pins 5 ns apart,
+# through code 0.
+DAC_CODES    = (0, 1, 2, 3, 4, 5, 6, 7, 6, 5, 4, 3, 2, 1, 0, 3, 4)
+DAC_ONE_CODE = 14
+DAC_TAILS    = (0.2, 0.5)
+
 SKEWED      = ((0, 7), (7, 0), (3, 4))
 SKEW        = 1e-9
 STAIR_CODES = (0, 1, 2, 3, 4, 5, 6, 7, 6, 5, 4, 3, 2, 1, 0)
 STAIR_FIRST = 1e-6
 STAIR_HOLD  = 0.5e-6
 
-WAKE_MAX_US  = 3.0
-EN_RISE      = 2e-6
-EN_EDGES     = (("1n", 1e-9), ("1u", 1e-6))
-EN_RAMPS     = (("10n", 10e-9), ("1u", 1e-6), ("100u", 100e-6))
-EN_TOGGLE_CODES = (0,)
-EN_TOGGLES   = (("100k", 10e-6, 2), ("1M", 1e-6, 5))
-EN_CHANGES   = ((7, 0), (0, 7))
-READY_V      = 1.62
-SLOW_RAMP    = 10e-6
-
-# The sequences run where FOLLOW settles slowest and the wake-up row is
-# worst (ss_cold).
-ENABLE_CORNERS = ("ss_cold",)
-OFF_GAIN_DB  = -20.0
-OFF_UA       = 1.0
+WAKE_CODES  = (0, 7)
+EN_RISE     = 2e-6
+EN_EDGES    = (("1n", 1e-9), ("1u", 1e-6))
+EN_PULSES   = (("20n", 20e-9), ("200n", 200e-9))
+EN_TOGGLES  = (("1M", 1e-6, 5), ("100k", 10e-6, 2))
+EN_CHANGES  = ((7, 0), (0, 7))
+WAKE_AFTER  = 6e-6
+SAVE_FROM_V = 1.3
+SETTLED     = 1e-6
+OPEN_AFTER  = 5e-6
+OFF_GAIN_DB = -20.0
 
 # The whole circuit runs on the schematic core, so it takes the top cell's
 # estimate of the core's own wiring as well.
 WHOLE = {"core_wiring": 1}
 
-AC_FIGURES = ("gain_db", "fh_mhz", "imb_db", "imb_deg", "zin_kohm")
-DAC_VALUES = tuple(f"itail_c{code}_mv{level}" for level in (200, 500) for code in range(8)) + tuple(
-    f"iota_c{code}" for code in range(8)) + ("ipin_code2", "ipin_code1", "ipin_code0")
-BIAS_VALUES = ("nb_v", "pb_v", "ibd_ua", "en_high_ua", "iref_off_mv", "release_us",
-               "ramp1_release_us", "ramp2_release_us", "ramp3_release_us")
+AC_FIGURES  = ("gain_db", "fh_mhz", "imb_db", "imb_deg", "zin_kohm")
+DAC_VALUES  = tuple(f"itail_hold{step}_code{code}_ua" for step, code in enumerate(DAC_CODES)) \
+    + tuple(f"ibd_move_step{step}_mv" for step in range(len(DAC_CODES) - 1))
+BIAS_VALUES = ("en_10u_v", "en_30u_v", "vdd1_5n_v", "vdd3_50u_v", "block_off_na", "codes_na",
+               "leg_na", "off_total_na", "pulldown_na", "release_us",
+               "open1_max_v", "open2_max_v", "open3_max_v")
 NODES = ("voutp", "voutn", "idle", "follow", "tail", "nb", "pb", "ibd")
+
+# The preset switch and its inverter in the loop block work as switches, so
+# they have no saturation margin to keep.
+LOOP_SWITCHES = ("xpresetn", "xpresetp", "xinvn", "xinvp")
+ROWS  = [f"ac.{name}" for name in AC_FIGURES] + [
+    "idd.idd_max_ma", "tran.gain_db", "staircase.step_dip_db", "staircase.step_settle_us",
+    "powerdown.power_down_ua", "pins.pin_release_us", "wakeup.wakeup_us", "startup.startup_us"]
 
 
 # ------------------------------------------------------------------------------
@@ -124,9 +144,11 @@ class Limit:
 
 
 def spec_limits():
-    """The binding rows of the limits file by figure, without the mismatch rows."""
-    with open(LIMITS, "rb") as handle:
-        rows = tomllib.load(handle)["spec"]
+    """The binding rows and the project's own rows by figure, without the mismatch rows."""
+    rows = []
+    for path in (LIMITS, PROJECT):
+        with open(path, "rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
     limits = {}
     for row in rows:
         if row.get("samples") or row.get("stretch"):
@@ -136,10 +158,9 @@ def spec_limits():
             continue
         limits[figure] = Limit(name=row["name"], low=row.get("min"), high=row.get("max"),
                                corners=tuple(row["corners"]) if "corners" in row else None)
-    wanted = [f"ac.{name}" for name in AC_FIGURES] + ["idd.idd_max_ma", "tran.gain_db"]
-    missing = [name for name in wanted if name not in limits]
+    missing = [name for name in ROWS if name not in limits]
     if missing:
-        raise RunError(f"{LIMITS}: no row for {', '.join(missing)}")
+        raise RunError(f"{LIMITS} and {PROJECT}: no row for {', '.join(missing)}")
     return limits
 
 
@@ -174,27 +195,32 @@ class Outcome:
 
 def folder_name(corner, labels):
     parts = [corner.name] + [f"{key}{value}" for key, value in labels.items() if key != "corner"]
-    return "_".join(str(part).replace(" ", "").replace("->", "to") for part in parts)
+    return "_".join(str(part).replace(" ", "").replace(",", "").replace("->", "to")
+                    for part in parts)
 
 
 def block_jobs():
     """Block runs, chained at each crossing so that every block sees its neighbours' levels.
 
-    The core takes the DAC's code 0 and code 7 currents, and the OTA takes the
-    core's output common modes at those codes.
+    The core takes the DAC's code 0 and code 7 currents with the tail at its
+    lower level, and the OTA takes the core's output common modes at those
+    codes.
     """
     jobs = []
     for corner in CROSSINGS:
-        dac = Job("dac", BENCHES / "blocks" / "dac.sp", corner, {}, {"corner": corner.name},
-                  dac_figures, DAC_VALUES, cost=25)
-        jobs.append(dac)
+        dacs = {}
+        for tail in DAC_TAILS:
+            dacs[tail] = Job("dac", BENCHES / "blocks" / "dac.sp", corner, {"vtail": tail},
+                             {"corner": corner.name, "tail": tail}, dac_figures, DAC_VALUES,
+                             cost=2)
+        jobs += dacs.values()
         jobs.append(Job("bias", BENCHES / "blocks" / "bias.sp", corner, {},
-                        {"corner": corner.name}, bias_figures, BIAS_VALUES, cost=10))
+                        {"corner": corner.name}, bias_figures, BIAS_VALUES, cost=2))
         for vcm in VCM_ENDS:
             labels = {"corner": corner.name, "vcm": vcm}
             core = Job("core", BENCHES / "blocks" / "core.sp", corner, {"vcm": vcm}, dict(labels),
                        core_figures, ("gain_db", "fh_mhz", "follower_gain", "c7_outp", "c0_outp"),
-                       cost=1.5, depends=dac, derive=tail_currents)
+                       cost=1.5, depends=dacs[min(DAC_TAILS)], derive=tail_currents)
             loop = Job("loop", BENCHES / "blocks" / "loop.sp", corner, {"vcm": vcm}, dict(labels),
                        loop_figures, ("c7_gm_us", "c0_gm_us"),
                        depends=core, derive=output_levels)
@@ -202,8 +228,13 @@ def block_jobs():
     return jobs
 
 
+def hold_name(step):
+    return f"itail_hold{step}_code{DAC_CODES[step]}_ua"
+
+
 def tail_currents(values):
-    return {"itail7": f"{1e-6 * values['itail_c7_mv200']:.6g}", "itail0": f"{1e-6 * values['itail_c0_mv200']:.6g}"}
+    return {"itail7": f"{1e-6 * values[hold_name(7)]:.6g}",
+            "itail0": f"{1e-6 * values[hold_name(0)]:.6g}"}
 
 
 def output_levels(values):
@@ -225,8 +256,15 @@ def whole_jobs(corners):
 
 
 def transient_jobs(corners):
+    """Code steps and start-up at two corners, open code pins at every corner."""
     jobs = []
     for corner in corners:
+        for vcm in VCM_ENDS:
+            for name, seconds in SUPPLY_RAMPS:
+                params = {**WHOLE, "vcm": vcm, "ramp": name, "tstop": f"{seconds + 2e-6:g}"}
+                jobs.append(Job("floating", BENCHES / "floating.sp", corner, params,
+                                {"corner": corner.name, "vcm": vcm, "ramp": name},
+                                floating_figures, cost=3))
         if corner.name not in TRANSIENT_CORNERS:
             continue
         for vcm in VCM_ENDS:
@@ -237,11 +275,6 @@ def transient_jobs(corners):
                                 {"corner": corner.name, "vcm": vcm, "step": f"{start}->{end}"},
                                 step_figures, tuple(f"dc_{node}" for node in NODES),
                                 cost=20))
-            for name, seconds in FLOATS:
-                params = {**WHOLE, "vcm": vcm, "ramp": name, "tstop": f"{seconds + 2e-6:g}"}
-                jobs.append(Job("floating", BENCHES / "floating.sp", corner, params,
-                                {"corner": corner.name, "vcm": vcm, "ramp": name},
-                                floating_figures, cost=3))
             for name, seconds in RAMPS:
                 params = {**WHOLE, "vcm": vcm, "ramp": name, "settle": f"{RAMP_SETTLE:g}"}
                 jobs.append(Job("ramps", BENCHES / "ramp.sp", corner, params,
@@ -268,8 +301,22 @@ def skewed_jobs(corners):
     return jobs
 
 
+def wake_job(corner, case, code, params, cost):
+    return Job("wake", BENCHES / "enable.sp", corner, {**WHOLE, **params},
+               {"corner": corner.name, "case": case, "code": code}, wake_figures, cost=cost)
+
+
+def ramp_save(seconds, corner):
+    """Start of the saved waveform on a supply ramp, 1 us before VDD reaches SAVE_FROM_V.
+
+    The supply-ready detector trips above that level, so PRESET's release is
+    always inside the saved waveform.
+    """
+    return max(0.0, seconds * SAVE_FROM_V / corner.vdd - 1e-6)
+
+
 def enable_jobs(corners):
-    """Staircase and power-down at every corner, the EN and supply sequences at three."""
+    """Staircase, power-down, pin release, the EN and supply sequences and open EN, every corner."""
     jobs = []
     for corner in corners:
         labels = {"corner": corner.name}
@@ -278,39 +325,42 @@ def enable_jobs(corners):
         jobs.append(Job("off", BENCHES / "powerdown.sp", corner, dict(WHOLE), dict(labels),
                         off_figures, ("power_down_ua", "vdd_ua", "pins_ua", "iref_mv",
                                       "outp_mv", "outn_mv", "iref_forced_ua")))
-        if corner.name not in ENABLE_CORNERS:
-            continue
-        for code in (0, 7):
+        jobs.append(Job("pins", BENCHES / "pins.sp", corner, dict(WHOLE), dict(labels),
+                        pin_figures, cost=3))
+
+        for code in WAKE_CODES:
+            same = {"code_off": code, "code_on": code}
             for name, edge in EN_EDGES:
-                params = {**WHOLE, "en_rise": EN_RISE, "en_edge": edge, "code_off": code,
-                          "code_on": code, "tstop": EN_RISE + 6e-6}
-                jobs.append(Job("wake", BENCHES / "enable.sp", corner, params,
-                                {**labels, "case": f"EN edge {name}", "code": code},
-                                wake_figures, cost=6))
-            for name, seconds in EN_RAMPS:
-                params = {**WHOLE, "ramp": name, "en_mode": 1, "code_off": code, "code_on": code,
-                          "tstop": seconds + 6e-6, "tsave": max(0.0, seconds - 1e-6)}
-                if seconds > SLOW_RAMP:
-                    params.update({"tone": 0, "step": "2n"})
-                jobs.append(Job("wake", BENCHES / "enable.sp", corner, params,
-                                {**labels, "case": f"supply ramp {name}, EN tied", "code": code},
-                                wake_figures, cost=6 + 1.5e6 * seconds))
-            for name, period, count in EN_TOGGLES if code in EN_TOGGLE_CODES else ():
+                params = {**same, "en_rise": EN_RISE, "en_edge": edge,
+                          "tstop": EN_RISE + WAKE_AFTER}
+                jobs.append(wake_job(corner, f"EN edge {name}", code, params, 6))
+            for name, width in EN_PULSES:
+                until = EN_RISE + 2 * width
+                params = {**same, "en_rise": EN_RISE, "en_period": 2 * width, "en_until": until,
+                          "tstop": until + WAKE_AFTER}
+                jobs.append(wake_job(corner, f"EN pulse {name}", code, params, 6))
+            for name, period, count in EN_TOGGLES:
                 until = EN_RISE + count * period
-                params = {**WHOLE, "en_rise": EN_RISE, "en_period": period, "en_until": until,
-                          "code_off": code, "code_on": code, "tstop": until + 6e-6}
-                jobs.append(Job("wake", BENCHES / "enable.sp", corner, params,
-                                {**labels, "case": f"EN toggling {name}", "code": code},
-                                wake_figures, cost=6 + 0.5e6 * until))
+                params = {**same, "en_rise": EN_RISE, "en_period": period, "en_until": until,
+                          "tstop": until + WAKE_AFTER}
+                jobs.append(wake_job(corner, f"EN toggling {name}", code, params,
+                                     6 + 0.5e6 * until))
+            for name, seconds in SUPPLY_RAMPS:
+                params = {**same, "ramp": name, "en_mode": 1, "tstop": seconds + WAKE_AFTER,
+                          "tsave": ramp_save(seconds, corner)}
+                jobs.append(wake_job(corner, f"supply ramp {name}, EN tied", code, params,
+                                     6 + 1.5e6 * seconds))
+
         for before, after in EN_CHANGES:
-            params = {**WHOLE, "en_rise": EN_RISE, "en_edge": 1e-9, "code_off": before,
-                      "code_on": after, "tstop": EN_RISE + 6e-6}
-            jobs.append(Job("wake", BENCHES / "enable.sp", corner, params,
-                            {**labels, "case": f"code {before} to {after} while off", "code": after},
-                            wake_figures, cost=6))
-        params = {**WHOLE, "ramp": "1u", "en_mode": 2, "code_off": 7, "code_on": 7, "tstop": 6e-6}
-        jobs.append(Job("float", BENCHES / "enable.sp", corner, params,
-                        {**labels, "case": "EN open, supply ramp 1u"}, float_figures, cost=4))
+            params = {"en_rise": EN_RISE, "en_edge": 1e-9, "code_off": before, "code_on": after,
+                      "tstop": EN_RISE + WAKE_AFTER}
+            jobs.append(wake_job(corner, f"code {before} to {after} while off", after, params, 6))
+
+        for name, seconds in SUPPLY_RAMPS:
+            params = {**WHOLE, "ramp": name, "en_mode": 2, "code_off": 7, "code_on": 7,
+                      "tstop": seconds + OPEN_AFTER}
+            jobs.append(Job("float", BENCHES / "enable.sp", corner, params,
+                            {**labels, "ramp": name}, float_figures, cost=4 + 1.5e6 * seconds))
     return jobs
 
 
@@ -356,7 +406,8 @@ def loop_figures(result, job, outcome, limits):
     tables = device_tables(result.log, "xloop.")
     figures = {}
     for code in (7, 0):
-        found = margins(tables[f"code{code}"])
+        found = {device: margin for device, margin in margins(tables[f"code{code}"]).items()
+                 if device not in LOOP_SWITCHES}
         vout = result.values[f"c{code}_vout"]
         gm = result.values[f"c{code}_gm_us"]
         figures[f"vout{code}"] = vout
@@ -370,39 +421,87 @@ def loop_figures(result, job, outcome, limits):
 
 
 def bias_figures(result, job, outcome, limits):
-    figures = {name: result.values[name] for name in BIAS_VALUES}
-    if figures["release_us"] <= 0:
-        outcome.failures.append("PRESET does not release after EN rises")
+    values = result.values
+    vdd = job.corner.vdd
+
+    # stimulus
+    expected = (
+        ("en_10u_v",   "EN at 10 us, driven low",  values["en_10u_v"] < LOW_SHARE * vdd),
+        ("en_30u_v",   "EN at 30 us, driven high", values["en_30u_v"] > HIGH_SHARE * vdd),
+        ("vdd1_5n_v",  "the 10 ns ramp half way",  abs(values["vdd1_5n_v"] / vdd - 0.5) < 0.05),
+        ("vdd3_50u_v", "the 100 us ramp half way", abs(values["vdd3_50u_v"] / vdd - 0.5) < 0.05),
+    )
+    for name, what, right in expected:
+        if not right:
+            outcome.failures.append(f"stimulus not as the bench drives it: {what} "
+                                    f"reads {values[name]:.3g} V")
+
+    figures = {
+        "off_na":      values["off_total_na"],
+        "leg_na":      values["leg_na"],
+        "en_pin_na":   values["pulldown_na"],
+        "code_pin_na": values["codes_na"] / 3,
+        "release_us":  values["release_us"],
+    }
+    for name, pin in (("en_pin_na", "EN"), ("code_pin_na", "each code pin")):
+        if figures[name] > PULL_DOWN_NA:
+            outcome.failures.append(f"pull-down of {figures[name]:.0f} nA from {pin} driven high, "
+                                    f"above {PULL_DOWN_NA:g} nA")
+    missed = limits["pins.pin_release_us"].missed(figures["release_us"], job.corner.name)
+    if figures["release_us"] <= 0 or missed:
+        outcome.failures.append(f"EN released from high reads low after "
+                                f"{figures['release_us']:.3g} us ({missed or 'not after release'})")
+    for index, (ramp, _) in enumerate(SUPPLY_RAMPS, 1):
+        peak = values[f"open{index}_max_v"]
+        figures[f"open_{ramp}_mv"] = 1e3 * peak
+        if peak >= LOW_SHARE * vdd:
+            outcome.failures.append(f"open EN reaches {peak:.3f} V on the {ramp} ramp, above "
+                                    f"{LOW_SHARE:g} of the supply")
     return figures
 
 
 def dac_figures(result, job, outcome, limits):
     values = result.values
-    figures = {}
-    for level in (200, 500):
-        currents = [values[f"itail_c{code}_mv{level}"] for code in range(8)]
-        figures[f"c0_{level}"] = currents[0]
-        figures[f"c7_{level}"] = currents[7]
-        steps = [after - before for before, after in zip(currents, currents[1:])]
-        figures[f"step_{level}"] = min(steps)
-        if min(steps) <= 0:
-            code = steps.index(min(steps))
-            outcome.failures.append(f"tail current falls from code {code} to {code + 1} "
-                                    f"with the tail at {level} mV")
-    figures["drop_pct"] = 100 * (1 - figures["c7_200"] / figures["c7_500"])
-    if figures["drop_pct"] > DAC_DROP_PCT:
-        outcome.failures.append(f"units out of saturation with the tail at 200 mV, code 7 "
-                                f"current {figures['drop_pct']:.1f}% below that at 500 mV")
-    moves = [value for name, value in values.items()
-             if name.startswith("vbias_move_") and name.endswith("_mv200")]
-    if not moves:
-        raise BrokenInput("no vbias_move figures in the DAC run")
-    figures["move_mv"] = max(moves)
-    if figures["move_mv"] > 4:
-        outcome.failures.append(f"IBD moves {figures['move_mv']:.2f} mV on a one-code step")
-    figures["ota_ratio"] = values["iota_c0"] / values["iota_c7"]
-    figures["ipin_ua"] = max(values[f"ipin_code{bit}"] for bit in (2, 1, 0))
+    currents = [values[hold_name(step)] for step in range(len(DAC_CODES))]
+    moves = [values[f"ibd_move_step{step}_mv"] for step in range(len(DAC_CODES) - 1)]
+    figures = {"c0_ua": currents[0], "c7_ua": currents[7]}
+
+    # one-code steps, up and back down
+    changes = []
+    for step in range(DAC_ONE_CODE):
+        before, after = DAC_CODES[step], DAC_CODES[step + 1]
+        changes.append((currents[step + 1] - currents[step]) * np.sign(after - before))
+    smallest = int(np.argmin(changes))
+    figures["step_ua"] = changes[smallest]
+    if changes[smallest] <= 0:
+        outcome.failures.append(f"tail current does not follow the code from "
+                                f"{DAC_CODES[smallest]} to {DAC_CODES[smallest + 1]}")
+
+    largest = int(np.argmax(moves[:DAC_ONE_CODE]))
+    figures["kick_mv"] = moves[largest]
+    figures["kick_step"] = f"{DAC_CODES[largest]}->{DAC_CODES[largest + 1]}"
+    if figures["kick_mv"] > IBD_KICK_MV:
+        outcome.failures.append(f"IBD moves {figures['kick_mv']:.2f} mV on the step from code "
+                                f"{DAC_CODES[largest]} to {DAC_CODES[largest + 1]}, above "
+                                f"{IBD_KICK_MV:g} mV")
+    figures["skew_mv"] = max(moves[DAC_ONE_CODE:])
     return figures
+
+
+def compare_tails(outcomes):
+    """Code 7's current with the tail low against that with the tail high, at each crossing."""
+    found = {(outcome.job.corner.name, outcome.job.labels["tail"]): outcome
+             for outcome in outcomes if outcome.job.group == "dac"}
+    for corner in CROSSINGS:
+        low = found.get((corner.name, min(DAC_TAILS)))
+        high = found.get((corner.name, max(DAC_TAILS)))
+        if low is None or high is None or "c7_ua" not in low.figures or "c7_ua" not in high.figures:
+            continue
+        drop = 100 * (1 - low.figures["c7_ua"] / high.figures["c7_ua"])
+        low.figures["drop_pct"] = drop
+        if drop > DAC_DROP_PCT:
+            low.failures.append(f"units out of saturation with the tail at {min(DAC_TAILS):g} V, "
+                                f"code 7 current {drop:.1f}% below that at {max(DAC_TAILS):g} V")
 
 
 # ------------------------------------------------------------------------------
@@ -478,9 +577,9 @@ def floating_figures(result, job, outcome, limits):
     except NotLow as reason:
         outcome.failures.append(f"code pins not low at the end: {reason}")
         return {}
-    if pin.peak_v > pin.supply_v:
-        outcome.failures.append(f"floating {pin.peak_pin} reaches {pin.peak_v:.2f} V "
-                                f"while the supply is at {pin.supply_v:.2f} V")
+    if pin.peak_v >= LOW_SHARE * job.corner.vdd:
+        outcome.failures.append(f"open {pin.peak_pin} reaches {pin.peak_v:.3f} V at "
+                                f"{1e6 * pin.peak_at:.3g} us, above {LOW_SHARE:g} of the supply")
     return {"peak_v": pin.peak_v, "pin": pin.peak_pin, "peak_us": 1e6 * pin.peak_at,
             "supply_v": pin.supply_v, "low_us": 1e6 * pin.low_after}
 
@@ -499,22 +598,65 @@ def staircase_figures(result, job, outcome, limits):
                                               ("time", "vin", "voutp", "voutn", "ibd"))
     steps = staircase(time, vin, voutp - voutn, ibd, TONE_HZ, STAIR_FIRST, STAIR_HOLD,
                       STAIR_CODES, 0.2e-6)
-    rows = []
-    for index, (dip, settle, move) in enumerate(zip(steps.dips_db, steps.settles_s, steps.moves_v)):
-        rows.append(f"{STAIR_CODES[index]}->{STAIR_CODES[index + 1]}")
-        if move > 4e-3:
-            outcome.failures.append(f"IBD moves {1e3 * move:.1f} mV on the step "
-                                    f"{STAIR_CODES[index]} to {STAIR_CODES[index + 1]}")
-    return {"dip_db": steps.dip_db, "settle_us": 1e6 * steps.settle_s,
-            "ibd_mv": 1e3 * steps.ibd_move_v,
-            "ibd_steps": " ".join(f"{1e3 * move:.1f}" for move in steps.moves_v)}
+    for index, move in enumerate(steps.moves_v):
+        if 1e3 * move > IBD_KICK_MV:
+            outcome.failures.append(f"IBD moves {1e3 * move:.2f} mV on the step "
+                                    f"{STAIR_CODES[index]} to {STAIR_CODES[index + 1]}, above "
+                                    f"{IBD_KICK_MV:g} mV")
+    figures = {"dip_db": steps.dip_db, "settle_us": 1e6 * steps.settle_s,
+               "ibd_mv": 1e3 * steps.ibd_move_v,
+               "ibd_steps": " ".join(f"{1e3 * move:.1f}" for move in steps.moves_v)}
+    for name, row, step in (("dip_db", "staircase.step_dip_db", steps.dip_step),
+                            ("settle_us", "staircase.step_settle_us", steps.settle_step)):
+        missed = limits[row].missed(figures[name], job.corner.name)
+        if missed:
+            outcome.failures.append(f"{missed} on the step {STAIR_CODES[step]} to "
+                                    f"{STAIR_CODES[step + 1]}")
+    return figures
 
 
 def off_figures(result, job, outcome, limits):
     names = ("power_down_ua", "vdd_ua", "pins_ua", "iref_mv", "outp_mv", "outn_mv", "iref_forced_ua")
     figures = {name: result.values[name] for name in names}
-    if job.corner.name == "tt" and figures["power_down_ua"] > OFF_UA:
-        outcome.failures.append(f"{figures['power_down_ua']:.3g} uA with EN low, above {OFF_UA:g} uA")
+    missed = limits["powerdown.power_down_ua"].missed(figures["power_down_ua"], job.corner.name)
+    if missed:
+        outcome.failures.append(f"{missed} uA with EN low")
+    return figures
+
+
+PIN_COLUMNS = ("time", "supply", "code2", "code1", "code0", "enable", "oe_code", "oe_en")
+PIN_EN      = ("low", "high")
+
+
+def pin_figures(result, job, outcome, limits):
+    columns = dict(zip(PIN_COLUMNS, read_table(result.folder / "pins.txt", PIN_COLUMNS)))
+    pins = {name: columns[name] for name in ("code2", "code1", "code0")}
+    found = releases(columns["time"], columns["supply"], pins, columns["enable"],
+                     columns["oe_code"], columns["oe_en"], PIN_EN)
+    limit = limits["pins.pin_release_us"]
+
+    figures = {}
+    for case in PIN_EN + ("released",):
+        chosen = [release for release in found if release.en == case]
+        stuck = [release for release in chosen if release.fall_s is None]
+        name = "en" if case == "released" else f"en_{case}"
+        for release in stuck:
+            outcome.failures.append(f"{release.pin.upper()} released from high "
+                                    f"{'' if case == 'released' else f'with EN {case} '}at "
+                                    f"{1e6 * release.at:.4g} us is still at {release.left_v:.3f} V "
+                                    f"at {1e6 * release.finish:.4g} us")
+        if stuck:
+            figures[f"{name}_us"] = float("inf")
+            figures[f"{name}_pin"] = stuck[0].pin.upper()
+            continue
+        slowest = max(chosen, key=lambda release: release.fall_s)
+        figures[f"{name}_us"] = 1e6 * slowest.fall_s
+        figures[f"{name}_pin"] = slowest.pin.upper()
+        missed = limit.missed(figures[f"{name}_us"], job.corner.name)
+        if missed:
+            outcome.failures.append(f"{slowest.pin.upper()} released from high "
+                                    f"{'' if case == 'released' else f'with EN {case} '}reads "
+                                    f"low after {figures[f'{name}_us']:.2f} us: {missed}")
     return figures
 
 
@@ -525,75 +667,109 @@ def enable_table(result):
     return dict(zip(ENABLE_COLUMNS, read_table(result.folder / "enable.txt", ENABLE_COLUMNS)))
 
 
-def wake_reference(job, table):
-    """The instant a wake is timed from: EN's last rise, or the supply reaching 1.62 V."""
-    params = job.params
-    if params.get("en_mode") == 1:
-        ready = min(READY_V, job.corner.vdd) * (1 - 1e-4)
-        reached = np.flatnonzero(table["supply"] >= ready)
-        if len(reached) == 0:
-            raise BrokenInput(f"the supply never reaches {ready:.3f} V")
-        return float(table["time"][reached[0]])
-    rise = params.get("en_until") if params.get("en_period") else params["en_rise"]
-    return rise + params.get("en_edge", 1e-9) / 2
+def en_edges(result, job, table):
+    """EN's edges in the run, checked against the levels that the deck wrote for it.
+
+    A slow EN edge is allowed to stay between the levels for its own length.
+    """
+    path = result.folder / "en_phases.txt"
+    try:
+        phases = parse_phases(path.read_text())
+    except OSError as error:
+        raise BrokenInput(f"{path}: {error.strerror}") from None
+    longest = max(EDGE_S, float(job.params.get("en_edge", 0)))
+    return edges(table["time"], table["supply"], table["enable"], phases, "EN", longest)
+
+
+def preset_release(table):
+    """PRESET's last fall through half the supply, or None where it never falls."""
+    high = np.flatnonzero(table["preset"] > table["supply"] / 2)
+    if len(high) == 0 or high[-1] == len(table["time"]) - 1:
+        return None
+    return float(table["time"][high[-1] + 1])
 
 
 def wake_figures(result, job, outcome, limits):
     table = enable_table(result)
-    reference = wake_reference(job, table)
-    vout = table["voutp"] - table["voutn"]
-
-    # a slow ramp without the tone: IDLE alone
-    if job.params.get("tone") == 0:
-        try:
-            idle = settling(table["time"], table["idle"], reference, TOLERANCE, PERIOD, FINAL_WINDOW)
-        except NotSettled as reason:
-            outcome.failures.append(f"IDLE not settled after the supply reached 1.62 V: {reason}")
-            return {}
-        figures = {"wake_us": 1e6 * idle.settle_s, "idle_v": idle.final}
-        if figures["wake_us"] > WAKE_MAX_US:
-            outcome.failures.append(f"IDLE settles in {figures['wake_us']:.2f} us, above {WAKE_MAX_US:g} us")
-        return figures
     try:
-        wake = wakeup(table["time"], table["vin"], vout, table["idle"], TONE_HZ, reference, 1e-6)
-    except NoFigure as reason:
-        outcome.failures.append(f"no wake-up: {reason}")
+        found = en_edges(result, job, table)
+    except WrongStimulus as reason:
+        outcome.failures.append(f"EN is not the waveform that the deck drives: {reason}")
         return {}
-    figures = {"wake_us": 1e6 * wake.wake_s, "gain_db": wake.gain_db, "idle_v": wake.idle_v}
-    if figures["wake_us"] > WAKE_MAX_US:
-        outcome.failures.append(f"wakes in {figures['wake_us']:.2f} us, above {WAKE_MAX_US:g} us")
+
+    # reference from the run: the supply reaching 1.62 V, or EN's last rise
+    tied = job.params.get("en_mode") == 1
+    rising = [at for at, up in found if up]
+    if tied:
+        reference = supply_reference(table["time"], table["supply"])
+        limit = limits["startup.startup_us"]
+    elif rising:
+        reference = rising[-1]
+        limit = limits["wakeup.wakeup_us"]
+    else:
+        raise BrokenInput("EN never rises in the run")
+
+    figures = {"reference_us": 1e6 * reference}
+    released = preset_release(table)
+    if released is not None:
+        figures["release_us"] = 1e6 * (released - reference)
+        figures["release_v"] = float(np.interp(released, table["time"], table["supply"]))
+    vout = table["voutp"] - table["voutn"]
+    try:
+        wake = wakeup(table["time"], table["vin"], vout, table["idle"], TONE_HZ, reference, SETTLED)
+    except NoFigure as reason:
+        outcome.failures.append(f"no wake-up time: {reason}")
+        return figures
+    figures.update({"wake_us": 1e6 * wake.wake_s, "gain_us": 1e6 * wake.gain_s,
+                    "idle_us": 1e6 * wake.idle_s, "gain_db": wake.gain_db, "idle_v": wake.idle_v})
+    missed = limit.missed(figures["wake_us"], job.corner.name)
+    if missed:
+        outcome.failures.append(f"wakes in {figures['wake_us']:.2f} us (gain "
+                                f"{figures['gain_us']:.2f} us, IDLE {figures['idle_us']:.2f} us): "
+                                f"{missed}")
 
     # every earlier high phase of a toggling EN
-    period = job.params.get("en_period")
-    if period:
-        curve = envelope(table["time"], table["vin"], vout, table["idle"], TONE_HZ,
-                         job.params["en_rise"])
-        edges = job.params["en_rise"] + period * np.arange(round((job.params["en_until"] -
-                                                                   job.params["en_rise"]) / period))
-        worst = 0.0
-        for edge in edges:
-            end = edge + period / 2
-            if not len(window(curve, edge, end)):
-                continue
-            gain = settle_time(curve, curve.gain_db, wake.gain_db, GAIN_BAND_DB, edge, end)
-            idle = settle_time(curve, curve.level, wake.idle_v, IDLE_BAND_V, edge, end)
-            worst = max(worst, gain, idle)
-        figures["phase_us"] = 1e6 * worst
-        if period / 2 > WAKE_MAX_US * 1e-6 and worst > WAKE_MAX_US * 1e-6:
-            outcome.failures.append(f"a wake within the toggling takes {1e6 * worst:.2f} us")
+    if not job.labels["case"].startswith("EN toggling"):
+        return figures
+    curve = envelope(table["time"], table["vin"], vout, table["idle"], TONE_HZ, rising[0])
+    longest = 0.0
+    for (start, up), (end, _) in zip(found, found[1:]):
+        if not up or not len(window(curve, start, end)):
+            continue
+        gain = settle_time(curve, curve.gain_db, wake.gain_db, GAIN_BAND_DB, start, end)
+        level = settle_time(curve, curve.level, wake.idle_v, IDLE_BAND_V, start, end)
+        longest = max(longest, gain, level)
+
+        # only a phase longer than the limit is judged
+        missed = limit.missed(1e6 * max(gain, level), job.corner.name)
+        if 1e6 * (end - start) > limit.high and missed:
+            outcome.failures.append(f"the high phase from {1e6 * start:.3f} us wakes in "
+                                    f"{1e6 * max(gain, level):.2f} us: {missed}")
+    figures["phase_us"] = 1e6 * longest
     return figures
 
 
 def float_figures(result, job, outcome, limits):
     table = enable_table(result)
-    late = table["time"] >= table["time"][-1] - 1e-6
+    late = table["time"] >= table["time"][-1] - SETTLED
+    peak = int(np.argmax(table["enable"]))
     figures = {
-        "isupply_ua": 1e6 * float(np.mean(table["isupply"][late])),
-        "en_max_v": float(np.max(table["enable"])),
+        "en_max_v":     float(table["enable"][peak]),
+        "en_max_us":    1e6 * float(table["time"][peak]),
+        "supply_v":     float(table["supply"][peak]),
         "preset_min_v": float(np.min(table["preset"][late])),
-        "gain_db": tone_gain(table["time"], table["vin"], table["voutp"] - table["voutn"], TONE_HZ,
-                             table["time"][-1] - 1e-6).gain_db,
+        "isupply_ua":   1e6 * float(np.mean(table["isupply"][late])),
+        "gain_db":      tone_gain(table["time"], table["vin"], table["voutp"] - table["voutn"],
+                                  TONE_HZ, table["time"][-1] - SETTLED).gain_db,
     }
+    try:
+        en_edges(result, job, table)
+    except WrongStimulus as reason:
+        outcome.failures.append(f"open EN does not stay low: {reason}")
+    if figures["en_max_v"] >= LOW_SHARE * job.corner.vdd:
+        outcome.failures.append(f"open EN reaches {figures['en_max_v']:.3f} V at "
+                                f"{figures['en_max_us']:.3g} us, above {LOW_SHARE:g} of the "
+                                f"supply")
     if figures["preset_min_v"] < job.corner.vdd / 2 or figures["gain_db"] > OFF_GAIN_DB:
         outcome.failures.append(f"the IP woke with EN open (PRESET {figures['preset_min_v']:.2f} V, "
                                 f"gain {figures['gain_db']:.1f} dB)")
@@ -655,7 +831,7 @@ def cell(figures, name, form):
     if name not in figures:
         return "-"
     value = figures[name]
-    return form.format(value) if form else str(value)
+    return form.format(value) if form and not isinstance(value, str) else str(value)
 
 
 def status(outcome):
@@ -667,7 +843,7 @@ def status(outcome):
 SECTIONS = (
     ("core", "Core block",
      "The core bench feeds the tail pin with the DAC's code 7 and code 0 currents at the same crossing "
-     "(tail at 200 mV) and takes NB and PB from the bias block. The gain is "
+     f"(tail at {min(DAC_TAILS):g} V) and takes NB and PB from the bias block. The gain is "
      "that of the pair alone, with IDLE AC-grounded through 3 pF, and the follower column is the "
      "magnitude of FOLLOW over IN at 50 MHz. The output common mode and the margin (vds less vdsat "
      "of the core's worst device) are given at codes 7 and 0.",
@@ -680,34 +856,40 @@ SECTIONS = (
     ("loop", "Bias-loop OTA",
      "The OTA runs with both inputs at the core's output common mode of codes 7 and 0 at the same "
      "crossing and VCM, and IDLE held at VCM. Gm is positive when IDLE rises with OUTP, and each "
-     "margin is that of the OTA's worst device.",
+     "margin is that of the OTA's worst device, leaving out the preset switch and its inverter.",
      (("corner", "", "labels", None), ("vcm", "V", "labels", "{:.1f}"),
       ("vout7", "V", "figures", "{:.3f}"), ("gm7", "uS", "figures", "{:.2f}"),
       ("margin7", "mV", "figures", "{:.0f}"), ("device7", "", "figures", None),
       ("vout0", "V", "figures", "{:.3f}"), ("gm0", "uS", "figures", "{:.2f}"),
       ("margin0", "mV", "figures", "{:.0f}"), ("device0", "", "figures", None))),
     ("bias", "Bias block",
-     "The bias block bench runs from a 10 uA reference with IBD into the DAC at code 0. It gives "
-     "the bias lines with EN high, the current from a driven EN pin, the IREF pin with EN low, the "
-     "release of PRESET after EN rises, and its release after supply ramps of 10 ns, 1 us and "
-     "100 us with EN tied to VDD (ramp1 to ramp3, from the end of the ramp).",
+     "The bias block bench holds EN low to 20 us, drives it high to 40 us and then lets it go. "
+     "Off is the current of the block and of the three code-pin pull-downs, copied from the PDN "
+     "leg with their pins at VDD, while EN is low, and leg the current of the shared leg. The pin "
+     "columns give the pull-down current from EN driven high and from each code pin, and release "
+     "the time from EN's driver letting go to EN below a third of the supply. The open columns "
+     "give the highest voltage of an open EN on supply ramps of 10 ns, 1 us and 100 us. A "
+     f"pull-down above {PULL_DOWN_NA:g} nA, a release slower than the row pin_release or an open EN "
+     f"above {LOW_SHARE:g} of the supply counts as a failure.",
      (("corner", "", "labels", None),
-      ("nb_v", "V", "figures", "{:.3f}"), ("pb_v", "V", "figures", "{:.3f}"),
-      ("ibd_ua", "uA", "figures", "{:.2f}"), ("en_high_ua", "uA", "figures", "{:.3f}"),
-      ("iref_off_mv", "mV", "figures", "{:.1f}"), ("release_us", "us", "figures", "{:.2f}"),
-      ("ramp1_release_us", "us", "figures", "{:.2f}"), ("ramp2_release_us", "us", "figures", "{:.2f}"),
-      ("ramp3_release_us", "us", "figures", "{:.2f}"))),
+      ("off_na", "nA", "figures", "{:.1f}"), ("leg_na", "nA", "figures", "{:.1f}"),
+      ("en_pin_na", "nA", "figures", "{:.1f}"), ("code_pin_na", "nA", "figures", "{:.1f}"),
+      ("release_us", "us", "figures", "{:.3f}"), ("open_10n_mv", "mV", "figures", "{:.1f}"),
+      ("open_1u_mv", "mV", "figures", "{:.1f}"), ("open_100u_mv", "mV", "figures", "{:.1f}"))),
     ("dac", "Tail DAC",
-     "The DAC bench holds the tail at 200 and 500 mV and steps the code one code at a time from 0 "
-     f"to 7 and back. Drop is the fall of the code 7 current from 500 to 200 mV, and above "
-     f"{DAC_DROP_PCT:g}% counts as the units leaving saturation. Move is the largest move of the "
-     "bias line IBD on a one-code step (more than 4 mV counts as a failure), the OTA column the "
-     "OTAB current at code 0 over that at code 7, and pin the current from a code pin driven high.",
-     (("corner", "", "labels", None),
-      ("c0_200", "uA", "figures", "{:.2f}"), ("c7_200", "uA", "figures", "{:.1f}"),
-      ("c7_500", "uA", "figures", "{:.1f}"), ("step_200", "uA", "figures", "{:.2f}"),
-      ("drop_pct", "%", "figures", "{:.1f}"), ("move_mv", "mV", "figures", "{:.2f}"),
-      ("ota_ratio", "", "figures", "{:.2f}"), ("ipin_ua", "uA", "figures", "{:.3f}"))),
+     "The DAC bench holds TAIL at the level given behind 300 ohm and steps the code one code at a "
+     "time from 0 to 7 and back, then from 0 to 3 with every pin at once, and from 3 to 4 with the "
+     "pins 5 ns apart through code 0. The currents are those of codes 0 and 7, and step the "
+     "smallest change of the tail current on a one-code step, taken in the direction of the code. "
+     "Drop is the fall of the code 7 current from the higher tail level to the lower one, and above "
+     f"{DAC_DROP_PCT:g}% counts as the units leaving saturation. Kick is the largest move of IBD on a "
+     f"one-code step, on the step given, and above {IBD_KICK_MV:g} mV counts as a failure. Skew is "
+     "the largest move of IBD on the two steps that move several pins, which is not judged.",
+     (("corner", "", "labels", None), ("tail", "V", "labels", "{:.2f}"),
+      ("c0_ua", "uA", "figures", "{:.2f}"), ("c7_ua", "uA", "figures", "{:.1f}"),
+      ("step_ua", "uA", "figures", "{:.2f}"), ("drop_pct", "%", "figures", "{:.1f}"),
+      ("kick_mv", "mV", "figures", "{:.2f}"), ("kick_step", "", "figures", None),
+      ("skew_mv", "mV", "figures", "{:.2f}"))),
     ("ac", "Whole circuit, small signal at the reference ends",
      "The ac bench runs at code 7 with the reference at 9 and 11 uA.",
      (("corner", "", "labels", None), ("vcm", "V", "labels", "{:.1f}"),
@@ -742,10 +924,10 @@ SECTIONS = (
       ("far", "", "figures", None))),
     ("staircase", "One-code steps",
      "The staircase bench steps the code one code at a time from 0 to 7 and back, each held "
-     "0.5 us with the tone running, on the schematic with the core's wiring estimate. Dip and "
-     "settle are the rows step_dip and step_settle of the whole staircase (measure/steps.py), and "
-     "the IBD column gives the largest move of the DAC's bias line on each of the 14 steps in "
-     "order, in mV. More than 4 mV on a step counts as a failure.",
+     "0.5 us with the tone running. Dip and settle are the figures of the rows step_dip and "
+     "step_settle over the whole staircase (measure/steps.py), judged against those rows' limits, "
+     "and the IBD column gives the largest move of the DAC's bias line on each of the 14 steps in "
+     f"order, in mV. More than {IBD_KICK_MV:g} mV on a step counts as a failure.",
      (("corner", "", "labels", None), ("dip_db", "dB", "figures", "{:.3f}"),
       ("settle_us", "us", "figures", "{:.3f}"), ("ibd_mv", "mV", "figures", "{:.2f}"),
       ("ibd_steps", "mV", "figures", None))),
@@ -753,37 +935,60 @@ SECTIONS = (
      "The powerdown bench holds code 7 on the pins through their drivers, forces 10 uA into IREF "
      "from a supply of its own, and takes EN low. Currents are means over the last microsecond "
      "of a 6 us run, 5 us after EN fell. The total is the current into VDD and into every pin but "
-     "IREF, whose limit of 1 uA binds at tt only, and the pin voltages are those of the IP while "
-     "it is off.",
+     "IREF, judged against the row power_down_current at every corner, and the pin voltages are "
+     "those of the IP while it is off.",
      (("corner", "", "labels", None), ("power_down_ua", "uA", "figures", "{:.3f}"),
       ("vdd_ua", "uA", "figures", "{:.3f}"), ("pins_ua", "uA", "figures", "{:.3f}"),
       ("iref_forced_ua", "uA", "figures", "{:.1f}"), ("iref_mv", "mV", "figures", "{:.1f}"),
       ("outp_mv", "mV", "figures", "{:.1f}"), ("outn_mv", "mV", "figures", "{:.1f}"))),
+    ("pins", "Pins released from high",
+     "The pins bench drives the three code pins high and lets them go with EN low, drives them "
+     "high again and lets them go with EN high, and finally lets EN go from high (measure/release.py). "
+     "Each time is from the driver letting go to the pin below a third of the supply, the slowest "
+     "pin of the three with EN low and with EN high, and EN's own. A pin that is still high when "
+     "its driver takes it again, or one slower than the row pin_release, counts as a failure.",
+     (("corner", "", "labels", None),
+      ("en_low_us", "us", "figures", "{:.3f}"), ("en_low_pin", "", "figures", None),
+      ("en_high_us", "us", "figures", "{:.3f}"), ("en_high_pin", "", "figures", None),
+      ("en_us", "us", "figures", "{:.3f}"))),
     ("wake", "Wake-up sequences",
-     "The enable bench runs each case with the tone running. Wake is the time from EN's last "
-     "rising edge (its midpoint), or from the supply reaching 1.62 V where EN is tied to VDD, to "
-     "the gain within 0.5 dB and IDLE within 1 mV of their levels over the last microsecond "
-     "(measure/wakeup.py). The 100 us ramp runs without the tone, and its wake is IDLE's alone "
-     "(the 20 ns mean within 1 mV of its final level, measure/settling.py). Phase is the longest wake within the high phases of a toggling EN, "
-     "judged only where a phase lasts longer than 3 us. A code changed while the IP is off must "
-     "give the gain of that code woken directly (direct) within 0.1 dB. A wake over 3 us counts "
-     "as a failure.",
+     "The enable bench runs each case with the tone running, and its EN is checked against the "
+     "levels that the deck writes for it (measure/enable.py), so a case whose EN is not what the "
+     "deck drives fails and gives no figure. A 1 us EN edge may stay between the levels for its "
+     "own length. The reference is taken from the run, as EN's last rise through half the supply, "
+     "or the supply coming within 1 mV of 1.62 V where EN is tied to VDD. Wake is the time from the "
+     "reference to the gain within 0.5 dB and IDLE within 1 mV of their levels over the last "
+     "microsecond (measure/wakeup.py), and the longer of the two times given. A response that is "
+     "already settled at the reference gives no figure and fails. Release is the time of PRESET's "
+     "last fall from the reference, with the supply at that moment. A pulse holds EN high for the "
+     "time given and then low for as long before it rises for good, and toggling runs five periods "
+     "at 1 MHz or two at 100 kHz before EN stays high. Phase is the longest wake within the earlier "
+     "high phases of a toggling EN, judged only where a phase lasts longer than the limit. A code "
+     "changed while the IP is off must give the gain of that code woken directly (direct) within "
+     "0.1 dB. A wake slower than the row wakeup, or the row startup where EN is tied, counts as a "
+     "failure.",
      (("corner", "", "labels", None), ("case", "", "labels", None), ("code", "", "labels", None),
-      ("wake_us", "us", "figures", "{:.3f}"), ("phase_us", "us", "figures", "{:.3f}"),
+      ("reference_us", "us", "figures", "{:.3f}"), ("release_us", "us", "figures", "{:+.3f}"),
+      ("release_v", "V", "figures", "{:.3f}"), ("wake_us", "us", "figures", "{:.3f}"),
+      ("gain_us", "us", "figures", "{:.3f}"), ("idle_us", "us", "figures", "{:.3f}"),
+      ("phase_us", "us", "figures", "{:.3f}"),
       ("gain_db", "dB", "figures", "{:.2f}"), ("direct_db", "dB", "figures", "{:.2f}"),
       ("idle_v", "V", "figures", "{:.4f}"))),
     ("float", "Open EN",
-     "EN is left open while the supply and reference ramp in 1 us, with code 7 on the pins. The IP "
-     "must stay off: PRESET high and the tone gain below -20 dB over the last microsecond. The supply "
-     "current is a mean over that microsecond and holds the 10 uA reference, which the bench "
-     "feeds from the same supply.",
-     (("corner", "", "labels", None), ("isupply_ua", "uA", "figures", "{:.3f}"),
-      ("en_max_v", "V", "figures", "{:.3f}"), ("preset_min_v", "V", "figures", "{:.3f}"),
-      ("gain_db", "dB", "figures", "{:.1f}"))),
-    ("floating", "Floating code pins",
-     "The code pins are left open while the supply ramps. Peak is the highest pin voltage, with "
-     "the pin, the time and the supply at that moment, and low is when every pin has stayed below "
-     "0.1 V.",
+     "EN is left open while the supply and reference ramp, with code 7 on the pins and the tone "
+     "running. The largest EN voltage is given with its time and the supply at that moment, and "
+     f"EN must stay below {LOW_SHARE:g} of the supply throughout. The IP must stay off: PRESET high "
+     "and the tone gain below -20 dB over the last microsecond. The supply current is a mean over "
+     "that microsecond and holds the 10 uA reference, which the bench feeds from the same supply.",
+     (("corner", "", "labels", None), ("ramp", "s", "labels", None),
+      ("en_max_v", "V", "figures", "{:.3f}"), ("en_max_us", "us", "figures", "{:.3g}"),
+      ("supply_v", "V", "figures", "{:.3f}"), ("preset_min_v", "V", "figures", "{:.3f}"),
+      ("gain_db", "dB", "figures", "{:.1f}"), ("isupply_ua", "uA", "figures", "{:.3f}"))),
+    ("floating", "Open code pins",
+     "The code pins are left open while the supply ramps, with EN tied to VDD. Peak is the highest "
+     "pin voltage, with the pin, the time and the supply at that moment, and low is when every pin "
+     f"has stayed below 0.1 V. A pin above {LOW_SHARE:g} of the supply at any time counts as a "
+     "failure.",
      (("corner", "", "labels", None), ("vcm", "V", "labels", "{:.1f}"),
       ("ramp", "s", "labels", None),
       ("peak_v", "V", "figures", "{:.3f}"), ("pin", "", "figures", None),
@@ -810,26 +1015,34 @@ def crossing_rows():
     return table([header, units] + rows)
 
 
-def record(outcomes, groups=None, quick=False):
+def record(outcomes, command, groups=None, quick=False):
     intro = (
         "Every figure is from the schematic with estimated wire loads. The block benches run at the "
         "crossings of the specification's ranges in the table below. The first two keep the passives "
         "of their process corner and move the supply to its other end, and the other four set the "
         "passives against the transistors. The whole-circuit benches run at the five corners of "
-        f"{LIMITS.relative_to(ROOT)}, and the code steps, floating pins and ramps at "
-        f"{' and '.join(TRANSIENT_CORNERS)}, all at both ends of VCM. The DAC and supply-current "
-        "figures are the benches' own ngspice measurements, and those of the other transients come "
-        "from measure/settling.py, measure/pins.py and measure/tone.py. Each run gives its status "
-        "(pass, fail or crashed), and every failure is listed in the last section."
+        f"{LIMITS.relative_to(ROOT)}. The small-signal and supply-current benches and the open code "
+        f"pins run at both ends of VCM, and so do the code steps and the start-up from a supply ramp, "
+        f"which run at {' and '.join(TRANSIENT_CORNERS)} alone. The staircase, power-down, pin "
+        "release, the EN and supply sequences and the open EN run at every corner at its own VCM. "
+        "Limits are those of the specification's rows and of the project's rows, and where no row "
+        "states one, the targets of the lean DAC (\"IF variable-gain amplifier: architecture\", "
+        "Section 6.5). The DAC, bias block and supply-current figures are the benches' own ngspice "
+        "measurements, and those of the other transients come from the measurements under measure/. "
+        "Each run gives its status (pass, fail or crashed), and every failure is listed in the last "
+        "section."
     )
-    lines = ["# generated by scripts/crossings.py (make crossings); do not edit", ""]
+    lines = [f"# generated by {command}; do not edit", ""]
     lines += wrap(intro) + [""]
     if groups:
         lines += wrap("This record holds only the groups " + ", ".join(groups) + ", run by "
                       "scripts/crossings.py --write with those groups" + (
-                          " and --quick, which leaves out the 100 us supply ramp and the 100 kHz "
+                          " and --quick, which leaves out the 100 us supply ramps and the 100 kHz "
                           "toggling of EN" if quick else "") + ". The others were not run for "
                       "it.") + [""]
+    elif quick:
+        lines += wrap("This record was run with --quick, which leaves out the 100 us supply ramps "
+                      "and the 100 kHz toggling of EN.") + [""]
     lines += crossing_rows()
 
     number = 0
@@ -882,15 +1095,17 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=MAX_WORKERS,
                         help=f"parallel ngspice runs, at most {MAX_WORKERS}")
     parser.add_argument("--quick", action="store_true",
-                        help="leave out the 100 us supply ramp and the 100 kHz toggling of EN")
+                        help="leave out the 100 us supply ramps and the 100 kHz toggling of EN")
     parser.add_argument("--write", action="store_true",
                         help="with --group, write the record of those groups alone")
     parser.add_argument("--group", action="append",
                         help="run only this group (core, loop, bias, dac, ac, idd, steps, floating, "
-                             "ramps, skewed, staircase, off, wake, float); the record is then "
+                             "ramps, skewed, staircase, off, pins, wake, float); the record is then "
                              "printed, not written, unless --write is given")
+    argv = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(argv)
     workers = max(1, min(args.workers, MAX_WORKERS))
+    command = " ".join(["python3 scripts/crossings.py"] + argv)
 
     start = time.monotonic()
     try:
@@ -906,6 +1121,10 @@ def main(argv=None):
         jobs = [job for job in jobs if job.params.get("ramp") != "100u"
                 and job.params.get("en_period") != 10e-6]
     if args.group:
+        unknown = sorted(set(args.group) - {job.group for job in jobs})
+        if unknown:
+            print(f"crossings: no group {', '.join(unknown)}", file=sys.stderr)
+            return 1
         wanted = {id(job) for job in jobs if job.group in args.group}
         for job in jobs:
             source = job.depends
@@ -930,8 +1149,9 @@ def main(argv=None):
             print(f"crossings: {outcome.job.folder.relative_to(ROOT)} {status(outcome)} "
                   f"in {outcome.seconds:.1f} s", flush=True)
 
+    compare_tails(outcomes)
     compare_codes(outcomes)
-    text = record(outcomes, args.group if args.write else None, args.quick)
+    text = record(outcomes, command, args.group if args.write else None, args.quick)
     cpu = sum(outcome.seconds for outcome in outcomes)
     if args.group and not args.write:
         print(text, end="")

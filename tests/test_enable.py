@@ -110,6 +110,15 @@ def test_a_slow_edge_fails():
         edges(time, supply, enable, ["low", "high"])
 
 
+def test_a_slow_edge_passes_when_allowed():
+    time, supply = supply_ramp()
+    enable = driven(time, 1.8, [(2e-6, 1)], edge=1e-6)
+    found = edges(time, supply, enable, ["low", "high"], longest_edge=1e-6)
+    assert found[0][0] == pytest.approx(2.5e-6, abs=1e-9)
+    with pytest.raises(WrongStimulus, match="between its levels"):
+        edges(time, supply, enable, ["low", "high"], longest_edge=0.5e-6)
+
+
 def test_a_dip_inside_the_high_phase_fails():
     time, supply = supply_ramp()
     enable = driven(time, 1.8, [(2e-6, 1)])

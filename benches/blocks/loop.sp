@@ -6,6 +6,7 @@ ifvga_loop testbench
 .param vdd=1.8 vcm=0.9 iref=10u vout7=1.05 vout0=1.25
 .csparam vout7={vout7}
 .csparam vout0={vout0}
+.csparam supply={vdd}
 .include ../../cells/ifvga_loop.spice
 .include ../../cells/ifvga_bias.spice
 .include ../../cells/ifvga_dac.spice
@@ -54,7 +55,7 @@ set width=2000
 * ------------------------------------------------------------------------------
 foreach code 7 0
   let level = vout7
-  let pin = vdd
+  let pin = supply
   if $code = 0
     let level = vout0
     let pin = 0
