@@ -136,7 +136,7 @@ No seed of the 2,000 lies outside a binding limit. The last row is the input-ref
 .. image:: plot_imbalance_seeds.png
    :width: 560
 
-The first release's crossings record (runs/crossings_first_release.txt, schematic) ran each block's bench at the crossings of the specification's ranges, the whole circuit with IREF at 9 and 11 uA, code steps, open code pins and supply ramps, and every run passed. The present record (``python3 scripts/crossings.py --write`` with the groups named in it, runs/crossings.txt, schematic with the core's wiring estimate) holds the power-down current and pin voltages at every corner, an open EN at every corner, and at ss_cold EN toggling at 1 MHz, a code change while the IP is off, EN edges of 1 ns and 1 us, and supply ramps of 10 ns and 1 us with EN tied to VDD. It was run with --quick, which leaves out the 100 us supply ramp and the 100 kHz toggling, and the staircase and the skewed code steps were left out of it. The staircase runs at every corner in the rows step_dip and step_settle (Section 7.5). The DAC's block bench (``make blocks``) steps the code with the pins 1 ns apart in either order, and the bias block's bench releases PRESET after supply ramps of 10 ns, 1 us and 100 us with EN tied to VDD at every corner. Section 7.7 gives the record's figures.
+The crossings record (``python3 scripts/crossings.py --write --workers 4``, ``make crossings``, runs/crossings.txt, schematic with the core's wiring estimate, 24 minutes on 4 workers) runs each block's bench at the crossings of the specification's ranges, the whole circuit with IREF at 9 and 11 uA, code steps with the pins together and 1 ns apart, the staircase, power-down, pins released from high, open EN and open code pins on supply ramps of 10 ns, 1 us and 100 us, and the EN and supply sequences at codes 0 and 7, every whole-circuit group at every corner. Of its 264 runs 255 pass. The nine that miss are the 100 us supply ramps with EN tied to VDD: the preset releases at 1.37 to 1.47 V, and the gain and IDLE then follow the supply for the rest of its ramp, so the time from VDD reaching 1.62 V measures the supply still moving (Section 7.7). The first release's record is kept as runs/crossings_first_release.txt.
 
 5. Output DC offset
 ===================
@@ -286,22 +286,12 @@ ff_hot   13.6 mV      9.3 mV
 
 The kick meets 20 mV at tt and the fast corners and misses at the slow corners (doc/failures.rst, item 33, and signoff/pending). The low-VT switch restores IDLE within a few nanoseconds, so the wake-up and start-up times above are met. A supply of 1.62 V with VCM at 1.0 V leaves the switch's NMOS off, and the kick there reaches 138 mV.
 
-7.7 Power-down and EN sequences at the corners
----------------------------------------------
+7.7 EN and supply sequences at the corners
+------------------------------------------
 
-The crossings record (runs/crossings.txt, schematic with the core's wiring estimate, run with --quick) gives the power-down current and the pin voltages while the IP is off at every corner, and the EN and supply sequences at ss_cold, where the wake-up row is worst. The power-down figures are given in the following table.
+The crossings record runs the EN and supply sequences at every corner at codes 0 and 7 with a 5 mV tone at 50 MHz: EN edges of 1 ns and 1 us, EN pulses of 20 and 200 ns, EN toggling at 1 MHz and 100 kHz, a code changed while the IP is off, and supply ramps of 10 ns, 1 us and 100 us with EN tied to VDD. Each case's EN is checked against the levels that its deck drives, and the wake is timed from EN's last rise or from VDD reaching 1.62 V (measure/wakeup.py). Every EN-driven case and the ramps of 10 ns and 1 us wake within 2.42 us (ss_hot, code 0), and a code changed while the IP is off wakes into the gain of that code. An open EN stays below 0.11 V and an open code pin below 0.12 V on every ramp at every corner, and a pin let go from high reads low within 3.13 us (ss_hot, EN low).
 
-=======  ==========  ========  ===========  ==========
-Corner   Total       Into VDD  IREF pin     OUTP, OUTN
-=======  ==========  ========  ===========  ==========
-tt       0.276 uA    0.030 uA  8.2 mV       364 mV
-ss_cold  0.219 uA    0.017 uA  8.4 mV       425 mV
-ss_hot   0.203 uA    0.056 uA  12.6 mV      317 mV
-ff_cold  0.475 uA    0.007 uA  5.3 mV       423 mV
-ff_hot   1.579 uA    1.280 uA  7.8 mV       280 mV
-=======  ==========  ========  ===========  ==========
-
-The 1 uA limit binds at tt only, and the ff_hot figure is the DAC's logic leakage. At ss_cold the IP wakes within 2.74 us of the supply reaching 1.62 V on a 1 us ramp with EN tied to VDD, a code changed while the IP is off wakes into the gain of that code, and an open EN keeps the IP off. On a 10 ns supply ramp with EN tied to VDD the wake at code 7 takes 3.20 us, over the 3 us of the wakeup row, and the cause is not traced. Two cases at code 0 (the 1 us EN edge and EN toggling at 1 MHz) read a wake of 0 us, which the release delay rules out, so their measurement is not yet trusted. The three cases stand in signoff/pending.
+On the 100 us ramps with EN tied to VDD the supply-ready detector releases the preset at 1.37 to 1.47 V. At the fast corners the supply goes on rising for 10 to 18 us after 1.62 V, and the gain (0.9 to 1.7 dB) and IDLE (up to 7.4 mV) follow it, so they settle 6.5 to 14.9 us after VDD reaches 1.62 V, 3.4 to 9.1 us before the ramp ends. At the slow corners the ramp ends at 1.62 V and the IP is settled before it, which the wake measurement refuses as no figure. The nine cases stand in signoff/pending.
 
 7.8 Output common mode
 ----------------------

@@ -177,7 +177,7 @@ The findings of both readings are listed in the following table.
      - benches/enable.sp held EN at 1.0 V from the start, because ngspice pasted its brace terms into the B-source as text, and the wake measurement read 0 us where the IP settled before its reference.
      - Serious
      - Parenthesised brace terms, each EN-driven bench checks its own EN waveform, and the wake measurement fails when its signals are settled at the reference (doc/failures.rst, item 27).
-     - tests/test_wakeup.py and tests/test_enable.py; the crossings record is not yet run again (signoff/pending)
+     - tests/test_wakeup.py and tests/test_enable.py, and the crossings record run again in full with every EN checked (runs/crossings.txt, Section 12)
    * - R32
      - The DAC held 481 transistors and the bias block 82, against 10 in the core.
      - Serious
@@ -197,7 +197,7 @@ The findings of both readings are listed in the following table.
      - With EN low the IP drew 1.58 uA at ff_hot, the records were not run again for the second revision, and the upper edge on the schematic with the core's wiring estimate was 169.3 MHz at ss_hot.
      - Minor
      - The lean DAC's logic has no static path with EN low. The records are run again for the lean DAC where signoff/pending does not list them.
-     - row power_down_current at every corner, and the records named in the datasheet
+     - row power_down_current at every corner, and the mismatch, margin, comparison and crossings records run again on the lean DAC
    * - R36
      - The largest unit puts about 30 fC on IBD when its switch opens, 4 to 6 mV if it arrives at once, against the 1.7 mV that a 0.3 dB dip allows.
      - Serious

@@ -93,7 +93,7 @@ The design margins that no row states are given in the following table. The targ
 
 The upper edge and the gain before drawing both miss the architecture's targets by about 0.4% and 0.03 dB. The units at 0.75 um lose a little tail current to the drain voltage at ss_cold, and the 3% that they carry above the diode ratio for it takes a little of the output pole at ss_hot (doc/failures.rst, item 28). The extracted core, whose wiring the estimate stood for, gives 178.8 MHz at ss_hot and 16.43 dB at ss_cold. Both targets stand in signoff/pending.
 
-The full records are runs/crossings.txt (power-down and open EN at every corner, and the EN and supply sequences at ss_cold, run with --quick), runs/headroom.txt (operating-point margins), runs/mismatch.txt, runs/schematic_margins.md and runs/crossings_first_release.txt (the first release's, including the block benches at the crossings of the specification's ranges). What is still open is listed in signoff/pending, which CI prints.
+The full records are runs/crossings.txt (every block at the crossings of the specification's ranges, and every whole-circuit group, the pins and the EN and supply sequences at every corner, 255 of 264 runs passing, the nine misses being the 100 us supply ramps with EN tied to VDD, Section 7.7 of the datasheet), runs/headroom.txt (operating-point margins), runs/mismatch.txt, runs/schematic_margins.md and runs/crossings_first_release.txt (the first release's). What is still open is listed in signoff/pending, which CI prints.
 
 The datasheet, doc/datasheet.rst, gives every row at every corner, the gain of every code, the stretch rows, supply rejection, overload recovery, the reference-current and common-mode ranges, and a comparison with the RC-biased input stage that the IP replaces. Its records are runs/model.txt (the model at every corner against the transistors), runs/user.txt and runs/compare.txt, and its plots come from `make plot-runs` and `make plots`.
 
@@ -128,7 +128,7 @@ Other targets are listed in the following table. The records that they write und
 | `make layout-png` | the picture doc/ifvga_core_layout.png |
 | `make headroom` | operating-point margins, runs/headroom.txt (about 5 s) |
 | `make mismatch` | 200 seeds of the ac bench and 50 of the codes bench at every corner, runs/mismatch.txt (28 minutes with three runs at a time) |
-| `make crossings` | block benches at the crossings, IREF ends, code steps, open code pins, supply ramps, the staircase, power-down and the EN and supply sequences, runs/crossings.txt (several hours on 6 cores; `python3 scripts/crossings.py --group NAME --write` records some groups alone) |
+| `make crossings` | block benches at the crossings, IREF ends, code steps, open code pins, supply ramps, the staircase, power-down and the EN and supply sequences, runs/crossings.txt (24 minutes on 4 workers; `python3 scripts/crossings.py --group NAME --write` records some groups alone) |
 | `make schematic-margins` | every bench on the schematic with the core's wiring estimate, runs/schematic_margins.md (about 1.5 minutes) |
 | `make model-records` | the model bench at every corner and the model's records, runs/model.txt (under a minute) |
 | `make user-records` | supply rejection, overload recovery, IREF from 8 to 12 uA, VCM outside its range, output common mode, harmonics, two-tone intermodulation and noise figure, runs/user.txt (about 4 minutes) |
