@@ -58,6 +58,15 @@ xcnb    NB   VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * FOLLOW rises fastest when M9 leaves triode as C2 ends charging, and a slow
 * PB3 only delayed FOLLOW's settling past the release.
 xpb3pass  PB3      VDD      PB       VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* bypass of the pass while PRESET is high, so IB3 comes up with PB and C2
+* is charged through M9 sooner. Through the pass alone PB3 lagged PB by
+* about 0.4 us, and at the hot corners with VCM 1.0 V, where M9's source
+* settles near 0.4 V, FOLLOW was still rising when the preset let go.
+* Low-VT and minimum size: its junctions and overlaps load PB3 towards VSS
+* against the 2 pF to VDD, and 1 um of width took 0.13 dB of supply
+* rejection at 10 MHz (psrr bench, tt), 0.42 um 0.06 dB. Its channel holds
+* about 0.5 fC, under 1 mV on PB3 when it opens.
+xpb3fast  PB3      PRESET   PB       VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 * 2 pF to VDD with the pass's 20 kohm puts a pole near 4 MHz, so the pass's
 * own noise does not reach IB3 and the follower in band
 xcpb3     PB3      VDD      sky130_fd_pr__cap_mim_m3_1 w=32 l=32
@@ -141,7 +150,8 @@ xcharge4  timer    PB       charge3  VDD   sky130_fd_pr__pfet_01v8     w=0.42  l
 * reset switches in parallel, 0.5 um long for low leakage
 xempty1   timer    disable  VSS      VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xempty2   timer    notready VSS      VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-* timer, 15 x 15 um for a release 1.35 to 1.4 times the settling of FOLLOW
+* timer, 15 x 15 um for a release 1.2 to 1.8 us after EN, once FOLLOW has
+* settled
 xtimer    timer    VSS      sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * output buffer, first stage 1 um long for a small through current
 * The first and last stages have low-VT PMOS, so PRESET follows the supply

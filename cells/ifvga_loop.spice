@@ -62,11 +62,37 @@ xinvn    presetb PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xinvp    presetb PRESET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ------------------------------------------------------------------------------
+* FOLLOW's load while PRESET is high
+* ------------------------------------------------------------------------------
+* On waking, M9 carries IB3 into C2 in triode and holds FOLLOW near its
+* source, and once C2 is charged FOLLOW rises by about 0.85 V as fast as the
+* excess current grows, 13 V/us into C1 alone at ss_cold, which the preset
+* switch's resistance turned into a 44 mV kick on IDLE. The excess grows at a
+* fixed rate, so the slope falls only as the square root of FOLLOW's load:
+* 8.3 pF more brings it to about 5 V/us and the kick under 20 mV. Four
+* 32 x 32 um MIM units, top plate on the switch. The switch is low-VT and
+* 4 um wide, because with 1 um the kick was 19.6 mV against 16.9 mV at
+* ss_cold (an ideal 8 pF load, wakeup bench); FOLLOW ends near 1 V, where a
+* narrow switch barely conducts. Its
+* two fingers share the drain on FOLLOW, to keep the junction there small
+* while it is open.
+xcslowsw  FOLLOW PRESET cslow VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xcslowa   cslow  VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcslowb   cslow  VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcslowc   cslow  VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcslowd   cslow  VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* the load held at VSS while PRESET is low, so it has a DC level in operation;
+* the inverter's delay opens the FOLLOW switch before this one closes.
+* Minimum size.
+xcslowrst cslow  presetb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
 * Wire loads (estimate)
 * ------------------------------------------------------------------------------
 cw_diode   diode   VSS 2f
 cw_otatail otatail VSS 2f
 cw_idle    IDLE    VSS 10f
 cw_preset  presetb VSS 1f
+cw_cslow   cslow   VSS 2f
 
 .ends ifvga_loop

@@ -9,7 +9,7 @@ Every figure below names its source (the extracted core, the schematic or the mo
 1. Description
 ==============
 
-The input is an NMOS pair (M1, M2) with folded diode loads (M3, M4) fed by PMOS sources (IB2). The idle gate M2 is held by a feedback bias loop, an OTA that senses OUTP minus OUTN and integrates on C1, so the loop nulls the output difference and cancels the pair's offset at DC. C1 returns to the output of an inverting follower (M9, M10), which is DC-free through C2, so above a few MHz the idle gate is driven in antiphase with IN and the gain nearly doubles. The code steers the tail current between the pair and the fixed load currents, so the supply current does not move with code. A static decoder turns the code into seven thermometer lines, one for each tail unit, so a one-code step switches one unit. Every unit's gate stays on the DAC's bias line and each unit reaches the tail through a series switch on its line. The decoder gates drive the switches through starved devices, so a switch crosses the window in which its unit's drain moves over tens of nanoseconds, its unit's drain charge reaches the bias line slowly, and a wrong code that lasts a few nanoseconds while the pins change apart moves no switch. The units are sized from the gain law, so every step is close to 3 dB. The OTA's tail current doubles every two codes down, so the loop's unity-gain frequency stays near that of the top code at every code. EN switches the IP off: every bias line is clamped, the reference runs to VSS, and a switch in the loop holds the idle gate at IN until a delay after EN and the supply are both ready. The mid-band gain is
+The input is an NMOS pair (M1, M2) with folded diode loads (M3, M4) fed by PMOS sources (IB2). The idle gate M2 is held by a feedback bias loop, an OTA that senses OUTP minus OUTN and integrates on C1, so the loop nulls the output difference and cancels the pair's offset at DC. C1 returns to the output of an inverting follower (M9, M10), which is DC-free through C2, so above a few MHz the idle gate is driven in antiphase with IN and the gain nearly doubles. The code steers the tail current between the pair and the fixed load currents, so the supply current does not move with code. A static decoder turns the code into seven thermometer lines, one for each tail unit, so a one-code step switches one unit. Every unit's gate stays on the DAC's bias line and each unit reaches the tail through a series switch on its line. The decoder gates drive the switches through starved devices, so a switch crosses the window in which its unit's drain moves over tens of nanoseconds, its unit's drain charge reaches the bias line slowly, and a wrong code that lasts a few nanoseconds while the pins change apart moves no switch. The units are sized from the gain law, so every step is close to 3 dB. The OTA's tail current doubles every two codes down, so the loop's unity-gain frequency stays near that of the top code at every code. EN switches the IP off: every bias line is clamped, the reference runs to VSS, and a switch in the loop holds the idle gate at IN until a delay after EN and the supply are both ready. While it holds, a capacitor on the follower's output slows that output's rise on waking, and IB3's line follows PB without its filter, so the follower has settled before the switch opens. The mid-band gain is
 
 .. code-block:: text
 
@@ -25,7 +25,7 @@ The four leaf blocks and the nets between them are shown below.
                      |  PRESET --------------------------------------------------> loop
    IN -----> [ifvga_core: M1 | M2 pair, M3 M4 diodes, 2x IB2 ; M9 M10 follower, IB3, IB4, C2] ---> OUTP, OUTN
                   TAIL ^          IDLE ^            | FOLLOW                            |
-   CODE[2:0] -> [ifvga_dac] --TAIL    [ifvga_loop: OTA, C1, preset switch] <-- OUTP, OUTN, IN
+   CODE[2:0] -> [ifvga_dac] --TAIL    [ifvga_loop: OTA, C1, preset switch, FOLLOW load] <-- OUTP, OUTN, IN
 
 The pins of the top cell ifvga, in port order VDD VSS IN OUTP OUTN CODE2 CODE1 CODE0 EN IREF, are listed in the following table.
 
@@ -116,19 +116,19 @@ ff_hot   16.8  7.5  10.6  15.5  22.3  31.9  44.7  60.5  209.8 uA
 4. Mismatch and corner crossings
 ================================
 
-The mismatch record (``make mismatch``, runs/mismatch.txt, extracted core) runs 200 fixed seeds of the ac bench and 50 of the codes bench at every corner and both VCM ends (28 minutes with three runs at a time). The 20-seed rows of Section 3 come from the same circuit. Its worst figures are given in the following table.
+The mismatch record (``make mismatch``, runs/mismatch.txt, extracted core) runs 200 fixed seeds of the ac bench and 50 of the codes bench at every corner and both VCM ends (17 minutes with three runs at a time). The 20-seed rows of Section 3 come from the same circuit. Its worst figures are given in the following table.
 
 ===============================  ==============  =========================  ========================
 Figure                           Limit           Worst of the seeds         Where
 ===============================  ==============  =========================  ========================
-Gain at 50 MHz, code 7           at least 15 dB  15.31 dB (sigma 0.37 dB)   ss_cold, VCM 0.8 V, 101
-Upper -3 dB frequency            >= 150 MHz      168.2 MHz (sigma 3.7 MHz)  ss_hot, VCM 1.0 V, 73
-Amplitude imbalance              <= 0.5 dB       0.315 dB (sigma 0.064 dB)  ff_cold, VCM 0.8 V, 83
-Phase imbalance                  <= 5 deg        1.08 deg                   ss_cold, VCM 0.8 V, 1
-Gain range                       >= 18 dB        20.15 dB                   ss_cold, VCM 0.8 V, 33
-Smallest gain step               >= 0 dB         2.75 dB                    ff_cold, VCM 1.0 V, 48
-OTA beyond saturation, any code  above 0 mV      67 mV                      ss_hot, VCM 0.8 V, 13
-IDLE against IN, any code        none            45.5 mV                    ff_hot, VCM 0.8 V, 7
+Gain at 50 MHz, code 7           at least 15 dB  15.62 dB (sigma 0.37 dB)   ss_cold, VCM 0.8 V, 19
+Upper -3 dB frequency            >= 150 MHz      167.6 MHz (sigma 4.3 MHz)  ss_hot, VCM 1.0 V, 93
+Amplitude imbalance              <= 0.5 dB       0.292 dB (sigma 0.064 dB)  ff_cold, VCM 0.8 V, 83
+Phase imbalance                  <= 5 deg        0.91 deg                   ss_cold, VCM 0.8 V, 112
+Gain range                       >= 18 dB        19.96 dB                   ss_cold, VCM 0.8 V, 48
+Smallest gain step               >= 0 dB         2.67 dB                    ss_cold, VCM 0.8 V, 33
+OTA beyond saturation, any code  above 0 mV      56 mV                      ss_hot, VCM 0.8 V, 30
+IDLE against IN, any code        none            50.7 mV                    ff_hot, VCM 0.8 V, 15
 ===============================  ==============  =========================  ========================
 
 No seed of the 2,000 lies outside a binding limit. The last row is the input-referred offset that the loop nulls, largest at the low codes, where the pair runs at 7 to 11 uA a side (Section 7.5). doc/plot_imbalance_seeds.png gives the amplitude imbalance of 200 seeds at ss_cold with VCM 0.8 V (``make plot-runs``, extracted core).
@@ -136,7 +136,7 @@ No seed of the 2,000 lies outside a binding limit. The last row is the input-ref
 .. image:: plot_imbalance_seeds.png
    :width: 560
 
-The crossings record (``python3 scripts/crossings.py --write --workers 4``, ``make crossings``, runs/crossings.txt, schematic with the core's wiring estimate, 24 minutes on 4 workers) runs each block's bench at the crossings of the specification's ranges, the whole circuit with IREF at 9 and 11 uA, code steps with the pins together and 1 ns apart, the staircase, power-down, pins released from high, open EN and open code pins on supply ramps of 10 ns, 1 us and 100 us, and the EN and supply sequences at codes 0 and 7, every whole-circuit group at every corner. Of its 264 runs 255 pass. The nine that miss are the 100 us supply ramps with EN tied to VDD: the preset releases at 1.37 to 1.47 V, and the gain and IDLE then follow the supply for the rest of its ramp, so the time from VDD reaching 1.62 V measures the supply still moving (Section 7.7). The first release's record is kept as runs/crossings_first_release.txt.
+The crossings record (``python3 scripts/crossings.py --workers 4``, ``make crossings``, runs/crossings.txt, schematic with the core's wiring estimate, 15 minutes on 4 workers) runs each block's bench at the crossings of the specification's ranges, the whole circuit with IREF at 9 and 11 uA, code steps with the pins together and 1 ns apart, the staircase, power-down, pins released from high, open EN and open code pins on supply ramps of 10 ns, 1 us and 100 us, and the EN and supply sequences at codes 0 and 7, every whole-circuit group at every corner. Of its 264 runs 255 pass. The nine that miss are the 100 us supply ramps with EN tied to VDD: the preset releases at 1.37 to 1.47 V, and the gain and IDLE then follow the supply for the rest of its ramp, so the time from VDD reaching 1.62 V measures the supply still moving (Section 7.7). The first release's record is kept as runs/crossings_first_release.txt.
 
 5. Output DC offset
 ===================
@@ -147,7 +147,7 @@ The output DC offset is untrimmed, because the bias loop nulls the OTA's input, 
 Condition                  Offset                       Source, run
 =========================  ===========================  =====================================
 No mismatch, every corner  -6.28 to -1.46 mV            extracted core, ``make user-records``
-200 seeds, every corner    17.3 mV worst, sigma 3.7 mV  extracted core, ``make mismatch``
+200 seeds, every corner    17.8 mV worst, sigma 3.7 mV  extracted core, ``make mismatch``
 =========================  ===========================  =====================================
 
 6. Stretch characteristics
@@ -162,7 +162,7 @@ Input noise at 50 MHz, code 7      at most 12 nV/rtHz    9.75 nV/rtHz  11.56 nV/
 Output 1 dB compression at 50 MHz  at least 200 mV peak  315 mV peak
 =================================  ====================  ============  =============
 
-The noise includes the 50 ohm source (0.9 nV/rtHz). The ss_hot figure is from the noise sweep of ``make plot-runs``. IB3's gate line PB3 carries 2 pF to VDD, so the noise of the device that feeds it from PB stays out of the band (doc/failures.rst, item 32). The model (Section 10, runs/model.txt from ``make model-records``) puts 83% of the output noise power at 50 MHz in the follower's devices, whose current reaches the idle gate at the follower's gain, and 15% in the pair and its loads.
+The noise includes the 50 ohm source (0.9 nV/rtHz). The ss_hot figure is from the noise sweep of ``make plot-runs``. IB3's gate line PB3 carries 2 pF to VDD, so the noise of the device that feeds it from PB stays out of the band (doc/failures.rst, item 32); the bypass of that device conducts only while PRESET is high. The model (Section 10, runs/model.txt from ``make model-records``) puts 83% of the output noise power at 50 MHz in the follower's devices, whose current reaches the idle gate at the follower's gain, and 15% in the pair and its loads.
 
 .. image:: plot_noise.png
    :width: 560
@@ -173,17 +173,17 @@ The noise includes the 50 ohm source (0.9 nV/rtHz). The ss_hot figure is from th
 7. Characteristics beyond the specification
 ===========================================
 
-No row binds the figures of Sections 7.1 to 7.4 and 7.8 to 7.10, which a user of the IP needs for the system budget. They come from ``make user-records`` (runs/user.txt, extracted core, every corner at its own VCM unless stated, about 4 minutes on 2 cores), run on the present circuit, and the tables give tt and the worst corner.
+No row binds the figures of Sections 7.1 to 7.4 and 7.8 to 7.10, which a user of the IP needs for the system budget. They come from ``make user-records`` (runs/user.txt, extracted core, every corner at its own VCM unless stated, about 3 minutes on 2 cores), run on the present circuit, and the tables give tt and the worst corner.
 
 7.1 Supply rejection
 --------------------
 
-A 1 V ripple on VDD with the input quiet reaches the outputs as given in the following table, over 1 to 100 MHz and every code. The differential part grows with the signal gain from code to code, so the rejection stays between 32.6 and 37 dB at every code and corner. Which branch carries the ripple was not traced.
+A 1 V ripple on VDD with the input quiet reaches the outputs as given in the following table, over 1 to 100 MHz and every code. The differential part grows with the signal gain from code to code, so the rejection stays between 32.6 and 36.5 dB at every code and corner. Which branch carries the ripple was not traced.
 
 ===========================================  ========  ====================
 Figure                                       tt        Worst (corner, code)
 ===========================================  ========  ====================
-PSRR of OUTP - OUTN at 50 MHz, code 7        36.0 dB   34.3 dB (ss_hot)
+PSRR of OUTP - OUTN at 50 MHz, code 7        36.0 dB   34.2 dB (ss_hot)
 PSRR of OUTP - OUTN, 1 to 100 MHz, any code  35.2 dB   32.6 dB (ss_hot, 0)
 Supply to common-mode output, 1 to 100 MHz   -20.5 dB  -16.4 dB (ss_hot, 0)
 ===========================================  ========  ====================
@@ -191,13 +191,13 @@ Supply to common-mode output, 1 to 100 MHz   -20.5 dB  -16.4 dB (ss_hot, 0)
 7.2 Overload recovery
 ---------------------
 
-A 600 mV burst at IN for 1 us, on a 5 mV tone at 50 MHz and code 7, pulls IDLE down by up to 339 mV in its mean (ss_cold) and leaves the recovery times given in the following table, counted from the end of the burst.
+A 600 mV burst at IN for 1 us, on a 5 mV tone at 50 MHz and code 7, pulls IDLE down by up to 340 mV in its mean (ss_cold) and leaves the recovery times given in the following table, counted from the end of the burst.
 
 =================================  =======  =================
 Figure                             tt       Worst (corner)
 =================================  =======  =================
-Tone back within 1 dB              0.51 us  0.68 us (ss_cold)
-IDLE back within 1 mV of its mean  0.91 us  1.28 us (ss_cold)
+Tone back within 1 dB              0.51 us  0.69 us (ss_cold)
+IDLE back within 1 mV of its mean  0.92 us  1.28 us (ss_cold)
 =================================  =======  =================
 
 7.3 Reference current
@@ -209,7 +209,7 @@ The gain and upper edge follow IREF, because every bias current scales with it. 
 Figure                 tt, 8 to 12 uA      Worst corner, at 8 uA
 =====================  ==================  =====================
 Gain at 50 MHz         16.96 to 18.65 dB   15.60 dB (ss_cold)
-Upper -3 dB frequency  187.4 to 228.0 MHz  161.7 MHz (ss_hot)
+Upper -3 dB frequency  186.7 to 227.0 MHz  161.0 MHz (ss_hot)
 =====================  ==================  =====================
 
 7.4 Input common mode outside the operating range
@@ -220,9 +220,9 @@ The figures at code 7 with VCM outside the range of 0.8 to 1.0 V are given in th
 ===================  ==========================  ==========================
 Figure               VCM 0.7 V, tt / worst       VCM 1.1 V, tt / worst
 ===================  ==========================  ==========================
-Gain at 50 MHz       16.68 / 14.10 dB (ss_cold)  18.29 / 17.43 dB (ss_cold)
-Amplitude imbalance  0.014 / 0.578 dB (ss_cold)  0.031 / 0.061 dB (ff_hot)
-Phase imbalance      0.89 / 1.91 deg (ss_cold)   0.17 / 0.22 deg (ff_hot)
+Gain at 50 MHz       16.67 / 14.10 dB (ss_cold)  18.29 / 17.43 dB (ss_cold)
+Amplitude imbalance  0.014 / 0.578 dB (ss_cold)  0.032 / 0.061 dB (ff_hot)
+Phase imbalance      0.91 / 1.94 deg (ss_cold)   0.18 / 0.22 deg (ff_hot)
 ===================  ==========================  ==========================
 
 7.5 Gain steps
@@ -242,7 +242,7 @@ ff_hot   0.03 dB  0.09 dB         0.14 us    0.00 dB  1.25 mV   0.059 dB
 
 The limits of the project's own rows are a dip of at most 0.3 dB with and without mismatch, settling within 0.3 us, a fall of at most 1 dB with the pins apart and a spread of at most 1 dB. The largest dip is on the step from code 2 to 1 at four corners, where the OTA's tail also steps, and on the step from 7 to 6 at ff_hot. The largest IBD move is on the steps of units 6 and 7 (DAC block bench). A step across several codes passes through the codes between them.
 
-The low codes are the weak point under mismatch. The pair runs at 7 to 11 uA a side at codes 0 and 1, so the load sources' mismatch and the OTA's offset over the small A1 of those codes give input offsets of tens of millivolts, and the loop moves the output's DC level while it nulls them again after a step. The staircase at ss_cold with the core's schematic and the same 8 seeds (``signoff sim signoff/ifvga.toml staircase --corner ss_cold --schematic --samples 8``) falls 0.44 to 1.84 dB below code 0's gain on the step from code 0 to 1 in four of the eight seeds, where the sign-off row's draws on the extracted core stay within 0.25 dB. That miss stands in signoff/pending.
+The low codes are the weak point under mismatch. The pair runs at 7 to 11 uA a side at codes 0 and 1, so the load sources' mismatch and the OTA's offset over the small A1 of those codes give input offsets of tens of millivolts, and the loop moves the output's DC level while it nulls them again after a step. The staircase at ss_cold with the core's schematic and the same 8 seeds (``signoff sim signoff/ifvga.toml staircase --corner ss_cold --schematic --samples 8``) falls 0.75 to 1.53 dB below code 0's gain on the step from code 0 to 1 in three of the eight seeds, where the sign-off row's draws on the extracted core stay within 0.25 dB. That miss stands in signoff/pending.
 
 7.6 Power-down, pins and wake-up
 --------------------------------
@@ -265,33 +265,33 @@ The wakeup bench ramps the supply in 10 ns with EN low, checks that the IP has s
 Corner   Wake, code 0     Wake, code 0     Wake, code 7     Wake, code 7     Start, code 0   Start, code 7
          VCM 0.8 V        VCM 1.0 V        VCM 0.8 V        VCM 1.0 V
 =======  ===============  ===============  ===============  ===============  ==============  ==============
-tt       1.66 us          1.48 us          1.48 us          1.44 us          1.44 us         1.66 us
-ss_cold  1.74 us          2.14 us          1.78 us          1.74 us          1.96 us         1.74 us
-ss_hot   2.40 us          2.54 us          2.24 us          2.26 us          2.42 us         2.24 us
-ff_cold  1.58 us          1.50 us          1.40 us          1.38 us          1.52 us         1.40 us
-ff_hot   1.68 us          1.74 us          1.56 us          1.58 us          1.70 us         1.56 us
+tt       1.86 us          1.72 us          1.64 us          1.62 us          1.78 us         1.62 us
+ss_cold  1.84 us          2.22 us          1.76 us          1.86 us          2.10 us         1.94 us
+ss_hot   2.06 us          2.02 us          1.74 us          1.70 us          1.80 us         1.70 us
+ff_cold  1.54 us          1.46 us          1.36 us          1.34 us          1.54 us         1.42 us
+ff_hot   1.54 us          1.46 us          1.32 us          1.30 us          1.34 us         1.28 us
 =======  ===============  ===============  ===============  ===============  ==============  ==============
 
-The preset switch holds IDLE at IN until a delay of 1.0 to 1.5 us after EN and the supply-ready detector are both high. The detector trips at 1.46 to 1.52 V over the corners (bias block bench), so a slow supply ramp with EN tied to VDD does not release the loop before it can work. While the preset holds IDLE, FOLLOW rises by about 0.7 V and pulls IDLE through C1. The largest |IDLE - IN| while PRESET is high after EN rises is given in the following table (wakeup bench, row preset_kick, limit 20 mV at each corner's own VCM, extracted core).
+The preset switch holds IDLE at IN until a delay of 1.2 to 1.8 us (wakeup bench) after EN and the supply-ready detector are both high. The detector trips at 1.46 to 1.52 V over the corners (bias block bench), so a slow supply ramp with EN tied to VDD does not release the loop before it can work. While the preset holds IDLE, FOLLOW rises by about 0.9 V and pulls IDLE through C1. C2 is empty in the off state, and M9 charges it in triode with FOLLOW held low; when M9's source reaches its level the charging current moves into FOLLOW. Two parts set the kick: 8.3 pF of MIM switched onto FOLLOW while PRESET is high, which brings FOLLOW's steepest slope to about 5 V/us (preset bench, 4.0 to 4.9 V/us over the corners), and a bypass of IB3's pass device while PRESET is high, so that IB3 comes up with PB and C2 is charged well before the release. The largest |IDLE - IN| while PRESET is high after EN rises is given in the following table at codes 0 and 7, with in brackets the largest before PRESET's falling edge (wakeup bench of ``signoff run signoff/ifvga.toml``, row preset_kick, limit 20 mV at each corner's own VCM: 0.9 V at tt, 0.8 V at the slow corners, 1.0 V at the fast ones, extracted core).
 
-=======  ===========  ===========
-Corner   VCM 0.8 V    VCM 1.0 V
-=======  ===========  ===========
-tt       6.8 mV       18.5 mV
-ss_cold  43.9 mV      137.7 mV
-ss_hot   20.0 mV      100.1 mV
-ff_cold  2.8 mV       4.6 mV
-ff_hot   13.6 mV      9.3 mV
-=======  ===========  ===========
+=======  ==============  ==============  ==============
+Corner   Own VCM         VCM 0.8 V       VCM 1.0 V
+=======  ==============  ==============  ==============
+tt       11.7 (3.4) mV   17.0 (2.2) mV   10.9 (7.1) mV
+ss_cold  17.0 (17.0) mV  17.0 (17.0) mV  61.3 (61.3) mV
+ss_hot   9.0 (8.6) mV    9.0 (8.6) mV    38.9 (38.9) mV
+ff_cold  15.4 (1.5) mV   23.2 (1.0) mV   15.4 (1.5) mV
+ff_hot   13.4 (1.9) mV   10.9 (1.3) mV   13.4 (1.9) mV
+=======  ==============  ==============  ==============
 
-The kick meets 20 mV at tt and the fast corners and misses at the slow corners (doc/failures.rst, item 33, and signoff/pending). The low-VT switch restores IDLE within a few nanoseconds, so the wake-up and start-up times above are met. A supply of 1.62 V with VCM at 1.0 V leaves the switch's NMOS off, and the kick there reaches 138 mV.
+The row is met at every corner. FOLLOW's rise gives the figures in brackets, at most 17.0 mV at ss_cold. Where the two differ, the largest value falls on PRESET's falling edge: as the preset switch opens, its channel charge moves IDLE by up to about 23 mV, and a sample taken while PRESET is still above half the supply counts it. That step was there before the FOLLOW load and the bypass were added (ff_cold, VCM 0.8 V, code 0: -22.2 mV at PRESET 0.84 V, just below half the supply, so that row then read 2.8 mV). It is left as it is, and the loop takes it up within the wake times above. A supply of 1.62 V with VCM at 1.0 V leaves the switch's NMOS off, and FOLLOW's pull there reaches 61 mV, against 138 mV before. The start-up bench's largest |IDLE - IN| (159 mV at ss_cold) is the preset charging IDLE up from VSS at the end of the 10 ns ramp, not a kick.
 
 7.7 EN and supply sequences at the corners
 ------------------------------------------
 
-The crossings record runs the EN and supply sequences at every corner at codes 0 and 7 with a 5 mV tone at 50 MHz: EN edges of 1 ns and 1 us, EN pulses of 20 and 200 ns, EN toggling at 1 MHz and 100 kHz, a code changed while the IP is off, and supply ramps of 10 ns, 1 us and 100 us with EN tied to VDD. Each case's EN is checked against the levels that its deck drives, and the wake is timed from EN's last rise or from VDD reaching 1.62 V (measure/wakeup.py). Every EN-driven case and the ramps of 10 ns and 1 us wake within 2.42 us (ss_hot, code 0), and a code changed while the IP is off wakes into the gain of that code. An open EN stays below 0.11 V and an open code pin below 0.12 V on every ramp at every corner, and a pin let go from high reads low within 3.13 us (ss_hot, EN low).
+The crossings record runs the EN and supply sequences at every corner at codes 0 and 7 with a 5 mV tone at 50 MHz: EN edges of 1 ns and 1 us, EN pulses of 20 and 200 ns, EN toggling at 1 MHz and 100 kHz, a code changed while the IP is off, and supply ramps of 10 ns, 1 us and 100 us with EN tied to VDD. Each case's EN is checked against the levels that its deck drives, and the wake is timed from EN's last rise or from VDD reaching 1.62 V (measure/wakeup.py). Every EN-driven case and the ramps of 10 ns and 1 us wake within 2.10 us (ss_cold, code 0), and a code changed while the IP is off wakes into the gain of that code. An open EN stays below 0.11 V and an open code pin below 0.12 V on every ramp at every corner, and a pin let go from high reads low within 3.14 us (ss_hot, EN low).
 
-On the 100 us ramps with EN tied to VDD the supply-ready detector releases the preset at 1.37 to 1.47 V. At the fast corners the supply goes on rising for 10 to 18 us after 1.62 V, and the gain (0.9 to 1.7 dB) and IDLE (up to 7.4 mV) follow it, so they settle 6.5 to 14.9 us after VDD reaches 1.62 V, 3.4 to 9.1 us before the ramp ends. At the slow corners the ramp ends at 1.62 V and the IP is settled before it, which the wake measurement refuses as no figure. The nine cases stand in signoff/pending.
+On the 100 us ramps with EN tied to VDD the supply-ready detector releases the preset at 1.37 to 1.47 V. At the fast corners the supply goes on rising for 10 to 18 us after 1.62 V, and the gain (0.9 to 1.7 dB) and IDLE (up to 7.4 mV, both traced on the record before FOLLOW's load was added) follow it, so they settle 6.5 to 14.9 us after VDD reaches 1.62 V, 3.4 to 9.1 us before the ramp ends. At the slow corners the ramp ends at 1.62 V and the IP is settled before it, which the wake measurement refuses as no figure. The nine cases stand in signoff/pending.
 
 7.8 Output common mode
 ----------------------
@@ -316,11 +316,11 @@ The harmonics at 200 mV peak differential out and the two-tone products at 50 an
 =======  =========  =========  ==========  ===========
 Corner   HD2        HD3        IM3         OIP3
 =======  =========  =========  ==========  ===========
-tt       -23.7 dBc  -43.9 dBc  -40.5 dBc   1002 mV peak
+tt       -23.8 dBc  -43.8 dBc  -40.5 dBc   1001 mV peak
 ss_cold  -22.1 dBc  -40.8 dBc  -36.0 dBc   759 mV peak
 ss_hot   -24.9 dBc  -44.7 dBc  -41.8 dBc   1081 mV peak
-ff_cold  -22.3 dBc  -43.2 dBc  -38.5 dBc   891 mV peak
-ff_hot   -24.7 dBc  -45.8 dBc  -42.9 dBc   1162 mV peak
+ff_cold  -22.3 dBc  -43.1 dBc  -38.5 dBc   891 mV peak
+ff_hot   -24.7 dBc  -45.7 dBc  -42.9 dBc   1161 mV peak
 =======  =========  =========  ==========  ===========
 
 OIP3 is the output tone raised by half of IM3 in dB, per tone in peak differential volts. The signoff run of the present circuit gives HD2 of -23.7 dBc at tt and -22.1 dBc at ss_cold (row hd2).
@@ -349,12 +349,14 @@ The transistors of each leaf block, counted flat from its schematic, are given i
 Block         Transistors  MIM   Contents
 ============  ===========  ====  ===================================================================
 ifvga_core    10           12    pair, folded diode loads, IB2 sources, follower, IB3, IB4, C2
-ifvga_loop    9            1     OTA, C1, low-VT preset switch and its inverter
+ifvga_loop    11           5     OTA, C1, low-VT preset switch and its inverter, FOLLOW's
+                                 8.3 pF load while PRESET is high and its two switches
 ifvga_dac     87           5     3 pin pull-downs and inverters (9), decoder and starved drivers
                                  (48), slew bias (4), IBD diode (1), 8 units, 7 switches, OTA tail
                                  steps and OTAB diode (10)
-ifvga_bias    48           5     reference and PB, NB and IBD mirrors, PB3 pass, pull-down leg and
-                                 EN pin, clamps, supply-ready detector and preset timer
+ifvga_bias    49           5     reference and PB, NB and IBD mirrors, PB3 pass and its bypass,
+                                 pull-down leg and EN pin, clamps, supply-ready detector and
+                                 preset timer
 ============  ===========  ====  ===================================================================
 
 8. Against the RC-biased input stage
@@ -366,9 +368,9 @@ The IP replaces a plain input stage, a pair with the same folded diode loads who
 Figure                      IP, tt      RC, tt     IP, ss_hot  RC, ss_hot  IP, ss_cold  RC, ss_cold
 ==========================  ==========  =========  ==========  ==========  ===========  ===========
 Gain at 50 MHz              17.89 dB    11.95 dB   17.57 dB    11.73 dB    16.43 dB     10.88 dB
-Upper -3 dB frequency       209.1 MHz   276.9 MHz  179.5 MHz   236.2 MHz   237.8 MHz    315.3 MHz
+Upper -3 dB frequency       208.2 MHz   276.9 MHz  178.8 MHz   236.2 MHz   236.8 MHz    315.3 MHz
 Lower -3 dB frequency       2.56 MHz    2.50 MHz   1.80 MHz    1.92 MHz    1.98 MHz     2.04 MHz
-Input impedance at 100 MHz  10.75 kohm  2.58 kohm  11.28 kohm  2.99 kohm   11.28 kohm   2.84 kohm
+Input impedance at 100 MHz  10.76 kohm  2.58 kohm  11.28 kohm  2.99 kohm   11.29 kohm   2.84 kohm
 Output offset               -3.92 mV    0 mV       -4.08 mV    0 mV        -1.46 mV     0 mV
 ==========================  ==========  =========  ==========  ==========  ===========  ===========
 
@@ -390,11 +392,11 @@ The model (model/ifvga.py) gives the gain, imbalance and noise from the terms of
 =======  ======  =======  ====  =======  ====  =======  =====  =======  ====  ======  =======  ======
 Corner   ITAIL   gm1      A1    fo       k     fc       C2     fF       d     Gm      fu       feed
 =======  ======  =======  ====  =======  ====  =======  =====  =======  ====  ======  =======  ======
-tt       193 uA  1.87 mS  4.11  267 MHz  1.06  2.5 MHz  21 pF  381 MHz  0.94  3.9 uS  1.7 MHz  0.049
-ss_cold  168 uA  1.89 mS  3.61  305 MHz  0.95  2.2 MHz  24 pF  427 MHz  0.95  3.0 uS  1.0 MHz  0.041
-ss_hot   186 uA  1.58 mS  4.03  229 MHz  1.03  1.9 MHz  23 pF  330 MHz  0.95  2.7 uS  1.0 MHz  0.051
-ff_cold  197 uA  2.22 mS  4.01  328 MHz  1.04  3.3 MHz  19 pF  459 MHz  0.93  5.4 uS  2.6 MHz  0.046
-ff_hot   210 uA  1.81 mS  4.33  248 MHz  1.09  2.8 MHz  19 pF  361 MHz  0.93  4.7 uS  2.4 MHz  0.054
+tt       193 uA  1.87 mS  4.11  267 MHz  1.06  2.5 MHz  21 pF  375 MHz  0.94  3.9 uS  1.7 MHz  0.049
+ss_cold  168 uA  1.89 mS  3.61  305 MHz  0.95  2.2 MHz  24 pF  420 MHz  0.95  3.0 uS  1.0 MHz  0.041
+ss_hot   186 uA  1.58 mS  4.03  229 MHz  1.03  1.9 MHz  23 pF  325 MHz  0.95  2.7 uS  1.0 MHz  0.051
+ff_cold  197 uA  2.22 mS  4.01  328 MHz  1.04  3.3 MHz  19 pF  453 MHz  0.93  5.4 uS  2.6 MHz  0.046
+ff_hot   210 uA  1.81 mS  4.33  248 MHz  1.09  2.8 MHz  19 pF  356 MHz  0.93  4.7 uS  2.4 MHz  0.054
 =======  ======  =======  ====  =======  ====  =======  =====  =======  ====  ======  =======  ======
 
 The model and the transistors are compared in the following table, at code 7 unless stated, from ``make model-records``. Worst is over the five corners, each at its own VCM, and need not be the same corner for both. The first two rows are the rows model_agreement and model_band.
@@ -402,16 +404,16 @@ The model and the transistors are compared in the following table, at code 7 unl
 ==================================  ====================  =======================
 Figure                              Model, tt / worst     Transistors, tt / worst
 ==================================  ====================  =======================
-Gain error at 50 MHz, any code      0.014 / 0.045 dB      (the limit is 0.5 dB)
+Gain error at 50 MHz, any code      0.014 / 0.044 dB      (the limit is 0.5 dB)
 Gain error, 2 to 200 MHz, any code  0.019 / 0.045 dB      (the limit is 0.5 dB)
-Upper -3 dB frequency               209.8 / 180.5 MHz     208.7 / 179.5 MHz
+Upper -3 dB frequency               208.9 / 179.7 MHz     207.8 / 178.8 MHz
 Lower -3 dB frequency               2.57 / 3.54 MHz       2.56 / 3.53 MHz
-Phase imbalance at 50 MHz           0.24 / 0.65 deg       0.26 / 0.59 deg
-Amplitude imbalance at 50 MHz       0.002 / 0.047 dB      0.054 / 0.070 dB
+Phase imbalance at 50 MHz           0.25 / 0.65 deg       0.27 / 0.59 deg
+Amplitude imbalance at 50 MHz       0.003 / 0.046 dB      0.055 / 0.071 dB
 Input noise at 50 MHz               9.78 / 11.60 nV/rtHz  9.77 / 11.58 nV/rtHz
 ==================================  ====================  =======================
 
-Both imbalances at 50 MHz come mostly through the tail. The single-ended drive leaves (1 - k d)/2 of IN as common mode at the pair, and the tail's admittance lets part of it through to one side. The model takes the DAC's output admittance over frequency from its block run, because at ss_cold with VCM 0.8 V the units sit near their knee and their gates couple the tail's swing into the gate lines (doc/failures.rst, item 19). With the drain-switched DAC the units' gates sit on the decoupled bias line itself. The model's amplitude imbalance sits below the transistors' at most corners (0.002 against 0.054 dB at tt), so the transistors show a path of about 0.05 dB that the model leaves out. The model's imbalance changes by about 0.09 dB and 0.1 deg for 1% of mismatch between the two loads, and not at all for a mismatch of the pair alone, since the tail carries a fixed current. runs/model.txt also gives the model's gain against code and frequency at every corner and its noise against frequency.
+Both imbalances at 50 MHz come mostly through the tail. The single-ended drive leaves (1 - k d)/2 of IN as common mode at the pair, and the tail's admittance lets part of it through to one side. The model takes the DAC's output admittance over frequency from its block run, because at ss_cold with VCM 0.8 V the units sit near their knee and their gates couple the tail's swing into the gate lines (doc/failures.rst, item 19). With the drain-switched DAC the units' gates sit on the decoupled bias line itself. The model's amplitude imbalance sits below the transistors' at most corners (0.003 against 0.055 dB at tt), so the transistors show a path of about 0.05 dB that the model leaves out. The model's imbalance changes by about 0.09 dB and 0.1 deg for 1% of mismatch between the two loads, and not at all for a mismatch of the pair alone, since the tail carries a fixed current. runs/model.txt also gives the model's gain against code and frequency at every corner and its noise against frequency.
 
 11. Sign-off and release
 ========================

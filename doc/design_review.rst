@@ -172,7 +172,7 @@ The findings of both readings are listed in the following table.
      - After a 10 ns supply ramp the first wake at ss_cold, code 7, took 3.22 to 3.24 us, because the DAC's precharge bias slewed down from VDD. The wakeup bench started from an operating point with EN low, which a power-up never leaves. The preset switch barely conducted at 1.62 V with VCM 0.8 V.
      - Serious
      - No precharge in the DAC, the wakeup bench ramps the supply with EN low first, a new start-up row, and a low-VT preset switch (doc/failures.rst, items 26 and 33).
-     - rows wakeup and startup at codes 0 and 7, every corner, and row preset_kick (open at the slow corners, signoff/pending)
+     - rows wakeup and startup at codes 0 and 7, every corner, and row preset_kick
    * - R31
      - benches/enable.sp held EN at 1.0 V from the start, because ngspice pasted its brace terms into the B-source as text, and the wake measurement read 0 us where the IP settled before its reference.
      - Serious
@@ -206,8 +206,8 @@ The findings of both readings are listed in the following table.
    * - R37
      - A preset switch large enough to hold IDLE within 20 mV against FOLLOW's rise would put about 70 fF on IDLE.
      - Serious
-     - A low-VT switch of 4.6 fF. Limiting FOLLOW's rise by releasing IB3's line slowly did not work, because FOLLOW rises fastest as M9 leaves triode (doc/failures.rst, item 33).
-     - row preset_kick (met at tt and the fast corners, open at the slow corners in signoff/pending)
+     - A low-VT switch of 4.6 fF. Limiting FOLLOW's rise by releasing IB3's line slowly did not work, because FOLLOW rises fastest as M9 leaves triode when C2 ends charging. An 8.3 pF MIM load switched onto FOLLOW while PRESET is high brings FOLLOW's slope to about 5 V/us, and a bypass of IB3's pass device in that time charges C2 well before the release (doc/failures.rst, item 33).
+     - row preset_kick (wakeup bench, every corner at its own VCM, 17.0 mV worst at ss_cold), row wakeup, and the preset bench of ``make blocks`` (FOLLOW's slope)
    * - R38
      - A pin held only by a keeper from its own buffer stays high for about 45 ms when its driver lets go.
      - Serious

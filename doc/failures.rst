@@ -168,4 +168,13 @@ IB3's gate line PB3 follows PB through a 0.42/1 um pass device of about 20 kohm,
 33. FOLLOW's rise while the preset holds IDLE
 =============================================
 
-FOLLOW rises by about 0.7 V on waking, and through C1 it pulls IDLE away from IN while the preset switch holds it. A low-VT transmission gate (8/0.15 um NMOS, 2/0.35 um PMOS, 4.6 fF on IDLE) brings the kick at ss_cold from 460 mV to about 58 mV, and it meets 20 mV at tt and at the fast corners. Limiting FOLLOW to about 4 V/us was tried by releasing IB3's line slowly, through a long device into its own capacitor, with NMOS, PMOS and combined pass devices. FOLLOW rises fastest when M9 leaves triode as C2 ends charging, with IB3 already at 60 to 75% of its current, so a slow IB3 only brought the slope from 15 to 11 V/us and left FOLLOW unsettled at the release. A PMOS gate capacitor of 1.2 or 2.5 pF switched onto FOLLOW while PRESET is high was run at ss_cold, VCM 0.8 V, code 7 (wakeup bench). The kick stayed at 43 to 44 mV with the core's schematic and with its extraction, so it was not kept, and the cause of the kick is not fully traced. The kick at the slow corners stays open (row preset_kick in signoff/pending). The switch restores IDLE within a few nanoseconds of the kick, so the wake-up and start-up rows are met.
+FOLLOW rises by about 0.9 V on waking, and through C1 it pulls IDLE away from IN while the preset switch holds it. A low-VT transmission gate (8/0.15 um NMOS, 2/0.35 um PMOS, 4.6 fF on IDLE) brings the kick at ss_cold from 460 mV to about 58 mV, and it meets 20 mV at tt and at the fast corners. Limiting FOLLOW to about 4 V/us was tried by releasing IB3's line slowly, through a long device into its own capacitor, with NMOS, PMOS and combined pass devices. FOLLOW rises fastest when M9 leaves triode as C2 ends charging, with IB3 already at 60 to 75% of its current, so a slow IB3 only brought the slope from 15 to 11 V/us and left FOLLOW unsettled at the release. A PMOS gate capacitor of 1.2 or 2.5 pF switched onto FOLLOW while PRESET is high was run at ss_cold, VCM 0.8 V, code 7 (wakeup bench). The kick stayed at 43 to 44 mV with the core's schematic and with its extraction, so it was not kept.
+
+The cause was then traced in the same case (wakeup bench, ss_cold, VCM 0.8 V, code 7, extracted core) by saving FOLLOW, M9's source and the bias lines. C2 is empty in the off state, so when IB3 comes up M9 carries it into C2 in triode and holds FOLLOW at 0.05 to 0.1 V. When M9's source nears its operating level of 0.146 V, M9 saturates, and the current that was charging C2 moves into FOLLOW within about 50 ns: FOLLOW goes from 0.11 to 0.89 V at up to 13 V/us, and 19.8 uA through C1 and the switch's 2.2 kohm gives the 44 mV. The current into FOLLOW grows at a fixed rate, about gm9 times the slope of M9's source, so FOLLOW's slope falls only as the square root of its load. With an ideal 3, 6 and 10 pF capacitor switched onto FOLLOW by a 4/0.15 um low-VT NMOS the kick was 25.5, 19.5 and 15.5 mV, which fits that law. Why the PMOS gate capacitor did not act was not run down.
+
+A linear load was then kept: four 32 x 32 um MIM units (8.3 pF) switched onto FOLLOW by that NMOS while PRESET is high. It brought the kick to 16.5 mV at ss_cold, but the slower FOLLOW then finished rising after the release at the hot corners with VCM 1.0 V, where M9's source settles near 0.4 V and C2 takes 9 pC: ss_hot woke in 3.1 us at code 0 and gave no wake time at code 7. IB3's line lagged PB by about 0.4 us through its 20 kohm pass and 2 pF, while IB4 came up with PB and held M9's source down. A 0.42/0.15 um low-VT NMOS now bypasses the pass while PRESET is high, so IB3 comes up with PB and C2 is charged sooner. Its junctions and overlaps load PB3 towards VSS against the 2 pF to VDD: a 1 um bypass took 0.13 dB of supply rejection at 10 MHz and the minimum one 0.06 dB (psrr bench of the datasheet, tt, code 0). In the four cases traced (ss_cold VCM 0.8 V code 7, ss_hot VCM 1.0 V codes 0 and 7, ff_hot VCM 1.0 V code 7) FOLLOW is within 3 mV of its final level at the release and passed 90% of it 250 to 470 ns before. FOLLOW's pull on IDLE is at most 17.0 mV (ss_cold), row preset_kick is met, and waking takes at most 2.22 us, against 2.54 us before (wakeup bench, every corner, extracted core).
+
+34. A crossings run lost to an ngspice note
+===========================================
+
+With the bypass of item 33, the core bench's operating point needed gmin stepping at five of the crossings (``python3 scripts/crossings.py --group core``), and five core runs and the loop runs that depend on them crashed: ngspice writes its notes to stderr unbuffered, and with stdout and stderr in one file the note "Starting dynamic gmin stepping" landed inside the printed row of device currents, which then read 25 values for 66 devices. The run helper in model/spice.py now gives stderr a file of its own and reads it for fatal messages as it reads the log, and the 30 core and loop runs pass with the figures they gave before. The load of item 33 also sat on a node with no DC path while PRESET was low, so a minimum NMOS holds it at VSS then; the loop block's saturation check counts both of the load's devices as switches.

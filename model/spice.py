@@ -206,17 +206,22 @@ def run(folder, text, required=(), files=None, timeout=TIMEOUT_S):
     for name, content in (files or {}).items():
         (folder / name).write_text(content)
 
+    # ngspice writes its notes, such as gmin stepping, to stderr unbuffered, and
+    # in a file shared with stdout one can land inside a long printed row. So
+    # stderr has a file of its own, read for fatal messages as the log is.
     log = folder / "run.log"
+    messages = folder / "run.err"
     try:
-        with open(log, "w") as output:
+        with open(log, "w") as output, open(messages, "w") as notes:
             result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                                    stdout=output, stderr=subprocess.STDOUT,
+                                    stdout=output, stderr=notes,
                                     stdin=subprocess.DEVNULL, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise RunError(f"{log}: ngspice did not finish in {timeout} s") from None
     except FileNotFoundError:
         raise RunError("ngspice not found on PATH") from None
 
+    scan_log(messages)
     values, temps = scan_log(log, required)
     if result.returncode != 0:
         raise RunError(f"{log}: ngspice exited with {result.returncode}")

@@ -114,9 +114,9 @@ BIAS_VALUES = ("en_10u_v", "en_30u_v", "vdd1_5n_v", "vdd3_50u_v", "block_off_na"
                "open1_max_v", "open2_max_v", "open3_max_v")
 NODES = ("voutp", "voutn", "idle", "follow", "tail", "nb", "pb", "ibd")
 
-# The preset switch and its inverter in the loop block work as switches, so
-# they have no saturation margin to keep.
-LOOP_SWITCHES = ("xpresetn", "xpresetp", "xinvn", "xinvp")
+# The preset switch, its inverter and the two switches of FOLLOW's load in the
+# loop block work as switches, so they have no saturation margin to keep.
+LOOP_SWITCHES = ("xpresetn", "xpresetp", "xinvn", "xinvp", "xcslowsw", "xcslowrst")
 ROWS  = [f"ac.{name}" for name in AC_FIGURES] + [
     "idd.idd_max_ma", "tran.gain_db", "staircase.step_dip_db", "staircase.step_settle_us",
     "powerdown.power_down_ua", "pins.pin_release_us", "wakeup.wakeup_us", "startup.startup_us"]

@@ -15,7 +15,7 @@ IREF, EN -> [ifvga_bias] --NB, PB, PB3--> core       --IBD, PDN--> [ifvga_dac] -
                   |  PRESET --------------------------------------------------> loop
 IN -----> [ifvga_core: M1 | M2 pair, M3 M4 diodes, 2x IB2 ; M9 M10 follower, IB3, IB4, C2] ---> OUTP, OUTN
                TAIL ^          IDLE ^            | FOLLOW                            |
-CODE[2:0] -> [ifvga_dac] --TAIL    [ifvga_loop: OTA, C1, preset switch] <-- OUTP, OUTN, IN
+CODE[2:0] -> [ifvga_dac] --TAIL    [ifvga_loop: OTA, C1, preset switch, FOLLOW load] <-- OUTP, OUTN, IN
 ```
 
 The pins of the top cell ifvga (cells/ifvga.spice), in port order VDD VSS IN OUTP OUTN CODE2 CODE1 CODE0 EN IREF, are listed in the following table.
@@ -64,13 +64,13 @@ The project's own rows, also in signoff/ifvga.toml, are given in the following t
 | step_spread: a one-code step against the mean step | at most 1 dB | 0.083 dB | ff_cold, VCM 1.0 V | extracted core | met |
 | power_down_current: VDD and every pin but IREF, EN low | at most 1 uA | 0.54 uA | ff_cold | extracted core | met |
 | pin_release: a pin let go from high, to below VDD/3 | at most 5 us | 3.13 us | ss_hot, EN low | extracted core | met |
-| startup: 10 ns supply ramp, EN tied high, codes 0 and 7 | at most 3 us | 2.42 us | ss_hot, code 0 | extracted core | met |
-| wakeup: EN rising after a ramp with EN low, codes 0 and 7 | at most 3 us | 2.54 us | ss_hot, VCM 1.0 V, code 0 | extracted core | met |
-| preset_kick: IDLE against IN while PRESET is high | at most 20 mV | 43.9 mV | ss_cold | extracted core | unmet, in signoff/pending |
+| startup: 10 ns supply ramp, EN tied high, codes 0 and 7 | at most 3 us | 2.10 us | ss_cold, code 0 | extracted core | met |
+| wakeup: EN rising after a ramp with EN low, codes 0 and 7 | at most 3 us | 2.22 us | ss_cold, VCM 1.0 V, code 0 | extracted core | met |
+| preset_kick: IDLE against IN while PRESET is high | at most 20 mV | 17.0 mV | ss_cold | extracted core | met |
 | model_band: model against transistors, 2 to 200 MHz, any code | at most 0.5 dB | 0.045 dB | ff_hot | model against extracted core | met |
 | hd2: second harmonic, 200 mV peak differential out, code 7 | at most -35 dBc | -22.1 dBc | ss_cold (tt -23.7 dBc) | extracted core | unmet, in signoff/pending |
 
-The preset switch holds IDLE within 20 mV at tt and the fast corners and within 44 mV at the slow corners, where FOLLOW's rise on waking pulls IDLE through C1 faster than the low-VT switch can hold it (doc/failures.rst, item 33). The switch restores IDLE within a few nanoseconds, so the wake-up and start-up rows are met. Under mismatch the steps between the lowest codes are the weak point, and the core's schematic with the same 8 seeds falls up to 1.84 dB at ss_cold on the step from code 0 to 1, which stands in signoff/pending (doc/datasheet.rst, Section 7.5).
+The preset switch holds IDLE within 20 mV at every corner. FOLLOW's rise on waking pulls IDLE through C1, and an 8.3 pF load switched onto FOLLOW while PRESET is high, with IB3's line brought up with PB in that time, keeps the pull at 17.0 mV at ss_cold (doc/failures.rst, item 33). Under mismatch the steps between the lowest codes are the weak point, and the core's schematic with the same 8 seeds falls up to 1.53 dB at ss_cold on the step from code 0 to 1, which stands in signoff/pending (doc/datasheet.rst, Section 7.5).
 
 The second harmonic comes from the follower's drive of M2 (doc/failures.rst, item 21). Three cures were run and recorded in runs/hd2, and none fits the S9 headroom rule at ss_cold, the 0.55 mA budget and the supply rejection together, so the row stays in signoff/pending with its best figure, the circuit as it is.
 
@@ -80,18 +80,18 @@ The design margins that no row states are given in the following table. The targ
 
 | Margin | Target | Worst | Where | Source, run |
 |---|---|---|---|---|
-| Upper edge, before drawing | at least 170 MHz | 169.4 MHz, missed | ss_hot, VCM 1.0 V | schematic with the core's wiring estimate, `make schematic-margins` (runs/schematic_margins.md) |
+| Upper edge, before drawing | at least 170 MHz | 168.7 MHz, missed | ss_hot, VCM 1.0 V | schematic with the core's wiring estimate, `make schematic-margins` (runs/schematic_margins.md) |
 | Gain, before drawing | at least 16.5 dB | 16.47 dB, missed | ss_cold, VCM 0.8 V | the same run |
 | Supply current | at most 0.55 mA at tt | 0.538 mA | tt | extracted core, `signoff run signoff/ifvga.toml` |
 | Loop unity-gain frequency against code 7's, any code | within a factor of 2 | 0.61 to 1.0 | ff_hot, code 0 | extracted core, loop bench of the same run |
 | Switch drop in the DAC, code 7 | at most 3 mV | 2.0 mV | ss_cold, VCM 0.8 V | schematic, operating point (doc/failures.rst, item 28) |
 | IBD move on a one-code step | at most 1.5 mV | 1.17 mV | ff_hot | DAC block bench with the tail held behind 300 ohm |
-| Gain, 200 seeds | at least 15 dB every seed | 15.31 dB (sigma 0.37 dB) | ss_cold, VCM 0.8 V, seed 101 | extracted core, `make mismatch` (runs/mismatch.txt) |
-| Upper edge, 200 seeds | at least 150 MHz every seed | 168.2 MHz | ss_hot, VCM 1.0 V, seed 73 | extracted core, `make mismatch` |
-| Amplitude imbalance, 200 seeds | at most 0.5 dB every seed | 0.315 dB (sigma 0.064 dB) | ff_cold, VCM 0.8 V, seed 83 | extracted core, `make mismatch` |
-| Output DC offset, 200 seeds, untrimmed | none | 17.3 mV (sigma 3.7 mV) | ff_hot, VCM 0.8 V, seed 155 | extracted core, `make mismatch` |
+| Gain, 200 seeds | at least 15 dB every seed | 15.62 dB (sigma 0.37 dB) | ss_cold, VCM 0.8 V, seed 19 | extracted core, `make mismatch` (runs/mismatch.txt) |
+| Upper edge, 200 seeds | at least 150 MHz every seed | 167.6 MHz | ss_hot, VCM 1.0 V, seed 93 | extracted core, `make mismatch` |
+| Amplitude imbalance, 200 seeds | at most 0.5 dB every seed | 0.292 dB (sigma 0.064 dB) | ff_cold, VCM 0.8 V, seed 83 | extracted core, `make mismatch` |
+| Output DC offset, 200 seeds, untrimmed | none | 17.8 mV (sigma 3.7 mV) | ff_hot, VCM 0.8 V, seed 155 | extracted core, `make mismatch` |
 
-The upper edge and the gain before drawing both miss the architecture's targets by about 0.4% and 0.03 dB. The units at 0.75 um lose a little tail current to the drain voltage at ss_cold, and the 3% that they carry above the diode ratio for it takes a little of the output pole at ss_hot (doc/failures.rst, item 28). The extracted core, whose wiring the estimate stood for, gives 178.8 MHz at ss_hot and 16.43 dB at ss_cold. Both targets stand in signoff/pending.
+The upper edge and the gain before drawing both miss the architecture's targets, by about 0.8% and 0.03 dB. The units at 0.75 um lose a little tail current to the drain voltage at ss_cold, and the 3% that they carry above the diode ratio for it takes a little of the output pole at ss_hot (doc/failures.rst, item 28); the switch of FOLLOW's wake-up load puts its drain on FOLLOW and took 0.7 MHz more (doc/failures.rst, item 33). The extracted core, whose wiring the estimate stood for, gives 178.1 MHz at ss_hot and 16.43 dB at ss_cold. Both targets stand in signoff/pending.
 
 The full records are runs/crossings.txt (every block at the crossings of the specification's ranges, and every whole-circuit group, the pins and the EN and supply sequences at every corner, 255 of 264 runs passing, the nine misses being the 100 us supply ramps with EN tied to VDD, Section 7.7 of the datasheet), runs/headroom.txt (operating-point margins), runs/mismatch.txt, runs/schematic_margins.md and runs/crossings_first_release.txt (the first release's). What is still open is listed in signoff/pending, which CI prints.
 
@@ -127,13 +127,13 @@ Other targets are listed in the following table. The records that they write und
 | `make layout` | the drawn core, build/gds/ifvga_core.gds, from layout/ifvga_core.py (under a second) |
 | `make layout-png` | the picture doc/ifvga_core_layout.png |
 | `make headroom` | operating-point margins, runs/headroom.txt (about 5 s) |
-| `make mismatch` | 200 seeds of the ac bench and 50 of the codes bench at every corner, runs/mismatch.txt (28 minutes with three runs at a time) |
-| `make crossings` | block benches at the crossings, IREF ends, code steps, open code pins, supply ramps, the staircase, power-down and the EN and supply sequences, runs/crossings.txt (24 minutes on 4 workers; `python3 scripts/crossings.py --group NAME --write` records some groups alone) |
-| `make schematic-margins` | every bench on the schematic with the core's wiring estimate, runs/schematic_margins.md (about 1.5 minutes) |
+| `make mismatch` | 200 seeds of the ac bench and 50 of the codes bench at every corner, runs/mismatch.txt (17 minutes with three runs at a time) |
+| `make crossings` | block benches at the crossings, IREF ends, code steps, open code pins, supply ramps, the staircase, power-down and the EN and supply sequences, runs/crossings.txt (15 minutes on 4 workers; `python3 scripts/crossings.py --group NAME --write` records some groups alone) |
+| `make schematic-margins` | every bench on the schematic with the core's wiring estimate, runs/schematic_margins.md (about 1 minute) |
 | `make model-records` | the model bench at every corner and the model's records, runs/model.txt (under a minute) |
-| `make user-records` | supply rejection, overload recovery, IREF from 8 to 12 uA, VCM outside its range, output common mode, harmonics, two-tone intermodulation and noise figure, runs/user.txt (about 4 minutes) |
+| `make user-records` | supply rejection, overload recovery, IREF from 8 to 12 uA, VCM outside its range, output common mode, harmonics, two-tone intermodulation and noise figure, runs/user.txt (about 3 minutes) |
 | `make compare` | the IP against the RC-biased input stage, runs/compare.txt (about 25 s) |
-| `make plot-runs` | the runs behind the datasheet's plots, under build/plots (about 3 minutes) |
+| `make plot-runs` | the runs behind the datasheet's plots, under build/plots (about 2 minutes) |
 | `make plots` | the datasheet's plots, doc/plot_*.png, from those runs (needs matplotlib, which CI does not install) |
 | `make netlists` | one flat netlist of the IP, parse-checked |
 | `make blocks` | the DAC's block bench (tail current of every code and IBD's move on every step), the bias block's bench and the preset bench at `CORNER` (about 25 s) |

@@ -2,16 +2,16 @@
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential gain at 50 MHz, top code | at least 15 | 16.471 | dB | ss_cold core_wiring=1.0 vcm=0.8 | 16.471 | 18.352 | met on the schematic |
-| Upper -3 dB frequency, top code | at least 150 | 169.38 | MHz | ss_hot core_wiring=1.0 vcm=1.0 | 169.38 | 240.62 | met on the schematic |
-| Lower -3 dB frequency, top code | at most 5 | 3.736 | MHz | ff_cold core_wiring=1.0 vcm=1.0 | 1.9766 | 3.736 | met on the schematic |
+| Differential gain at 50 MHz, top code | at least 15 | 16.47 | dB | ss_cold core_wiring=1.0 vcm=0.8 | 16.47 | 18.351 | met on the schematic |
+| Upper -3 dB frequency, top code | at least 150 | 168.68 | MHz | ss_hot core_wiring=1.0 vcm=1.0 | 168.68 | 239.74 | met on the schematic |
+| Lower -3 dB frequency, top code | at most 5 | 3.7359 | MHz | ff_cold core_wiring=1.0 vcm=1.0 | 1.9765 | 3.7359 | met on the schematic |
 | Phase margin of the bias loop, top code | at least 60 | 83.89 | deg | ff_hot core_wiring=1.0 vcm=1.0 | 83.89 | 87.382 | met on the schematic |
-| Gain at 50 MHz, highest code less lowest code | at least 18 | 20.418 | dB | ss_cold core_wiring=1.0 vcm=0.8 | 20.418 | 21.444 | met on the schematic |
-| Smallest gain step between adjacent codes at 50 MHz | at least 0 | 2.8735 | dB | ss_cold core_wiring=1.0 vcm=0.8 | 2.8735 | 3.0172 | met on the schematic |
-| Output amplitude imbalance at 50 MHz, top code, magnitude | at most 0.5 | 0.087969 | dB | ff_hot core_wiring=1.0 vcm=0.8 | 0.0072721 | 0.087969 | met on the schematic |
-| Output phase imbalance from 180 degrees at 50 MHz, top code, magnitude | at most 5 | 0.5563 | deg | ss_cold core_wiring=1.0 vcm=0.8 | 0.20644 | 0.5563 | met on the schematic |
-| Input impedance magnitude at 100 MHz, top code | at least 5 | 11.352 | kohm | ff_cold core_wiring=1.0 vcm=1.0 | 11.352 | 12.248 | met on the schematic |
+| Gain at 50 MHz, highest code less lowest code | at least 18 | 20.417 | dB | ss_cold core_wiring=1.0 vcm=0.8 | 20.417 | 21.444 | met on the schematic |
+| Smallest gain step between adjacent codes at 50 MHz | at least 0 | 2.8729 | dB | ss_cold core_wiring=1.0 vcm=0.8 | 2.8729 | 3.0172 | met on the schematic |
+| Output amplitude imbalance at 50 MHz, top code, magnitude | at most 0.5 | 0.088401 | dB | ff_hot core_wiring=1.0 vcm=0.8 | 0.006768 | 0.088401 | met on the schematic |
+| Output phase imbalance from 180 degrees at 50 MHz, top code, magnitude | at most 5 | 0.56156 | deg | ss_cold core_wiring=1.0 vcm=0.8 | 0.20904 | 0.56156 | met on the schematic |
+| Input impedance magnitude at 100 MHz, top code | at least 5 | 11.355 | kohm | ff_cold core_wiring=1.0 vcm=1.0 | 11.355 | 12.257 | met on the schematic |
 | Supply current, worst code | at most 0.6 | 0.53782 | mA | tt core_wiring=1.0 | 0.53782 | 0.53782 | met on the schematic |
-| Gain of a 50 MHz tone after power-up, top code, typical corner | at least 15 | 17.891 | dB | tt core_wiring=1.0 | 17.891 | 17.891 | met on the schematic |
-| Gain of a 50 MHz tone after power-up, top code | at least 15 | 16.456 | dB | ss_cold core_wiring=1.0 vcm=0.8 | 16.456 | 18.344 | met on the schematic |
-| Largest difference of a one-code step from the mean step | at most 1 | 0.089397 | dB | ff_cold core_wiring=1.0 vcm=1.0 | 0.021311 | 0.089397 | met on the schematic |
+| Gain of a 50 MHz tone after power-up, top code, typical corner | at least 15 | 17.89 | dB | tt core_wiring=1.0 | 17.89 | 17.89 | met on the schematic |
+| Gain of a 50 MHz tone after power-up, top code | at least 15 | 16.455 | dB | ss_cold core_wiring=1.0 vcm=0.8 | 16.455 | 18.343 | met on the schematic |
+| Largest difference of a one-code step from the mean step | at most 1 | 0.089511 | dB | ff_cold core_wiring=1.0 vcm=1.0 | 0.021224 | 0.089511 | met on the schematic |
