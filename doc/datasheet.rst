@@ -65,20 +65,20 @@ The rows of the specification are given in the following table, from ``signoff r
 Parameter                             Limit           Minimum     tt             Maximum     Worst at
 ====================================  ==============  ==========  =============  ==========  ==================
 Gain at 50 MHz, code 7                at least 15 dB  16.43 dB    17.55 / 18.12  18.36 dB    ss_cold, VCM 0.8 V
-Upper -3 dB frequency, code 7         >= 150 MHz      178.8 MHz   209.5 / 209.0  255.6 MHz   ss_hot, VCM 1.0 V
+Upper -3 dB frequency, code 7         >= 150 MHz      178.1 MHz   208.7 / 208.1  254.6 MHz   ss_hot, VCM 1.0 V
 Lower -3 dB frequency, every code     <= 5 MHz        1.91 MHz    2.64 / 2.73    3.66 MHz    ff_cold, VCM 1.0 V
 Bias-loop phase margin, every code    >= 60 deg       83.9 deg    85.8 / 85.7    87.4 deg    ff_hot, VCM 1.0 V
 Gain range, code 0 to 7               >= 18 dB        20.41 dB    20.81 / 20.82  21.44 dB    ss_cold, VCM 0.8 V
 Smallest gain step                    >= 0 dB         2.87 dB     2.96 / 2.95    3.02 dB     ss_cold, VCM 0.8 V
-Amplitude imbalance at 50 MHz         <= 0.5 dB       0.018 dB    0.060 / 0.043  0.086 dB    ff_hot, VCM 0.8 V
-Phase imbalance at 50 MHz             <= 5 deg        0.20 deg    0.37 / 0.21    0.59 deg    ss_cold, VCM 0.8 V
-Amplitude imbalance, 20 seeds         <= 0.5 dB       0.000 dB                   0.218 dB    ff_cold, VCM 0.8 V
-Phase imbalance, 20 seeds             <= 5 deg        0.05 deg                   1.08 deg    ss_cold, VCM 0.8 V
-Input impedance at 100 MHz            >= 5 kohm       10.46 kohm  10.90 / 10.63  11.28 kohm  ff_cold, VCM 1.0 V
+Amplitude imbalance at 50 MHz         <= 0.5 dB       0.017 dB    0.061 / 0.044  0.086 dB    ff_hot, VCM 0.8 V
+Phase imbalance at 50 MHz             <= 5 deg        0.21 deg    0.38 / 0.22    0.59 deg    ss_cold, VCM 0.8 V
+Amplitude imbalance, 20 seeds         <= 0.5 dB       0.001 dB                   0.241 dB    ff_cold, VCM 0.8 V
+Phase imbalance, 20 seeds             <= 5 deg        0.08 deg                   0.90 deg    ss_cold, VCM 0.8 V
+Input impedance at 100 MHz            >= 5 kohm       10.47 kohm  10.91 / 10.64  11.29 kohm  ff_cold, VCM 1.0 V
 Supply current, any code (tt)         <= 0.6 mA                   0.538 mA                   tt
 Tone gain after power-up (tt)         >= 15 dB                    17.88 dB                   tt
-Tone gain after power-up              >= 15 dB        16.41 dB    17.54 / 18.11  18.36 dB    ss_cold, VCM 0.8 V
-Model against transistors, any code   <= 0.5 dB       0.011 dB    0.015          0.045 dB    ff_hot
+Tone gain after power-up              >= 15 dB        16.41 dB    17.54 / 18.11  18.35 dB    ss_cold, VCM 0.8 V
+Model against transistors, any code   <= 0.5 dB       0.011 dB    0.014          0.045 dB    ff_hot
 ====================================  ==============  ==========  =============  ==========  ==================
 
 The lower edge and phase margin rows run the loop bench, which places the leaves itself, at every code. Its unity-gain frequency at every code lies within 0.61 to 1.0 times that of code 7 at every corner, because the OTA's tail doubles every two codes down. The model row is the largest gain difference over the eight codes (Section 10). The drawn core also has a configuration of its own (signoff/ifvga_core.toml: KLayout and Magic DRC, LVS, extraction and the upper edge at ss_hot), whose last run ended in SIGNOFF PASS.
@@ -233,16 +233,16 @@ The staircase bench steps the code one code at a time from 0 to 7 and back with 
 =======  =======  ==============  =========  =======  ========  =========
 Corner   Dip      Dip, 8 seeds    Settling   Skewed   IBD move  Spread
 =======  =======  ==============  =========  =======  ========  =========
-tt       0.11 dB  0.16 dB         0.16 us    0.10 dB  0.94 mV   0.026 dB
-ss_cold  0.19 dB  0.25 dB         0.18 us    0.18 dB  0.56 mV   0.078 dB
-ss_hot   0.10 dB  0.15 dB         0.18 us    0.10 dB  0.79 mV   0.056 dB
-ff_cold  0.15 dB  0.23 dB         0.14 us    0.13 dB  1.01 mV   0.083 dB
-ff_hot   0.03 dB  0.09 dB         0.14 us    0.00 dB  1.25 mV   0.059 dB
+tt       0.11 dB  0.18 dB         0.16 us    0.10 dB  0.94 mV   0.025 dB
+ss_cold  0.19 dB  0.21 dB         0.18 us    0.18 dB  0.56 mV   0.078 dB
+ss_hot   0.10 dB  0.13 dB         0.18 us    0.10 dB  0.79 mV   0.055 dB
+ff_cold  0.15 dB  0.46 dB         0.14 us    0.13 dB  1.01 mV   0.083 dB
+ff_hot   0.03 dB  0.12 dB         0.14 us    0.00 dB  1.25 mV   0.059 dB
 =======  =======  ==============  =========  =======  ========  =========
 
 The limits of the project's own rows are a dip of at most 0.3 dB with and without mismatch, settling within 0.3 us, a fall of at most 1 dB with the pins apart and a spread of at most 1 dB. The largest dip is on the step from code 2 to 1 at four corners, where the OTA's tail also steps, and on the step from 7 to 6 at ff_hot. The largest IBD move is on the steps of units 6 and 7 (DAC block bench). A step across several codes passes through the codes between them.
 
-The low codes are the weak point under mismatch. The pair runs at 7 to 11 uA a side at codes 0 and 1, so the load sources' mismatch and the OTA's offset over the small A1 of those codes give input offsets of tens of millivolts, and the loop moves the output's DC level while it nulls them again after a step. The staircase at ss_cold with the core's schematic and the same 8 seeds (``signoff sim signoff/ifvga.toml staircase --corner ss_cold --schematic --samples 8``) falls 0.75 to 1.53 dB below code 0's gain on the step from code 0 to 1 in three of the eight seeds, where the sign-off row's draws on the extracted core stay within 0.25 dB. That miss stands in signoff/pending.
+The low codes are the weak point under mismatch. The pair runs at 7 to 11 uA a side at codes 0 and 1, so the load sources' mismatch and the OTA's offset over the small A1 of those codes give input offsets of tens of millivolts, and the loop moves the output's DC level while it nulls them again after a step. The staircase at ss_cold with the core's schematic and the same 8 seeds (``signoff sim signoff/ifvga.toml staircase --corner ss_cold --schematic --samples 8``) falls 0.75 to 1.53 dB below code 0's gain on the step from code 0 to 1 in three of the eight seeds. The sign-off row's draws on the extracted core reach 0.46 dB at ff_cold (seed 3, on the step from code 2 to 1) and stay within 0.21 dB at the other corners. Both misses stand in signoff/pending (doc/failures.rst, item 35).
 
 7.6 Power-down, pins and wake-up
 --------------------------------
@@ -256,7 +256,7 @@ tt       0.313 uA    0.080 uA  0.232 uA     1.07 us               0.91 us       
 ss_cold  0.182 uA    0.046 uA  0.136 uA     2.87 us               1.60 us                1.69 us
 ss_hot   0.181 uA    0.049 uA  0.131 uA     3.13 us               1.66 us                1.75 us
 ff_cold  0.542 uA    0.135 uA  0.407 uA     0.50 us               0.49 us                0.53 us
-ff_hot   0.519 uA    0.160 uA  0.360 uA     0.58 us               0.57 us                0.61 us
+ff_hot   0.516 uA    0.160 uA  0.356 uA     0.58 us               0.57 us                0.61 us
 =======  ==========  ========  ===========  ====================  =====================  ==========
 
 The wakeup bench ramps the supply in 10 ns with EN low, checks that the IP has settled off (its supply current before the edge), and raises EN with a 1 ns edge, with a 5 mV tone at 50 MHz running. The startup bench ramps the supply in 10 ns with EN tied to VDD. Each time runs from EN crossing half the supply, or from VDD reaching 1.62 V, to the gain within 0.5 dB and IDLE within 1 mV of their final levels (measure/wakeup.py, which fails where they are already settled at that reference). The figures are given in the following table, from ``signoff run signoff/ifvga.toml`` (rows wakeup and startup, limit 3 us, extracted core).
@@ -323,7 +323,7 @@ ff_cold  -22.3 dBc  -43.1 dBc  -38.5 dBc   891 mV peak
 ff_hot   -24.7 dBc  -45.7 dBc  -42.9 dBc   1161 mV peak
 =======  =========  =========  ==========  ===========
 
-OIP3 is the output tone raised by half of IM3 in dB, per tone in peak differential volts. The signoff run of the present circuit gives HD2 of -23.7 dBc at tt and -22.1 dBc at ss_cold (row hd2).
+OIP3 is the output tone raised by half of IM3 in dB, per tone in peak differential volts. The signoff run of the present circuit gives HD2 of -23.8 dBc at tt and -22.1 dBc at ss_cold (row hd2).
 
 7.10 Noise figure
 -----------------

@@ -187,7 +187,7 @@ The findings of both readings are listed in the following table.
      - Under mismatch the staircase fell more than 1 dB in 9 of 24 samples at ff_hot, and the row judged the nominal figure alone.
      - Serious
      - The units' drain charge reaches IBD slowly, the starved drivers and the OTA's tail have separate bias lines, and the OTA's tail steps are smoothed on OTAB (doc/failures.rst, items 29 and 31).
-     - row step_dip_mismatch (8 samples at every corner) beside row step_dip
+     - row step_dip_mismatch (8 samples at every corner) beside row step_dip; it misses at ff_cold with the present draws (0.46 dB, signoff/pending)
    * - R34
      - The steps fell from 7.9 dB (code 0 to 1) to 1.3 dB (code 6 to 7) at tt.
      - Minor

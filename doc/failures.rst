@@ -178,3 +178,9 @@ A linear load was then kept: four 32 x 32 um MIM units (8.3 pF) switched onto FO
 ===========================================
 
 With the bypass of item 33, the core bench's operating point needed gmin stepping at five of the crossings (``python3 scripts/crossings.py --group core``), and five core runs and the loop runs that depend on them crashed: ngspice writes its notes to stderr unbuffered, and with stdout and stderr in one file the note "Starting dynamic gmin stepping" landed inside the printed row of device currents, which then read 25 values for 66 devices. The run helper in model/spice.py now gives stderr a file of its own and reads it for fatal messages as it reads the log, and the 30 core and loop runs pass with the figures they gave before. The load of item 33 also sat on a node with no DC path while PRESET was low, so a minimum NMOS holds it at VSS then; the loop block's saturation check counts both of the load's devices as switches.
+
+35. The low codes' steps under mismatch on the extracted core
+=============================================================
+
+The devices added for items 33 and 34 move the mismatch draws that the fixed seeds give to the DAC and bias devices, so the eight seeds of row step_dip_mismatch are new samples. At ff_cold seed 3 the staircase falls 0.46 dB below code 1's gain on the step from code 2 to 1 (``signoff run signoff/ifvga.toml``, extracted core), where the earlier draws stayed within 0.25 dB at every corner. The fall lasts one to two tone periods. It was traced only as far as the output difference: about 100 ns after the edge the difference moves by 3.1 mV (1.9 mV without mismatch, 3.9 mV at seed 5, which falls 0.27 dB), and the loop brings it back over about 0.4 us. A larger capacitor on OTAB (0.58 pF against 0.29 pF), which smooths the OTA's tail step on that edge, brought the fall to 0.39 dB and the wake at ss_cold with VCM 1.0 V, code 7, from 1.86 to 2.78 us, so it was not kept. The row stands in signoff/pending with this figure, beside the schematic seeds of the same steps.
+

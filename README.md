@@ -36,16 +36,16 @@ The binding rows are given below from `signoff run signoff/ifvga.toml`, which si
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
 | Gain at 50 MHz, code 7 | at least 15 dB | 16.43 dB | ss_cold, VCM 0.8 V | extracted core | met |
-| Upper -3 dB frequency, code 7 | at least 150 MHz | 178.8 MHz | ss_hot, VCM 1.0 V | extracted core | met |
+| Upper -3 dB frequency, code 7 | at least 150 MHz | 178.1 MHz | ss_hot, VCM 1.0 V | extracted core | met |
 | Lower -3 dB frequency, every code | at most 5 MHz | 3.66 MHz | ff_cold, VCM 1.0 V | extracted core | met |
 | Bias-loop phase margin, every code | at least 60 deg | 83.9 deg | ff_hot, VCM 1.0 V | extracted core | met |
 | Gain range, code 0 to 7 | at least 18 dB | 20.41 dB | ss_cold, VCM 0.8 V | extracted core | met |
 | Smallest gain step | at least 0 dB | 2.87 dB | ss_cold, VCM 0.8 V | extracted core | met |
 | Amplitude imbalance | at most 0.5 dB | 0.086 dB | ff_hot, VCM 0.8 V | extracted core | met |
 | Phase imbalance | at most 5 deg | 0.59 deg | ss_cold, VCM 0.8 V | extracted core | met |
-| Amplitude imbalance, 20 seeds | at most 0.5 dB | 0.218 dB | ff_cold, VCM 0.8 V, seed 20 | extracted core | met |
-| Phase imbalance, 20 seeds | at most 5 deg | 1.08 deg | ss_cold, VCM 0.8 V, seed 1 | extracted core | met |
-| Input impedance at 100 MHz | at least 5 kohm | 10.46 kohm | ff_cold, VCM 1.0 V | extracted core | met |
+| Amplitude imbalance, 20 seeds | at most 0.5 dB | 0.241 dB | ff_cold, VCM 0.8 V, seed 20 | extracted core | met |
+| Phase imbalance, 20 seeds | at most 5 deg | 0.90 deg | ss_cold, VCM 0.8 V, seed 19 | extracted core | met |
+| Input impedance at 100 MHz | at least 5 kohm | 10.47 kohm | ff_cold, VCM 1.0 V | extracted core | met |
 | Supply current, any code | at most 0.6 mA | 0.538 mA | tt | extracted core | met |
 | Tone gain after power-up, typical | at least 15 dB | 17.88 dB | tt | extracted core | met |
 | Tone gain after power-up | at least 15 dB | 16.41 dB | ss_cold, VCM 0.8 V | extracted core | met |
@@ -58,7 +58,7 @@ The project's own rows, also in signoff/ifvga.toml, are given in the following t
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
 | step_dip: gain fall on a one-code step | at most 0.3 dB | 0.19 dB | ss_cold | extracted core | met |
-| step_dip_mismatch: the same, 8 seeds at every corner | at most 0.3 dB | 0.25 dB | ss_cold, seed 4 | extracted core | met |
+| step_dip_mismatch: the same, 8 seeds at every corner | at most 0.3 dB | 0.46 dB | ff_cold, seed 3 | extracted core | unmet, in signoff/pending |
 | step_settle: time to 0.5 dB of the new gain | at most 0.3 us | 0.18 us | ss_cold | extracted core | met |
 | step_skew: fall on a step with the pins 1 or 5 ns apart | at most 1 dB | 0.18 dB | ss_cold | extracted core | met |
 | step_spread: a one-code step against the mean step | at most 1 dB | 0.083 dB | ff_cold, VCM 1.0 V | extracted core | met |
@@ -68,9 +68,9 @@ The project's own rows, also in signoff/ifvga.toml, are given in the following t
 | wakeup: EN rising after a ramp with EN low, codes 0 and 7 | at most 3 us | 2.22 us | ss_cold, VCM 1.0 V, code 0 | extracted core | met |
 | preset_kick: IDLE against IN while PRESET is high | at most 20 mV | 17.0 mV | ss_cold | extracted core | met |
 | model_band: model against transistors, 2 to 200 MHz, any code | at most 0.5 dB | 0.045 dB | ff_hot | model against extracted core | met |
-| hd2: second harmonic, 200 mV peak differential out, code 7 | at most -35 dBc | -22.1 dBc | ss_cold (tt -23.7 dBc) | extracted core | unmet, in signoff/pending |
+| hd2: second harmonic, 200 mV peak differential out, code 7 | at most -35 dBc | -22.1 dBc | ss_cold (tt -23.8 dBc) | extracted core | unmet, in signoff/pending |
 
-The preset switch holds IDLE within 20 mV at every corner. FOLLOW's rise on waking pulls IDLE through C1, and an 8.3 pF load switched onto FOLLOW while PRESET is high, with IB3's line brought up with PB in that time, keeps the pull at 17.0 mV at ss_cold (doc/failures.rst, item 33). Under mismatch the steps between the lowest codes are the weak point, and the core's schematic with the same 8 seeds falls up to 1.53 dB at ss_cold on the step from code 0 to 1, which stands in signoff/pending (doc/datasheet.rst, Section 7.5).
+The preset switch holds IDLE within 20 mV at every corner. FOLLOW's rise on waking pulls IDLE through C1, and an 8.3 pF load switched onto FOLLOW while PRESET is high, with IB3's line brought up with PB in that time, keeps the pull at 17.0 mV at ss_cold (doc/failures.rst, item 33). Under mismatch the steps between the lowest codes are the weak point. The sign-off row's 8 seeds on the extracted core fall 0.46 dB at ff_cold (seed 3, the step from code 2 to 1), and the core's schematic with the same 8 seeds falls up to 1.53 dB at ss_cold on the step from code 0 to 1; both stand in signoff/pending (doc/datasheet.rst, Section 7.5, and doc/failures.rst, item 35).
 
 The second harmonic comes from the follower's drive of M2 (doc/failures.rst, item 21). Three cures were run and recorded in runs/hd2, and none fits the S9 headroom rule at ss_cold, the 0.55 mA budget and the supply rejection together, so the row stays in signoff/pending with its best figure, the circuit as it is.
 
