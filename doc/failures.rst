@@ -182,5 +182,11 @@ With the bypass of item 33, the core bench's operating point needed gmin steppin
 35. The low codes' steps under mismatch on the extracted core
 =============================================================
 
-The devices added for items 33 and 34 move the mismatch draws that the fixed seeds give to the DAC and bias devices, so the eight seeds of row step_dip_mismatch are new samples. At ff_cold seed 3 the staircase falls 0.46 dB below code 1's gain on the step from code 2 to 1 (``signoff run signoff/ifvga.toml``, extracted core), where the earlier draws stayed within 0.25 dB at every corner. The fall lasts one to two tone periods. It was traced only as far as the output difference: about 100 ns after the edge the difference moves by 3.1 mV (1.9 mV without mismatch, 3.9 mV at seed 5, which falls 0.27 dB), and the loop brings it back over about 0.4 us. A larger capacitor on OTAB (0.58 pF against 0.29 pF), which smooths the OTA's tail step on that edge, brought the fall to 0.39 dB and the wake at ss_cold with VCM 1.0 V, code 7, from 1.86 to 2.78 us, so it was not kept. The row stands in signoff/pending with this figure, beside the schematic seeds of the same steps.
+The devices added for items 33 and 34 move the mismatch draws that the fixed seeds give to the DAC and bias devices, so the eight seeds of row step_dip_mismatch are new samples. At ff_cold seed 3 the staircase falls 0.46 dB below code 1's gain on the step from code 2 to 1 (``signoff run signoff/ifvga.toml``, extracted core), where the earlier draws stayed within 0.25 dB at every corner. The fall lasts one to two tone periods. It was traced only as far as the output difference: within about 100 ns of the edge the difference moves by 3.1 mV (1.9 mV without mismatch, 3.9 mV at seed 5, which falls 0.27 dB), and the loop brings it back over about 0.4 us. Three cures were run at ff_cold with 8 seeds (``signoff sim signoff/ifvga.toml staircase --corner ff_cold --samples 8``, extracted core) and none was kept:
+
+- A larger capacitor on OTAB (0.58 pF against 0.29 pF), which smooths the OTA's tail step on that edge, brought the fall to 0.39 dB, and the wake at ss_cold with VCM 1.0 V, code 7, went from 1.86 to 2.78 us.
+- A filter of a 0.42/20 um PMOS and 0.29 pF on the gate of each OTA tail step's switch loaded the DAC's starved lines, which could not charge it: the tail units switched late, the step from code 4 to 3 was not complete within its 0.5 us hold, and the staircase fell up to 2.9 dB.
+- A filter of two 0.42/15 um NMOS in series and the 0.29 pF between the OTAB diode and the OTA's tail gate (0.42/20 um devices stopped the wake-up transient at its first point) brought the nominal fall at ff_cold from 0.15 to 0.05 dB, but one of the eight seeds, which the two added devices draw anew, still fell 0.51 dB on the step from code 2 to 1, and the wake at ss_cold with VCM 1.0 V, code 7, took 2.74 us.
+
+Three further runs with the step of line 2 changed but no device added, so with the same draws, moved the fall: with that step held on at every code every seed stays within 0.14 dB, with it held off one still falls 0.41 dB, and with it moved to line 4 the nominal falls reach 0.29 dB at ss_cold and 0.32 dB with mismatch. Seed 3 at ff_cold was then run again with IDLE, OTAB and TAIL saved. As unit 2's switch opens, TAIL rises by 10 mV and the output difference steps by 3.2 mV within about 40 ns, while IDLE moves by about 5 mV over the next 0.4 us; and over fixed 20 ns windows no window after the edge falls more than 0.01 dB below code 1's settled gain. The fall that the row reads lies in the tone periods that hold that step of the output's DC level, and the OTA's current at the codes about the step changes the figure. Spreading the tail's switching over more tone periods, within the 0.3 us of row step_settle, or a new schedule of the OTA's tail are the cures left, each to be held against the loop's phase margin and the wake-up. The row stands in signoff/pending with this figure, beside the schematic seeds of the same steps.
 

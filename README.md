@@ -117,7 +117,7 @@ The tests, the drawn core, and then sign-off of every configuration in signoff/ 
 
     make check
 
-The times below were taken on this project's 8-core machine. `make function` takes about 20 s, and `make check` CHECK_TIME on a clean clone with nothing else running, most of it the transient benches at every corner and the staircase's mismatch samples.
+The times below were taken on this project's 8-core machine. `make function` takes about 20 s, and `make check` about 4.5 minutes on a clean clone with nothing else running (`.ci/run` took 4 min 24 s), most of it the transient benches at every corner and the staircase's mismatch samples.
 
 Other targets are listed in the following table. The records that they write under runs/ are committed. Their times were taken while other runs shared the cores, so they are upper bounds.
 
