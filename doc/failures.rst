@@ -188,5 +188,5 @@ The devices added for items 33 and 34 move the mismatch draws that the fixed see
 - A filter of a 0.42/20 um PMOS and 0.29 pF on the gate of each OTA tail step's switch loaded the DAC's starved lines, which could not charge it: the tail units switched late, the step from code 4 to 3 was not complete within its 0.5 us hold, and the staircase fell up to 2.9 dB.
 - A filter of two 0.42/15 um NMOS in series and the 0.29 pF between the OTAB diode and the OTA's tail gate (0.42/20 um devices stopped the wake-up transient at its first point) brought the nominal fall at ff_cold from 0.15 to 0.05 dB, but one of the eight seeds, which the two added devices draw anew, still fell 0.51 dB on the step from code 2 to 1, and the wake at ss_cold with VCM 1.0 V, code 7, took 2.74 us.
 
-Three further runs with the step of line 2 changed but no device added, so with the same draws, moved the fall: with that step held on at every code every seed stays within 0.14 dB, with it held off one still falls 0.41 dB, and with it moved to line 4 the nominal falls reach 0.29 dB at ss_cold and 0.32 dB with mismatch. Seed 3 at ff_cold was then run again with IDLE, OTAB and TAIL saved. As unit 2's switch opens, TAIL rises by 10 mV and the output difference steps by 3.2 mV within about 40 ns, while IDLE moves by about 5 mV over the next 0.4 us; and over fixed 20 ns windows no window after the edge falls more than 0.01 dB below code 1's settled gain. The fall that the row reads lies in the tone periods that hold that step of the output's DC level, and the OTA's current at the codes about the step changes the figure. Spreading the tail's switching over more tone periods, within the 0.3 us of row step_settle, or a new schedule of the OTA's tail are the cures left, each to be held against the loop's phase margin and the wake-up. The row stands in signoff/pending with this figure, beside the schematic seeds of the same steps.
+Three further runs with the step of line 2 changed but no device added, so with the same draws, moved the fall: with that step held on at every code every seed stays within 0.14 dB, with it held off one still falls 0.41 dB, and with it moved to line 4 the nominal falls reach 0.29 dB at ss_cold and 0.32 dB with mismatch. Seed 3 at ff_cold was then run again with IDLE, OTAB and TAIL saved. As unit 2's switch opens, TAIL rises by 10 mV and the output difference steps by 3.2 mV within about 40 ns, while IDLE moves by about 5 mV over the next 0.4 us; and over fixed 20 ns windows no window after the edge falls more than 0.01 dB below code 1's settled gain. The fall that the row reads lies in the tone periods that hold that step of the output's DC level, and the OTA's current at the codes about the step changes the figure. Halving the slew bias of the DAC's starved drivers (the slew sink 2 um long in place of 1 um, no device added) brought ff_cold to 0.20 dB, but seed 4 at ss_cold then fell 1.07 dB, and the steps settled in up to 0.22 us. The figure jumps between seeds and corners with small changes of the edge or of the OTA's current, as a DC step read within a tone period would, so neither cures it by itself; a smaller step of the output's DC level under mismatch, from the loads' and the pair's matching, is the cure left, to be held against the drawn core. The row stands in signoff/pending with this figure, beside the schematic seeds of the same steps.
 
