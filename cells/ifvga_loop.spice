@@ -73,9 +73,8 @@ xinvp    presetb PRESET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 
 * 32 x 32 um MIM units, top plate on the switch. The switch is low-VT and
 * 4 um wide, because with 1 um the kick was 19.6 mV against 16.9 mV at
 * ss_cold (an ideal 8 pF load, wakeup bench); FOLLOW ends near 1 V, where a
-* narrow switch barely conducts. Its
-* two fingers share the drain on FOLLOW, to keep the junction there small
-* while it is open.
+* narrow switch barely conducts. Its two fingers share the drain on FOLLOW,
+* to keep the junction there small while it is open.
 xcslowsw  FOLLOW PRESET cslow VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xcslowa   cslow  VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcslowb   cslow  VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32

@@ -272,7 +272,7 @@ ff_cold  1.54 us          1.46 us          1.36 us          1.34 us          1.5
 ff_hot   1.54 us          1.46 us          1.32 us          1.30 us          1.34 us         1.28 us
 =======  ===============  ===============  ===============  ===============  ==============  ==============
 
-The preset switch holds IDLE at IN until a delay of 1.2 to 1.8 us (wakeup bench) after EN and the supply-ready detector are both high. The detector trips at 1.46 to 1.52 V over the corners (bias block bench), so a slow supply ramp with EN tied to VDD does not release the loop before it can work. While the preset holds IDLE, FOLLOW rises by about 0.9 V and pulls IDLE through C1. C2 is empty in the off state, and M9 charges it in triode with FOLLOW held low; when M9's source reaches its level the charging current moves into FOLLOW. Two parts set the kick: 8.3 pF of MIM switched onto FOLLOW while PRESET is high, which brings FOLLOW's steepest slope to about 5 V/us (preset bench, 4.0 to 4.9 V/us over the corners), and a bypass of IB3's pass device while PRESET is high, so that IB3 comes up with PB and C2 is charged well before the release. The largest |IDLE - IN| while PRESET is high after EN rises is given in the following table at codes 0 and 7, with in brackets the largest before PRESET's falling edge (wakeup bench of ``signoff run signoff/ifvga.toml``, row preset_kick, limit 20 mV at each corner's own VCM: 0.9 V at tt, 0.8 V at the slow corners, 1.0 V at the fast ones, extracted core).
+The preset switch holds IDLE at IN until a delay of 1.2 to 1.8 us (wakeup bench, extracted core) after EN and the supply-ready detector are both high. The detector trips at 1.46 to 1.52 V over the corners (bias block bench), so a slow supply ramp with EN tied to VDD does not release the loop before it can work. While the preset holds IDLE, FOLLOW rises by about 0.9 V and pulls IDLE through C1. C2 is empty in the off state, and M9 charges it in triode with FOLLOW held low; when M9's source reaches its level the charging current moves into FOLLOW. Two parts set the kick: 8.3 pF of MIM switched onto FOLLOW while PRESET is high, which brings FOLLOW's steepest slope to about 5 V/us (preset bench, 4.0 to 4.9 V/us over the corners), and a bypass of IB3's pass device while PRESET is high, so that IB3 comes up with PB and C2 is charged well before the release. The largest |IDLE - IN| while PRESET is high after EN rises is given in the following table at codes 0 and 7, with in brackets the largest before PRESET's falling edge (wakeup bench of ``signoff run signoff/ifvga.toml``, row preset_kick, limit 20 mV at each corner's own VCM: 0.9 V at tt, 0.8 V at the slow corners, 1.0 V at the fast ones, extracted core).
 
 =======  ==============  ==============  ==============
 Corner   Own VCM         VCM 0.8 V       VCM 1.0 V

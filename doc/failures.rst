@@ -172,7 +172,7 @@ FOLLOW rises by about 0.9 V on waking, and through C1 it pulls IDLE away from IN
 
 The cause was then traced in the same case (wakeup bench, ss_cold, VCM 0.8 V, code 7, extracted core) by saving FOLLOW, M9's source and the bias lines. C2 is empty in the off state, so when IB3 comes up M9 carries it into C2 in triode and holds FOLLOW at 0.05 to 0.1 V. When M9's source nears its operating level of 0.146 V, M9 saturates, and the current that was charging C2 moves into FOLLOW within about 50 ns: FOLLOW goes from 0.11 to 0.89 V at up to 13 V/us, and 19.8 uA through C1 and the switch's 2.2 kohm gives the 44 mV. The current into FOLLOW grows at a fixed rate, about gm9 times the slope of M9's source, so FOLLOW's slope falls only as the square root of its load. With an ideal 3, 6 and 10 pF capacitor switched onto FOLLOW by a 4/0.15 um low-VT NMOS the kick was 25.5, 19.5 and 15.5 mV, which fits that law. Why the PMOS gate capacitor did not act was not run down.
 
-A linear load was then kept: four 32 x 32 um MIM units (8.3 pF) switched onto FOLLOW by that NMOS while PRESET is high. It brought the kick to 16.5 mV at ss_cold, but the slower FOLLOW then finished rising after the release at the hot corners with VCM 1.0 V, where M9's source settles near 0.4 V and C2 takes 9 pC: ss_hot woke in 3.1 us at code 0 and gave no wake time at code 7. IB3's line lagged PB by about 0.4 us through its 20 kohm pass and 2 pF, while IB4 came up with PB and held M9's source down. A 0.42/0.15 um low-VT NMOS now bypasses the pass while PRESET is high, so IB3 comes up with PB and C2 is charged sooner. Its junctions and overlaps load PB3 towards VSS against the 2 pF to VDD: a 1 um bypass took 0.13 dB of supply rejection at 10 MHz and the minimum one 0.06 dB (psrr bench of the datasheet, tt, code 0). In the four cases traced (ss_cold VCM 0.8 V code 7, ss_hot VCM 1.0 V codes 0 and 7, ff_hot VCM 1.0 V code 7) FOLLOW is within 3 mV of its final level at the release and passed 90% of it 250 to 470 ns before. FOLLOW's pull on IDLE is at most 17.0 mV (ss_cold), row preset_kick is met, and waking takes at most 2.22 us, against 2.54 us before (wakeup bench, every corner, extracted core).
+A linear load was then kept: four 32 x 32 um MIM units (8.3 pF) switched onto FOLLOW by that NMOS while PRESET is high. It brought the kick to 16.5 mV at ss_cold, but the slower FOLLOW then finished rising after the release at the hot corners with VCM 1.0 V, where M9's source settles near 0.4 V and C2 takes 9 pC: ss_hot woke in 3.1 us at code 0 and gave no wake time at code 7. IB3's line lagged PB by about 0.4 us through its 20 kohm pass and 2 pF, while IB4 came up with PB and held M9's source down. A 0.42/0.15 um low-VT NMOS now bypasses the pass while PRESET is high, so IB3 comes up with PB and C2 is charged sooner. Its junctions and overlaps load PB3 towards VSS against the 2 pF to VDD: a 1 um bypass took 0.13 dB of supply rejection at 10 MHz and the minimum one 0.06 dB (psrr bench of the datasheet, tt, code 0, extracted core). In the four cases traced (ss_cold VCM 0.8 V code 7, ss_hot VCM 1.0 V codes 0 and 7, ff_hot VCM 1.0 V code 7) FOLLOW is within 3 mV of its final level at the release and passed 90% of it 250 to 470 ns before. FOLLOW's pull on IDLE is at most 17.0 mV (ss_cold), row preset_kick is met, and waking takes at most 2.22 us, against 2.54 us before (wakeup bench, every corner, extracted core).
 
 34. A crossings run lost to an ngspice note
 ===========================================
@@ -188,5 +188,5 @@ The devices added for items 33 and 34 move the mismatch draws that the fixed see
 - A filter of a 0.42/20 um PMOS and 0.29 pF on the gate of each OTA tail step's switch loaded the DAC's starved lines, which could not charge it: the tail units switched late, the step from code 4 to 3 was not complete within its 0.5 us hold, and the staircase fell up to 2.9 dB.
 - A filter of two 0.42/15 um NMOS in series and the 0.29 pF between the OTAB diode and the OTA's tail gate (0.42/20 um devices stopped the wake-up transient at its first point) brought the nominal fall at ff_cold from 0.15 to 0.05 dB, but one of the eight seeds, which the two added devices draw anew, still fell 0.51 dB on the step from code 2 to 1, and the wake at ss_cold with VCM 1.0 V, code 7, took 2.74 us.
 
-Three further runs with the step of line 2 changed but no device added, so with the same draws, moved the fall: with that step held on at every code every seed stays within 0.14 dB, with it held off one still falls 0.41 dB, and with it moved to line 4 the nominal falls reach 0.29 dB at ss_cold and 0.32 dB with mismatch. Seed 3 at ff_cold was then run again with IDLE, OTAB and TAIL saved. As unit 2's switch opens, TAIL rises by 10 mV and the output difference steps by 3.2 mV within about 40 ns, while IDLE moves by about 5 mV over the next 0.4 us; and over fixed 20 ns windows no window after the edge falls more than 0.01 dB below code 1's settled gain. The fall that the row reads lies in the tone periods that hold that step of the output's DC level, and the OTA's current at the codes about the step changes the figure. Halving the slew bias of the DAC's starved drivers (the slew sink 2 um long in place of 1 um, no device added) brought ff_cold to 0.20 dB, but seed 4 at ss_cold then fell 1.07 dB, and the steps settled in up to 0.22 us. The figure jumps between seeds and corners with small changes of the edge or of the OTA's current, as a DC step read within a tone period would, so neither cures it by itself; a smaller step of the output's DC level under mismatch, from the loads' and the pair's matching, is the cure left, to be held against the drawn core. The row stands in signoff/pending with this figure, beside the schematic seeds of the same steps.
+Three further runs with the step of line 2 changed but no device added, so with the same draws (the same staircase command at ff_cold, ss_cold and tt, extracted core), moved the fall: with that step held on at every code every seed stays within 0.14 dB, with it held off one still falls 0.41 dB, and with it moved to line 4 the nominal falls reach 0.29 dB at ss_cold and 0.32 dB with mismatch. Seed 3 at ff_cold was then run again from the sign-off run's own deck with IDLE, OTAB and TAIL saved (ngspice, extracted core). As unit 2's switch opens, TAIL rises by 10 mV and the output difference steps by 3.2 mV within about 40 ns, while IDLE moves by about 5 mV over the next 0.4 us; and over fixed 20 ns windows no window after the edge falls more than 0.01 dB below code 1's settled gain. The fall that the row reads lies in the tone periods that hold that step of the output's DC level, and the OTA's current at the codes about the step changes the figure. Halving the slew bias of the DAC's starved drivers (the slew sink 2 um long in place of 1 um, no device added; the same staircase command at every corner, extracted core) brought ff_cold to 0.20 dB, but seed 4 at ss_cold then fell 1.07 dB, and the steps settled in up to 0.22 us. The figure jumps between seeds and corners with small changes of the edge or of the OTA's current, as a DC step read within a tone period would, so neither cures it by itself; a smaller step of the output's DC level under mismatch, from the loads' and the pair's matching, is the cure left, to be held against the drawn core. The row stands in signoff/pending with this figure, beside the schematic seeds of the same steps.
 

@@ -200,6 +200,14 @@ def test_run_fails_on_ngspice_errors(tmp_path, extra, message):
         run(tmp_path / "run", DIVIDER.format(extra=extra), required=("ratio",))
 
 
+def test_run_reads_stderr_from_its_own_file(tmp_path):
+    # ngspice's messages on stderr go to run.err, so none lands inside a row
+    # that the log prints, and a fatal one still fails the run.
+    with pytest.raises(RunError, match=r"run\.err: .*checkvalid"):
+        run(tmp_path / "run", DIVIDER.format(extra="let wrong = v(nosuch)"), required=("ratio",))
+    assert "checkvalid" not in (tmp_path / "run" / "run.log").read_text()
+
+
 def test_run_fails_on_a_missing_value(tmp_path):
     with pytest.raises(RunError, match="no value for gain_db"):
         run(tmp_path / "run", DIVIDER.format(extra=""), required=("ratio", "gain_db"))
